@@ -1,0 +1,80 @@
+# Magic full DRC of one cell in the contexts a row gives it, counted flat.
+# Environment: MAG (the cell), REPORT (file to write).
+#   tapped: sky130_fd_sc_hd__tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
+#   array : two rows sharing the VPWR rail (the second flipped): the cell beside itself
+#           and beside the kit's dfxtp_1, between tap cells.
+# Exits 1 when any context has an error; the report lists every rule with its count.
+foreach v {MAG REPORT} {
+  if {![info exists env($v)]} { puts stderr "magic_drc: $v is not set"; exit 2 }
+}
+set mag [file normalize $env(MAG)]
+if {![file readable $mag]} { puts stderr "magic_drc: no such layout $mag"; exit 2 }
+set cell [file rootname [file tail $mag]]
+set kitmag $env(PDK_ROOT)/$env(PDK)/libs.ref/sky130_fd_sc_hd/mag
+addpath [file dirname $mag]
+addpath $kitmag
+set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+set dff sky130_fd_sc_hd__dfxtp_1
+if {[catch {load $cell} err]} { puts stderr "magic_drc: cannot load $mag: $err"; exit 2 }
+snap internal
+# width of a cell in internal units, from its FIXED_BBOX
+proc width {c} {
+  load $c
+  return [lindex [property FIXED_BBOX] 2]
+}
+set wcell [width $cell]
+if {$wcell eq "" || $wcell % 92} { puts stderr "magic_drc: $cell width $wcell is not a multiple of the 0.46 um site"; exit 1 }
+set H 544
+# place a row of cells at y (flipped rows mirror about their bottom edge at y)
+proc row {top cells y flip} {
+  load $top
+  set x 0
+  foreach c $cells {
+    set w [width $c]
+    load $top
+    if {$flip} {
+      box ${x}i [expr {$y - $::H}]i ${x}i [expr {$y - $::H}]i
+      getcell $c v
+    } else {
+      box ${x}i ${y}i ${x}i ${y}i
+      getcell $c
+    }
+    incr x $w
+  }
+}
+proc context {name rows} {
+  load ${name}_h -force
+  foreach {cells y flip} $rows { row ${name}_h $cells $y $flip }
+  load ${name}_h
+  select top cell
+  flatten ${name}_flat
+  load ${name}_flat
+  select top cell
+  drc style drc(full)
+  drc check
+  drc catchup
+  set total 0
+  set lines {}
+  foreach {why boxes} [drc listall why] {
+    lappend lines [format "  %-70s %d" $why [llength $boxes]]
+    incr total [llength $boxes]
+  }
+  return [list $total $lines]
+}
+set results {}
+lappend results tapped [context tapped [list [list $tap $cell $tap] 0 0]]
+lappend results array  [context array  [list \
+    [list $tap $cell $cell $dff $cell $tap] 0 0 \
+    [list $tap $dff $cell $cell $tap] [expr {2*$H}] 1]]
+set f [open $env(REPORT) w]
+puts $f "Magic DRC, style drc(full), flattened: $cell"
+set bad 0
+foreach {ctx r} $results {
+  lassign $r total lines
+  puts $f "$ctx: $total"
+  foreach l $lines { puts $f $l }
+  if {$total} { set bad 1 }
+}
+close $f
+if {$bad} { puts stderr "magic_drc: $cell has Magic DRC errors (see $env(REPORT))"; exit 1 }
+quit -noprompt

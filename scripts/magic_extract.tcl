@@ -1,0 +1,38 @@
+# Magic extraction of one cell, run in its own run folder (extract writes .ext files here).
+# Environment: MAG (the .mag), OUT (spice to write), MODE lvs | rc.
+#   lvs: `extract unique` then `ext2spice lvs` (a cut wire that keeps its label on both
+#        pieces shows as NAME_uq0 instead of being rejoined by name).
+#   rc : resistance and capacitance extraction for simulation (extresist + cthresh 0).
+foreach v {MAG OUT MODE} {
+  if {![info exists env($v)]} { puts stderr "magic_extract: $v is not set"; exit 2 }
+}
+set mag [file normalize $env(MAG)]
+if {![file readable $mag]} { puts stderr "magic_extract: no such layout $mag"; exit 2 }
+set cell [file rootname [file tail $mag]]
+addpath [file dirname $mag]
+if {[catch {load $cell} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
+if {[cellname list top] ne $cell} {}
+select top cell
+switch $env(MODE) {
+  lvs {
+    extract unique
+    extract all
+    ext2spice lvs
+    ext2spice -o $env(OUT)
+  }
+  rc {
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o $env(OUT)
+  }
+  default { puts stderr "magic_extract: MODE must be lvs or rc"; exit 2 }
+}
+if {![file exists $env(OUT)]} { puts stderr "magic_extract: no netlist written"; exit 1 }
+quit -noprompt

@@ -1,0 +1,53 @@
+#!/bin/bash
+# Damage tests: each folder of tests/cases/damage/ damages a copy of the committed cells
+# and Liberty (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits of text views),
+# then runs the named make steps on the copy; every step must fail, with output matching
+# the expected pattern.  A damage that passes a step is a test failure.
+# Usage: tests/damage.sh [CASE...]
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+cell=sky130_fcg_sc_hd__icgtg_1
+mag_rel=cells/icgtg/$cell.mag
+magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc")
+cases=("$@"); [ ${#cases[@]} -gt 0 ] || cases=($(ls tests/cases/damage))
+fail=0
+for name in "${cases[@]}"; do
+  case_dir=$root/tests/cases/damage/$name
+  [ -d "$case_dir" ] || { echo "damage: no case $name"; fail=1; continue; }
+  d=$root/build/damage/$name
+  rm -rf "$d"; mkdir -p "$d"
+  cp -r cells lib "$d/"
+  if [ -f "$case_dir/damage.tcl" ]; then
+    ( cd "$d/$(dirname $mag_rel)" &&
+      { echo "load $cell"; cat "$case_dir/damage.tcl"; echo "save $cell"; echo "quit -noprompt"; } > damage_run.tcl &&
+      "${magic_cmd[@]}" damage_run.tcl > damage.log 2>&1 ) || { echo "damage: $name could not be applied"; fail=1; continue; }
+  fi
+  if [ -f "$case_dir/damage.sh" ]; then
+    ( cd "$d" && bash "$case_dir/damage.sh" ) || { echo "damage: $name could not be applied"; fail=1; continue; }
+  fi
+  # the copy must differ from the committed tree (Magic's timestamp line aside)
+  if diff -rq -I '^timestamp' -x 'damage*' cells "$d/cells" >/dev/null && diff -rq lib "$d/lib" >/dev/null; then
+    echo "damage: $name left the copy unchanged"; fail=1; continue
+  fi
+  while IFS=$'\t' read -r step pattern; do
+    [ -n "$step" ] || continue
+    if [ "$step" = libcheck ]; then
+      # compares the damaged committed Liberty with the main build's regenerated one
+      target=(libcheck LIBDIR="$d/lib")
+    else
+      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" "$d/build/$cell/$step")
+    fi
+    out=$(make --no-print-directory -C "$root" "${target[@]}" 2>&1)
+    if [ $? -eq 0 ]; then
+      echo "damage: $name NOT caught by $step"; fail=1
+    elif grep -q 'No rule to make target' <<<"$out"; then
+      echo "damage: $name: no step $step"; fail=1
+    elif ! grep -Eq -- "$pattern" <<<"$out"; then
+      echo "damage: $name failed $step without the expected '$pattern':"; tail -3 <<<"$out"; fail=1
+    else
+      echo "damage: $name caught by $step: $(grep -E -- "$pattern" <<<"$out" | grep -v '^\(cd\|tclsh\|/\)' | tail -1 | cut -c1-110)"
+    fi
+  done < "$case_dir/steps"
+done
+exit $fail

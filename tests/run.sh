@@ -1,0 +1,31 @@
+#!/bin/bash
+# The project's tests (`make test`; .ci/run calls exactly that), in the mission's order:
+# the kit, the loop's own tests, the central cells' sign-off and the routed block first,
+# then the Liberty arcs, then the damage tests.  Every stage runs; the exit status is 1 if
+# any failed.  A missing or unknown kit stops everything with a nokit message.
+set -u
+cd "$(dirname "$0")/.."
+jobs=$(nproc 2>/dev/null || echo 2)
+fail=()
+stage() {
+  local name=$1; shift
+  echo "==== $name"
+  local t0=$SECONDS
+  if "$@"; then echo "==== $name: ok ($((SECONDS - t0)) s)"
+  else echo "==== $name: FAILED ($((SECONDS - t0)) s)"; fail+=("$name"); fi
+}
+echo "==== unmet figures (UNMET.md)"
+cat UNMET.md
+scripts/kit_check.sh || exit 2
+stage "nokit"                   tests/nokit.sh
+stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
+stage "lyrdb counting"          tests/lyrdb_li6.sh
+stage "template vs kit"         make --no-print-directory template-kit
+stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
+stage "routed block"            make --no-print-directory block
+stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
+stage "damage tests"            tests/damage.sh
+if [ ${#fail[@]} -gt 0 ]; then
+  printf 'FAILED: %s\n' "${fail[@]}"; exit 1
+fi
+echo "all stages passed"
