@@ -22,37 +22,45 @@ CELLROOT ?= cells
 LIBDIR  ?= lib
 
 # cells/<base>/<lib>__<base>_<drive>.<ext>: the folder of a cell name
-cdir = $(CELLROOT)/$(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
+cbase = $(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
+cdir = $(CELLROOT)/$(call cbase,$(1))
 src  = $(call cdir,$*)/$*
 
 .PHONY: all test update kit clean summary signoff libcheck template-kit block
 all: summary
 
+# A missing or unknown kit stops every goal but clean at once, with a nokit message.
+# (Checked while reading the Makefile, not as an order-only prerequisite: a phony
+# prerequisite shared by all rules kept `make -j` from running corners side by side.)
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+KIT_STATUS := $(shell $(S)/kit_check.sh)
+$(if $(KIT_STATUS),$(error $(KIT_STATUS)))
+endif
 kit:
 	@$(S)/kit_check.sh
 
 # The template in tech/template.tcl re-measured on the kit's own GDS.
-template-kit: | kit
+template-kit:
 	$(PY) $(S)/template_check.py kit tech/template.tcl > /dev/null || $(PY) $(S)/template_check.py kit tech/template.tcl
 
 # ---- views of one cell ------------------------------------------------------------
-$(B)/%/sch.spice: $$(src).sch | kit
+$(B)/%/sch.spice: $$(src).sch
 	@mkdir -p $(@D)
 	$(S)/xschem_netlist.sh $< $@
 
-$(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl | kit
+$(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && MAG=$(abspath $<) OUT=layout.gds $(MAGIC) $(S)/magic_gds.tcl > gds.log 2>&1
 
-$(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl | kit
+$(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl
 	@mkdir -p $(@D)/lef
 	cd $(@D)/lef && MAG=$(abspath $<) OUT=../cell.lef $(MAGIC) $(S)/magic_lef.tcl > lef.log 2>&1
 
-$(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl | kit
+$(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_lvs && mkdir -p $(@D)/ext_lvs
 	cd $(@D)/ext_lvs && MAG=$(abspath $<) OUT=../lvs.spice MODE=lvs $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
 
-$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl | kit
+$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
 	cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
 
@@ -62,7 +70,7 @@ $(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $(S)/netgen_lvs.tcl
 	  netgen -batch source $(S)/netgen_lvs.tcl > lvs.log 2>&1 || { tail -1 $(@D)/lvs.log; exit 1; }
 	@touch $@
 
-$(B)/%/drc_magic.ok: $$(src).mag $(S)/magic_drc.tcl | kit
+$(B)/%/drc_magic.ok: $$(src).mag $(S)/magic_drc.tcl
 	@mkdir -p $(@D)/drc_magic
 	cd $(@D)/drc_magic && MAG=$(abspath $<) REPORT=../drc_magic.rpt $(MAGIC) $(S)/magic_drc.tcl > drc.log 2>&1 \
 	  || { cat $(@D)/drc_magic.rpt; exit 1; }
@@ -86,16 +94,21 @@ $(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef
 	@touch $@
 
 define corner_rules
-$(B)/%/func.$(1).ok: $(B)/%/rc.spice $(S)/function_test.tcl
-	tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) > $$(@D)/func.$(1).log 2>&1 || { tail -5 $$(@D)/func.$(1).log; exit 1; }
+$(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/cases/$$$$(call cbase,$$$$*)/vectors.txt
+	tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1 || { tail -5 $$(@D)/func.$(1).log; exit 1; }
 	@touch $$@
 
 $(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl
-	tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
+	tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
 
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl
 	@mkdir -p $$(@D)
 	tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib)
+
+# One arc of the committed Liberty re-simulated in a fresh deck: within 5% or 2 ps.
+$(B)/%/arc.$(1).ok: $(B)/%/rc.spice $(LIBDIR)/$(LIB)__$(1).lib $(S)/arc_check.tcl
+	tclsh $(S)/arc_check.tcl $$* $(1) $$< $$(word 2,$$^) $$(@D)/arc.$(1) > $$(@D)/arc.$(1).log 2>&1 || { tail -2 $$(@D)/arc.$(1).log; exit 1; }
+	@touch $$@
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
 
@@ -105,19 +118,57 @@ LIBS    = $(foreach c,$(CORNERS),$(B)/lib/$(LIB)__$(c).lib)
 
 signoff: $(CELL_OK)
 
-summary: $(CELL_OK) $(LIBS)
+summary: $(CELL_OK) $(LIBS) $(B)/block/signoff.txt
 	tclsh $(S)/summary.tcl $(B) "$(CELLS)" "$(CORNERS)" | tee $(B)/summary.md
 
-# Each committed Liberty figure within 1% (or 0.5 ps) of the regenerated one; one arc
-# re-simulated within 5% (or 2 ps) of its table; OpenSTA reads the files without a warning.
-libcheck: $(LIBS)
-	$(foreach c,$(CORNERS),tclsh $(S)/liberty_check.tcl $(LIBDIR)/$(LIB)__$(c).lib $(B)/lib/$(LIB)__$(c).lib &&) true
+# The routed block: a clock-gated register bank using every cell, from the committed LEF
+# and typical Liberty, the Magic-written GDS and the schematic netlists (block/Makefile).
+BLOCK_VARS = GATE_CELLS="$(CELLS)" BLOCK_RUN=$(CURDIR)/$(B)/block \
+  GATE_LEFS="$(foreach c,$(CELLS),$(abspath $(call cdir,$(c))/$(c).lef))" \
+  GATE_LIBS="$(abspath $(LIBDIR)/$(LIB)__tt_025C_1v80.lib)" \
+  GATE_GDS="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/layout.gds)" \
+  GATE_SPICE="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/sch.spice)"
+BLOCK_SRC = $(wildcard block/*.tcl block/*.py block/*.mk block/*.sdc block/Makefile)
+$(B)/block/signoff.txt: $(foreach c,$(CELLS),$(B)/$(c)/layout.gds $(B)/$(c)/sch.spice $(call cdir,$(c))/$(c).lef) \
+                        $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(BLOCK_SRC)
+	@mkdir -p $(@D)
+	$(MAKE) --no-print-directory -C block signoff damage $(BLOCK_VARS) | tee $@.tmp
+	mv $@.tmp $@
+block: $(B)/block/signoff.txt
+
+# The Verilog model and datasheet regenerated from the committed Liberty must equal the
+# committed ones (the model's specify delays are the Liberty's); the model compiles with
+# its specify block.
+LIBFILES = $(foreach c,$(CORNERS),$(LIBDIR)/$(LIB)__$(c).lib)
+$(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/datasheet.tcl
+	@mkdir -p $(@D)/views
+	tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(@D)/views/$*.v > /dev/null
+	tclsh $(S)/datasheet.tcl $* $(@D)/views/$*.md $(LIBFILES) > /dev/null
+	diff -u $(src).v $(@D)/views/$*.v || { echo "Verilog model of $* is not the one its Liberty gives"; exit 1; }
+	diff -u $(src).md $(@D)/views/$*.md || { echo "datasheet of $* is not the one its Liberty gives"; exit 1; }
+	iverilog -gspecify -o $(@D)/views/model.vvp $(src).v
+	@touch $@
+
+# Each committed Liberty figure within 1% (or 0.5 ps) of the regenerated one; OpenSTA reads
+# the files without a warning; one arc per cell and corner re-simulated; models and datasheets
+# follow the Liberty.
+# REGEN: where the regenerated Liberty is (the damage test points it at the main build).
+REGEN ?= $(B)/lib
+$(B)/lib/committed.%.ok: $(LIBDIR)/$(LIB)__%.lib $(REGEN)/$(LIB)__%.lib $(S)/liberty_check.tcl
+	tclsh $(S)/liberty_check.tcl $(wordlist 1,2,$^)
+	@touch $@
+$(B)/lib/sta_read.ok: $(LIBFILES) $(S)/sta_read.tcl
+	tclsh $(S)/sta_read.tcl $(LIBFILES)
+	@touch $@
+libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.ok \
+          $(foreach c,$(CELLS),$(B)/$(c)/views.ok $(foreach k,$(CORNERS),$(B)/$(c)/arc.$(k).ok))
 
 # Copy the regenerated views into the committed tree (then review the diff).
 update: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(LIBS)
-	$(foreach c,$(CELLS),cp $(B)/$(c)/cell.lef $(call cdir,$(c))/$(c).lef;)
+	$(foreach c,$(CELLS),cp $(B)/$(c)/cell.lef $(call cdir,$(c))/$(c).lef &&) true
 	cp $(LIBS) $(LIBDIR)/
-	$(foreach c,$(CELLS),tclsh $(S)/verilog_model.tcl $(c) $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(call cdir,$(c))/$(c).v;)
+	$(foreach c,$(CELLS),tclsh $(S)/verilog_model.tcl $(c) $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(call cdir,$(c))/$(c).v &&) true
+	$(foreach c,$(CELLS),tclsh $(S)/datasheet.tcl $(c) $(call cdir,$(c))/$(c).md $(LIBFILES) &&) true
 
 test:
 	bash tests/run.sh

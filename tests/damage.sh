@@ -34,7 +34,7 @@ for name in "${cases[@]}"; do
     [ -n "$step" ] || continue
     if [ "$step" = libcheck ]; then
       # compares the damaged committed Liberty with the main build's regenerated one
-      target=(libcheck LIBDIR="$d/lib")
+      target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" REGEN="$root/build/lib")
     else
       target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" "$d/build/$cell/$step")
     fi

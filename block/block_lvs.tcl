@@ -1,0 +1,141 @@
+# block_lvs.tcl GDS FINAL_V TOP OUTDIR - block LVS of the routed bank.
+#
+# Layout: Magic extraction of the merged GDS (connectivity only, `extract unique`).
+# Reference: the flow's final Verilog, each instance written with its cell's .subckt
+# (port order from the cell's SPICE: kit cells from the kit's SPICE, project cells from their
+# schematic netlists, given in BANK_SPICE). VPWR/VPB go to the power net, VGND/VNB to ground,
+# escaped names are stripped and an unconnected pin gets a net of its own.
+# Netgen with the kit's setup. Pass only on a unique match with no property error, no pin
+# matching failure and no include error.
+# Environment: PDK_ROOT, PDK, BANK_SPICE; optional BLOCK_POWER (VDD), BLOCK_GROUND (VSS).
+# A reference netlist can be forced with LVS_REF_OVERRIDE (used by the damage tests).
+source [file join [file dirname [file normalize [info script]]] vnet.tcl]
+proc fail {msg} { puts "block lvs: FAIL $msg"; exit 1 }
+if {[llength $argv] != 4} { fail "usage: block_lvs.tcl GDS FINAL_V TOP OUTDIR" }
+lassign $argv gds finalv top out
+set here [file dirname [file normalize [info script]]]
+foreach v {PDK_ROOT BANK_SPICE} { if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set" } }
+set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set pwr [expr {[info exists env(BLOCK_POWER)] ? $env(BLOCK_POWER) : "VDD"}]
+set gnd [expr {[info exists env(BLOCK_GROUND)] ? $env(BLOCK_GROUND) : "VSS"}]
+set rc $env(PDK_ROOT)/$pdk/libs.tech/magic/$pdk.magicrc
+set setup $env(PDK_ROOT)/$pdk/libs.tech/netgen/${pdk}_setup.tcl
+set spices {}
+foreach s $env(BANK_SPICE) { lappend spices [file normalize $s] }
+foreach f [concat [list $gds $finalv $rc $setup] $spices] { if {![file readable $f]} { fail "missing $f" } }
+file mkdir $out
+set out [file normalize $out]
+set gds [file normalize $gds]
+set finalv [file normalize $finalv]
+
+# --- reference netlist from the final Verilog -------------------------------------------
+if {[catch {vnet::read_verilog $finalv} nl]} { fail $nl }
+if {[dict get $nl top] ne $top} { fail "final netlist top is [dict get $nl top], expected $top" }
+set subckts [vnet::read_subckts $spices]
+# Net aliases from assign statements.
+set alias {}
+proc canon {n} {
+  global alias
+  while {[dict exists $alias $n]} { set n [dict get $alias $n] }
+  return $n
+}
+foreach a [dict get $nl assigns] {
+  lassign $a l r
+  set l [canon $l]; set r [canon $r]
+  if {$l ne $r} { dict set alias $l $r }
+}
+set lines {}
+lappend lines "* Reference for $top from [file tail $finalv] (block/block_lvs.tcl)"
+foreach s $spices { lappend lines ".include $s" }
+set ports {}
+foreach {p d} [dict get $nl ports] { lappend ports $p }
+lappend lines ".subckt $top [join $ports] $pwr $gnd"
+set used {}
+foreach i [dict get $nl insts] {
+  lassign $i inst master pins
+  if {![dict exists $subckts $master]} { fail "no .subckt for $master (instance $inst) in: $spices" }
+  dict incr used $master
+  set nets {}
+  foreach p [dict get $subckts $master] {
+    switch -- $p {
+      VPWR - VPB { lappend nets $pwr }
+      VGND - VNB { lappend nets $gnd }
+      default {
+        if {[dict exists $pins $p] && [dict get $pins $p] ne ""} {
+          lappend nets [canon [dict get $pins $p]]
+        } else {
+          lappend nets "${inst}__${p}_nc"
+        }
+      }
+    }
+  }
+  foreach p [dict keys $pins] {
+    if {$p ni [dict get $subckts $master]} { fail "$inst ($master) pin $p is not a port of its .subckt" }
+  }
+  lappend lines "X$inst [join $nets] $master"
+}
+lappend lines ".ends $top" ".end"
+set ref $out/reference.spice
+if {[info exists env(LVS_REF_OVERRIDE)] && $env(LVS_REF_OVERRIDE) ne ""} {
+  set ref [file normalize $env(LVS_REF_OVERRIDE)]
+} else {
+  set f [open $ref w]; puts $f [join $lines \n]; close $f
+}
+
+# --- layout netlist from Magic ------------------------------------------------------------
+set lay $out/layout.spice
+file delete -force $lay
+set env(MAGIC_GDS) $gds
+set env(MAGIC_TOP) $top
+set env(MAGIC_OUT) $lay
+set ext $out/ext
+file delete -force $ext
+file mkdir $ext
+cd $ext
+catch {exec magic -dnull -noconsole -rcfile $rc $here/magic_ext_run.tcl < /dev/null > $out/extract.log 2>@1}
+if {![file exists $lay]} { fail "Magic wrote no layout netlist (see $out/extract.log)" }
+set f [open $lay]; set laytext [read $f]; close $f
+if {![regexp -line "^\\.subckt $top " $laytext]} { fail "layout netlist has no .subckt $top" }
+set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__} $laytext]
+if {$ndev == 0} { fail "layout netlist has no transistors (GDS layer map?)" }
+
+# --- netgen -------------------------------------------------------------------------------
+set rep $out/netgen.out
+file delete -force $rep
+cd $out
+catch {exec netgen -batch lvs "$lay $top" "$ref $top" $setup $rep < /dev/null > $out/netgen.log 2>@1}
+if {![file exists $rep]} { fail "netgen wrote no report (see $out/netgen.log)" }
+set f [open $rep]; set r [read $f]; close $f
+set f [open $out/netgen.log]; set log [read $f]; close $f
+set all "$log\n$r"
+if {[regexp -nocase {error in spice file include|could not find file|cannot open} $all m]} {
+  fail "netgen include error: $m (see $out/netgen.log)"
+}
+# Netgen still ends "Circuits match uniquely" after property errors ("Property errors were
+# found", "match uniquely with property errors", "The following cells had property errors").
+foreach m [dict keys $used] {
+  if {[regexp "Call to undefined subcircuit $m\\M" $log]} { fail "netgen found no definition of $m (see $out/netgen.log)" }
+}
+if {[regexp -nocase {property error} $all]} {
+  set cells ""
+  regexp {following cells had property errors:\s*\n((?:\s+\S+\n?)+)} $r -> cells
+  fail "property errors (device sizes differ)[expr {$cells ne "" ? " in [join $cells {, }]" : ""}] ($rep)"
+}
+if {[regexp -nocase {failed pin matching} $all]} { fail "pin matching failed in $rep" }
+if {[regexp {Netlists do not match} $all]} { fail "netlists do not match ($rep)" }
+if {![regexp {Final result:\s*Circuits match uniquely\.} $r]} {
+  set fr "no final result"
+  regexp {Final result:[^\n]*} $r fr
+  fail "$fr ($rep)"
+}
+# The top must have been compared as a whole, with the devices on both sides.
+set counts [regexp -all -inline {Number of devices: (\d+)\s*\|Number of devices: (\d+)} $r]
+if {[llength $counts] == 0} { fail "no device counts in $rep" }
+lassign [lrange $counts end-2 end] - n1 n2
+set ninst [llength [dict get $nl insts]]
+if {$n1 != $n2 || $n2 != $ninst} {
+  fail "top compared $n1 layout against $n2 reference instances, final netlist has $ninst"
+}
+set summary {}
+dict for {m n} $used { lappend summary "$n $m" }
+puts "block lvs: PASS unique match, no property or pin errors ($ndev transistors in the extracted cell types); instances: [join $summary {, }]"

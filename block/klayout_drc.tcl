@@ -1,0 +1,35 @@
+# klayout_drc.tcl GDS TOP DECK OUTDIR - the kit's KLayout deck (FEOL, BEOL, off-grid) on the
+# routed bank; zero violations required. Writes OUTDIR/klayout.lyrdb and klayout_counts.txt.
+# Python runs only as KLayout's host ($PYTHON_EXE with the klayout module).
+proc fail {msg} { puts "block klayout drc: FAIL $msg"; exit 1 }
+if {[llength $argv] != 4} { fail "usage: klayout_drc.tcl GDS TOP DECK OUTDIR" }
+lassign $argv gds top deck out
+set here [file dirname [file normalize [info script]]]
+foreach f [list $gds $deck] { if {![file readable $f]} { fail "missing $f" } }
+set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+file mkdir $out
+set out [file normalize $out]
+set pinned $out/pins_as_drawing.gds
+set rep $out/klayout.lyrdb
+file delete -force $rep
+if {[catch {exec $py $here/klayout_drc.py prep $gds $pinned $top 2>@1} msg]} { fail "prep: $msg" }
+set thr [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
+if {[catch {exec klayout -b -r $deck -rd input=$pinned -rd top_cell=$top -rd report=$rep \
+      -rd feol=true -rd beol=true -rd offgrid=true -rd thr=$thr > $out/klayout.log 2>@1} msg]} {
+  fail "klayout deck stopped (see $out/klayout.log): [lindex [split $msg \n] end]"
+}
+if {![file exists $rep]} { fail "the deck wrote no report $rep" }
+# The deck must have run its FEOL and BEOL sections, not just loaded.
+set f [open $out/klayout.log]; set log [read $f]; close $f
+foreach sect {FEOL BEOL OFFGRID-ANGLES} {
+  if {![regexp -line "^$sect section\$" $log]} { fail "the deck log shows no $sect section ($out/klayout.log)" }
+}
+set f [open $rep]; set ncat [regexp -all {<category>} [read $f]]; close $f
+if {$ncat < 100} { fail "the report lists only $ncat rule categories: the deck did not run its rules" }
+if {[catch {exec $py $here/klayout_drc.py count $rep} counts]} { fail "count: $counts" }
+set f [open $out/klayout_counts.txt w]; puts $f $counts; close $f
+regexp {total (\d+)} $counts -> total
+if {$total != 0} {
+  fail "$total violations: [join [lrange [split $counts \n] 0 end-1] {, }] ($rep)"
+}
+puts "block klayout drc: PASS 0 violations (feol beol offgrid) on $top"

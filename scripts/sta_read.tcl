@@ -1,0 +1,48 @@
+# sta_read.tcl - OpenSTA must read each Liberty file without a single warning or error.
+#
+# Usage:
+#   tclsh scripts/sta_read.tcl <lib>...
+#
+# Runs `sta -no_init -exit` on a generated script that reads each library and reports
+# every cell's GCLK arcs and GATE checks (so the timing groups are really parsed), then
+# fails on any line of the output holding "Warning" or "Error", or when a cell of the
+# file is not found by OpenSTA.
+
+proc sr_die {msg} {
+    puts stderr "sta_read: $msg"
+    exit 1
+}
+if {[llength $argv] < 1} { sr_die "usage: tclsh sta_read.tcl <lib>..." }
+
+foreach lib $argv {
+    if {![file exists $lib]} { sr_die "no such file: $lib" }
+    set fh [open $lib]
+    set txt [read $fh]
+    close $fh
+    set cells [regexp -all -inline {\n\s*cell \("([^"]+)"\)} $txt]
+    set names {}
+    foreach {- n} $cells { lappend names $n }
+    if {![llength $names]} { sr_die "$lib: no cell groups" }
+    if {![regexp {library \("([^"]+)"\)} $txt -> libname]} { sr_die "$lib: no library group" }
+
+    set tmp [file join [file dirname [file normalize $lib]] .sta_read_[pid].tcl]
+    set fh [open $tmp w]
+    puts $fh "read_liberty [file normalize $lib]"
+    foreach n $names {
+        puts $fh "set c \[get_lib_cells $libname/$n\]"
+        puts $fh "if {\[llength \$c\] != 1} { puts \"STA_READ_MISSING $n\" }"
+        puts $fh "report_lib_cell $libname/$n"
+    }
+    puts $fh "puts STA_READ_DONE"
+    close $fh
+    set rc [catch {exec sta -no_init -exit $tmp 2>@1} out]
+    file delete $tmp
+    if {[string first STA_READ_DONE $out] < 0} {
+        sr_die "$lib: sta did not finish: [lindex [split $out \n] 0]"
+    }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {warning|error} $line]} { sr_die "$lib: $line" }
+        if {[regexp {STA_READ_MISSING (\S+)} $line -> n]} { sr_die "$lib: cell $n not found by OpenSTA" }
+    }
+    puts "sta_read: $lib: [llength $names] cell(s) read without warnings"
+}
