@@ -155,9 +155,11 @@ $(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/da
 # REGEN: where the regenerated Liberty is (the damage test points it at the main build).
 REGEN ?= $(B)/lib
 $(B)/lib/committed.%.ok: $(LIBDIR)/$(LIB)__%.lib $(REGEN)/$(LIB)__%.lib $(S)/liberty_check.tcl
+	@mkdir -p $(@D)
 	tclsh $(S)/liberty_check.tcl $(wordlist 1,2,$^)
 	@touch $@
 $(B)/lib/sta_read.ok: $(LIBFILES) $(S)/sta_read.tcl
+	@mkdir -p $(@D)
 	tclsh $(S)/sta_read.tcl $(LIBFILES)
 	@touch $@
 libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.ok \
