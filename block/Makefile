@@ -61,7 +61,9 @@ export GATE_CELLS GATES_PER_CELL FLOPS_PER_GATE FLOP_CELL
 export BANK_LIBS  := $(KIT_LIB) $(BLOCK_EXTRA_LIBS)
 export BANK_SPICE := $(KIT_SPICE) $(call repo_path,$(GATE_SPICE))
 
-FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# -j1: the flow's own Makefile is not safe in parallel (under `make -j2` it asked for
+# 2_1_floorplan.sdc before making it); its tools use NUM_CORES threads instead.
+FLOW = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
        DESIGN_CONFIG=$(BLOCK_DIR)/config.mk WORK_HOME=$(RUN) NUM_CORES=$(NUM_CORES)
 
 GDS     := $(RESULTS)/6_final.gds

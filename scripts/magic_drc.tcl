@@ -11,6 +11,9 @@ set mag [file normalize $env(MAG)]
 if {![file readable $mag]} { puts stderr "magic_drc: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
 set kitmag $env(PDK_ROOT)/$env(PDK)/libs.ref/sky130_fd_sc_hd/mag
+# Read-only use: without this a cell that another Magic of a parallel make holds is opened
+# read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
+locking disable
 addpath [file dirname $mag]
 addpath $kitmag
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1

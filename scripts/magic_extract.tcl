@@ -9,6 +9,9 @@ foreach v {MAG OUT MODE} {
 set mag [file normalize $env(MAG)]
 if {![file readable $mag]} { puts stderr "magic_extract: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+# Read-only use: without this a cell that another Magic of a parallel make holds is opened
+# read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
+locking disable
 addpath [file dirname $mag]
 if {[catch {load $cell} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
 if {[cellname list top] ne $cell} {}

@@ -3,6 +3,9 @@
 set mag [file normalize $env(MAG)]
 if {![file readable $mag]} { puts stderr "magic_gds: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+# Read-only use: without this a cell that another Magic of a parallel make holds is opened
+# read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
+locking disable
 addpath [file dirname $mag]
 if {[catch {load $cell} err]} { puts stderr "magic_gds: cannot load $mag: $err"; exit 2 }
 # A copied kit cell carries GDS_FILE: Magic would then write the kit's bytes, not the drawing.

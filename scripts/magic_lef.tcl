@@ -2,6 +2,9 @@
 set mag [file normalize $env(MAG)]
 if {![file readable $mag]} { puts stderr "magic_lef: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+# Read-only use: without this a cell that another Magic of a parallel make holds is opened
+# read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
+locking disable
 addpath [file dirname $mag]
 if {[catch {load $cell} err]} { puts stderr "magic_lef: cannot load $mag: $err"; exit 2 }
 lef write $env(OUT)
