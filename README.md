@@ -78,6 +78,15 @@ Tcl 8.6; the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
   before CLK, or its failing end passes.
 - Characterisation of icgtg_1 (16 devices, R+C): about 125 s (ss) and 145 s (tt) for one
   ngspice session, 5x5 delay tables, 3x3 setup/hold by 14-step bisection, 6 leakage states.
+- Magic locks a `.mag` it loads; a second Magic of a parallel make then opens it read-only,
+  and `lef write` on a read-only cell leaves out the LEF header (VERSION, DIVIDERCHAR,
+  BUSBITCHARS). Every read-only script here starts with `locking disable`, so the LEF no
+  longer depends on what else runs.
+- The flow's own Makefile fails under an inherited `make -j2` (it asked for
+  2_1_floorplan.sdc before making it): block/Makefile calls it with `-j1`.
+- "Mask-hint property number of values is not divisible by four. Truncated." is printed for
+  the kit's own tapvpwrvgnd_1 `.mag` too; the strips still come out whole (template_check
+  measures them in the GDS).
 - A function test that checks port order by position catches swapped pin labels as a name
   error, not a function error: ports are connected by name, so the swapped copy is
   simulated as drawn and fails on GCLK.
