@@ -14,6 +14,8 @@ export PDK
 LIB     := sky130_fcg_sc_hd
 CELLS   ?= $(LIB)__icgtg_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
+# the corner the Verilog model and the routed block use
+TYPICAL := tt_025C_1v80
 B       := build
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PY      := $(or $(PYTHON_EXE),python3)
@@ -125,12 +127,12 @@ summary: $(CELL_OK) $(LIBS) $(B)/block/signoff.txt
 # and typical Liberty, the Magic-written GDS and the schematic netlists (block/Makefile).
 BLOCK_VARS = GATE_CELLS="$(CELLS)" BLOCK_RUN=$(CURDIR)/$(B)/block \
   GATE_LEFS="$(foreach c,$(CELLS),$(abspath $(call cdir,$(c))/$(c).lef))" \
-  GATE_LIBS="$(abspath $(LIBDIR)/$(LIB)__tt_025C_1v80.lib)" \
+  GATE_LIBS="$(abspath $(LIBDIR)/$(LIB)__$(TYPICAL).lib)" \
   GATE_GDS="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/layout.gds)" \
   GATE_SPICE="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/sch.spice)"
 BLOCK_SRC = $(wildcard block/*.tcl block/*.py block/*.mk block/*.sdc block/Makefile)
 $(B)/block/signoff.txt: $(foreach c,$(CELLS),$(B)/$(c)/layout.gds $(B)/$(c)/sch.spice $(call cdir,$(c))/$(c).lef) \
-                        $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(BLOCK_SRC)
+                        $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(BLOCK_SRC)
 	@mkdir -p $(@D)
 	$(MAKE) --no-print-directory -C block signoff damage $(BLOCK_VARS) | tee $@.tmp
 	mv $@.tmp $@
@@ -142,7 +144,7 @@ block: $(B)/block/signoff.txt
 LIBFILES = $(foreach c,$(CORNERS),$(LIBDIR)/$(LIB)__$(c).lib)
 $(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/datasheet.tcl
 	@mkdir -p $(@D)/views
-	tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(@D)/views/$*.v > /dev/null
+	tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(@D)/views/$*.v > /dev/null
 	tclsh $(S)/datasheet.tcl $* $(@D)/views/$*.md $(LIBFILES) > /dev/null
 	diff -u $(src).v $(@D)/views/$*.v || { echo "Verilog model of $* is not the one its Liberty gives"; exit 1; }
 	diff -u $(src).md $(@D)/views/$*.md || { echo "datasheet of $* is not the one its Liberty gives"; exit 1; }
@@ -169,7 +171,7 @@ libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.o
 update: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(LIBS)
 	$(foreach c,$(CELLS),cp $(B)/$(c)/cell.lef $(call cdir,$(c))/$(c).lef &&) true
 	cp $(LIBS) $(LIBDIR)/
-	$(foreach c,$(CELLS),tclsh $(S)/verilog_model.tcl $(c) $(LIBDIR)/$(LIB)__tt_025C_1v80.lib $(call cdir,$(c))/$(c).v &&) true
+	$(foreach c,$(CELLS),tclsh $(S)/verilog_model.tcl $(c) $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(call cdir,$(c))/$(c).v &&) true
 	$(foreach c,$(CELLS),tclsh $(S)/datasheet.tcl $(c) $(call cdir,$(c))/$(c).md $(LIBFILES) &&) true
 
 test:

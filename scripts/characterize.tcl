@@ -8,7 +8,7 @@
 #   <rc.spice> R+C extracted netlist holding `.subckt <cell> CLK GATE VGND VNB VPB VPWR GCLK`
 #              and the latch storage node labelled M (as M or M.t<n>/M.n<n> after R-extraction)
 #   -lef F     LEF file holding `MACRO <cell>`; its SIZE gives the Liberty area.
-#              Default: build/<cell>/<cell>.lef, or for a kit cell (sky130_fd_sc_hd__*)
+#              Default: build/<cell>/cell.lef, or for a kit cell (sky130_fd_sc_hd__*)
 #              the kit's merged LEF under $PDK_ROOT/$PDK/libs.ref.
 #   -def F     cell definition (ports, kind, latch node). Default:
 #              cells/<base>/definition.tcl with <base> from sky130_fcg_sc_hd__<base>_<drive>.
@@ -172,7 +172,7 @@ proc char::lef_area {cell lef} {
         if {[string match sky130_fd_sc_hd__* $cell]} {
             set lef [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
         } else {
-            set lef [file join $root build $cell $cell.lef]
+            set lef [file join $root build $cell cell.lef]
         }
     }
     if {![file exists $lef]} { die "LEF not found: $lef (pass -lef <file>)" }
