@@ -28,7 +28,7 @@ cbase = $(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
 cdir = $(CELLROOT)/$(call cbase,$(1))
 src  = $(call cdir,$*)/$*
 
-.PHONY: all test update kit clean summary signoff libcheck template-kit block
+.PHONY: all test update kit clean summary signoff libcheck libs template-kit block
 all: summary
 
 # A missing or unknown kit stops every goal but clean at once, with a nokit message.
@@ -119,6 +119,7 @@ CELL_OK = $(foreach c,$(CELLS),$(foreach s,$(SIGNOFF),$(B)/$(c)/$(s)))
 LIBS    = $(foreach c,$(CORNERS),$(B)/lib/$(LIB)__$(c).lib)
 
 signoff: $(CELL_OK)
+libs: $(LIBS)
 
 summary: $(CELL_OK) $(LIBS) $(B)/block/signoff.txt
 	tclsh $(S)/summary.tcl $(B) "$(CELLS)" "$(CORNERS)" | tee $(B)/summary.md

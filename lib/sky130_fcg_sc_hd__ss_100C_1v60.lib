@@ -125,9 +125,9 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
-          values ("0.36734, 0.397552, 1.10385", \
-                    "0.375061, 0.405273, 1.13239", \
-                    "0.943054, 0.964874, 1.70474");
+          values ("0.363312, 0.393524, 1.09949", \
+                    "0.371704, 0.401917, 1.12198", \
+                    "0.938354, 0.959839, 1.70172");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
@@ -150,9 +150,9 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
-          values ("-0.0140076, -0.0593262, 0.358276", \
-                    "0.010498, -0.0479126, 0.130676", \
-                    "0.0413818, -0.0388489, -0.481964");
+          values ("-0.0153503, -0.0599976, 0.32135", \
+                    "0.00915527, -0.0489197, 0.098114", \
+                    "0.0407104, -0.0405273, -0.486664");
         }
       }
     }

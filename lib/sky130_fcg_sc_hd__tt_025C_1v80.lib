@@ -125,9 +125,9 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
-          values ("0.141083, 0.181702, 0.70639", \
-                    "0.170959, 0.213928, 0.699341", \
-                    "0.50061, 0.527466, 1.31769");
+          values ("0.139404, 0.180023, 0.688599", \
+                    "0.167603, 0.210236, 0.677185", \
+                    "0.492554, 0.521088, 1.31064");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
@@ -150,9 +150,9 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
-          values ("-0.00897217, -0.0324707, 0.278046", \
-                    "0.00143433, -0.0452271, 0.0420532", \
-                    "-0.0576477, -0.130493, -0.360779");
+          values ("-0.00930786, -0.0351563, 0.251862", \
+                    "0.000427246, -0.0465698, 0.0158691", \
+                    "-0.0586548, -0.131836, -0.367157");
         }
       }
     }

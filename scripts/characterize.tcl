@@ -439,10 +439,15 @@ proc char::main {argv} {
                     lappend L "  alter @vgate\[pulse\] = \[ $g0 $g1 \$&const.tdg $trg $trg 1 2 \]"
                     lappend L "  tran $step $tstop 0 $tmax"
                     if {$expect} {
-                        lappend L "  meas tran ga max v(gclk) from=$tc to=\$&const.tb"
+                        # pass: GCLK reaches 90% within 1.1 x the nominal delay (an interpolated
+                        # crossing: a window max takes the last time point before tb, up to one
+                        # step early, which moved slow-slew constraints by tens of ps) and
+                        # stays above 90% until CLK falls. td keeps 1 s when GCLK never rises.
+                        lappend L "  let td = 1"
+                        lappend L "  meas tran td trig v(clk) val=$mid rise=1 targ v(gclk) val=$hi rise=1"
                         lappend L "  meas tran gb min v(gclk) from=\$&const.tb to=$tfall"
                         lappend L "  let const.ok = 0"
-                        lappend L "  if ga > $hi" "    if gb > $hi" "      let const.ok = 1" "    end" "  end"
+                        lappend L "  if td <= const.tb - $tc" "    if gb > $hi" "      let const.ok = 1" "    end" "  end"
                     } else {
                         lappend L "  meas tran ga max v(gclk) from=0 to=$tstop"
                         lappend L "  let const.ok = 0"

@@ -34,6 +34,8 @@ for name in "${cases[@]}"; do
     [ -n "$step" ] || continue
     if [ "$step" = libcheck ]; then
       # compares the damaged committed Liberty with the main build's regenerated one
+      make --no-print-directory -C "$root" libs > /dev/null 2>&1 \
+        || { echo "damage: $name: the main build's regenerated Liberty could not be made"; fail=1; continue; }
       target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" REGEN="$root/build/lib")
     else
       target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" "$d/build/$cell/$step")

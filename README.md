@@ -102,3 +102,11 @@ Tcl 8.6; the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
 - A Magic `.mag` saved again differs only in its `timestamp` line; compare layouts with that
   line ignored.
 - `magic -dnull` scripts can end with `exit N`: the exit status reaches make.
+- A setup/hold pass test written as `meas max v(gclk) from=tc to=tb > 90%` takes the last
+  time point before tb, up to one time step (5 ps) early. Where GCLK is still rising at tb
+  (slow GATE slews) the bisection then moved by tens of ps, and another machine's CI got a
+  constraint 2 ps off the committed one. The test is now an interpolated crossing
+  (`meas trig v(clk) ... targ v(gclk) val=90%`) against 1.1 x the nominal delay; the hold
+  of a falling GATE at ss (CLK slew 0.15 ns, GATE slew 1.5 ns) moved from 130.7 to 98.1 ps.
+- Magic's `ext2spice` writes the coupling capacitors of a cell in a different order on
+  every run. With the crossing test, three orderings give the same Liberty to the last digit.

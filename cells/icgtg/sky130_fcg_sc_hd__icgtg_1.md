@@ -34,10 +34,10 @@ Area 16.2656 um2: 5.98 x 2.72 um, 13 sites of 0.46 um.
 | CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 943.9 | 1279.4 |
 | CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1269.7 | 1683.2 |
 | CLK->GCLK fall_transition, ps (slew 1.5 ns, load 0.1 pF) | 513.4 | 757.2 |
-| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 213.9 | 405.3 |
+| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 210.2 | 401.9 |
 | GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 97.1 | 151.5 |
 | GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -149.3 | -309.1 |
-| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -45.2 | -47.9 |
+| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -46.6 | -48.9 |
 | leakage !CLK&!GATE (parked), pW | 2.875 | 15.054 |
 | leakage !CLK&GATE (parked), pW | 2.933 | 15.242 |
 | leakage CLK&!GATE&!IQ, pW | 6.910 | 17.204 |
