@@ -1,6 +1,6 @@
 # klayout_drc.tcl GDS TOP DECK OUTDIR - the kit's KLayout deck (FEOL, BEOL, off-grid) on the
 # routed bank; zero violations required. Writes OUTDIR/klayout.lyrdb and klayout_counts.txt.
-# Python runs only as KLayout's host ($PYTHON_EXE with the klayout module).
+# Python runs only as KLayout's host ($PYTHON_EXE with the klayout module), to copy pins.
 proc fail {msg} { puts "block klayout drc: FAIL $msg"; exit 1 }
 if {[llength $argv] != 4} { fail "usage: klayout_drc.tcl GDS TOP DECK OUTDIR" }
 lassign $argv gds top deck out
@@ -26,10 +26,15 @@ foreach sect {FEOL BEOL OFFGRID-ANGLES} {
 }
 set f [open $rep]; set ncat [regexp -all {<category>} [read $f]]; close $f
 if {$ncat < 100} { fail "the report lists only $ncat rule categories: the deck did not run its rules" }
-if {[catch {exec $py $here/klayout_drc.py count $rep} counts]} { fail "count: $counts" }
+# Counted per rule by the script that counts the cells' reports (it also checks that the
+# FEOL, BEOL and off-grid rules are in the report); it exits 1 on any hit.
+catch {exec tclsh [file join [file dirname $here] scripts lyrdb_count.tcl] $rep block 2>@1} counts
+set counts [regsub {\nchild process exited abnormally$} $counts ""]
 set f [open $out/klayout_counts.txt w]; puts $f $counts; close $f
-regexp {total (\d+)} $counts -> total
+if {![regexp {(?n)^block: (\d+)$} $counts -> total]} { fail "count: $counts" }
 if {$total != 0} {
-  fail "$total violations: [join [lrange [split $counts \n] 0 end-1] {, }] ($rep)"
+  set rules {}
+  foreach l [split $counts \n] { if {[regexp {^\s+(\S+)\s+(\d+)$} $l -> r n]} { lappend rules "$n '$r'" } }
+  fail "$total violations: [join $rules {, }] ($rep)"
 }
 puts "block klayout drc: PASS 0 violations (feol beol offgrid) on $top"
