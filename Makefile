@@ -1,7 +1,9 @@
 # sky130_fcg_sc_hd: clock-gate cells for SKY130, drawn in Magic, checked with the kit's decks.
-#   make        build every cell's views and sign-off, print the summary
+#   make        build every cell's views and sign-off, the summary and the study's table
 #   make test   the tests (what .ci/run calls)
 #   make update copy regenerated LEF, Liberty and Verilog into the committed tree
+#   make compare  the study's table docs/compare.md with its plots (kit gates and ours on
+#               one bench at every corner of tech/corners.tcl)
 # Every recipe's exit status is its verdict; stamps (*.ok) mark passed checks.
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -16,6 +18,9 @@ CELLS   ?= $(LIB)__icgtg_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # the corner the Verilog model and the routed block use
 TYPICAL := tt_025C_1v80
+# The study's comparison: the kit's gates and ours on one bench, at these corners.
+KIT_GATES       := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_1
+COMPARE_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 B       := build
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PY      := $(or $(PYTHON_EXE),python3)
@@ -27,9 +32,24 @@ LIBDIR  ?= lib
 cbase = $(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
 cdir = $(CELLROOT)/$(call cbase,$(1))
 src  = $(call cdir,$*)/$*
+# The kit's cells we compare with: their .mag and LEF stay in the kit; kitcells/<base>/
+# holds only their definition (ports, latch node).
+KITREF  = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+KITLEF  = $(KITREF)/lef/sky130_fd_sc_hd.lef
+kitbase = $(firstword $(subst _, ,$(patsubst sky130_fd_sc_hd__%,%,$(1))))
+iskit   = $(filter sky130_fd_sc_hd__%,$(1))
+defn    = $(if $(call iskit,$(1)),kitcells/$(call kitbase,$(1)),$(call cdir,$(1)))/definition.tcl
+lefof   = $(if $(call iskit,$(1)),$(KITLEF),$(call cdir,$(1))/$(1).lef)
+# our clock gates (definition kind clock_gate) join the comparison
+GATES   = $(foreach c,$(CELLS),$(if $(shell grep -qs 'def(kind) *clock_gate' $(call defn,$(c)) && echo y),$(c)))
+COMPARE_CELLS = $(KIT_GATES) $(GATES)
+# where the bench results are (the damage tests point it at the main build)
+BENCH  ?= $(B)
 
-.PHONY: all test update kit clean summary signoff libcheck libs template-kit block
-all: summary
+.PHONY: all test update kit clean summary signoff libcheck libs template-kit block \
+        bench-results libbench compare compare-table compare-check crosscheck
+all: summary compare-table
+	@echo "the study's table: $(B)/compare/compare.md (committed copy: docs/compare.md; make compare updates it)"
 
 # A missing or unknown kit stops every goal but clean at once, with a nokit message.
 # (Checked while reading the Makefile, not as an order-only prerequisite: a phony
@@ -100,9 +120,6 @@ $(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/ca
 	tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1 || { tail -5 $$(@D)/func.$(1).log; exit 1; }
 	@touch $$@
 
-$(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl
-	tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
-
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl
 	@mkdir -p $$(@D)
 	tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib)
@@ -113,6 +130,71 @@ $(B)/%/arc.$(1).ok: $(B)/%/rc.spice $(LIBDIR)/$(LIB)__$(1).lib $(S)/arc_check.tc
 	@touch $$@
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
+
+# ---- the kit's gates: extracted from the kit's .mag into build/ ----------------------
+$(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl
+	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
+	cd $(@D)/ext_rc && MAG=$< OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
+
+# ---- characterisation, the bench and their checks, per corner ---------------------
+# char.<corner>.lib: characterize.tcl's Liberty fragment (ours feed lib/; the kit's and
+# the corners without a committed Liberty only back the bench); bench.<corner>.txt:
+# bench.tcl; benchcheck: the committed Liberty against the bench; crosscheck: the
+# characteriser's fragment against the bench (every figure of the table twice).
+# A report's last line is the verdict.
+define bench_rules
+$(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/characterize.tcl $(S)/kit.tcl $$$$(call defn,sky130_fd_sc_hd__$$$$*)
+	tclsh $(S)/characterize.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ -lef $(KITLEF) -def $$(call defn,sky130_fd_sc_hd__$$*) \
+	  > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
+
+$(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)/kit.tcl
+	tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
+
+$(B)/%/bench.$(1).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
+	tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1 || { tail -3 $$(@D)/bench.$(1).log; exit 1; }
+
+$(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl
+	tclsh $(S)/bench_check.tcl $$< $$* $$(word 2,$$^) $$(word 3,$$^) > $$(@D)/crosscheck.$(1).rpt 2>&1 \
+	  || { grep -E '^FAIL|^bench_check: FAIL' $$(@D)/crosscheck.$(1).rpt | head -8; exit 1; }
+	tail -1 $$(@D)/crosscheck.$(1).rpt | grep -q '^bench_check: PASS'
+	@touch $$@
+
+$(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/liberty_check.tcl
+	@mkdir -p $$(@D)
+	tclsh $(S)/bench_check.tcl $$< $$* $$(word 2,$$^) $$(word 3,$$^) > $$(@D)/benchcheck.$(1).rpt 2>&1 \
+	  || { grep -E '^FAIL|^bench_check: FAIL' $$(@D)/benchcheck.$(1).rpt | head -8; exit 1; }
+	tail -1 $$(@D)/benchcheck.$(1).rpt | grep -q '^bench_check: PASS'
+	@touch $$@
+endef
+$(foreach c,$(COMPARE_CORNERS),$(eval $(call bench_rules,$(c))))
+
+# The bench of our cells at the Liberty corners, and every committed Liberty entry type
+# against it.
+bench-results: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BENCH)/$(c)/bench.$(k).txt))
+libbench: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/benchcheck.$(k).ok))
+
+# The study's table (scripts/compare.tcl): kit gates first, dlclkp_1 the reference.
+COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/bench.$(k).txt))
+# (the kit's scan gate characterises slowest: listed first, so make -j starts it first)
+CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(COMPARE_CELLS)) $(filter-out %sdlclkp_1,$(COMPARE_CELLS)),\
+                  $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok))
+$(B)/tools.ok: $(S)/install_tools.sh
+	@mkdir -p $(@D)
+	$(S)/install_tools.sh
+	@touch $@
+$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl tech/corners.tcl $(B)/tools.ok
+	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
+compare-table: $(B)/compare/compare.md
+crosscheck: $(CROSSCHECK)
+compare: $(B)/compare/compare.md
+	@mkdir -p docs
+	cp $(B)/compare/compare.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png docs/
+	@echo "the study's table: docs/compare.md"
+# CI: every figure backed twice (crosscheck), and the committed table regenerated
+compare-check: $(CROSSCHECK) $(B)/compare/compare.md $(S)/compare_check.tcl
+	tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt \
+	  || { cat $(B)/compare/compare_check.rpt; exit 1; }
+	tail -1 $(B)/compare/compare_check.rpt
 
 SIGNOFF = lvs.ok drc_magic.ok drc_klayout.ok xor.ok template.ok lef.ok $(foreach c,$(CORNERS),func.$(c).ok)
 CELL_OK = $(foreach c,$(CELLS),$(foreach s,$(SIGNOFF),$(B)/$(c)/$(s)))

@@ -23,6 +23,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
     voltage : 1.6;
   }
   default_operating_conditions : "ss_100C_1v60";
+  /* cell_leakage_power is the mean of the leakage_power states. */
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -48,11 +49,12 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
   lu_table_template ("constraint_template_3x3") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.15, 1.5");
-    index_2 ("0.01, 0.15, 1.5");
+    index_1 ("0.05, 0.15, 1.5");
+    index_2 ("0.05, 0.15, 1.5");
   }
   /* sky130_fcg_sc_hd__icgtg_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
-     from rc.spice (R+C extraction); ngspice, one session. */
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
   cell ("sky130_fcg_sc_hd__icgtg_1") {
     area : 16.2656;
     clock_gating_integrated_cell : "latch_posedge";
@@ -123,36 +125,36 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("0.363312, 0.393524, 1.09949", \
-                    "0.371704, 0.401917, 1.12198", \
-                    "0.938354, 0.959839, 1.70172");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.358612, 0.38916, 1.10217", \
+                    "0.371033, 0.401917, 1.12198", \
+                    "0.934326, 0.959839, 1.70172");
         }
         fall_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("0.152161, 0.206879, 0.813141", \
-                    "0.0997925, 0.151489, 0.744324", \
-                    "0.0695801, 0.140747, 0.715118");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.144775, 0.18573, 0.790649", \
+                    "0.112885, 0.151489, 0.744324", \
+                    "0.0907288, 0.140747, 0.715118");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("-0.251007, -0.280212, -0.904266", \
-                    "-0.279205, -0.309082, -0.923737", \
-                    "-0.772675, -0.786438, -1.50482");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.250671, -0.280884, -0.902252", \
+                    "-0.278534, -0.309082, -0.923737", \
+                    "-0.766296, -0.786438, -1.50482");
         }
         fall_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("-0.0153503, -0.0599976, 0.32135", \
-                    "0.00915527, -0.0489197, 0.098114", \
-                    "0.0407104, -0.0405273, -0.486664");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0207214, -0.0522766, 0.261261", \
+                    "-0.0103149, -0.0489197, 0.098114", \
+                    "0.0165405, -0.0405273, -0.486664");
         }
       }
     }

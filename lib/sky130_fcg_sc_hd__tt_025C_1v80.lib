@@ -23,6 +23,7 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
     voltage : 1.8;
   }
   default_operating_conditions : "tt_025C_1v80";
+  /* cell_leakage_power is the mean of the leakage_power states. */
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -48,11 +49,12 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
   lu_table_template ("constraint_template_3x3") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.15, 1.5");
-    index_2 ("0.01, 0.15, 1.5");
+    index_1 ("0.05, 0.15, 1.5");
+    index_2 ("0.05, 0.15, 1.5");
   }
   /* sky130_fcg_sc_hd__icgtg_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
-     from rc.spice (R+C extraction); ngspice, one session. */
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
   cell ("sky130_fcg_sc_hd__icgtg_1") {
     area : 16.2656;
     clock_gating_integrated_cell : "latch_posedge";
@@ -123,36 +125,36 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("0.139404, 0.180023, 0.688599", \
-                    "0.167603, 0.210236, 0.677185", \
-                    "0.492554, 0.521088, 1.31064");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.143097, 0.181366, 0.688263", \
+                    "0.170624, 0.210236, 0.677185", \
+                    "0.487854, 0.521088, 1.31064");
         }
         fall_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("0.077301, 0.127655, 0.550293", \
-                    "0.0507812, 0.0971069, 0.492218", \
-                    "0.109192, 0.174316, 0.538879");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.0752869, 0.11322, 0.530487", \
+                    "0.0638733, 0.0971069, 0.492218", \
+                    "0.128662, 0.174316, 0.538879");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("-0.0881958, -0.124115, -0.139221", \
-                    "-0.118408, -0.149292, -0.108002", \
-                    "-0.305054, -0.315796, -0.316803");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0959167, -0.128815, -0.121429", \
+                    "-0.120422, -0.149292, -0.108002", \
+                    "-0.296661, -0.315796, -0.316803");
         }
         fall_constraint ("constraint_template_3x3") {
-          index_1 ("0.01, 0.15, 1.5");
-          index_2 ("0.01, 0.15, 1.5");
-          values ("-0.00930786, -0.0351563, 0.251862", \
-                    "0.000427246, -0.0465698, 0.0158691", \
-                    "-0.0586548, -0.131836, -0.367157");
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.015686, -0.0344849, 0.178345", \
+                    "-0.0153503, -0.0465698, 0.0158691", \
+                    "-0.0808105, -0.131836, -0.367157");
         }
       }
     }

@@ -6,6 +6,7 @@
 #   <cell>     subckt name, e.g. sky130_fcg_sc_hd__icgtg_1 (or a kit cell for comparison)
 #   <corner>   a corner name from tech/corners.tcl, e.g. tt_025C_1v80
 #   <rc.spice> R+C extracted netlist holding `.subckt <cell> CLK GATE VGND VNB VPB VPWR GCLK`
+#              (a scan gate: `CLK GATE SCE VGND VNB VPB VPWR GCLK`, SCE its test enable)
 #              and the latch storage node labelled M (as M or M.t<n>/M.n<n> after R-extraction)
 #   -lef F     LEF file holding `MACRO <cell>`; its SIZE gives the Liberty area.
 #              Default: build/<cell>/cell.lef, or for a kit cell (sky130_fd_sc_hd__*)
@@ -20,10 +21,12 @@
 #
 # What is measured (all thresholds: delay 50%, slew 20-80%, like the kit):
 #   - CLK->GCLK cell_rise/cell_fall/rise_transition/fall_transition over
-#     $char(slews) x $char(loads) (GATE held high, latch transparent before CLK rises).
-#   - pin capacitance of CLK (GATE high) and GATE (CLK low): charge drawn from the source
-#     over the ramp plus settling, divided by the supply; rise, fall and their mean.
-#   - GATE setup_rising and hold_rising against CLK, for rise and fall of GATE, over
+#     $char(slews) x $char(loads) (GATE held high, SCE low, latch transparent before CLK rises).
+#   - pin capacitance of CLK (GATE high, SCE low) and of GATE and SCE (CLK low, the other
+#     enable low): charge drawn from the source over the ramp plus settling, divided by the
+#     supply; rise, fall and their mean.
+#   - GATE (and SCE) setup_rising and hold_rising against CLK, the other enable held low,
+#     for rise and fall of the enable, over
 #     $char(cslews) (CLK) x $char(cslews) (GATE) at load $char(cload), each by bisection with
 #     a fixed $char(bisect) steps between a passing and a failing bracket end that are checked.
 #     Pass when GCLK must pulse: GCLK reaches 90% VDD no later than
@@ -32,14 +35,16 @@
 #     GCLK stays below 10% VDD for the whole run (no glitch). Anything in between fails, so
 #     the reported constraint is the passing bracket end (conservative by < one step).
 #   - leakage for every input and latch state (.op, gmin=abstol=1e-18): CLK low with
-#     GATE 0/1, CLK high with GATE 0/1 x latch 0/1. The latch node carries
+#     each GATE (x SCE) level, CLK high with each GATE (x SCE) level x latch 0/1. The
+#     latch node carries
 #     `.nodeset` v(x1.<M>)={nsv}; every state is solved with nsv=0 and again with nsv=VDD
 #     (alterparam + reset: the circuit is rebuilt from the deck in memory, the model files
 #     are read once). With CLK high the two must give opposite GCLK (bistable), and each is
 #     classified by its GCLK, so the polarity of M does not matter; with CLK low (latch
 #     transparent) they must agree within 5%. Power is the sum of V*I over the sources
-#     (VPWR, VPB, CLK, GATE), in nW. The latch state is named in `when` by the internal
-#     pin IQ of the statetable (IQ = GATE as latched, GCLK = CLK & IQ).
+#     (VPWR, VPB, CLK, GATE, SCE), in nW. The latch state is named in `when` by the internal
+#     pin IQ of the statetable (IQ = GATE | SCE as latched, GCLK = CLK & IQ).
+#     cell_leakage_power is the mean of the states (said in the fragment's comment).
 #   - tran step 5 ps, max internal step 5 ps: against 1 ps, delays within 0.3 ps and setup
 #     within 2.5 ps on the kit dlclkp_1; a 20 ps max step put fast slews 15% off.
 #   - runtime (dlclkp_1 R+C, one core): about 205 s per corner, ~610 transients.
@@ -47,13 +52,18 @@
 # Exits non-zero with a one-line message on any failure (missing data, unbracketed
 # bisection, latch not bistable, non-monotonic or absurd figures).
 
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
 namespace eval char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     # Index values (ns, pF). The middle entries are what verilog_model.tcl reads.
     variable slews  {0.01 0.05 0.15 0.5 1.5}
     variable loads  {0.0005 0.002 0.008 0.03 0.1}
-    variable cslews {0.01 0.15 1.5}
+    # Constraint slews: from 0.05 ns, where the bench judges the gates. With 0.01 ns as the
+    # first entry, hold (rise) at 0.05/0.05 ns interpolated 10.8 ps below what icgtg_1
+    # simulates there (bench_check.tcl): the constraint is not linear below 0.05 ns.
+    variable cslews {0.05 0.15 1.5}
     variable cload  0.008
     variable bisect 14
     variable step   5p
@@ -67,22 +77,13 @@ proc char::die {msg} {
 
 # Corner name -> {section temp vdd}
 proc char::corner {name} {
-    variable root
-    set corners {}
-    source [file join $root tech corners.tcl]
-    if {![dict exists $corners $name]} {
-        die "unknown corner '$name' (have: [dict keys $corners])"
-    }
-    return [dict get $corners $name]
+    if {[catch {kit::corner $name} c]} { die $c }
+    return $c
 }
 
 # Model include line for a corner section.
 proc char::models {section} {
-    foreach v {PDK_ROOT PDK} {
-        if {![info exists ::env($v)]} { die "environment variable $v is not set" }
-    }
-    set f [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
-    if {![file exists $f]} { die "model library not found: $f" }
+    if {[catch {kit::model_lib} f]} { die $f }
     return ".lib $f $section"
 }
 
@@ -189,13 +190,15 @@ proc char::lef_area {cell lef} {
     die "no SIZE for MACRO $cell in $lef"
 }
 
-# Port names by role, from def(ports): returns dict clock enable gclk.
+# Port names by role, from def(ports): returns dict clock enable gclk (and test, the
+# scan gate's test enable, when the cell has one).
 proc char::roles {portsdef} {
     set r {}
     foreach {name dir use} $portsdef {
         switch -- $use {
             clock  { dict set r clock $name }
             enable { dict set r enable $name }
+            test   { dict set r test $name }
             gclk   { dict set r gclk $name }
         }
     }
@@ -220,7 +223,7 @@ proc char::num {s} {
 # ---------------------------------------------------------------------------
 
 # Common deck head: models, netlist, one instance x1 with sources vsup (VPWR), vpb (VPB),
-# vclk, vgate and load cl. The latch node carries `.nodeset` to parameter nsv, which the
+# vclk, vgate (and vsce for a scan gate) and load cl. The latch node carries `.nodeset` to parameter nsv, which the
 # leakage step sets to 0 and to VDD (alterparam + reset: the circuit is rebuilt from the
 # deck already in memory, the model files are not read again).
 proc char::deck_head {cell corner spice ports latch} {
@@ -235,25 +238,47 @@ proc char::deck_head {cell corner spice ports latch} {
     lappend lines "vpb vpb 0 $vdd"
     lappend lines "vclk clk 0 pulse(0 $vdd 1n 10p 10p 2n 100n)"
     lappend lines "vgate gate 0 pulse($vdd $vdd 1n 10p 10p 2n 100n)"
+    set save {v(clk) v(gate) v(gclk) i(vclk) i(vgate) i(vsup) i(vpb)}
+    if {"SCE" in $ports} {
+        lappend lines "vsce sce 0 pulse(0 0 1n 10p 10p 2n 100n)"
+        lappend save v(sce) i(vsce)
+    }
     lappend lines "cl gclk 0 8f"
-    lappend lines "x1 [portmap $ports {clk gate 0 0 vpb vdd gclk}] $cell"
+    lappend lines "x1 [portmap $ports {CLK clk GATE gate SCE sce VGND 0 VNB 0 VPB vpb VPWR vdd GCLK gclk}] $cell"
     lappend lines ".nodeset v(x1.[string tolower $latch])={nsv}"
-    lappend lines ".save v(clk) v(gate) v(gclk) i(vclk) i(vgate) i(vsup) i(vpb)"
+    lappend lines ".save [join $save]"
     return $lines
 }
 
-# Map port roles (clk gate vgnd vnb vpb vpwr gclk, in the kit order) onto the actual
-# subckt port order of the cell.
+# The nets of the instance in the subckt's own port order: <nets> maps each port name
+# (CLK GATE SCE VGND VNB VPB VPWR GCLK) to the net it is tied to.
 proc char::portmap {ports nets} {
-    set order {CLK GATE VGND VNB VPB VPWR GCLK}
     set out {}
     foreach p $ports {
-        set k [lsearch -exact $order $p]
-        if {$k < 0} { die "unexpected port $p" }
-        lappend out [lindex $nets $k]
+        if {![dict exists $nets $p]} { die "unexpected port $p" }
+        lappend out [dict get $nets $p]
     }
     return $out
 }
+
+# The enable pins of a clock gate with their sources: GATE, and SCE on a scan gate.
+proc char::enables {ports} {
+    return [expr {"SCE" in $ports ? {GATE SCE} : {GATE}}]
+}
+
+# Every combination of enable levels as a list of 0/1 per enable pin.
+proc char::combos {n} {
+    set out {{}}
+    for {set i 0} {$i < $n} {incr i} {
+        set next {}
+        foreach c $out { lappend next [linsert $c end 0] [linsert $c end 1] }
+        set out $next
+    }
+    return $out
+}
+
+# A Liberty `when` literal: pin name, negated when its level is 0.
+proc char::lit {name level} { return "[expr {$level ? {} : {!}}]$name" }
 
 # Ramp time 0-100% (s) for a 20-80% slew given in ns.
 proc char::ramp {slew} { return [expr {$slew * 1e-9 / 0.6}] }
@@ -311,7 +336,11 @@ proc char::main {argv} {
     foreach {n d u} $def(ports) { lappend want $n }
     set ports [subckt_ports $spice $cell]
     if {$ports ne $want} { die "subckt ports '$ports' differ from definition '$want'" }
-    if {$want ne {CLK GATE VGND VNB VPB VPWR GCLK}} { die "port names '$want' not the clock-gate set" }
+    if {$want ni {{CLK GATE VGND VNB VPB VPWR GCLK} {CLK GATE SCE VGND VNB VPB VPWR GCLK}}} {
+        die "port names '$want' not the clock-gate set"
+    }
+    set ens [enables $ports]
+    set nen [llength $ens]
     set latch [internal_node $spice $cell $def(latch_node)]
     set area [lef_area $cell $lef]
 
@@ -332,14 +361,18 @@ proc char::main {argv} {
     foreach i {a b} ns [list 0 $vdd] {
         lappend L "alterparam nsv=$ns" "reset" "option gmin=1e-18 abstol=1e-18"
         foreach c {0 1} {
-            foreach g {0 1} {
-                set vc [expr {$c * $vdd}]; set vg [expr {$g * $vdd}]
+            foreach e [combos $nen] {
+                set vc [expr {$c * $vdd}]
                 lappend L "alter @vclk\[pulse\] = \[ $vc $vc 0 10p 10p 1 2 \]"
-                lappend L "alter @vgate\[pulse\] = \[ $vg $vg 0 10p 10p 1 2 \]"
+                foreach pin $ens lv $e {
+                    set v [expr {$lv * $vdd}]
+                    lappend L "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 0 10p 10p 1 2 \]"
+                }
+                set g [join $e {}]
                 lappend L "op"
                 lappend L "let const.r = v(gclk)" "echo LEAKV $c $g $i \$&const.r"
-                foreach s {vp vb vc vg} src {vsup vpb vclk vgate} {
-                    lappend L "let const.r = i($src)" "echo LEAKI $c $g $i $s \$&const.r"
+                foreach src [list vsup vpb vclk {*}[lmap pin $ens {string cat v [string tolower $pin]}]] {
+                    lappend L "let const.r = i($src)" "echo LEAKI $c $g $i $src \$&const.r"
                 }
                 lappend L "destroy \$curplot" "setplot const"
             }
@@ -356,23 +389,26 @@ proc char::main {argv} {
     set tw [expr {$t0 + $tr + 1e-9}]
     set tstop [expr {2 * $tw + 1e-9}]
     lappend L "alter cl = [expr {$cload * 1e-12}]"
-    # CLK: GATE high
-    lappend L "alter @vgate\[pulse\] = \[ $vdd $vdd 0 10p 10p 1 2 \]"
-    lappend L "alter @vclk\[pulse\] = \[ 0 $vdd $t0 $tr $tr [expr {$tw - $t0 - $tr}] 1 \]"
-    lappend L "tran $step $tstop 0 $tmax"
-    lappend L "meas tran qr integ i(vclk) from=$t0 to=$tw"
-    lappend L "meas tran qf integ i(vclk) from=[expr {$tw}] to=[expr {2*$tw - $t0}]"
-    lappend L "echo CAP CLK \$&qr \$&qf" "destroy \$curplot" "setplot const"
-    # GATE: CLK low (latch transparent)
-    lappend L "alter @vclk\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]"
-    lappend L "alter @vgate\[pulse\] = \[ 0 $vdd $t0 $tr $tr [expr {$tw - $t0 - $tr}] 1 \]"
-    lappend L "tran $step $tstop 0 $tmax"
-    lappend L "meas tran qr integ i(vgate) from=$t0 to=$tw"
-    lappend L "meas tran qf integ i(vgate) from=[expr {$tw}] to=[expr {2*$tw - $t0}]"
-    lappend L "echo CAP GATE \$&qr \$&qf" "destroy \$curplot" "setplot const"
+    # CLK: GATE high (SCE low); each enable: CLK low (latch transparent), the others low
+    foreach pin [list CLK {*}$ens] {
+        foreach other [list CLK {*}$ens] {
+            if {$other eq $pin} {
+                lappend L "alter @v[string tolower $pin]\[pulse\] = \[ 0 $vdd $t0 $tr $tr [expr {$tw - $t0 - $tr}] 1 \]"
+            } else {
+                set v [expr {$pin eq "CLK" && $other eq "GATE" ? $vdd : 0}]
+                lappend L "alter @v[string tolower $other]\[pulse\] = \[ $v $v 0 10p 10p 1 2 \]"
+            }
+        }
+        set src v[string tolower $pin]
+        lappend L "tran $step $tstop 0 $tmax"
+        lappend L "meas tran qr integ i($src) from=$t0 to=$tw"
+        lappend L "meas tran qf integ i($src) from=[expr {$tw}] to=[expr {2*$tw - $t0}]"
+        lappend L "echo CAP $pin \$&qr \$&qf" "destroy \$curplot" "setplot const"
+    }
 
-    # -- CLK -> GCLK delay tables --------------------------------------------
+    # -- CLK -> GCLK delay tables (GATE high, SCE low) ------------------------
     lappend L "alter @vgate\[pulse\] = \[ $vdd $vdd 0 10p 10p 1 2 \]"
+    if {$nen > 1} { lappend L "alter @vsce\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
     foreach s $slews {
         set tr [ramp $s]
         set td 0.2e-9
@@ -400,6 +436,12 @@ proc char::main {argv} {
     set xlo -3.0e-9
     set xhi 2.5e-9
     lappend L "alter cl = [expr {$cload * 1e-12}]"
+    # Each enable pin in turn (GATE, then SCE), the other enable held low.
+    foreach pin $ens {
+    set src v[string tolower $pin]
+    foreach other $ens {
+        if {$other ne $pin} { lappend L "alter @v[string tolower $other]\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
+    }
     foreach sc $cslews {
         set trc [ramp $sc]
         set tdc [expr {$tc - $trc / 2}]
@@ -408,13 +450,13 @@ proc char::main {argv} {
         lappend L "alter @vclk\[pulse\] = \[ 0 $vdd $tdc $trc $trc 1.5e-9 1 \]"
         foreach sg $cslews {
             set trg [ramp $sg]
-            # nominal: GATE rose long before (tg = tc - xhi): bound = 1.1 x CLK50->GCLK90
+            # nominal: the enable rose long before (tg = tc - xhi): bound = 1.1 x CLK50->GCLK90
             set tdg [expr {$tc - $xhi - $trg / 2}]
-            lappend L "alter @vgate\[pulse\] = \[ 0 $vdd $tdg $trg $trg 1 2 \]"
+            lappend L "alter @$src\[pulse\] = \[ 0 $vdd $tdg $trg $trg 1 2 \]"
             lappend L "tran $step $tstop 0 $tmax"
             lappend L "meas tran t90 trig v(clk) val=$mid rise=1 targ v(gclk) val=$hi rise=1"
             lappend L "let const.tb = $tc + 1.1 * t90"
-            lappend L "echo NOMINAL $sc $sg \$&t90"
+            lappend L "echo NOMINAL $pin $sc $sg \$&t90"
             lappend L "destroy \$curplot" "setplot const"
             foreach kind {setup hold} {
                 foreach edge {rise fall} {
@@ -436,7 +478,7 @@ proc char::main {argv} {
                     lappend L "  else" "    if const.k = 1" "      let const.x = const.xl"
                     lappend L "    else" "      let const.x = (const.xl + const.xh) / 2" "    end" "  end"
                     lappend L "  let const.tdg = $tc + ($sign) * const.x - [expr {$trg / 2}]"
-                    lappend L "  alter @vgate\[pulse\] = \[ $g0 $g1 \$&const.tdg $trg $trg 1 2 \]"
+                    lappend L "  alter @$src\[pulse\] = \[ $g0 $g1 \$&const.tdg $trg $trg 1 2 \]"
                     lappend L "  tran $step $tstop 0 $tmax"
                     if {$expect} {
                         # pass: GCLK reaches 90% within 1.1 x the nominal delay (an interpolated
@@ -460,10 +502,11 @@ proc char::main {argv} {
                     lappend L "      else" "        let const.xl = const.x" "      end" "    end" "  end"
                     lappend L "  let const.k = const.k + 1"
                     lappend L "end"
-                    lappend L "echo CONS $kind $edge $sc $sg \$&const.okh \$&const.okl \$&const.xh \$&const.xl"
+                    lappend L "echo CONS $pin $kind $edge $sc $sg \$&const.okh \$&const.okl \$&const.xh \$&const.xl"
                 }
             }
         }
+    }
     }
     lappend L "echo DONE" "quit" ".endc" ".end"
 
@@ -483,7 +526,7 @@ proc char::main {argv} {
             LEAKI { dict set leak i [lindex $w 1] [lindex $w 2] [lindex $w 3] [lindex $w 4] [lindex $w 5] }
             CAP   { dict set cap [lindex $w 1] [lrange $w 2 3] }
             DELAY { dict set del [lindex $w 1] [lindex $w 2] [lrange $w 3 6] }
-            CONS  { dict set cons [lindex $w 1] [lindex $w 2] [lindex $w 3] [lindex $w 4] [lrange $w 5 8] }
+            CONS  { dict set cons {*}[lrange $w 1 5] [lrange $w 6 9] }
         }
     }
     proc isnum {x} { string is double -strict $x }
@@ -491,45 +534,50 @@ proc char::main {argv} {
     # leakage states
     set states {}
     foreach c {0 1} {
-        foreach g {0 1} {
+        foreach e [combos $nen] {
+            set g [join $e {}]
+            # the enables' literals of the state, e.g. GATE&!SCE
+            set elits [join [lmap pin $ens lv $e {lit $pin $lv}] &]
             foreach i {a b} {
+                if {![dict exists $leak v $c $g $i]} { die "leakage: no result for CLK=$c $elits ($log)" }
                 set vg [dict get $leak v $c $g $i]
-                if {![isnum $vg]} { die "leakage: no GCLK voltage for CLK=$c GATE=$g ($log)" }
+                if {![isnum $vg]} { die "leakage: no GCLK voltage for CLK=$c $elits ($log)" }
                 set p 0.0
-                foreach s {vp vb vc vg} {
-                    set cur [dict get $leak i $c $g $i $s]
-                    if {![isnum $cur]} { die "leakage: no current $s$i for CLK=$c GATE=$g" }
-                    set v [switch $s {vp - vb {set vdd} vc {expr {$c * $vdd}} vg {expr {$g * $vdd}}}]
-                    set p [expr {$p - $v * $cur}]
+                set levels [list vsup 1 vpb 1 vclk $c]
+                foreach pin $ens lv $e { lappend levels v[string tolower $pin] $lv }
+                foreach {src lv} $levels {
+                    set cur [dict get $leak i $c $g $i $src]
+                    if {![isnum $cur]} { die "leakage: no current $src$i for CLK=$c $elits" }
+                    set p [expr {$p - $lv * $vdd * $cur}]
                 }
                 set q [expr {$vg > $hi ? 1 : ($vg < $lo ? 0 : -1)}]
-                if {$q < 0} { die "leakage: GCLK at [format %.3f $vg] V (not a rail) for CLK=$c GATE=$g" }
-                if {$p <= 0} { die "leakage: non-positive power [format %.3g $p] W for CLK=$c GATE=$g" }
-                if {!$c && $q} { die "leakage: GCLK high with CLK low (GATE=$g)" }
+                if {$q < 0} { die "leakage: GCLK at [format %.3f $vg] V (not a rail) for CLK=$c $elits" }
+                if {$p <= 0} { die "leakage: non-positive power [format %.3g $p] W for CLK=$c $elits" }
+                if {!$c && $q} { die "leakage: GCLK high with CLK low ($elits)" }
                 dict set lstate $c $g $i [list $q [expr {$p * 1e9}]]
             }
             if {$c} {
                 set qa [lindex [dict get $lstate $c $g a] 0]
                 set qb [lindex [dict get $lstate $c $g b] 0]
-                if {$qa == $qb} { die "leakage: latch not bistable with CLK high, GATE=$g (both states GCLK=$qa)" }
+                if {$qa == $qb} { die "leakage: latch not bistable with CLK high, $elits (both states GCLK=$qa)" }
                 foreach i {a b} {
                     lassign [dict get $lstate $c $g $i] q p
-                    dict set states "CLK&[expr {$g ? {} : {!}}]GATE&[expr {$q ? {} : {!}}]IQ" $p
+                    dict set states "CLK&$elits&[lit IQ $q]" $p
                 }
             } else {
                 # transparent: both instances must agree on one state
                 set pa [lindex [dict get $lstate $c $g a] 1]
                 set pb [lindex [dict get $lstate $c $g b] 1]
                 if {abs($pa - $pb) > 0.05 * max($pa, $pb)} {
-                    die "leakage: CLK low, GATE=$g: instances disagree ([format %.4g $pa] vs [format %.4g $pb] nW)"
+                    die "leakage: CLK low, $elits: instances disagree ([format %.4g $pa] vs [format %.4g $pb] nW)"
                 }
-                dict set states "!CLK&[expr {$g ? {} : {!}}]GATE" [expr {($pa + $pb) / 2}]
+                dict set states "!CLK&$elits" [expr {($pa + $pb) / 2}]
             }
         }
     }
 
     # capacitance (pF): Q from the source, sign: the source sinks -i
-    foreach pin {CLK GATE} {
+    foreach pin [list CLK {*}$ens] {
         if {![dict exists $cap $pin]} { die "no capacitance result for $pin" }
         lassign [dict get $cap $pin] qr qf
         if {![isnum $qr] || ![isnum $qf]} { die "capacitance of $pin not measured" }
@@ -568,22 +616,24 @@ proc char::main {argv} {
     }
 
     # constraints (ns)
+    foreach pin $ens {
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             set rows {}
             foreach sc $cslews {
                 set row {}
                 foreach sg $cslews {
-                    if {![dict exists $cons $kind $edge $sc $sg]} { die "no $kind $edge result at $sc/$sg" }
-                    lassign [dict get $cons $kind $edge $sc $sg] okh okl xh xl
-                    if {$okh != 1} { die "$kind $edge at CLK slew $sc GATE slew $sg: passing end [expr {$xhi*1e9}] ns fails" }
-                    if {$okl != 0} { die "$kind $edge at CLK slew $sc GATE slew $sg: failing end [expr {$xlo*1e9}] ns passes" }
+                    if {![dict exists $cons $pin $kind $edge $sc $sg]} { die "no $pin $kind $edge result at $sc/$sg" }
+                    lassign [dict get $cons $pin $kind $edge $sc $sg] okh okl xh xl
+                    if {$okh != 1} { die "$pin $kind $edge at CLK slew $sc $pin slew $sg: passing end [expr {$xhi*1e9}] ns fails" }
+                    if {$okl != 0} { die "$pin $kind $edge at CLK slew $sc $pin slew $sg: failing end [expr {$xlo*1e9}] ns passes" }
                     lappend row [expr {$xh * 1e9}]
                 }
                 lappend rows $row
             }
-            dict set ctab $kind $edge $rows
+            dict set ctab $pin $kind $edge $rows
         }
+    }
     }
 
     # -- write fragment -------------------------------------------------------
@@ -596,10 +646,11 @@ proc char::main {argv} {
         return [join $o ", \\\n                    "]
     }
     lappend F "  /* $cell at $cornername, characterised by scripts/characterize.tcl"
-    lappend F "     from [file tail $spice] (R+C extraction); ngspice, one session. */"
+    lappend F "     from [file tail $spice] (R+C extraction); ngspice, one session."
+    lappend F "     cell_leakage_power is the mean of the leakage_power states. */"
     lappend F "  cell (\"$cell\") {"
     lappend F "    area : [format %.4f $area];"
-    lappend F "    clock_gating_integrated_cell : \"latch_posedge\";"
+    lappend F "    clock_gating_integrated_cell : \"[expr {$nen > 1 ? {latch_posedge_precontrol} : {latch_posedge}}]\";"
     set sum 0.0
     foreach {w p} $states { set sum [expr {$sum + $p}] }
     lappend F "    cell_leakage_power : [format $fmt [expr {$sum / [dict size $states]}]];"
@@ -618,8 +669,9 @@ proc char::main {argv} {
     lappend F "      related_power_pin : \"VPWR\";" "      related_ground_pin : \"VGND\";"
     lappend F "      capacitance : [format $fmt $c];" "      rise_capacitance : [format $fmt $cr];" "      fall_capacitance : [format $fmt $cf];"
     lappend F "    }"
-    lassign [dict get $pincap GATE] c cr cf
-    lappend F "    pin (\"GATE\") {" "      direction : \"input\";" "      clock_gate_enable_pin : true;"
+    foreach pin $ens {
+    lassign [dict get $pincap $pin] c cr cf
+    lappend F "    pin (\"$pin\") {" "      direction : \"input\";" "      clock_gate_[expr {$pin eq {SCE} ? {test} : {enable}}]_pin : true;"
     lappend F "      related_power_pin : \"VPWR\";" "      related_ground_pin : \"VGND\";"
     lappend F "      capacitance : [format $fmt $c];" "      rise_capacitance : [format $fmt $cr];" "      fall_capacitance : [format $fmt $cf];"
     foreach kind {setup hold} {
@@ -627,12 +679,13 @@ proc char::main {argv} {
         foreach edge {rise fall} {
             lappend F "        ${edge}_constraint (\"constraint_template_3x3\") {"
             lappend F "          index_1 ([fl $cslews]);" "          index_2 ([fl $cslews]);"
-            lappend F "          values ([tbl [dict get $ctab $kind $edge]]);"
+            lappend F "          values ([tbl [dict get $ctab $pin $kind $edge]]);"
             lappend F "        }"
         }
         lappend F "      }"
     }
     lappend F "    }"
+    }
     lappend F "    pin (\"GCLK\") {" "      direction : \"output\";" "      clock_gate_out_pin : true;"
     lappend F "      state_function : \"CLK & IQ\";" "      power_down_function : \"(!VPWR + VGND)\";"
     lappend F "      related_power_pin : \"VPWR\";" "      related_ground_pin : \"VGND\";"
@@ -648,9 +701,15 @@ proc char::main {argv} {
     lappend F "    }"
     lappend F "    pin (\"IQ\") {" "      direction : internal;" "      internal_node : \"IQ\";"
     lappend F "      related_power_pin : \"VPWR\";" "      related_ground_pin : \"VGND\";" "    }"
-    lappend F "    statetable (\"CLK GATE\", \"IQ\") {"
-    lappend F "      table : \"L L : - : L, L H : - : H, H - : - : N\";"
-    lappend F "    }"
+    if {$nen > 1} {
+        # IQ latches GATE | SCE while CLK is low
+        lappend F "    statetable (\"CLK GATE SCE\", \"IQ\") \{"
+        lappend F "      table : \"L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N\";"
+    } else {
+        lappend F "    statetable (\"CLK GATE\", \"IQ\") \{"
+        lappend F "      table : \"L L : - : L, L H : - : H, H - : - : N\";"
+    }
+    lappend F "    \}"
     lappend F "  }"
     set fh [open $frag w]
     puts $fh [join $F \n]

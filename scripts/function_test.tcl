@@ -237,7 +237,7 @@ proc ft::main {argv} {
     lappend D "vclk clk 0 pwl([join $clkp { }])"
     lappend D "vgate gate 0 pwl([join $gatep { }])"
     lappend D "cl gclk 0 $cload"
-    lappend D "x1 [char::portmap $ports {clk gate 0 0 vdd vdd gclk}] $cell"
+    lappend D "x1 [char::portmap $ports {CLK clk GATE gate VGND 0 VNB 0 VPB vdd VPWR vdd GCLK gclk}] $cell"
     lappend D "* noise pulses into the latch node (charge per pulse [format %.2f [expr {$inoise * ($wnoise + $rnoise) * 1e6}]] fC)"
     lappend D "inoise 0 x1.$latch pwl([join $np { }])"
     lappend D ".save v(gclk)"

@@ -56,6 +56,7 @@ lappend H "    temperature : [format %g $temp];"
 lappend H "    voltage : [format %g $vdd];"
 lappend H "  }"
 lappend H "  default_operating_conditions : \"$corner\";"
+lappend H "  /* cell_leakage_power is the mean of the leakage_power states. */"
 foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
     lappend H "  $k : 50;"
 }

@@ -1,8 +1,10 @@
 #!/bin/bash
 # Damage tests: each folder of tests/cases/damage/ damages a copy of the committed cells
-# and Liberty (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits of text views),
-# then runs the named make steps on the copy; every step must fail, with output matching
-# the expected pattern.  A damage that passes a step is a test failure.
+# and Liberty (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits of text views,
+# with $TESTS the tests folder), then runs the named make steps on the copy; every step
+# must fail, with output matching the expected pattern.  A damage that passes a step is a
+# test failure.  Steps that compare with the main build (libcheck: its regenerated
+# Liberty; benchcheck.*: its bench results) build those there first.
 # Usage: tests/damage.sh [CASE...]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -10,6 +12,7 @@ cd "$root"
 cell=sky130_fcg_sc_hd__icgtg_1
 mag_rel=cells/icgtg/$cell.mag
 magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc")
+export TESTS=$root/tests
 cases=("$@"); [ ${#cases[@]} -gt 0 ] || cases=($(ls tests/cases/damage))
 fail=0
 for name in "${cases[@]}"; do
@@ -38,7 +41,11 @@ for name in "${cases[@]}"; do
         || { echo "damage: $name: the main build's regenerated Liberty could not be made"; fail=1; continue; }
       target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" REGEN="$root/build/lib")
     else
-      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" "$d/build/$cell/$step")
+      if [[ $step == benchcheck.* ]]; then
+        make --no-print-directory -C "$root" bench-results > /dev/null 2>&1 \
+          || { echo "damage: $name: the main build's bench results could not be made"; fail=1; continue; }
+      fi
+      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" BENCH="$root/build" "$d/build/$cell/$step")
     fi
     out=$(make --no-print-directory -C "$root" "${target[@]}" 2>&1)
     if [ $? -eq 0 ]; then

@@ -13,7 +13,7 @@ expect_nokit() {  # description, then the command
 }
 expect_nokit "PDK_ROOT unset"        env -u PDK_ROOT "$root/scripts/kit_check.sh"
 expect_nokit "PDK_ROOT missing"      env PDK_ROOT=/nonexistent/pdk "$root/scripts/kit_check.sh"
-expect_nokit "unknown kit gf180mcuD" env PDK=gf180mcuD "$root/scripts/kit_check.sh"
+expect_nokit "unknown kit nokit"      env PDK=nokit "$root/scripts/kit_check.sh"
 expect_nokit "a build step, no kit"  env PDK_ROOT=/nonexistent/pdk make -C "$root" --no-print-directory \
     B=build/tests/nokit build/tests/nokit/sky130_fcg_sc_hd__icgtg_1/lvs.ok
 exit $fail

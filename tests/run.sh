@@ -1,7 +1,8 @@
 #!/bin/bash
 # The project's tests (`make test`; .ci/run calls exactly that), in the mission's order:
 # the kit, the loop's own tests, the central cells' sign-off and the routed block first,
-# then the Liberty arcs, then the damage tests.  Every stage runs; the exit status is 1 if
+# then the Liberty arcs, every Liberty entry against the bench, the study's table (kit
+# gates and ours, each figure simulated twice), then the damage tests.  Every stage runs; the exit status is 1 if
 # any failed.  A missing or unknown kit stops everything with a nokit message.
 set -u
 cd "$(dirname "$0")/.."
@@ -20,10 +21,14 @@ scripts/kit_check.sh || exit 2
 stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
+stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits
+stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
+stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
+stage "comparison table"        make --no-print-directory -k -j"$jobs" compare-check
 stage "damage tests"            tests/damage.sh
 if [ ${#fail[@]} -gt 0 ]; then
   printf 'FAILED: %s\n' "${fail[@]}"; exit 1

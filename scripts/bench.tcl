@@ -1,0 +1,676 @@
+# bench.tcl - the study's bench: one latch-based clock gate on its Magic R+C extraction,
+# measured in ONE ngspice session (models loaded twice: a DC deck, then a transient deck)
+# that this script drives command by command through a pipe (`ngspice -p`). It is
+# written apart from characterize.tcl: its decks, waveforms, measurements and port
+# mapping share no code with it (only tech/corners.tcl and the kit's model path), so a
+# characteriser error shows as a disagreement instead of being committed twice.
+#
+# Usage:
+#   tclsh scripts/bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>
+#
+#   <cell>      subckt name in <rc.spice>; ports by name: CLK GATE [SCE] GCLK VPWR VGND VPB VNB
+#   <corner>    a corner of tech/corners.tcl
+#   -def F      the cell's definition: only def(latch_node) is read (the node the noise
+#               pulse goes into; after R-extraction any piece <node>.t<n>/.n<n> of it)
+#
+# What it measures (conditions stated here are the ones docs/compare.md quotes):
+#   delay    CLK->GCLK cell_rise/cell_fall (50%->50%) and GCLK rise/fall transition
+#            (20-80%) with GATE high, SCE low, at $pts (slew ns, load pF) and CLK->GCLK
+#            delay at slew $sweep_slew against $sweep_loads. Input ramps are linear; a
+#            slew is their 20-80% time.
+#   sense    from the middle point: GCLK follows CLK up and down -> positive_unate.
+#   cap      charge a pin's source delivers over a $cap_slew ns ramp and $cap_win ns of
+#            settling, over VDD: CLK with GATE low and with GATE high (SCE low); GATE and
+#            SCE with CLK low, the other enable low. Rise and fall.
+#   cons     setup/hold of each enable (the other low) against CLK rising, rise and fall,
+#            at $cons_pts (CLK slew, enable slew), load $cons_load pF, by $bisect counted
+#            bisection steps in [$xlo, $xhi] ns after checking both ends. An enable edge
+#            that must let the pulse through passes when GCLK crosses 90% VDD no later
+#            than 1.1 x the settled CLK(50%)->GCLK(90%) time and stays above 90% until CLK
+#            falls; one that must gate it passes when GCLK stays below 10% VDD throughout.
+#            The reported value is the passing end of the bracket.
+#   leak     every input and latch state, from a DC sweep that walks the cell into it:
+#            CLK rises with the enables at the latching value, then the enables move to
+#            their final levels (continuation keeps the latched state; gmin = abstol =
+#            1e-18). Power delivered by VPWR, by VPB, by the input sources (CLK, GATE,
+#            SCE), and their total, in W. States are named as Liberty `when`s, IQ being
+#            the latched GATE | SCE.
+#   energy   per CLK cycle (period $e_period ns, slews $e_slew ns, GCLK into $e_load pF),
+#            third cycle, with GATE high (GCLK toggles) and GATE low (gated): what VPWR
+#            and VPB deliver, and VDD x the charge the CLK source delivers while rising.
+#   glitch   CLK high for $gl_high ns after latching q; GATE (and SCE) toggle with
+#            $e_slew ns slews; GCLK must stay within 10% VDD of q's rail.
+#   noise    for GATE g: the transient starts from the DC state with CLK low (parked),
+#            stays parked $park ns, a charge $qnoise C is injected into the latch node
+#            half-way through the park and again after CLK rose and GATE turned to !g,
+#            each pushing it towards the other rail ($q_edge ps edges, $q_flat ps top).
+#            GCLK must stay low while parked and at g's rail while CLK is high.
+#   qcrit    the smallest charge, injected the same way after CLK rose and GATE turned,
+#            that flips GCLK: $qsteps counted bisection steps in [0, $qmax] C.
+#
+# Writes <out.txt> (one figure per line, SI units) only when every step succeeded; the
+# session log goes to <out.txt minus .txt>.run/bench.log. Exits 1 with a one-line message
+# on a cell that is not a clock gate, an unknown corner, a missing netlist or definition,
+# or any measurement that fails; an existing <out.txt> is then left as it was.
+
+# the corner table and the kit's model path: the only code shared with characterize.tcl
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
+namespace eval bench {
+    variable step       4e-12        ;# transient step and max internal step (s)
+    variable pts        {{0.05 0.005} {0.2 0.02} {1.5 0.1} {0.15 0.008}}
+    variable mid_pt     {0.15 0.008} ;# the timing-sense run
+    variable sweep_slew 0.05
+    variable sweep_loads {0.0005 0.002 0.005 0.01 0.02 0.05 0.1}
+    variable cap_slew   0.05
+    variable cap_win    3.0
+    variable cons_pts   {{0.05 0.05} {0.15 0.15}}
+    variable cons_load  0.008        ;# pF on GCLK in setup/hold trials: the Liberty's (characterize.tcl)
+    variable xlo        -1.5
+    variable xhi        2.0
+    variable bisect     14
+    variable tc         2.5e-9       ;# CLK 50% in a setup/hold trial (s)
+    variable tc_high    2.5e-9       ;# CLK high after its ramp (s)
+    variable e_period   10.0
+    variable e_slew     0.05
+    variable e_load     0.005
+    variable gl_high    6.0
+    variable park       100.0
+    variable qnoise     5e-15
+    variable q_edge     20
+    variable q_flat     100
+    variable qmax       500e-15
+    variable qsteps     16
+    variable chan       ""
+    variable log        ""
+}
+
+proc bench::die {msg} {
+    variable chan
+    if {$chan ne ""} { catch {puts $chan quit; flush $chan}; catch {close $chan} }
+    puts stderr "bench: $msg"
+    exit 1
+}
+
+# ---- inputs ------------------------------------------------------------------------
+
+proc bench::corner {name} {
+    if {[catch {kit::corner $name} c]} { die $c }
+    return $c
+}
+
+proc bench::model_lib {} {
+    if {[catch {kit::model_lib} f]} { die $f }
+    return $f
+}
+
+# The subckt of <cell>: {ports nodes}, continuation lines joined.
+proc bench::read_subckt {spice cell} {
+    set fh [open $spice]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set ports {}
+    set nodes {}
+    set inside 0
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $w 1] eq $cell}]
+            if {$inside} { set ports [lsearch -all -inline -not [lrange $w 2 end] *=*] }
+            continue
+        }
+        if {$head eq ".ends"} { set inside 0; continue }
+        if {!$inside} continue
+        switch -glob -- $head {
+            x* { foreach n [lrange $w 1 4] { dict set nodes $n 1 } }
+            r* - c* { foreach n [lrange $w 1 2] { dict set nodes $n 1 } }
+        }
+    }
+    if {![llength $ports]} { die "no .subckt $cell in $spice" }
+    return [list $ports [dict keys $nodes]]
+}
+
+# One simulator node of a labelled internal net (R-extraction splits it into pieces).
+proc bench::latch_piece {nodes label} {
+    if {$label in $nodes} { return $label }
+    set pieces [lsort -dictionary [lsearch -all -inline -regexp $nodes "^[string map {. \\.} $label]\\.\[nt\]\[0-9\]+\$"]]
+    if {![llength $pieces]} { die "latch node '$label' is not in the netlist" }
+    return [lindex $pieces 0]
+}
+
+proc bench::latch_label {deffile} {
+    if {$deffile eq ""} { die "no definition given (-def <definition.tcl>)" }
+    if {![file readable $deffile]} { die "no definition file $deffile" }
+    set fh [open $deffile]
+    set text [read $fh]
+    close $fh
+    set i [interp create -safe]
+    if {[catch {$i eval $text} err]} { interp delete $i; die "$deffile: $err" }
+    if {[catch {$i eval {set def(latch_node)}} label]} { interp delete $i; die "$deffile sets no def(latch_node)" }
+    interp delete $i
+    return $label
+}
+
+# ---- the ngspice session -----------------------------------------------------------
+
+proc bench::start {dir} {
+    variable chan; variable log
+    file mkdir $dir
+    set log [open [file join $dir bench.log] w]
+    set cwd [pwd]
+    cd $dir
+    set chan [open "|stdbuf -oL -eL ngspice -p -n 2>@1" r+]
+    cd $cwd
+    fconfigure $chan -buffering line
+    send "set num_threads=1"
+}
+
+# Send one command, return its output lines (up to the echoed marker).
+proc bench::send {command} {
+    variable chan; variable log
+    puts $log "> $command"
+    puts $chan $command
+    puts $chan "echo @@bench@@"
+    set out {}
+    while {1} {
+        if {[gets $chan line] < 0} { die "ngspice ended during '$command' (see [file normalize bench.log])" }
+        if {$line eq "@@bench@@"} break
+        lappend out $line
+        puts $log $line
+    }
+    foreach line $out {
+        if {[regexp {Timestep too small|simulation\(s\) aborted|Error: no such vector|singular matrix|Error on line|could not find} $line]} {
+            die "ngspice: '$line' after '$command'"
+        }
+    }
+    return $out
+}
+
+# The value a `meas` or `print` reported for <name>, or "" when it failed.
+proc bench::value {lines name} {
+    foreach line $lines {
+        if {[regexp "^\\s*[string map {( \\( ) \\) [ \\[ ] \\]} $name]\\s*=\\s*(\\S+)" $line -> v] &&
+            [string is double -strict $v]} { return $v }
+    }
+    return ""
+}
+
+proc bench::meas {spec} {
+    set name [lindex $spec 0]
+    return [value [send "meas tran $spec"] $name]
+}
+
+proc bench::must {v what} {
+    if {![string is double -strict $v]} { die "no $what measured" }
+    return $v
+}
+
+# A PWL source: list of {t v} pairs (s, V) -> alter command.
+proc bench::pwl {src pairs} {
+    set flat {}
+    foreach {t v} $pairs { lappend flat [format %.6g $t] [format %.6g $v] }
+    send "alter @$src\[pwl\] = \[ [join $flat] \]"
+}
+
+proc bench::level {src v} { pwl $src [list 0 $v 1 $v] }
+
+proc bench::tran {tstop {tmax ""}} {
+    variable step
+    if {$tmax eq ""} { set tmax $step }
+    send "destroy all"
+    send "tran $step $tstop 0 $tmax"
+}
+
+# Full ramp time (s) for a 20-80% slew in ns.
+proc bench::ramp {slew} { expr {$slew * 1e-9 / 0.6} }
+
+# ---- measurements --------------------------------------------------------------------
+
+# Every input and latch state: returns a list of {when pvpwr pvpb pin ptotal}.
+proc bench::leakage {vdd enables} {
+    set states {}
+    set n [llength $enables]
+    for {set clk 0} {$clk < 2} {incr clk} {
+        for {set code 0} {$code < (1 << $n)} {incr code} {
+            set final {}
+            for {set k 0} {$k < $n} {incr k} { lappend final [expr {($code >> ($n - 1 - $k)) & 1}] }
+            foreach q [expr {$clk ? {0 1} : {-}}] {
+                # latching levels: GATE = q, SCE = 0 (CLK low: the final levels themselves)
+                set params [list c=$clk]
+                foreach e $enables f $final {
+                    set a [expr {$q eq "-" ? $f : ($e eq "GATE" ? $q : 0)}]
+                    lappend params a_[string tolower $e]=$a f_[string tolower $e]=$f
+                }
+                foreach p $params { send "alterparam $p" }
+                send "reset"
+                send "option gmin=1e-18 abstol=1e-18"
+                send "destroy all"
+                send "dc vs 0 2 0.02"
+                send "let lastp = length(v(s)) - 1"
+                set got {}
+                foreach vec [list v(gclk) i(vpwr) i(vpb) i(vmclk) {*}[lmap e $enables {string cat "i(vm" [string tolower $e] ")"}]] {
+                    set v [value [send "print $vec\[lastp\]"] "$vec\[lastp\]"]
+                    if {$v eq ""} { die "leakage: no $vec in state CLK=$clk $enables=$final q=$q" }
+                    dict set got $vec $v
+                }
+                set gclk [dict get $got v(gclk)]
+                set want [expr {$clk && $q eq "1"}]
+                if {abs($gclk - $want * $vdd) > 0.1 * $vdd} {
+                    die "leakage: GCLK at [format %.3f $gclk] V in state CLK=$clk $enables=$final latched=$q (latch did not hold)"
+                }
+                set pvpwr [expr {-$vdd * [dict get $got i(vpwr)]}]
+                set pvpb  [expr {-$vdd * [dict get $got i(vpb)]}]
+                set pin   [expr {$clk * $vdd * [dict get $got i(vmclk)]}]
+                foreach e $enables f $final {
+                    set pin [expr {$pin + $f * $vdd * [dict get $got i(vm[string tolower $e])]}]
+                }
+                set when [expr {$clk ? "CLK" : "!CLK"}]
+                foreach e $enables f $final { append when & [expr {$f ? "" : "!"}] $e }
+                if {$q ne "-"} { append when & [expr {$q ? "" : "!"}] IQ }
+                lappend states [list $when $pvpwr $pvpb $pin [expr {$pvpwr + $pvpb + $pin}]]
+            }
+        }
+    }
+    return $states
+}
+
+# CLK pulse at slew s (ns) into load c (pF), GATE high: {rise fall rtr ftr v_before v_high v_after}.
+proc bench::delay_run {vdd slew load} {
+    set r [ramp $slew]
+    set t0 0.3e-9
+    set width [expr {$r + 4e-9}]
+    set tf [expr {$t0 + $r + $width}]
+    set tstop [expr {$tf + $r + 4e-9}]
+    send "alter cl = [expr {$load * 1e-12}]"
+    pwl vclk [list 0 0 $t0 0 [expr {$t0 + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 $tstop 0]
+    tran $tstop
+    set h [expr {$vdd / 2}]
+    set out {}
+    lappend out [meas "cr trig v(clk) val=$h rise=1 targ v(gclk) val=$h rise=1"]
+    lappend out [meas "cf trig v(clk) val=$h fall=1 targ v(gclk) val=$h fall=1"]
+    lappend out [meas "rt trig v(gclk) val=[expr {0.2 * $vdd}] rise=1 targ v(gclk) val=[expr {0.8 * $vdd}] rise=1"]
+    lappend out [meas "ft trig v(gclk) val=[expr {0.8 * $vdd}] fall=1 targ v(gclk) val=[expr {0.2 * $vdd}] fall=1"]
+    lappend out [meas "vb find v(gclk) at=[expr {$t0 * 0.5}]"]
+    lappend out [meas "vh find v(gclk) at=[expr {$tf - 0.1e-9}]"]
+    lappend out [meas "va find v(gclk) at=[expr {$tstop - 0.1e-9}]"]
+    return $out
+}
+
+# Charge of a pin's source over a rise and a fall: {Crise Cfall} (F).
+proc bench::pin_cap {vdd src} {
+    variable cap_slew; variable cap_win
+    set r [ramp $cap_slew]
+    set t1 0.5e-9
+    set t2 [expr {$t1 + $r + $cap_win * 1e-9}]
+    set tstop [expr {$t2 + $r + $cap_win * 1e-9}]
+    pwl $src [list 0 0 $t1 0 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}] 0 $tstop 0]
+    tran $tstop
+    set qr [must [meas "qr integ i($src) from=[expr {$t1 - 0.1e-9}] to=[expr {$t2 - 0.1e-9}]"] "charge of $src"]
+    set qf [must [meas "qf integ i($src) from=[expr {$t2 - 0.1e-9}] to=$tstop"] "charge of $src"]
+    # the source delivers -i: rising it gives charge (qr < 0), falling it takes it back
+    return [list [expr {-$qr / $vdd}] [expr {$qf / $vdd}]]
+}
+
+# One setup/hold trial. pin: enable source; kind setup|hold; edge rise|fall of the enable;
+# x (ns): setup -> edge x before CLK, hold -> x after. Returns 1 on pass.
+proc bench::cons_trial {vdd src kind edge sc sp x bound} {
+    variable tc; variable tc_high
+    set rc [ramp $sc]
+    set rp [ramp $sp]
+    set tcfall [expr {$tc + $rc / 2 + $tc_high}]
+    set tstop [expr {$tcfall + $rc + 0.3e-9}]
+    set tp [expr {$kind eq "setup" ? $tc - $x * 1e-9 : $tc + $x * 1e-9}]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] p0 p1
+    pwl $src [list 0 $p0 [expr {$tp - $rp / 2}] $p0 [expr {$tp + $rp / 2}] $p1 [expr {$tstop + 1e-9}] $p1]
+    tran $tstop
+    set through [expr {($kind eq "setup") == ($edge eq "rise")}]
+    if {$through} {
+        set tx [meas "tx when v(gclk)=[expr {0.9 * $vdd}] rise=1"]
+        if {$tx eq "" || $tx > $tc + $bound} { return 0 }
+        set vmin [must [meas "vmin min v(gclk) from=$tx to=[expr {$tcfall + $rc / 2}]"] "GCLK minimum"]
+        return [expr {$vmin >= 0.9 * $vdd}]
+    }
+    set vmax [must [meas "vmax max v(gclk) from=0 to=$tstop"] "GCLK maximum"]
+    return [expr {$vmax < 0.1 * $vdd}]
+}
+
+proc bench::cons_clock {vdd sc} {
+    variable tc; variable tc_high
+    set rc [ramp $sc]
+    set tcfall [expr {$tc + $rc / 2 + $tc_high}]
+    set tstop [expr {$tcfall + $rc + 0.3e-9}]
+    pwl vclk [list 0 0 [expr {$tc - $rc / 2}] 0 [expr {$tc + $rc / 2}] $vdd $tcfall $vdd [expr {$tcfall + $rc}] 0 [expr {$tstop + 1e-9}] 0]
+    return $tstop
+}
+
+# Setup and hold of one enable at one point: dict {setup rise} ns ...
+proc bench::constraints {vdd pin others sc sp} {
+    variable xlo; variable xhi; variable bisect; variable cons_load; variable tc
+    set src v[string tolower $pin]
+    foreach o $others { level v[string tolower $o] 0 }
+    send "alter cl = [expr {$cons_load * 1e-12}]"
+    set tstop [cons_clock $vdd $sc]
+    # settled: the enable rose $xhi ns before CLK
+    set rp [ramp $sp]
+    set te [expr {$tc - $xhi * 1e-9}]
+    pwl $src [list 0 0 [expr {$te - $rp / 2}] 0 [expr {$te + $rp / 2}] $vdd 1 $vdd]
+    tran $tstop
+    set tn [meas "tn when v(gclk)=[expr {0.9 * $vdd}] rise=1"]
+    if {$tn eq ""} { die "$pin at $sc/$sp: GCLK does not pulse with $pin settled high" }
+    set bound [expr {1.1 * ($tn - $tc)}]
+    set res {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set pass_end $xhi
+            set fail_end $xlo
+            if {![cons_trial $vdd $src $kind $edge $sc $sp $pass_end $bound]} {
+                die "$pin $kind $edge at $sc/$sp: the passing end $pass_end ns fails"
+            }
+            if {[cons_trial $vdd $src $kind $edge $sc $sp $fail_end $bound]} {
+                die "$pin $kind $edge at $sc/$sp: the failing end $fail_end ns passes"
+            }
+            for {set i 0} {$i < $bisect} {incr i} {
+                set x [expr {($pass_end + $fail_end) / 2.0}]
+                if {[cons_trial $vdd $src $kind $edge $sc $sp $x $bound]} { set pass_end $x } else { set fail_end $x }
+            }
+            dict set res $kind $edge [expr {$pass_end * 1e-9}]
+        }
+    }
+    return $res
+}
+
+# Energy per cycle over the third cycle: {supply clk} (J).
+proc bench::energy {vdd gate enables} {
+    variable e_period; variable e_slew; variable e_load
+    set r [ramp $e_slew]
+    set T [expr {$e_period * 1e-9}]
+    send "alter cl = [expr {$e_load * 1e-12}]"
+    foreach e $enables { level v[string tolower $e] [expr {$e eq "GATE" ? $gate * $vdd : 0}] }
+    set pairs {0 0}
+    for {set k 0} {$k < 3} {incr k} {
+        set tr [expr {1e-9 + $k * $T}]
+        set tf [expr {$tr + $T / 2}]
+        lappend pairs $tr 0 [expr {$tr + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0
+    }
+    set tstop [expr {1e-9 + 3 * $T}]
+    lappend pairs [expr {$tstop + 1e-9}] 0
+    pwl vclk $pairs
+    tran $tstop
+    set a [expr {1e-9 + 2 * $T - 0.5e-9}]
+    set b [expr {$a + $T}]
+    set qp [must [meas "qp integ i(vpwr) from=$a to=$b"] "VPWR charge"]
+    set qb [must [meas "qb integ i(vpb) from=$a to=$b"] "VPB charge"]
+    set qc [must [meas "qc integ i(vclk) from=$a to=[expr {$a + $T / 2}]"] "CLK charge"]
+    return [list [expr {-$vdd * ($qp + $qb)}] [expr {-$vdd * $qc}]]
+}
+
+# GATE (and SCE) toggling while CLK is high with q latched: {pass worst_deviation_V}.
+proc bench::glitch {vdd q enables} {
+    variable e_slew; variable gl_high
+    set r [ramp $e_slew]
+    set tr 1e-9
+    set tf [expr {$tr + $r + $gl_high * 1e-9}]
+    set tstop [expr {$tf + $r + 0.5e-9}]
+    pwl vclk [list 0 0 $tr 0 [expr {$tr + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 [expr {$tstop + 1e-9}] 0]
+    send "alter cl = 5e-15"
+    foreach e $enables {
+        set v0 [expr {$e eq "GATE" ? $q : 0}]
+        set pairs [list 0 [expr {$v0 * $vdd}]]
+        set v $v0
+        # toggles every 1 ns from CLK + 1 ns (SCE 0.5 ns later)
+        set off [expr {$e eq "GATE" ? 0 : 0.5e-9}]
+        for {set t [expr {$tr + 1e-9 + $off}]} {$t < $tf - 0.5e-9} {set t [expr {$t + 1e-9}]} {
+            lappend pairs $t [expr {$v * $vdd}]
+            set v [expr {1 - $v}]
+            lappend pairs [expr {$t + $r}] [expr {$v * $vdd}]
+        }
+        lappend pairs [expr {$tstop + 1e-9}] [expr {$v * $vdd}]
+        pwl v[string tolower $e] $pairs
+    }
+    tran $tstop
+    if {$q} {
+        set v [must [meas "gmin min v(gclk) from=[expr {$tr + 1e-9}] to=$tf"] "GCLK minimum"]
+        return [list [expr {$v >= 0.9 * $vdd}] [expr {$vdd - $v}]]
+    }
+    set v [must [meas "gmax max v(gclk) from=0 to=$tstop"] "GCLK maximum"]
+    return [list [expr {$v < 0.1 * $vdd}] $v]
+}
+
+# The latch node's level with CLK low and GATE = g (SCE low): sign of a flipping pulse.
+proc bench::flip_sign {vdd latch g enables} {
+    level vclk 0
+    foreach e $enables { level v[string tolower $e] [expr {$e eq "GATE" ? $g * $vdd : 0}] }
+    level iinj 0
+    send "destroy all"
+    send "op"
+    set v [must [value [send "print v(x1.$latch)"] "v(x1.$latch)"] "latch node voltage"]
+    # push it towards the other rail
+    return [expr {$v > $vdd / 2 ? -1 : 1}]
+}
+
+# A charge pulse at t (s) of q (C) with sign: PWL pairs.
+proc bench::pulse_pairs {t q sign} {
+    variable q_edge; variable q_flat
+    set e [expr {$q_edge * 1e-12}]
+    set f [expr {$q_flat * 1e-12}]
+    set i [expr {$sign * $q / ($f + $e)}]
+    return [list $t 0 [expr {$t + $e}] $i [expr {$t + $e + $f}] $i [expr {$t + 2 * $e + $f}] 0]
+}
+
+# Park (CLK low from the DC state for tpark ns), then CLK rises and GATE turns to !g;
+# charges qpark (during the park, may be 0) and qhold (after GATE turned).
+# Returns {pass deviation_V}.
+proc bench::noise_run {vdd latch g sign enables tpark qpark qhold tmax} {
+    variable e_slew
+    set r [ramp $e_slew]
+    set tr [expr {$tpark * 1e-9}]
+    set tg [expr {$tr + 0.5e-9}]
+    set tq [expr {$tr + 1.5e-9}]
+    set tf [expr {$tr + 4e-9}]
+    set tstop [expr {$tf + $r + 0.5e-9}]
+    pwl vclk [list 0 0 $tr 0 [expr {$tr + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 [expr {$tstop + 1e-9}] 0]
+    foreach e $enables {
+        if {$e eq "GATE"} {
+            pwl vgate [list 0 [expr {$g * $vdd}] $tg [expr {$g * $vdd}] [expr {$tg + $r}] [expr {(1 - $g) * $vdd}] [expr {$tstop + 1e-9}] [expr {(1 - $g) * $vdd}]]
+        } else {
+            level v[string tolower $e] 0
+        }
+    }
+    set pairs {0 0}
+    if {$qpark > 0} { lappend pairs {*}[pulse_pairs [expr {$tr / 2}] $qpark $sign] }
+    if {$qhold > 0} { lappend pairs {*}[pulse_pairs $tq $qhold $sign] }
+    lappend pairs [expr {$tstop + 1e-9}] 0
+    pwl iinj $pairs
+    send "alter cl = 5e-15"
+    tran $tstop $tmax
+    set parked [must [meas "pk max v(gclk) from=0 to=$tr"] "GCLK while parked"]
+    set ok [expr {$parked < 0.1 * $vdd}]
+    set dev $parked
+    if {$g} {
+        set v [must [meas "hi min v(gclk) from=[expr {$tr + 1e-9}] to=$tf"] "GCLK minimum"]
+        set ok [expr {$ok && $v >= 0.9 * $vdd}]
+        set dev [expr {max($dev, $vdd - $v)}]
+    } else {
+        set v [must [meas "lo max v(gclk) from=$tr to=$tstop"] "GCLK maximum"]
+        set ok [expr {$ok && $v < 0.1 * $vdd}]
+        set dev [expr {max($dev, $v)}]
+    }
+    return [list $ok $dev]
+}
+
+proc bench::qcrit {vdd latch g sign enables} {
+    variable qmax; variable qsteps; variable step
+    set short 0.5
+    lassign [noise_run $vdd $latch $g $sign $enables $short 0 0 $step] ok
+    if {!$ok} { die "noise: GCLK wrong without any charge (GATE $g)" }
+    lassign [noise_run $vdd $latch $g $sign $enables $short 0 $qmax $step] ok
+    if {$ok} { return [list 0 $qmax] }
+    set lo 0.0
+    set hi $qmax
+    for {set i 0} {$i < $qsteps} {incr i} {
+        set q [expr {($lo + $hi) / 2}]
+        lassign [noise_run $vdd $latch $g $sign $enables $short 0 $q $step] ok
+        if {$ok} { set lo $q } else { set hi $q }
+    }
+    return [list 1 $hi]
+}
+
+# ---- main ----------------------------------------------------------------------------
+
+proc bench::main {argv} {
+    variable pts; variable mid_pt; variable sweep_slew; variable sweep_loads; variable cons_pts
+    variable park; variable qnoise; variable step
+    set deffile ""
+    set pos {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        if {[lindex $argv $i] eq "-def"} { set deffile [lindex $argv [incr i]] } else { lappend pos [lindex $argv $i] }
+    }
+    if {[llength $pos] != 4} { die "usage: tclsh bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>" }
+    lassign $pos cell cname spice out
+    lassign [corner $cname] section temp vdd
+    set models [model_lib]
+    if {![file readable $spice]} { die "no netlist $spice" }
+    lassign [read_subckt $spice $cell] ports nodes
+    foreach need {CLK GATE GCLK} {
+        if {$need ni $ports} { die "$cell has no $need port: not a clock gate (ports: $ports)" }
+    }
+    foreach p $ports {
+        if {$p ni {CLK GATE SCE GCLK VPWR VGND VPB VNB}} { die "$cell has a port $p that a clock gate does not have" }
+    }
+    foreach p {VPWR VGND VPB VNB} {
+        if {$p ni $ports} { die "$cell has no $p port" }
+    }
+    set enables [expr {"SCE" in $ports ? {GATE SCE} : {GATE}}]
+    set latch [string tolower [latch_piece $nodes [latch_label $deffile]]]
+    set net {CLK clk GATE gate SCE sce GCLK gclk VPWR vpwr VGND 0 VPB vpb VNB 0}
+    set inst "x1 [lmap p $ports {dict get $net $p}] $cell"
+    set spice [file normalize $spice]
+    set t0 [clock milliseconds]
+    set run [file normalize [file rootname $out].run]
+    file delete -force $run
+    start $run
+
+    # -- leakage: DC deck with behavioural drivers walked by vs ----------------------
+    set D [list "* bench DC deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp"]
+    lappend D ".param vdd=$vdd c=0" "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vs s 0 0"
+    lappend D "bclk clkd 0 v = {vdd*c}*min(max(v(s),0),1)" "vmclk clkd clk 0"
+    foreach e $enables {
+        set l [string tolower $e]
+        lappend D ".param a_$l=0 f_$l=0"
+        lappend D "b$l ${l}d 0 v = {vdd}*({a_$l} + ({f_$l}-{a_$l})*min(max(v(s)-1,0),1))" "vm$l ${l}d $l 0"
+    }
+    lappend D "cl gclk 0 5f" $inst ".end"
+    set fh [open [file join $run dc.sp] w]; puts $fh [join $D \n]; close $fh
+    send "source [file join $run dc.sp]"
+    set leak [leakage $vdd $enables]
+    send "remcirc"
+
+    # -- transients: PWL drivers ---------------------------------------------------------
+    set D [list "* bench transient deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp"]
+    lappend D "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vclk clk 0 pwl(0 0 1 0)"
+    foreach e $enables { lappend D "v[string tolower $e] [string tolower $e] 0 pwl(0 0 1 0)" }
+    lappend D "cl gclk 0 5f" "iinj 0 x1.$latch pwl(0 0 1 0)" $inst ".end"
+    set fh [open [file join $run tran.sp] w]; puts $fh [join $D \n]; close $fh
+    send "source [file join $run tran.sp]"
+    send "option noinit"
+
+    set R {}
+    lappend R "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch"
+    foreach l $leak { lappend R "leak [join $l]" }
+
+    # delay points and the load sweep: GATE high, SCE low
+    level vgate $vdd
+    if {"SCE" in $enables} { level vsce 0 }
+    set runs $pts
+    foreach c $sweep_loads {
+        if {[list $sweep_slew $c] ni $runs} { lappend runs [list $sweep_slew $c] }
+    }
+    foreach p $runs {
+        lassign $p s c
+        lassign [delay_run $vdd $s $c] cr cf rt ft vb vh va
+        foreach v [list $cr $cf $rt $ft] n {cell_rise cell_fall rise_transition fall_transition} {
+            must $v "$n at $s ns / $c pF"
+        }
+        lappend R "delay $s $c $cr $cf $rt $ft"
+        if {$p eq $mid_pt} {
+            foreach v [list $vb $vh $va] { must $v "GCLK level" }
+            set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
+            if {$vb < $lo && $vh > $hi && $va < $lo} {
+                set sense positive_unate
+            } elseif {$vb > $hi && $vh < $lo && $va > $hi} {
+                set sense negative_unate
+            } else {
+                set sense non_unate
+            }
+            lappend R "sense $sense"
+        }
+    }
+
+    # pin capacitance
+    level vclk 0
+    foreach g {0 1} {
+        level vgate [expr {$g * $vdd}]
+        lassign [pin_cap $vdd vclk] cr cf
+        lappend R "cap CLK GATE$g $cr $cf"
+    }
+    foreach e $enables {
+        level vclk 0
+        foreach o $enables { level v[string tolower $o] 0 }
+        lassign [pin_cap $vdd v[string tolower $e]] cr cf
+        lappend R "cap $e - $cr $cf"
+    }
+
+    # setup and hold
+    foreach e $enables {
+        set others [lsearch -all -inline -not $enables $e]
+        foreach p $cons_pts {
+            lassign $p sc sp
+            set res [constraints $vdd $e $others $sc $sp]
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    lappend R "cons $e $kind $edge $sc $sp [dict get $res $kind $edge]"
+                }
+            }
+        }
+    }
+
+    # energy per cycle
+    foreach g {1 0} name {enabled gated} {
+        lassign [energy $vdd $g $enables] es ec
+        lappend R "energy $name $es $ec"
+    }
+
+    # glitch-free GCLK
+    foreach q {0 1} {
+        lassign [glitch $vdd $q $enables] ok dev
+        lappend R "glitch $q [expr {$ok ? {pass} : {fail}}] $dev"
+    }
+
+    # noise: the stated charge through a park, and the critical charge
+    foreach g {0 1} {
+        set sign [flip_sign $vdd $latch $g $enables]
+        lassign [noise_run $vdd $latch $g $sign $enables $park $qnoise $qnoise 20e-12] ok dev
+        lappend R "noise $g $park $qnoise [expr {$ok ? {pass} : {fail}}] $dev"
+        lassign [qcrit $vdd $latch $g $sign $enables] flips q
+        lappend R "qcrit $g [expr {$flips ? {} : {>}}]$q"
+    }
+
+    variable chan
+    puts $chan quit
+    flush $chan
+    catch {close $chan}
+    set chan ""
+    set tmp $out.tmp
+    set fh [open $tmp w]
+    puts $fh "# bench.tcl: $cell at $cname on [file tail $spice]; SI units (s, F, W, J, C, V)"
+    puts $fh [join $R \n]
+    close $fh
+    file rename -force $tmp $out
+    puts "bench: $cell $cname: [llength $R] figures in $out ([expr {([clock milliseconds] - $t0) / 1000}] s)"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    bench::main $argv
+}

@@ -1,0 +1,366 @@
+# compare.tcl - the study's table: every gate on the one bench, side by side.
+#
+# Usage:
+#   tclsh scripts/compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...
+#
+# Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl) for every cell and corner,
+# the area of each cell from the first LEF that holds its MACRO, and writes into <outdir>:
+#   compare.md            a section per corner: a column per cell, each figure, every
+#                         cell's ratio to the first cell (the kit's dlclkp_1); the leakage
+#                         of every state split into VPWR, VPB and the inputs; and for each
+#                         of this library's gates which of the user's criteria it meets
+#                         against the kit gate of its kind (dlclkp_1, or sdlclkp_1 for a
+#                         gate with SCE)
+#   parked_leakage.png    worst parked leakage per corner and cell (bars, log scale)
+#   delay_vs_load.png     CLK->GCLK delay against GCLK load at 0.05 ns CLK slew
+# Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
+# that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
+# (scripts/compare_check.tcl compares them with those limits).
+# Exits 1 with a one-line message when a bench file or an area is missing.
+
+proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
+
+if {[llength $argv] < 5} { cmp_die {usage: tclsh compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...} }
+lassign $argv build outdir cells corners
+set lefs [lrange $argv 4 end]
+set ref [lindex $cells 0]
+set kit_scan sky130_fd_sc_hd__sdlclkp_1
+set kitcells [lsearch -all -inline -glob $cells sky130_fd_sc_hd__*]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set corner_table [apply {{f} { set corners {}; source $f; return $corners }} [file join $root tech corners.tcl]]
+foreach k $corners {
+    if {![dict exists $corner_table $k]} { cmp_die "unknown corner '$k'" }
+}
+
+# ---- read ----------------------------------------------------------------------------
+proc read_bench {f} {
+    if {![file readable $f]} { cmp_die "no bench results $f (run the bench)" }
+    set fh [open $f]
+    set d {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set k [lindex $line 0]
+        switch -- $k {
+            leak   { dict set d leak [lindex $line 1] [lrange $line 2 5] }
+            delay  { dict set d delay [lrange $line 1 2] [lrange $line 3 6] }
+            cap    { dict set d cap [lindex $line 1] [lindex $line 2] [lrange $line 3 4] }
+            cons   { dict set d cons [lindex $line 1] [lindex $line 2] [lindex $line 3] [lrange $line 4 5] [lindex $line 6] }
+            energy { dict set d energy [lindex $line 1] [lrange $line 2 3] }
+            glitch { dict set d glitch [lindex $line 1] [lindex $line 2] }
+            noise  { dict set d noise [lindex $line 1] [lrange $line 2 4] }
+            qcrit  { dict set d qcrit [lindex $line 1] [lindex $line 2] }
+            default { dict set d $k [lrange $line 1 end] }
+        }
+    }
+    close $fh
+    return $d
+}
+
+proc lef_area {lefs cell} {
+    foreach lef $lefs {
+        if {![file readable $lef]} { cmp_die "no LEF $lef" }
+        set fh [open $lef]; set t [read $fh]; close $fh
+        set in 0
+        foreach line [split $t \n] {
+            if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
+            if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { return [expr {$w * $h}] }
+        }
+    }
+    cmp_die "no LEF gives the SIZE of $cell"
+}
+
+set data {}
+foreach c $cells {
+    dict set area $c [lef_area $lefs $c]
+    foreach k $corners { dict set data $c $k [read_bench [file join $build $c bench.$k.txt]] }
+}
+
+# ---- formatting ----------------------------------------------------------------------
+proc sig {x} {
+    if {$x == 0} { return 0 }
+    set e [expr {int(floor(log10(abs($x))))}]
+    set d [expr {max(0, 3 - $e)}]
+    return [format "%.${d}f" $x]
+}
+proc ps {x} { format %.1f [expr {$x * 1e12}] }
+# three decimals, and no "-0.000" for what is numerical noise
+proc fixed3 {x} {
+    if {abs($x) < 0.0005} { return 0.000 }
+    return [format %.3f $x]
+}
+# (no `expr {c ? a : b}` for formatted figures below: expr would turn "12.40" into 12.4)
+proc ratio {x r} {
+    if {$r == 0 || ![string is double -strict $r]} { return "" }
+    return " ([sig [expr {double($x) / $r}]]x)"
+}
+proc short {cell} { regsub {^sky130_f[a-z]+_sc_hd__} $cell {} s; return $s }
+# a state's row name: a scan gate's states with SCE low are named as the plain gate's
+proc rowname {when} { string map {&!SCE ""} $when }
+proc has_sce {d} { expr {[dict exists $d cap SCE]} }
+
+# One table row: a label and a value per cell ("" = n/a); with ratio on, every value but
+# the first gets its ratio to the first.
+proc row {label vals {ratio_on 1}} {
+    set refval [lindex $vals 0]
+    set out "| $label |"
+    set first 1
+    foreach v $vals {
+        if {$v eq ""} {
+            append out " n/a |"
+        } elseif {$first || !$ratio_on || ![string is double -strict $refval]} {
+            append out " $v |"
+        } else {
+            append out " $v[ratio $v $refval] |"
+        }
+        set first 0
+    }
+    return $out
+}
+proc leak_of {d r} {
+    foreach {w v} [dict get $d leak] { if {[rowname $w] eq $r} { return $v } }
+    return ""
+}
+proc worst_parked {d} {
+    set m 0
+    foreach {w v} [dict get $d leak] { if {[string match !CLK* $w]} { set m [expr {max($m, [lindex $v 3])}] } }
+    return $m
+}
+
+# ---- the table -----------------------------------------------------------------------
+set M {}
+lappend M "# The study's table: latch-based clock gates on one extracted bench"
+lappend M ""
+lappend M "Written by \`make compare\` (scripts/compare.tcl) from scripts/bench.tcl runs on the Magic"
+lappend M "R+C extraction of each gate: the kit's [join [lmap c $kitcells {string cat `[short $c]`}] { and }]"
+lappend M "(extracted from the kit's \`.mag\` into \`build/\`) and this library's gates. Every figure is also"
+lappend M "produced by scripts/characterize.tcl on the same extraction and checked against the bench"
+lappend M "(\`make compare-check\`). Ratios in brackets are to \`[short $ref]\`."
+lappend M ""
+lappend M "Conditions: delays 50%->50% and transitions 20-80% with GATE high (SCE low); setup and"
+lappend M "hold against CLK rising, at CLK slew / GATE slew 0.05/0.05 ns and 0.15/0.15 ns, 8 fF on"
+lappend M "GCLK, passing when GCLK reaches 90% VDD within 1.1x its settled delay (or, for an edge"
+lappend M "that must gate, stays below 10%); leakage from settled DC states (gmin 1e-18), total of"
+lappend M "what VPWR, VPB and the inputs deliver; parked means CLK low; energy per 10 ns CLK cycle"
+lappend M "(0.05 ns slews, 5 fF on GCLK) over the third cycle, supply = VPWR + VPB, CLK = VDD x the"
+lappend M "charge the CLK source delivers; critical charge: the least charge (120 ps pulse) into the"
+lappend M "latch node, with CLK high and GATE turned against the latched value, that flips GCLK;"
+lappend M "the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC"
+lappend M "state) and again after CLK rose."
+
+foreach k $corners {
+    lassign [dict get $corner_table $k] sect temp vdd
+    lappend M "" "## $k ($sect models, $temp C, $vdd V)" ""
+    set head "| figure |"
+    set rule "|---|"
+    foreach c $cells { append head " `[short $c]` |"; append rule "---|" }
+    lappend M $head $rule
+    set vals {}
+    foreach c $cells { lappend vals [sig [dict get $area $c]] }
+    lappend M [row "area (um2)" $vals]
+
+    # leakage rows: the union of the states, parked first
+    set states {}
+    foreach c $cells {
+        foreach w [dict keys [dict get $data $c $k leak]] {
+            set r [rowname $w]
+            if {$r ni $states} { lappend states $r }
+        }
+    }
+    set parked [lsearch -all -inline -glob $states !CLK*]
+    set high [lsearch -all -inline -glob $states CLK*]
+    set vals [lmap c $cells {sig [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]
+    lappend M [row "parked leakage, worst state (pW)" $vals]
+    foreach r [concat $parked $high] {
+        set vals {}
+        foreach c $cells {
+            set v [leak_of [dict get $data $c $k] $r]
+            if {$v eq ""} { lappend vals "" } else { lappend vals [sig [expr {[lindex $v 3] * 1e12}]] }
+        }
+        set label [expr {[string match !CLK* $r] ? "parked leakage $r (pW)" : "leakage $r (pW)"}]
+        lappend M [row $label $vals]
+    }
+
+    # delays at the two judged points
+    foreach p {{0.05 0.005} {0.2 0.02}} {
+        lassign $p s c
+        foreach n {cell_rise cell_fall rise_transition fall_transition} j {0 1 2 3} {
+            set vals [lmap cl $cells {ps [lindex [dict get $data $cl $k delay $p] $j]}]
+            set label [dict get {cell_rise "CLK->GCLK rise" cell_fall "CLK->GCLK fall" rise_transition "GCLK rise transition" fall_transition "GCLK fall transition"} $n]
+            lappend M [row "$label, $s ns / [expr {round($c * 1000)}] fF (ps)" $vals]
+        }
+    }
+    # setup and hold
+    foreach pin {GATE SCE} {
+        foreach p {{0.05 0.05} {0.15 0.15}} {
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set vals {}
+                    foreach cl $cells {
+                        set d [dict get $data $cl $k]
+                        if {[dict exists $d cons $pin $kind $edge $p]} {
+                            lappend vals [ps [dict get $d cons $pin $kind $edge $p]]
+                        } else {
+                            lappend vals ""
+                        }
+                    }
+                    if {[join $vals ""] eq ""} continue
+                    lappend M [row "$pin $kind ($edge), [join $p /] ns (ps)" $vals 0]
+                }
+            }
+        }
+    }
+    # capacitance
+    foreach {pin cond label} {CLK GATE0 "CLK capacitance, GATE low" CLK GATE1 "CLK capacitance, GATE high" GATE - "GATE capacitance" SCE - "SCE capacitance"} {
+        set vals {}
+        foreach cl $cells {
+            set d [dict get $data $cl $k]
+            if {[dict exists $d cap $pin $cond]} {
+                lassign [dict get $d cap $pin $cond] r f
+                lappend vals [sig [expr {($r + $f) / 2 * 1e15}]]
+            } else { lappend vals "" }
+        }
+        if {[join $vals ""] eq ""} continue
+        lappend M [row "$label (fF, mean of rise and fall)" $vals]
+    }
+    # energy
+    foreach mode {enabled gated} {
+        foreach j {0 1} what {"supply" "CLK driver"} {
+            set vals [lmap cl $cells {sig [expr {[lindex [dict get $data $cl $k energy $mode] $j] * 1e15}]}]
+            lappend M [row "energy per cycle, GATE [expr {$mode eq {enabled} ? {high} : {low}}], $what (fJ)" $vals]
+        }
+    }
+    # noise
+    foreach g {0 1} {
+        set vals {}
+        foreach cl $cells {
+            set q [dict get $data $cl $k qcrit $g]
+            if {[string index $q 0] eq ">"} {
+                lappend vals "> [sig [expr {[string range $q 1 end] * 1e15}]]"
+            } else {
+                lappend vals [sig [expr {$q * 1e15}]]
+            }
+        }
+        lappend M [row "critical charge, GATE [expr {$g ? {high} : {low}}] latched (fC)" $vals]
+    }
+    foreach g {0 1} {
+        set vals [lmap cl $cells {expr {[lindex [dict get $data $cl $k noise $g] 2] eq "pass" ? "held" : "FLIPPED"}}]
+        lappend M [row "5 fC through a 100 ns park, GATE [expr {$g ? {high} : {low}}]" $vals 0]
+    }
+    set vals [lmap cl $cells {expr {[dict get $data $cl $k glitch 0] eq "pass" && [dict get $data $cl $k glitch 1] eq "pass" ? "yes" : "NO"}}]
+    lappend M [row "GCLK glitch-free, GATE toggling while CLK high" $vals 0]
+    set vals [lmap cl $cells {lindex [dict get $data $cl $k sense] 0}]
+    lappend M [row "CLK->GCLK timing sense" $vals 0]
+
+    # leakage split
+    lappend M "" "Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):" ""
+    lappend M $head $rule
+    foreach r [concat $parked $high] {
+        set out "| $r |"
+        foreach cl $cells {
+            set v ""
+            set v [leak_of [dict get $data $cl $k] $r]
+            if {$v eq ""} { append out " n/a |"; continue }
+            append out " [join [lmap y [lrange $v 0 2] {fixed3 [expr {$y * 1e12}]}] { / }] |"
+        }
+        lappend M $out
+    }
+
+    # the user's criteria, for this library's gates
+    set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
+    if {[llength $rivals]} {
+        lappend M "" "The user's criteria for each rival, against the kit gate of its kind:" ""
+        lappend M "| rival | against | parked leakage lower | CLK->GCLK no worse | setup no worse | hold no worse | CLK capacitance (fF) | area (um2) |"
+        lappend M "|---|---|---|---|---|---|---|---|"
+        foreach cl $rivals {
+            set d [dict get $data $cl $k]
+            set kref [expr {[has_sce $d] && $kit_scan in $cells ? $kit_scan : $ref}]
+            set r [dict get $data $kref $k]
+            set wl [worst_parked $d]; set wr [worst_parked $r]
+            set c1 [expr {$wl < $wr ? "yes" : "no"}][ratio $wl $wr]
+            set worst 0
+            foreach p {{0.05 0.005} {0.2 0.02}} {
+                foreach j {0 1} {
+                    set worst [expr {max($worst, [lindex [dict get $d delay $p] $j] / [lindex [dict get $r delay $p] $j])}]
+                }
+            }
+            set c2 "[expr {$worst <= 1 ? {yes} : {no}}] (worst [sig $worst]x)"
+            foreach kind {setup hold} {
+                set ok 1
+                set diffs {}
+                foreach pin {GATE SCE} {
+                    foreach edge {rise fall} {
+                        set key [list cons $pin $kind $edge {0.05 0.05}]
+                        if {![dict exists $d {*}$key]} continue
+                        if {![dict exists $r {*}$key]} continue
+                        set x [dict get $d {*}$key]; set y [dict get $r {*}$key]
+                        if {$x > $y} { set ok 0 }
+                        lappend diffs "$pin $edge [expr {$x >= $y ? {+} : {}}][ps [expr {$x - $y}]] ps"
+                    }
+                }
+                set crit($kind) "[expr {$ok ? {yes} : {no}}] ([join $diffs {, }])"
+            }
+            lassign [dict get $d cap CLK GATE1] cr cf
+            lassign [dict get $r cap CLK GATE1] rr rf
+            set cc "[sig [expr {($cr + $cf) / 2 * 1e15}]][ratio [expr {$cr + $cf}] [expr {$rr + $rf}]]"
+            set ar "[sig [dict get $area $cl]][ratio [dict get $area $cl] [dict get $area $kref]]"
+            lappend M "| `[short $cl]` | `[short $kref]` | $c1 | $c2 | $crit(setup) | $crit(hold) | $cc | $ar |"
+        }
+    }
+}
+lappend M "" "Plots: [string map {\n { }} {parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).}]"
+
+file mkdir $outdir
+set fh [open [file join $outdir compare.md] w]
+puts $fh [join $M \n]
+close $fh
+
+# ---- plots (gnuplot) -------------------------------------------------------------------
+if {[catch {exec which gnuplot}]} { cmp_die "gnuplot is not installed (Debian package gnuplot-nox)" }
+set fh [open [file join $outdir parked_leakage.dat] w]
+puts $fh "corner [join [lmap c $cells {short $c}]]"
+foreach k $corners {
+    puts $fh "$k [join [lmap c $cells {format %.6g [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]]"
+}
+close $fh
+set G {}
+lappend G "set terminal pngcairo size 800,480 font ',10' noenhanced" "set output 'parked_leakage.png'"
+lappend G "set title 'Worst parked leakage (CLK low), R+C extracted cells'" "set ylabel 'pW'" "set logscale y"
+lappend G "set style data histograms" "set style histogram clustered gap 1" "set style fill solid 0.8 border -1"
+lappend G "set key top left" "set grid ytics"
+set parts {}
+for {set i 0} {$i < [llength $cells]} {incr i} {
+    lappend parts "'parked_leakage.dat' using [expr {$i + 2}]:xtic(1) title columnhead"
+}
+lappend G "plot [join $parts {, }]"
+set fh [open [file join $outdir parked_leakage.gp] w]; puts $fh [join $G \n]; close $fh
+
+set G {}
+lappend G "set terminal pngcairo size 1200,420 font ',10' noenhanced" "set output 'delay_vs_load.png'"
+lappend G "set multiplot layout 1,[llength $corners] title 'CLK->GCLK delay against GCLK load (0.05 ns CLK slew; solid rise, dashed fall)'"
+lappend G "set xlabel 'load (fF)'" "set ylabel 'ps'" "set logscale x" "set xrange \[0.3:150\]" "set grid" "set key top left"
+foreach k $corners {
+    foreach c $cells {
+        set fh [open [file join $outdir delay.$k.[short $c].dat] w]
+        foreach p [lsort -real -index 1 [lsearch -all -inline -index 0 [dict keys [dict get $data $c $k delay]] 0.05]] {
+            lassign [dict get $data $c $k delay $p] cr cf
+            puts $fh "[expr {[lindex $p 1] * 1e3}] [expr {$cr * 1e12}] [expr {$cf * 1e12}]"
+        }
+        close $fh
+    }
+    set parts {}
+    set i 1
+    foreach c $cells {
+        lappend parts "'delay.$k.[short $c].dat' using 1:2 with linespoints lc $i dt 1 title '[short $c]'"
+        lappend parts "'delay.$k.[short $c].dat' using 1:3 with linespoints lc $i dt 2 notitle"
+        incr i
+    }
+    lappend G "set title '$k'" "plot [join $parts {, }]"
+}
+lappend G "unset multiplot"
+set fh [open [file join $outdir delay_vs_load.gp] w]; puts $fh [join $G \n]; close $fh
+foreach gp {parked_leakage delay_vs_load} {
+    file delete [file join $outdir $gp.png]
+    if {[catch {exec sh -c "cd [file normalize $outdir] && gnuplot $gp.gp" 2>@1} err]} { cmp_die "gnuplot $gp.gp: $err" }
+    if {![file exists [file join $outdir $gp.png]] || [file size [file join $outdir $gp.png]] == 0} { cmp_die "gnuplot wrote no $gp.png" }
+}
+puts "compare: wrote [file join $outdir compare.md] and its plots"

@@ -1,0 +1,2 @@
+# A min reported for a max: the leakage of the worst state written as the best state's.
+tclsh "$TESTS/liberty_edit.tcl" lib/sky130_fcg_sc_hd__tt_025C_1v80.lib leak-worst-as-best

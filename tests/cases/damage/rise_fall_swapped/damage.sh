@@ -1,0 +1,5 @@
+# A characteriser that writes the falling edge as the rising one: cell_rise <-> cell_fall
+# and rise_transition <-> fall_transition in the typical Liberty.
+f=lib/sky130_fcg_sc_hd__tt_025C_1v80.lib
+tclsh "$TESTS/liberty_edit.tcl" $f swap cell_rise cell_fall &&
+tclsh "$TESTS/liberty_edit.tcl" $f swap rise_transition fall_transition

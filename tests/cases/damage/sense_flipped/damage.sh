@@ -1,0 +1,2 @@
+# A characteriser that gets the timing sense wrong: CLK->GCLK written negative_unate.
+tclsh "$TESTS/liberty_edit.tcl" lib/sky130_fcg_sc_hd__tt_025C_1v80.lib sense

@@ -1,0 +1,4 @@
+# A characteriser that doubles the setup tables (rise and fall) of GATE at the slow corner.
+f=lib/sky130_fcg_sc_hd__ss_100C_1v60.lib
+tclsh "$TESTS/liberty_edit.tcl" $f scale rise_constraint 2 setup_rising &&
+tclsh "$TESTS/liberty_edit.tcl" $f scale fall_constraint 2 setup_rising

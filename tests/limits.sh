@@ -1,0 +1,46 @@
+#!/bin/bash
+# Limit cases of a check: each line of <case>/cases.txt replaces one text (exactly once) in
+# a copy of the file <case>/check names, runs the check, and wants its verdict: "pass" must
+# end in PASS; "fail" must end in FAIL with one FAIL report line that holds the entry named.
+# Usage: tests/limits.sh <case-folder>...   (e.g. tests/cases/bench_limits)
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+fail=0
+for dir in "$@"; do
+  name=$(basename "$dir")
+  edit=$(awk -F'\t' '$1=="edit"{print $2}' "$dir/check")
+  check=$(awk -F'\t' '$1=="check"{print $2}' "$dir/check")
+  [ -n "$edit" ] && [ -n "$check" ] && [ -f "$dir/$edit" ] || { echo "limits: $name: bad check file"; fail=1; continue; }
+  run=$root/build/tests/limits/$name
+  rm -rf "$run"; mkdir -p "$run"
+  n=0; bad=0
+  while IFS=$'\t' read -r entry old new want what; do
+    [[ -z $entry || $entry == \#* ]] && continue
+    n=$((n + 1))
+    copy=$run/$n.$edit
+    cp "$dir/$edit" "$copy"
+    if [ "$old" != - ]; then
+      count=$(grep -o -F -- "$old" "$copy" | wc -l)
+      [ "$count" -eq 1 ] || { echo "limits: $name case $n: '$old' occurs $count times"; bad=$((bad + 1)); continue; }
+      OLD=$old NEW=$new perl -0pi -e 's/\Q$ENV{OLD}\E/$ENV{NEW}/' "$copy"
+    fi
+    cmd=${check//\{edited\}/$copy}
+    cmd=${cmd//\{dir\}/$dir}
+    out=$(eval "$cmd" 2>&1)
+    last=$(tail -1 <<<"$out")
+    if [ "$want" = pass ]; then
+      [[ $last == *PASS* ]] || { echo "limits: $name case $n ($entry, $what) should pass: $last"; bad=$((bad + 1)); }
+    else
+      fails=$(grep -E '^(FAIL|line [0-9]+:)' <<<"$out")
+      if [[ $last != *FAIL* ]]; then
+        echo "limits: $name case $n ($entry, $what) should fail: $last"; bad=$((bad + 1))
+      elif [ "$(grep -c . <<<"$fails")" -ne 1 ] || ! grep -qF -- "$entry" <<<"$fails"; then
+        echo "limits: $name case $n ($entry, $what) failed on something else:"; echo "$fails" | head -3; bad=$((bad + 1))
+      fi
+    fi
+  done < "$dir/cases.txt"
+  echo "limits: $name: $n cases, $bad wrong"
+  [ $bad -eq 0 ] || fail=1
+done
+exit $fail

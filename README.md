@@ -12,16 +12,35 @@ Cells drawn so far:
 |---|---|
 | `sky130_fcg_sc_hd__icgtg_1` | transmission-gate negative-level latch, NAND2 with CLK, inverter: GCLK = CLK & GATE latched while CLK is low |
 
+Compared with them on one bench (nothing of theirs is in this tree; `kitcells/` only names
+their ports and latch node): the kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
+
+## The answer so far
+
+So far only the transmission-gate rival `icgtg_1` is drawn: parked with CLK low its worst state
+leaks 2.93 pW at tt_025C_1v80, 15.2 pW at ss_100C_1v60 and 928 pW at ff_100C_1v95, against
+9.73, 22.5 and 1301 pW for the kit's `dlclkp_1` (0.30x, 0.68x, 0.71x; `sdlclkp_1` 12.2, 23.9
+and 1363 pW). It does not yet keep the timing: its CLK->GCLK delay is up to 1.065x the kit's
+(339.1 vs 318.4 ps at 0.2 ns / 20 fF, tt) and its GATE hold (fall) is 142.7 ps worse
+(-15.7 vs -158.4 ps at tt), so the answer waits for the C2MOS, stacked and scan rivals on
+the same bench ([UNMET.md](UNMET.md)).
+The table, with every state, edge and corner: [docs/compare.md](docs/compare.md)
+(plots: [parked leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)).
+
 ## Two commands on a fresh machine
 
     make          # builds every cell's views, signs each off, routes the block,
                   # writes build/summary.md (DRC counts, LVS, area, delay, parked leakage)
+                  # and the study's table build/compare/compare.md (it prints where)
     make test     # the tests; .ci/run calls exactly this
 
 Both need `PDK_ROOT` (with `sky130A` under it) and, for the routed block, `FLOW_HOME`
 (OpenROAD-flow-scripts). A missing or unknown kit stops at once with a message that says
-`nokit`. `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
-committed tree (review the diff before committing).
+`nokit`. Both install the one Debian package they need beyond the tools on this machine,
+`gnuplot-nox` (the plots; `scripts/install_tools.sh`, run as root); no package comes from a
+registry. `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
+committed tree, `make compare` the study's table and plots into `docs/` (review the diff
+before committing).
 
 ## Layout of the repository
 
@@ -33,8 +52,10 @@ committed tree (review the diff before committing).
       <lib>__<base>_<n>.v    Verilog model; its specify delays come from the Liberty file
       <lib>__<base>_<n>.md   one-page datasheet
     lib/                     Liberty per corner, from our own ngspice runs
+    kitcells/<base>/         definition.tcl of a kit gate we compare with (ports, latch node)
+    docs/                    the study's table compare.md and its plots (make compare)
     tech/template.tcl        the kit's cell template, measured once (re-measured in CI)
-    tech/corners.tcl         characterisation corners
+    tech/corners.tcl         corners (tt, ss for the Liberty; ff too for the comparison)
     scripts/                 one script per sign-off step; the cell comes from make
     block/                   the routed clock-gated register bank (OpenROAD, sky130hd)
     tests/                   tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere
@@ -54,19 +75,41 @@ committed tree (review the diff before committing).
 | Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | one ngspice session per corner on the R+C extraction; committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; OpenSTA times every GATE pin by the cell's setup/hold arcs; its own damage cases (12) each caught |
+| Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps) |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
+
+### The bench (`scripts/bench.tcl`)
+
+One ngspice session per cell and corner, driven command by command from Tcl through a pipe
+(`ngspice -p`), one thread, 4 ps steps, counted bisections, on the Magic R+C extraction. Its
+decks, waveforms (PWL ramps), measurements and port mapping (by port name) are its own; it
+shares only `tech/corners.tcl` and the kit's model path with `characterize.tcl`. It measures
+CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 fF and
+0.15 ns / 8 fF and against load; setup and hold of GATE (and SCE) at 0.05/0.05 and
+0.15/0.15 ns; pin capacitances; the leakage of every input and latch state from a DC sweep
+that walks the cell into the state (VPWR, VPB and inputs apart); energy per CLK cycle with
+GATE high and low; the timing sense; glitch-free GCLK with GATE toggling while CLK is high;
+a 5 fC charge on the latch node through a 100 ns park, and the critical charge that flips
+GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad input (not a
+clock gate, unknown corner, missing netlist or definition, no kit) stops it with one line;
+it writes its result only when every step succeeded.
 
 The damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) break a copy on purpose
 (a spacing cut below the rule, the only contact of a node removed, CLK and GATE swapped, the
-latch feedback node cut, a LEF pin moved, a Liberty delay halved) and require the named step
-to fail.
+latch feedback node cut, a LEF pin moved, a Liberty delay halved; and, as a characteriser
+bug would, in the committed Liberty: a delay table halved, rise and fall swapped, the timing
+sense flipped, the setup tables doubled, the worst leakage state written as the best) and
+require the named step to fail. `tests/limits.sh` moves one figure just past each limit of
+`bench_check.tcl` and `compare_check.tcl`, on each side, and just inside it
+(`tests/cases/bench_limits/`, `tests/cases/compare_limits/`).
 
 ## Tool versions used
 
 Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice-45, xschem 3.4.7, OpenROAD 26Q2 with
 OpenROAD-flow-scripts (sky130hd platform), Yosys 0.69, OpenSTA 3.1.0, Icarus Verilog 13.0,
-Tcl 8.6; the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
-2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry.
+Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
+2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry; gnuplot-nox comes from Debian.
 
 ## What we learned (adds to ../shared/NOTES.md)
 
@@ -110,3 +153,24 @@ Tcl 8.6; the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
   of a falling GATE at ss (CLK slew 0.15 ns, GATE slew 1.5 ns) moved from 130.7 to 98.1 ps.
 - Magic's `ext2spice` writes the coupling capacitors of a cell in a different order on
   every run. With the crossing test, three orderings give the same Liberty to the last digit.
+- ngspice runs as a pipe from Tcl (`open "|stdbuf -oL -eL ngspice -p -n 2>@1" r+`): each
+  command is followed by `echo <marker>` and the output read up to the marker. Without
+  `stdbuf` the output sits in ngspice's buffer and the read waits for ever. `alter
+  @v1[pwl] = [ ... ]` changes a PWL source between runs; `option noinit` drops the initial
+  transient solution from the output.
+- Latched leakage states by continuation instead of `.nodeset`: a DC sweep of one source
+  that drives behavioural sources (CLK rises with GATE at the latching value, then GATE
+  moves to its final level) keeps the bistable latch on its branch; at the last point the
+  currents equal the characteriser's `.op` + `.nodeset` figures to 4-5 digits.
+- Magic's R+C extraction of the kit's `.mag` names internal nets without the `#` of the
+  kit's netlist (`a_476_413#` becomes `a_476_413.t0`, `.n0`, ...).
+- With `{0.01 0.15 1.5}` ns as constraint slews, the hold (GATE rise) of icgtg_1 at
+  0.05/0.05 ns interpolated to -106.7 ps where the bench simulates -95.9 ps: 10.8 ps
+  optimistic, past the 10 ps limit. The constraint is not linear below 0.05 ns; the slews
+  are now `{0.05 0.15 1.5}`. (The kit's own tables use 0.01, 0.5 and 1.5 ns.)
+- Setup (GATE rise) came out 7-9 ps larger on the bench with 5 fF on GCLK than in the
+  Liberty with 8 fF: the 10% push-out bound is 10% of a shorter delay. With the bench at
+  8 fF the two agree within 0.5 ps.
+- A `{` inside a quoted string inside a braced proc body still counts for Tcl's brace
+  matching: `lappend F "statetable (...) {"` in one branch of an `if` left the proc open.
+  Write it `\{`.
