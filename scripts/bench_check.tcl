@@ -18,6 +18,9 @@
 #                                                             within 5%
 #   timing_sense of CLK->GCLK                                 equal to the simulated one
 #   area                                                      equal to the LEF's (1e-4 um2)
+# and the bench's own verdicts, which no Liberty entry carries: GCLK glitch-free with GATE
+# toggling while CLK is high (both latched values), and the latch holding through the
+# stated noise charge in a park (GATE low and high).
 # The limits are of |liberty - bench| against the bench figure. Every bench state must
 # have its `when`, every enable its setup and hold groups. One line per comparison, then
 # a last line "bench_check: PASS ..." or "bench_check: FAIL ..."; the exit status is 0
@@ -257,6 +260,26 @@ proc bc::main {argv} {
     set v [lib::attr $cb cell_leakage_power]
     if {![string is double -strict $v]} { die "$cell has no cell_leakage_power" }
     cmp "cell_leakage_power ($how of the states)" [expr {$v * $pscale}] $sim 0.05 0 pW 1e12
+
+    # -- the bench's verdicts -----------------------------------------------------------
+    set seen {}
+    foreach l $B {
+        switch -- [lindex $l 0] {
+            glitch {
+                lassign $l - q verdict dev
+                verdict [expr {$verdict eq "pass"}] "GCLK glitch-free with GATE toggling, latched $q: $verdict (deviation [format %.3f $dev] V)"
+                dict set seen glitch$q 1
+            }
+            noise {
+                lassign $l - g park q verdict dev
+                verdict [expr {$verdict eq "pass"}] "[format %.3g [expr {$q * 1e15}]] fC through a $park ns park, GATE $g: $verdict"
+                dict set seen noise$g 1
+            }
+        }
+    }
+    foreach k {glitch0 glitch1 noise0 noise1} {
+        if {![dict exists $seen $k]} { die "$benchfile has no $k verdict" }
+    }
 
     variable n; variable bad
     if {$bad} {

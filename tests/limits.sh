@@ -1,7 +1,10 @@
 #!/bin/bash
-# Limit cases of a check: each line of <case>/cases.txt replaces one text (exactly once) in
-# a copy of the file <case>/check names, runs the check, and wants its verdict: "pass" must
-# end in PASS; "fail" must end in FAIL with one FAIL report line that holds the entry named.
+# Limit cases of a check: each line of <case>/cases.txt replaces one text, which must occur
+# exactly once among the files <case>/check names for editing, in copies of them, runs the
+# check on the copies and wants its verdict: "pass" must end in PASS; "fail" must end in
+# FAIL with one FAIL report line that holds the entry named.
+# <case>/check: "edit <file>..." and "check <command>" ({run}: the folder of the copies,
+# {dir}: the case folder).
 # Usage: tests/limits.sh <case-folder>...   (e.g. tests/cases/bench_limits)
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -9,23 +12,24 @@ cd "$root"
 fail=0
 for dir in "$@"; do
   name=$(basename "$dir")
-  edit=$(awk -F'\t' '$1=="edit"{print $2}' "$dir/check")
+  edits=$(awk -F'\t' '$1=="edit"{print $2}' "$dir/check")
   check=$(awk -F'\t' '$1=="check"{print $2}' "$dir/check")
-  [ -n "$edit" ] && [ -n "$check" ] && [ -f "$dir/$edit" ] || { echo "limits: $name: bad check file"; fail=1; continue; }
+  [ -n "$edits" ] && [ -n "$check" ] || { echo "limits: $name: bad check file"; fail=1; continue; }
   run=$root/build/tests/limits/$name
   rm -rf "$run"; mkdir -p "$run"
   n=0; bad=0
   while IFS=$'\t' read -r entry old new want what; do
     [[ -z $entry || $entry == \#* ]] && continue
     n=$((n + 1))
-    copy=$run/$n.$edit
-    cp "$dir/$edit" "$copy"
+    copy=$run/$n
+    mkdir -p "$copy"
+    for f in $edits; do cp "$dir/$f" "$copy/"; done
     if [ "$old" != - ]; then
-      count=$(grep -o -F -- "$old" "$copy" | wc -l)
+      count=$(cat "$copy"/* | grep -o -F -- "$old" | wc -l)
       [ "$count" -eq 1 ] || { echo "limits: $name case $n: '$old' occurs $count times"; bad=$((bad + 1)); continue; }
-      OLD=$old NEW=$new perl -0pi -e 's/\Q$ENV{OLD}\E/$ENV{NEW}/' "$copy"
+      OLD=$old NEW=$new perl -0pi -e 's/\Q$ENV{OLD}\E/$ENV{NEW}/' "$copy"/*
     fi
-    cmd=${check//\{edited\}/$copy}
+    cmd=${check//\{run\}/$copy}
     cmd=${cmd//\{dir\}/$dir}
     out=$(eval "$cmd" 2>&1)
     last=$(tail -1 <<<"$out")

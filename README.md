@@ -75,7 +75,7 @@ before committing).
 | Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | one ngspice session per corner on the R+C extraction; committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; OpenSTA times every GATE pin by the cell's setup/hold arcs; its own damage cases (12) each caught |
-| Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's |
+| Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
 | study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps) |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
