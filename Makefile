@@ -142,6 +142,9 @@ $(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magi
 # bench.tcl; benchcheck: the committed Liberty against the bench; crosscheck: the
 # characteriser's fragment against the bench (every figure of the table twice).
 # A report's last line is the verdict.
+# $(call bench_check,<report>,<lib> <cell> <bench.txt> <lef>)
+bench_check = tclsh $(S)/bench_check.tcl $(2) > $(1) 2>&1 \
+  || { grep -E '^FAIL|^bench_check: FAIL' $(1) | head -8; exit 1; }; tail -1 $(1) | grep -q '^bench_check: PASS'
 define bench_rules
 $(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/characterize.tcl $(S)/kit.tcl $$$$(call defn,sky130_fd_sc_hd__$$$$*)
 	tclsh $(S)/characterize.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ -lef $(KITLEF) -def $$(call defn,sky130_fd_sc_hd__$$*) \
@@ -153,17 +156,13 @@ $(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)
 $(B)/%/bench.$(1).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1 || { tail -3 $$(@D)/bench.$(1).log; exit 1; }
 
-$(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl
-	tclsh $(S)/bench_check.tcl $$< $$* $$(word 2,$$^) $$(word 3,$$^) > $$(@D)/crosscheck.$(1).rpt 2>&1 \
-	  || { grep -E '^FAIL|^bench_check: FAIL' $$(@D)/crosscheck.$(1).rpt | head -8; exit 1; }
-	tail -1 $$(@D)/crosscheck.$(1).rpt | grep -q '^bench_check: PASS'
+$(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+	$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 
-$(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/liberty_check.tcl
+$(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@mkdir -p $$(@D)
-	tclsh $(S)/bench_check.tcl $$< $$* $$(word 2,$$^) $$(word 3,$$^) > $$(@D)/benchcheck.$(1).rpt 2>&1 \
-	  || { grep -E '^FAIL|^bench_check: FAIL' $$(@D)/benchcheck.$(1).rpt | head -8; exit 1; }
-	tail -1 $$(@D)/benchcheck.$(1).rpt | grep -q '^bench_check: PASS'
+	$$(call bench_check,$$(@D)/benchcheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 endef
 $(foreach c,$(COMPARE_CORNERS),$(eval $(call bench_rules,$(c))))
@@ -175,14 +174,17 @@ libbench: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/benchcheck.$(k).
 
 # The study's table (scripts/compare.tcl): kit gates first, dlclkp_1 the reference.
 COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/bench.$(k).txt))
-# (the kit's scan gate characterises slowest: listed first, so make -j starts it first)
-CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(COMPARE_CELLS)) $(filter-out %sdlclkp_1,$(COMPARE_CELLS)),\
-                  $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok))
+# The kit's gates at every corner; ours where no committed Liberty is already checked
+# against the bench (libbench). The kit's scan gate characterises slowest: listed first,
+# so make -j starts it first.
+CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlclkp_1,$(KIT_GATES)),\
+                  $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok)) \
+                $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
 $(B)/tools.ok: $(S)/install_tools.sh
 	@mkdir -p $(@D)
 	$(S)/install_tools.sh
 	@touch $@
-$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl tech/corners.tcl $(B)/tools.ok
+$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl $(B)/tools.ok
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
 compare-table: $(B)/compare/compare.md
 crosscheck: $(CROSSCHECK)
@@ -190,8 +192,8 @@ compare: $(B)/compare/compare.md
 	@mkdir -p docs
 	cp $(B)/compare/compare.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png docs/
 	@echo "the study's table: docs/compare.md"
-# CI: every figure backed twice (crosscheck), and the committed table regenerated
-compare-check: $(CROSSCHECK) $(B)/compare/compare.md $(S)/compare_check.tcl
+# CI: every figure backed twice (libbench and crosscheck), and the committed table regenerated
+compare-check: libbench $(CROSSCHECK) $(B)/compare/compare.md $(S)/compare_check.tcl
 	tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt \
 	  || { cat $(B)/compare/compare_check.rpt; exit 1; }
 	tail -1 $(B)/compare/compare_check.rpt
@@ -215,7 +217,7 @@ BLOCK_VARS = GATE_CELLS="$(CELLS)" BLOCK_RUN=$(CURDIR)/$(B)/block \
   GATE_SPICE="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/sch.spice)"
 BLOCK_SRC = $(wildcard block/*.tcl block/*.py block/*.mk block/*.sdc block/Makefile)
 $(B)/block/signoff.txt: $(foreach c,$(CELLS),$(B)/$(c)/layout.gds $(B)/$(c)/sch.spice $(call cdir,$(c))/$(c).lef) \
-                        $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(BLOCK_SRC)
+                        $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(BLOCK_SRC) $(B)/tools.ok
 	@mkdir -p $(@D)
 	$(MAKE) --no-print-directory -C block signoff damage $(BLOCK_VARS) | tee $@.tmp
 	mv $@.tmp $@

@@ -462,7 +462,7 @@ proc bench::pulse_pairs {t q sign} {
 # Park (CLK low from the DC state for tpark ns), then CLK rises and GATE turns to !g;
 # charges qpark (during the park, may be 0) and qhold (after GATE turned).
 # Returns {pass deviation_V}.
-proc bench::noise_run {vdd latch g sign enables tpark qpark qhold tmax} {
+proc bench::noise_run {vdd g sign enables tpark qpark qhold tmax} {
     variable e_slew
     set r [ramp $e_slew]
     set tr [expr {$tpark * 1e-9}]
@@ -500,18 +500,18 @@ proc bench::noise_run {vdd latch g sign enables tpark qpark qhold tmax} {
     return [list $ok $dev]
 }
 
-proc bench::qcrit {vdd latch g sign enables} {
+proc bench::qcrit {vdd g sign enables} {
     variable qmax; variable qsteps; variable step
     set short 0.5
-    lassign [noise_run $vdd $latch $g $sign $enables $short 0 0 $step] ok
+    lassign [noise_run $vdd $g $sign $enables $short 0 0 $step] ok
     if {!$ok} { die "noise: GCLK wrong without any charge (GATE $g)" }
-    lassign [noise_run $vdd $latch $g $sign $enables $short 0 $qmax $step] ok
+    lassign [noise_run $vdd $g $sign $enables $short 0 $qmax $step] ok
     if {$ok} { return [list 0 $qmax] }
     set lo 0.0
     set hi $qmax
     for {set i 0} {$i < $qsteps} {incr i} {
         set q [expr {($lo + $hi) / 2}]
-        lassign [noise_run $vdd $latch $g $sign $enables $short 0 $q $step] ok
+        lassign [noise_run $vdd $g $sign $enables $short 0 $q $step] ok
         if {$ok} { set lo $q } else { set hi $q }
     }
     return [list 1 $hi]
@@ -651,9 +651,9 @@ proc bench::main {argv} {
     # noise: the stated charge through a park, and the critical charge
     foreach g {0 1} {
         set sign [flip_sign $vdd $latch $g $enables]
-        lassign [noise_run $vdd $latch $g $sign $enables $park $qnoise $qnoise 20e-12] ok dev
+        lassign [noise_run $vdd $g $sign $enables $park $qnoise $qnoise 20e-12] ok dev
         lappend R "noise $g $park $qnoise [expr {$ok ? {pass} : {fail}}] $dev"
-        lassign [qcrit $vdd $latch $g $sign $enables] flips q
+        lassign [qcrit $vdd $g $sign $enables] flips q
         lappend R "qcrit $g [expr {$flips ? {} : {>}}]$q"
     }
 

@@ -28,6 +28,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_check.tcl]
+source [file join $here kit.tcl]
 
 namespace eval bc {
     variable n 0
@@ -154,14 +155,7 @@ proc bc::main {argv} {
     puts "bench_check: $cell in [file tail $libfile] against [file tail $benchfile]"
 
     # -- area --------------------------------------------------------------------------
-    set fh [open $lef]; set lt [read $fh]; close $fh
-    set in 0
-    set lefarea ""
-    foreach line [split $lt \n] {
-        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
-        if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { set lefarea [expr {$w * $h}]; break }
-    }
-    if {$lefarea eq ""} { die "no SIZE of MACRO $cell in $lef" }
+    if {[catch {kit::lef_area [list $lef] $cell} lefarea]} { die $lefarea }
     set area [lib::attr $cb area]
     if {![string is double -strict $area]} { die "$cell has no area" }
     cmp "area" $area $lefarea 0 1e-4 um2 1

@@ -177,17 +177,8 @@ proc char::lef_area {cell lef} {
         }
     }
     if {![file exists $lef]} { die "LEF not found: $lef (pass -lef <file>)" }
-    set fh [open $lef]
-    set txt [read $fh]
-    close $fh
-    set in 0
-    foreach line [split $txt \n] {
-        if {[regexp "^\\s*MACRO\\s+(\\S+)" $line -> m]} { set in [expr {$m eq $cell}] }
-        if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} {
-            return [expr {$w * $h}]
-        }
-    }
-    die "no SIZE for MACRO $cell in $lef"
+    if {[catch {kit::lef_area [list $lef] $cell} a]} { die $a }
+    return $a
 }
 
 # Port names by role, from def(ports): returns dict clock enable gclk (and test, the

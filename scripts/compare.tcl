@@ -26,10 +26,10 @@ set lefs [lrange $argv 4 end]
 set ref [lindex $cells 0]
 set kit_scan sky130_fd_sc_hd__sdlclkp_1
 set kitcells [lsearch -all -inline -glob $cells sky130_fd_sc_hd__*]
-set root [file dirname [file dirname [file normalize [info script]]]]
-set corner_table [apply {{f} { set corners {}; source $f; return $corners }} [file join $root tech corners.tcl]]
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
 foreach k $corners {
-    if {![dict exists $corner_table $k]} { cmp_die "unknown corner '$k'" }
+    if {[catch {kit::corner $k} c]} { cmp_die $c }
+    dict set corner_table $k $c
 }
 
 # ---- read ----------------------------------------------------------------------------
@@ -56,22 +56,10 @@ proc read_bench {f} {
     return $d
 }
 
-proc lef_area {lefs cell} {
-    foreach lef $lefs {
-        if {![file readable $lef]} { cmp_die "no LEF $lef" }
-        set fh [open $lef]; set t [read $fh]; close $fh
-        set in 0
-        foreach line [split $t \n] {
-            if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
-            if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { return [expr {$w * $h}] }
-        }
-    }
-    cmp_die "no LEF gives the SIZE of $cell"
-}
-
 set data {}
 foreach c $cells {
-    dict set area $c [lef_area $lefs $c]
+    if {[catch {kit::lef_area $lefs $c} a]} { cmp_die $a }
+    dict set area $c $a
     foreach k $corners { dict set data $c $k [read_bench [file join $build $c bench.$k.txt]] }
 }
 

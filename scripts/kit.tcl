@@ -1,6 +1,6 @@
-# kit.tcl - what the characteriser and the bench may share: the corner table
-# (tech/corners.tcl) and the kit's model library. Each proc returns an error whose
-# message is one line; the caller prefixes its own name and exits.
+# kit.tcl - what the characteriser, the bench and their checks may share: the corner
+# table (tech/corners.tcl), the kit's model library and a cell's area in a LEF. Each proc
+# returns an error whose message is one line; the caller prefixes its own name and exits.
 
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -24,4 +24,20 @@ proc kit::model_lib {} {
     set f [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
     if {![file readable $f]} { return -code error "nokit: no model library $f" }
     return $f
+}
+
+# The area (um2) of MACRO <cell>: the SIZE in the first of the LEF files that holds it.
+proc kit::lef_area {lefs cell} {
+    foreach lef $lefs {
+        if {![file readable $lef]} { return -code error "no LEF $lef" }
+        set fh [open $lef]
+        set txt [read $fh]
+        close $fh
+        set in 0
+        foreach line [split $txt \n] {
+            if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
+            if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { return [expr {$w * $h}] }
+        }
+    }
+    return -code error "no SIZE of MACRO $cell in [join $lefs {, }]"
 }

@@ -36,9 +36,11 @@ The table, with every state, edge and corner: [docs/compare.md](docs/compare.md)
 
 Both need `PDK_ROOT` (with `sky130A` under it) and, for the routed block, `FLOW_HOME`
 (OpenROAD-flow-scripts). A missing or unknown kit stops at once with a message that says
-`nokit`. Both install the one Debian package they need beyond the tools on this machine,
-`gnuplot-nox` (the plots; `scripts/install_tools.sh`, run as root); no package comes from a
-registry. `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
+`nokit`. The Debian packages used beyond the EDA tools under `/opt` (`gnuplot-nox` for
+the plots, `time`, `coreutils`, `tcl`, `perl-base`) are installed by
+`scripts/install_tools.sh` (as root), which `.ci/run` calls first and `make` through its
+tools stamp; no package comes from a registry. `.ci/run` also works with an empty or unset
+HOME (it makes one), and each xschem run gets a HOME of its own. `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
 committed tree, `make compare` the study's table and plots into `docs/` (review the diff
 before committing).
 
@@ -174,3 +176,6 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 - A `{` inside a quoted string inside a braced proc body still counts for Tcl's brace
   matching: `lappend F "statetable (...) {"` in one branch of an `if` left the proc open.
   Write it `\{`.
+- With an empty HOME, xschem runs started together race to create `~/.xschem` and some
+  exit 1 without a netlist (2 of 4 here). `xschem_netlist.sh` now gives each run its own
+  HOME with `.xschem` made, and `set undo_type memory`.
