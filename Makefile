@@ -4,7 +4,9 @@
 #   make update copy regenerated LEF, Liberty and Verilog into the committed tree
 #   make compare  the study's table docs/compare.md with its plots (kit gates and ours on
 #               one bench at every corner of tech/corners.tcl)
-# Every recipe's exit status is its verdict; stamps (*.ok) mark passed checks.
+# Every step's verdict is the last line of its own report ("<step>: PASS <figure>" or
+# "<step>: FAIL <why>", read by scripts/verdict.sh), and its exit status must agree: Magic
+# and netgen -batch exit 0 after a Tcl error. Stamps (*.ok) mark passed checks.
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
@@ -24,9 +26,18 @@ COMPARE_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 B       := build
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PY      := $(or $(PYTHON_EXE),python3)
-S       := $(CURDIR)/scripts
+# the sign-off scripts (the damage tests point S at damaged copies)
+S       ?= $(CURDIR)/scripts
 CELLROOT ?= cells
 LIBDIR  ?= lib
+
+# $(call step,REPORT,COMMAND[,quiet]): run COMMAND (in a subshell) after removing REPORT;
+# pass only when REPORT's last line says PASS and COMMAND exited 0. Prints the verdict
+# (not when quiet), or on a miss the report's FAIL lines (else its tail) and the verdict.
+step = rm -f $(1); rc=0; ( $(2) ) || rc=$$?; \
+  v=$$($(S)/verdict.sh $(1)) && [ $$rc -eq 0 ] || { grep -sE '^FAIL' $(1) | head -8 | grep . \
+    || tail -n 12 $(1) 2>/dev/null || true; echo "$$v (exit $$rc)"; exit 1; }; \
+  $(if $(3),:,echo "$$v")
 
 # cells/<base>/<lib>__<base>_<drive>.<ext>: the folder of a cell name
 cbase = $(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
@@ -46,15 +57,20 @@ COMPARE_CELLS = $(KIT_GATES) $(GATES)
 # where the bench results are (the damage tests point it at the main build)
 BENCH  ?= $(B)
 
-.PHONY: all test update kit clean summary signoff libcheck libs template-kit block \
+.PHONY: all test update kit clean list-cells summary signoff libcheck libs template-kit block \
         bench-results libbench compare compare-table compare-check crosscheck
 all: summary compare-table
 	@echo "the study's table: $(B)/compare/compare.md (committed copy: docs/compare.md; make compare updates it)"
 
-# A missing or unknown kit stops every goal but clean at once, with a nokit message.
+# First the tools (scripts/install_tools.sh: Debian and Python packages, the EDA tools on
+# PATH; its stamp in the build folder keeps it to once), then the kit: a miss stops every
+# goal but clean at once with one line (a missing or unknown kit with a nokit message).
 # (Checked while reading the Makefile, not as an order-only prerequisite: a phony
 # prerequisite shared by all rules kept `make -j` from running corners side by side.)
-ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean list-cells,$(or $(MAKECMDGOALS),all)),)
+TOOLS_STATUS := $(shell [ $(B)/tools.ok -nt $(S)/install_tools.sh ] \
+  || { $(S)/install_tools.sh >&2 && mkdir -p $(B) && touch $(B)/tools.ok; } || echo miss)
+$(if $(TOOLS_STATUS),$(error a tool is missing (the line above)))
 KIT_STATUS := $(shell $(S)/kit_check.sh)
 $(if $(KIT_STATUS),$(error $(KIT_STATUS)))
 endif
@@ -63,7 +79,8 @@ kit:
 
 # The template in tech/template.tcl re-measured on the kit's own GDS.
 template-kit:
-	$(PY) $(S)/template_check.py kit tech/template.tcl > /dev/null || $(PY) $(S)/template_check.py kit tech/template.tcl
+	@mkdir -p $(B)
+	@$(call step,$(B)/template_kit.rpt,$(PY) $(S)/template_check.py kit tech/template.tcl > $(B)/template_kit.rpt)
 
 # ---- views of one cell ------------------------------------------------------------
 $(B)/%/sch.spice: $$(src).sch
@@ -72,61 +89,61 @@ $(B)/%/sch.spice: $$(src).sch
 
 $(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && MAG=$(abspath $<) OUT=layout.gds $(MAGIC) $(S)/magic_gds.tcl > gds.log 2>&1
+	@$(call step,$(@D)/gds.log,cd $(@D) && rm -f layout.gds && MAG=$(abspath $<) OUT=layout.gds $(MAGIC) $(S)/magic_gds.tcl < /dev/null > gds.log 2>&1,q)
 
 $(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl
 	@mkdir -p $(@D)/lef
-	cd $(@D)/lef && MAG=$(abspath $<) OUT=../cell.lef $(MAGIC) $(S)/magic_lef.tcl > lef.log 2>&1
+	@$(call step,$(@D)/lef/lef.log,cd $(@D)/lef && rm -f ../cell.lef && MAG=$(abspath $<) OUT=../cell.lef $(MAGIC) $(S)/magic_lef.tcl < /dev/null > lef.log 2>&1,q)
 
 $(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_lvs && mkdir -p $(@D)/ext_lvs
-	cd $(@D)/ext_lvs && MAG=$(abspath $<) OUT=../lvs.spice MODE=lvs $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
+	@$(call step,$(@D)/ext_lvs/extract.log,cd $(@D)/ext_lvs && MAG=$(abspath $<) OUT=../lvs.spice MODE=lvs $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
 $(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
-	cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
+	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
 # ---- sign-off checks of one cell --------------------------------------------------
 $(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $(S)/netgen_lvs.tcl
-	cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice CELL=$* REPORT=lvs.rpt \
-	  netgen -batch source $(S)/netgen_lvs.tcl > lvs.log 2>&1 || { tail -1 $(@D)/lvs.log; exit 1; }
+	@$(call step,$(@D)/lvs.rpt,cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice CELL=$* REPORT=lvs.rpt \
+	  netgen -batch source $(S)/netgen_lvs.tcl < /dev/null > lvs.log 2>&1)
 	@touch $@
 
 $(B)/%/drc_magic.ok: $$(src).mag $(S)/magic_drc.tcl
 	@mkdir -p $(@D)/drc_magic
-	cd $(@D)/drc_magic && MAG=$(abspath $<) REPORT=../drc_magic.rpt $(MAGIC) $(S)/magic_drc.tcl > drc.log 2>&1 \
-	  || { cat $(@D)/drc_magic.rpt; exit 1; }
+	@$(call step,$(@D)/drc_magic.rpt,cd $(@D)/drc_magic && MAG=$(abspath $<) REPORT=../drc_magic.rpt $(MAGIC) $(S)/magic_drc.tcl < /dev/null > drc.log 2>&1)
 	@touch $@
 
 $(B)/%/drc_klayout.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/klayout_drc.sh $(S)/klayout_context.py $(S)/lyrdb_count.tcl
-	$(S)/klayout_drc.sh $< $(@D)/cell.lef $(@D)/drc_klayout $(@D)/drc_klayout.rpt || { cat $(@D)/drc_klayout.rpt; exit 1; }
+	@$(call step,$(@D)/drc_klayout.rpt,$(S)/klayout_drc.sh $< $(@D)/cell.lef $(@D)/drc_klayout $(@D)/drc_klayout.rpt)
 	@touch $@
 
 $(B)/%/xor.ok: $(B)/%/layout.gds $(S)/klayout_xor.py
-	$(PY) $(S)/klayout_xor.py $< $(@D)/xor.rpt
+	@$(call step,$(@D)/xor.rpt,$(PY) $(S)/klayout_xor.py $< $(@D)/xor.rpt)
 	@touch $@
 
 $(B)/%/template.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/template_check.py tech/template.tcl
-	$(PY) $(S)/template_check.py cell $< tech/template.tcl $(@D)/cell.lef > $(@D)/template.rpt || { cat $(@D)/template.rpt; exit 1; }
+	@$(call step,$(@D)/template.rpt,$(PY) $(S)/template_check.py cell $< tech/template.tcl $(@D)/cell.lef > $(@D)/template.rpt)
 	@touch $@
 
 # The committed LEF must be what Magic writes from the committed layout.
 $(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef
-	diff -u $(word 2,$^) $< > $(@D)/lef.diff || { echo "LEF of $* differs from its layout (see $(@D)/lef.diff)"; exit 1; }
+	@$(call step,$(@D)/lef.rpt,if diff -u $(word 2,$^) $< > $(@D)/lef.diff; then echo "lef: PASS $* committed LEF is the one Magic writes"; \
+	  else echo "lef: FAIL the committed LEF of $* differs from its layout (see $(@D)/lef.diff)"; fi > $(@D)/lef.rpt)
 	@touch $@
 
 define corner_rules
 $(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/cases/$$$$(call cbase,$$$$*)/vectors.txt
-	tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1 || { tail -5 $$(@D)/func.$(1).log; exit 1; }
+	@$$(call step,$$(@D)/func.$(1).log,tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1)
 	@touch $$@
 
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl
 	@mkdir -p $$(@D)
-	tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib)
+	@$$(call step,$$@.log,tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) > $$@.log 2>&1,q)
 
 # One arc of the committed Liberty re-simulated in a fresh deck: within 5% or 2 ps.
 $(B)/%/arc.$(1).ok: $(B)/%/rc.spice $(LIBDIR)/$(LIB)__$(1).lib $(S)/arc_check.tcl
-	tclsh $(S)/arc_check.tcl $$* $(1) $$< $$(word 2,$$^) $$(@D)/arc.$(1) > $$(@D)/arc.$(1).log 2>&1 || { tail -2 $$(@D)/arc.$(1).log; exit 1; }
+	@$$(call step,$$(@D)/arc.$(1).log,tclsh $(S)/arc_check.tcl $$* $(1) $$< $$(word 2,$$^) $$(@D)/arc.$(1) > $$(@D)/arc.$(1).log 2>&1)
 	@touch $$@
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
@@ -134,7 +151,7 @@ $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
 # ---- the kit's gates: extracted from the kit's .mag into build/ ----------------------
 $(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
-	cd $(@D)/ext_rc && MAG=$< OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl > extract.log 2>&1
+	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$< OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
 # ---- characterisation, the bench and their checks, per corner ---------------------
 # char.<corner>.lib: characterize.tcl's Liberty fragment (ours feed lib/; the kit's and
@@ -143,18 +160,17 @@ $(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magi
 # characteriser's fragment against the bench (every figure of the table twice).
 # A report's last line is the verdict.
 # $(call bench_check,<report>,<lib> <cell> <bench.txt> <lef>)
-bench_check = tclsh $(S)/bench_check.tcl $(2) > $(1) 2>&1 \
-  || { grep -E '^FAIL|^bench_check: FAIL' $(1) | head -8; exit 1; }; tail -1 $(1) | grep -q '^bench_check: PASS'
+bench_check = $(call step,$(1),tclsh $(S)/bench_check.tcl $(2) > $(1) 2>&1)
 define bench_rules
 $(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/characterize.tcl $(S)/kit.tcl $$$$(call defn,sky130_fd_sc_hd__$$$$*)
-	tclsh $(S)/characterize.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ -lef $(KITLEF) -def $$(call defn,sky130_fd_sc_hd__$$*) \
-	  > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
+	@$$(call step,$$(@D)/char.$(1).log,tclsh $(S)/characterize.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ -lef $(KITLEF) \
+	  -def $$(call defn,sky130_fd_sc_hd__$$*) > $$(@D)/char.$(1).log 2>&1,q)
 
 $(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)/kit.tcl
-	tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1 || { tail -5 $$(@D)/char.$(1).log; exit 1; }
+	@$$(call step,$$(@D)/char.$(1).log,tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1,q)
 
 $(B)/%/bench.$(1).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
-	tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1 || { tail -3 $$(@D)/bench.$(1).log; exit 1; }
+	@$$(call step,$$(@D)/bench.$(1).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1,q)
 
 $(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
@@ -180,11 +196,7 @@ COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)
 CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlclkp_1,$(KIT_GATES)),\
                   $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok)) \
                 $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
-$(B)/tools.ok: $(S)/install_tools.sh
-	@mkdir -p $(@D)
-	$(S)/install_tools.sh
-	@touch $@
-$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl $(B)/tools.ok
+$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
 compare-table: $(B)/compare/compare.md
 crosscheck: $(CROSSCHECK)
@@ -194,9 +206,7 @@ compare: $(B)/compare/compare.md
 	@echo "the study's table: docs/compare.md"
 # CI: every figure backed twice (libbench and crosscheck), and the committed table regenerated
 compare-check: libbench $(CROSSCHECK) $(B)/compare/compare.md $(S)/compare_check.tcl
-	tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt \
-	  || { cat $(B)/compare/compare_check.rpt; exit 1; }
-	tail -1 $(B)/compare/compare_check.rpt
+	@$(call step,$(B)/compare/compare_check.rpt,tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt)
 
 SIGNOFF = lvs.ok drc_magic.ok drc_klayout.ok xor.ok template.ok lef.ok $(foreach c,$(CORNERS),func.$(c).ok)
 CELL_OK = $(foreach c,$(CELLS),$(foreach s,$(SIGNOFF),$(B)/$(c)/$(s)))
@@ -209,15 +219,16 @@ summary: $(CELL_OK) $(LIBS) $(B)/block/signoff.txt
 	tclsh $(S)/summary.tcl $(B) "$(CELLS)" "$(CORNERS)" | tee $(B)/summary.md
 
 # The routed block: a clock-gated register bank using every cell, from the committed LEF
-# and typical Liberty, the Magic-written GDS and the schematic netlists (block/Makefile).
+# and Liberty (GATE_LIBS_<corner> for each corner; block/spec.tcl says which it times and
+# which the flow uses), the Magic-written GDS and the schematic netlists (block/Makefile).
 BLOCK_VARS = GATE_CELLS="$(CELLS)" BLOCK_RUN=$(CURDIR)/$(B)/block \
   GATE_LEFS="$(foreach c,$(CELLS),$(abspath $(call cdir,$(c))/$(c).lef))" \
-  GATE_LIBS="$(abspath $(LIBDIR)/$(LIB)__$(TYPICAL).lib)" \
+  $(foreach k,$(CORNERS),GATE_LIBS_$(k)="$(abspath $(LIBDIR)/$(LIB)__$(k).lib)") \
   GATE_GDS="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/layout.gds)" \
   GATE_SPICE="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/sch.spice)"
 BLOCK_SRC = $(wildcard block/*.tcl block/*.py block/*.mk block/*.sdc block/Makefile)
 $(B)/block/signoff.txt: $(foreach c,$(CELLS),$(B)/$(c)/layout.gds $(B)/$(c)/sch.spice $(call cdir,$(c))/$(c).lef) \
-                        $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(BLOCK_SRC) $(B)/tools.ok
+                        $(foreach k,$(CORNERS),$(LIBDIR)/$(LIB)__$(k).lib) $(BLOCK_SRC) $(S)/verdict.sh
 	@mkdir -p $(@D)
 	$(MAKE) --no-print-directory -C block signoff damage $(BLOCK_VARS) | tee $@.tmp
 	mv $@.tmp $@
@@ -229,11 +240,12 @@ block: $(B)/block/signoff.txt
 LIBFILES = $(foreach c,$(CORNERS),$(LIBDIR)/$(LIB)__$(c).lib)
 $(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/datasheet.tcl
 	@mkdir -p $(@D)/views
-	tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(@D)/views/$*.v > /dev/null
-	tclsh $(S)/datasheet.tcl $* $(@D)/views/$*.md $(LIBFILES) > /dev/null
-	diff -u $(src).v $(@D)/views/$*.v || { echo "Verilog model of $* is not the one its Liberty gives"; exit 1; }
-	diff -u $(src).md $(@D)/views/$*.md || { echo "datasheet of $* is not the one its Liberty gives"; exit 1; }
-	iverilog -gspecify -o $(@D)/views/model.vvp $(src).v
+	@$(call step,$(@D)/views.rpt,{ tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(@D)/views/$*.v \
+	  && tclsh $(S)/datasheet.tcl $* $(@D)/views/$*.md $(LIBFILES) \
+	  && if ! diff -u $(src).v $(@D)/views/$*.v; then echo "views: FAIL the Verilog model of $* is not the one its Liberty gives"; \
+	  elif ! diff -u $(src).md $(@D)/views/$*.md; then echo "views: FAIL the datasheet of $* is not the one its Liberty gives"; \
+	  elif ! iverilog -gspecify -o $(@D)/views/model.vvp $(src).v; then echo "views: FAIL the model of $* does not compile"; \
+	  else echo "views: PASS the Verilog model and datasheet of $* follow the Liberty; the model compiles"; fi; } > $(@D)/views.rpt 2>&1)
 	@touch $@
 
 # Each committed Liberty figure within 1% (or 0.5 ps) of the regenerated one; OpenSTA reads
@@ -243,11 +255,11 @@ $(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/da
 REGEN ?= $(B)/lib
 $(B)/lib/committed.%.ok: $(LIBDIR)/$(LIB)__%.lib $(REGEN)/$(LIB)__%.lib $(S)/liberty_check.tcl
 	@mkdir -p $(@D)
-	tclsh $(S)/liberty_check.tcl $(wordlist 1,2,$^)
+	@$(call step,$(@D)/committed.$*.rpt,tclsh $(S)/liberty_check.tcl $(wordlist 1,2,$^) > $(@D)/committed.$*.rpt 2>&1)
 	@touch $@
 $(B)/lib/sta_read.ok: $(LIBFILES) $(S)/sta_read.tcl
 	@mkdir -p $(@D)
-	tclsh $(S)/sta_read.tcl $(LIBFILES)
+	@$(call step,$(@D)/sta_read.rpt,tclsh $(S)/sta_read.tcl $(LIBFILES) > $(@D)/sta_read.rpt 2>&1)
 	@touch $@
 libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.ok \
           $(foreach c,$(CELLS),$(B)/$(c)/views.ok $(foreach k,$(CORNERS),$(B)/$(c)/arc.$(k).ok))
@@ -261,6 +273,10 @@ update: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(LIBS)
 
 test:
 	bash tests/run.sh
+
+# the cells, for the tests that run every cell
+list-cells:
+	@echo $(CELLS)
 
 clean:
 	rm -rf $(B)

@@ -9,11 +9,15 @@
 # matching failure and no include error.
 # Environment: PDK_ROOT, PDK, BANK_SPICE; optional BLOCK_POWER (VDD), BLOCK_GROUND (VSS).
 # A reference netlist can be forced with LVS_REF_OVERRIDE (used by the damage tests).
-source [file join [file dirname [file normalize [info script]]] vnet.tcl]
-proc fail {msg} { puts "block lvs: FAIL $msg"; exit 1 }
+# Report: OUTDIR/lvs.rpt (last line the verdict).
+set here [file dirname [file normalize [info script]]]
+source $here/vnet.tcl
+source $here/report.tcl
+set report_step "block lvs"
 if {[llength $argv] != 4} { fail "usage: block_lvs.tcl GDS FINAL_V TOP OUTDIR" }
 lassign $argv gds finalv top out
-set here [file dirname [file normalize [info script]]]
+file mkdir $out
+report_start $out/lvs.rpt
 foreach v {PDK_ROOT BANK_SPICE} { if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set" } }
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set pwr [expr {[info exists env(BLOCK_POWER)] ? $env(BLOCK_POWER) : "VDD"}]
@@ -138,4 +142,4 @@ if {$n1 != $n2 || $n2 != $ninst} {
 }
 set summary {}
 dict for {m n} $used { lappend summary "$n $m" }
-puts "block lvs: PASS unique match, no property or pin errors ($ndev transistors in the extracted cell types); instances: [join $summary {, }]"
+pass "unique match, no property or pin errors ($ndev transistors in the extracted cell types); instances: [join $summary {, }]"

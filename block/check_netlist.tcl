@@ -1,10 +1,14 @@
 # check_netlist.tcl - the routed bank still holds every gate and flop as written, with
 # each flop clocked by its own gate (through clock buffers only) and each gate enabled by its
 # own en bit and clocked from clk.
-# Environment: FINAL_V, GATE_CELLS, GATES_PER_CELL, FLOPS_PER_GATE, FLOP_CELL.
-source [file join [file dirname [info script]] vnet.tcl]
-
-proc fail {msg} { puts "block netlist: FAIL $msg"; exit 1 }
+# Environment: FINAL_V, GATE_CELLS, GATES_PER_CELL, FLOPS_PER_GATE, FLOP_CELL, NETLIST_RPT
+# (the report; last line the verdict); optional FINAL_DEF.
+set here [file dirname [file normalize [info script]]]
+source $here/vnet.tcl
+source $here/report.tcl
+set report_step "block netlist"
+if {![info exists env(NETLIST_RPT)] || $env(NETLIST_RPT) eq ""} { fail "NETLIST_RPT not set" }
+report_start $env(NETLIST_RPT)
 
 foreach v {FINAL_V GATE_CELLS GATES_PER_CELL FLOPS_PER_GATE FLOP_CELL} {
   if {![info exists env($v)] || $env($v) eq ""} { fail "environment variable $v not set" }
@@ -94,4 +98,4 @@ if {[info exists env(FINAL_DEF)] && $env(FINAL_DEF) ne ""} {
   set ntap [regexp -all {\msky130_fd_sc_hd__tapvpwrvgnd_1\M} $def]
   if {$ntap == 0} { fail "no sky130_fd_sc_hd__tapvpwrvgnd_1 in $env(FINAL_DEF)" }
 }
-puts "block netlist: PASS $ngates gates ($env(GATE_CELLS)), $nflops flops, each flop clocked by its gate; $ntap tap cells"
+pass "$ngates gates ($env(GATE_CELLS)), $nflops flops, each flop clocked by its gate; $ntap tap cells"

@@ -7,6 +7,10 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES   = $(BANK_VERILOG)
 export SDC_FILE        = $(BLOCK_DIR)/constraint.sdc
+# The SDC takes every value from the spec (block/spec.tcl).
+export BLOCK_SPEC      = $(BLOCK_DIR)/spec.tcl
+# ORFS would sed the period out of the SDC text (it finds "$$spec(period)"): give it in ps.
+export ABC_CLOCK_PERIOD_IN_PS := $(shell echo 'source $(BLOCK_SPEC); puts [expr {round($$spec(period) * 1000)}]' | tclsh)
 
 # Project cells (empty while the kit's cell stands in; the kit cell is in the platform files).
 export ADDITIONAL_LEFS = $(BLOCK_EXTRA_LEFS)

@@ -1,11 +1,18 @@
-# Clock-gated register bank. Port names from block/gen_bank.tcl.
+# Clock-gated register bank. Port names from block/gen_bank.tcl; every value from the spec
+# (block/spec.tcl, path in env BLOCK_SPEC: ORFS and OpenSTA evaluate an SDC as Tcl).
+source $::env(BLOCK_SPEC)
 
-set clk_period 10.0
-set io_pct     0.2
-create_clock -name core_clock -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.1 [get_clocks core_clock]
+create_clock -name $spec(clock) -period $spec(period) [get_ports $spec(clock_port)]
+set_clock_uncertainty $spec(uncertainty) [get_clocks $spec(clock)]
 
-set_input_delay  [expr {$clk_period * $io_pct}] -clock core_clock [all_inputs -no_clocks]
-set_output_delay [expr {$clk_period * $io_pct}] -clock core_clock [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
-set_load 0.01 [all_outputs]
+set_input_delay  $spec(input_delay)  -clock $spec(clock) [all_inputs -no_clocks]
+set_output_delay $spec(output_delay) -clock $spec(clock) [all_outputs]
+set_driving_cell -lib_cell $spec(driving_cell) -pin $spec(driving_pin) [all_inputs -no_clocks]
+set_load $spec(load) [all_outputs]
+
+set_timing_derate -early $spec(derate_early)
+set_timing_derate -late  $spec(derate_late)
+
+set_max_transition  $spec(max_transition)  [current_design]
+set_max_capacitance $spec(max_capacitance) [current_design]
+set_max_fanout      $spec(max_fanout)      [current_design]

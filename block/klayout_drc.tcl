@@ -1,14 +1,17 @@
 # klayout_drc.tcl GDS TOP DECK OUTDIR - the kit's KLayout deck (FEOL, BEOL, off-grid) on the
-# routed bank; zero violations required. Writes OUTDIR/klayout.lyrdb and klayout_counts.txt.
+# routed bank; zero violations required. Writes OUTDIR/klayout.lyrdb, klayout_counts.txt and
+# the report OUTDIR/klayout.rpt (last line the verdict).
 # Python runs only as KLayout's host ($PYTHON_EXE with the klayout module), to copy pins.
-proc fail {msg} { puts "block klayout drc: FAIL $msg"; exit 1 }
+set here [file dirname [file normalize [info script]]]
+source $here/report.tcl
+set report_step "block klayout drc"
 if {[llength $argv] != 4} { fail "usage: klayout_drc.tcl GDS TOP DECK OUTDIR" }
 lassign $argv gds top deck out
-set here [file dirname [file normalize [info script]]]
-foreach f [list $gds $deck] { if {![file readable $f]} { fail "missing $f" } }
-set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 file mkdir $out
 set out [file normalize $out]
+report_start $out/klayout.rpt
+foreach f [list $gds $deck] { if {![file readable $f]} { fail "missing $f" } }
+set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set pinned $out/pins_as_drawing.gds
 set rep $out/klayout.lyrdb
 file delete -force $rep
@@ -31,10 +34,11 @@ if {$ncat < 100} { fail "the report lists only $ncat rule categories: the deck d
 catch {exec tclsh [file join [file dirname $here] scripts lyrdb_count.tcl] $rep block 2>@1} counts
 set counts [regsub {\nchild process exited abnormally$} $counts ""]
 set f [open $out/klayout_counts.txt w]; puts $f $counts; close $f
+report_line $counts
 if {![regexp {(?n)^block: (\d+)$} $counts -> total]} { fail "count: $counts" }
 if {$total != 0} {
   set rules {}
   foreach l [split $counts \n] { if {[regexp {^\s+(\S+)\s+(\d+)$} $l -> r n]} { lappend rules "$n '$r'" } }
   fail "$total violations: [join $rules {, }] ($rep)"
 }
-puts "block klayout drc: PASS 0 violations (feol beol offgrid) on $top"
+pass "0 violations (feol beol offgrid) on $top"

@@ -7,14 +7,15 @@
 # load index), 0-based; default the middle of both axes. A fresh ngspice run (its own deck
 # in <outdir>, a PWL ramp for CLK with a 1 ps step, not the characterisation deck) measures
 # CLK 50% -> GCLK 50% with GATE held high; the result must lie within max(5%, 2 ps) of
-# the table value. Exits 1 with a one-line message otherwise.
+# the table value. Exits 1 with a one-line message otherwise; the last line printed is the
+# verdict ("arc_check: PASS|FAIL ...").
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here characterize.tcl]
 source [file join $here liberty_check.tcl]
 
 proc ac_die {msg} {
-    puts stderr "arc_check: $msg"
+    puts "arc_check: FAIL $msg"
     exit 1
 }
 
@@ -87,4 +88,4 @@ set lim [expr {max(0.05 * abs($want), 0.002)}]
 set d [expr {abs($got - $want)}]
 set msg "$cell $corner CLK->GCLK rise at slew $slew ns, load $load pF: table [format %.4f $want] ns, simulated [format %.4f $got] ns (limit [format %.4f $lim])"
 if {$d > $lim} { ac_die "MISMATCH $msg" }
-puts "arc_check: ok $msg"
+puts "arc_check: PASS $msg"

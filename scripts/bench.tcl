@@ -88,7 +88,7 @@ namespace eval bench {
 proc bench::die {msg} {
     variable chan
     if {$chan ne ""} { catch {puts $chan quit; flush $chan}; catch {close $chan} }
-    puts stderr "bench: $msg"
+    puts "bench: FAIL $msg"
     exit 1
 }
 
@@ -668,7 +668,7 @@ proc bench::main {argv} {
     puts $fh [join $R \n]
     close $fh
     file rename -force $tmp $out
-    puts "bench: $cell $cname: [llength $R] figures in $out ([expr {([clock milliseconds] - $t0) / 1000}] s)"
+    puts "bench: PASS $cell $cname: [llength $R] figures in $out ([expr {([clock milliseconds] - $t0) / 1000}] s)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

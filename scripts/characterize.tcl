@@ -71,7 +71,7 @@ namespace eval char {
 }
 
 proc char::die {msg} {
-    puts stderr "characterize: $msg"
+    puts "characterize: FAIL $msg"
     exit 1
 }
 
@@ -294,7 +294,8 @@ proc char::options {argv opts} {
 # Write a deck (list of lines) as <dir>/<name>.sp, run one ngspice batch session on it in
 # <dir> (ngspice drops model-check files such as bsim4v5.out in its cwd: one folder per
 # run) and return the text of its log <dir>/<name>.log. ngspice's exit status is not used:
-# each caller checks for its own end marker.
+# each caller checks for its own end marker. -n: no ~/.spiceinit or ./.spiceinit (a user's
+# options would change the figures); the deck sets all it relies on.
 proc char::run_ngspice {dir name lines} {
     file mkdir $dir
     set fh [open [file join $dir $name.sp] w]
@@ -302,7 +303,7 @@ proc char::run_ngspice {dir name lines} {
     close $fh
     set cwd [pwd]
     cd $dir
-    catch {exec ngspice -b $name.sp > $name.log 2>@1}
+    catch {exec ngspice -n -b $name.sp > $name.log 2>@1}
     cd $cwd
     set fh [open [file join $dir $name.log]]
     set out [read $fh]
@@ -702,10 +703,11 @@ proc char::main {argv} {
     }
     lappend F "    \}"
     lappend F "  }"
-    set fh [open $frag w]
+    set fh [open $frag.tmp w]
     puts $fh [join $F \n]
     close $fh
-    puts "characterize: $cell $cornername: ngspice [format %.1f $secs] s, fragment $frag"
+    file rename -force $frag.tmp $frag
+    puts "characterize: PASS $cell $cornername: fragment $frag (ngspice [format %.1f $secs] s)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -24,7 +24,8 @@
 #     the latch at 0 and at 1), at least 3 enable and 3 disable cycles, a CLK-low
 #     interval of at least 100 ns, noise of both signs while CLK is high with GATE opposite
 #     to the latched value, for a latch holding 0 and 1.
-# Exits non-zero with a one-line message on the first failure.
+# Exits non-zero with a one-line message on the first failure; the last line printed is the
+# verdict ("function_test: PASS|FAIL ...").
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here characterize.tcl]
@@ -41,7 +42,7 @@ namespace eval ft {
 }
 
 proc ft::die {msg} {
-    puts stderr "function_test: $msg"
+    puts "function_test: FAIL $msg"
     exit 1
 }
 
@@ -309,7 +310,7 @@ proc ft::main {argv} {
         }
         incr k
     }
-    puts "function_test: $cell $corner: [llength $samples] samples and $nwin steady windows match ([file tail $vecfile])"
+    puts "function_test: PASS $cell $corner: [llength $samples] samples and $nwin steady windows match ([file tail $vecfile])"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

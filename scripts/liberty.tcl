@@ -12,7 +12,7 @@
 source [file join [file dirname [file normalize [info script]]] characterize.tcl]
 
 proc lib_die {msg} {
-    puts stderr "liberty: $msg"
+    puts "liberty: FAIL $msg"
     exit 1
 }
 
@@ -102,4 +102,4 @@ puts $fh [join $H \n]
 puts $fh [join $body \n]
 puts $fh "}"
 close $fh
-puts "liberty: wrote $out ([llength $frags] cell(s))"
+puts "liberty: PASS wrote $out ([llength $frags] cell(s))"

@@ -12,7 +12,8 @@
 #     rise_constraint, fall_constraint; ns): within 1% or 0.0005 ns (0.5 ps), whichever
 #     is larger;
 #   - every other figure (area, capacitance, leakage, voltages, ...): within 1%.
-# Exits 1 with the first differing figure (its path in the file), 0 when all agree.
+# Exits 1 with the first differing figure (its path in the file), 0 when all agree; the
+# last line printed is the verdict ("liberty_check: PASS|FAIL ...").
 #
 # Sourced by other scripts (verilog_model.tcl, arc_check.tcl) for lib::parse and
 # lib::find; `main` runs only when this file is the script tclsh was given.
@@ -20,7 +21,7 @@
 namespace eval lib {}
 
 proc lib::die {msg} {
-    puts stderr "liberty_check: $msg"
+    puts "liberty_check: FAIL $msg"
     exit 1
 }
 
@@ -183,6 +184,7 @@ proc lib::compare {sa sb path time} {
 }
 
 proc lib::cmpval {x y where time} {
+    variable nfig
     set nx [numbers $x]
     set ny [numbers $y]
     if {![llength $nx] || ![llength $ny]} {
@@ -196,6 +198,7 @@ proc lib::cmpval {x y where time} {
             die "$where item $i: committed $a, regenerated $b (limit [expr {$time ? {1% or 0.0005} : {1%}}])"
         }
         incr i
+        incr nfig
     }
 }
 
@@ -205,8 +208,10 @@ proc lib::main {argv} {
     set ta [parse $a]
     set tb [parse $b]
     if {![llength $ta]} { die "$a: empty" }
+    variable nfig 0
     compare $ta $tb "/" 0
-    puts "liberty_check: $a matches $b"
+    if {!$nfig} { die "$a: no figures compared" }
+    puts "liberty_check: PASS $a matches $b ($nfig figures within 1% or 0.5 ps)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

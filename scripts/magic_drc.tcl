@@ -69,15 +69,21 @@ lappend results tapped [context tapped [list [list $tap $cell $tap] 0 0]]
 lappend results array  [context array  [list \
     [list $tap $cell $cell $dff $cell $tap] 0 0 \
     [list $tap $dff $cell $cell $tap] [expr {2*$H}] 1]]
-set f [open $env(REPORT) w]
+# The report is written whole at the end, its last line the verdict: a run that stops
+# half-way leaves none (Magic exits 0 after a Tcl error).
+set f [open $env(REPORT).tmp w]
 puts $f "Magic DRC, style drc(full), flattened: $cell"
 set bad 0
+set counts {}
 foreach {ctx r} $results {
   lassign $r total lines
   puts $f "$ctx: $total"
   foreach l $lines { puts $f $l }
-  if {$total} { set bad 1 }
+  incr bad $total
+  lappend counts "$ctx $total"
 }
+puts $f "magic_drc: [expr {$bad ? {FAIL} : {PASS}}] $cell $bad errors ([join $counts {, }])"
 close $f
+file rename -force $env(REPORT).tmp $env(REPORT)
 if {$bad} { puts stderr "magic_drc: $cell has Magic DRC errors (see $env(REPORT))"; exit 1 }
 quit -noprompt

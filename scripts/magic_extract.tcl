@@ -37,5 +37,9 @@ switch $env(MODE) {
   }
   default { puts stderr "magic_extract: MODE must be lvs or rc"; exit 2 }
 }
-if {![file exists $env(OUT)]} { puts stderr "magic_extract: no netlist written"; exit 1 }
+# the log's last line is the verdict (Magic exits 0 after a Tcl error)
+if {![file exists $env(OUT)]} { puts "magic_extract: FAIL no netlist written"; exit 1 }
+set f [open $env(OUT)]; set ndev [regexp -all -line {^[XM]\S*\s} [read $f]]; close $f
+if {!$ndev} { puts "magic_extract: FAIL $env(OUT) holds no device"; exit 1 }
+puts "magic_extract: PASS $cell $env(MODE) netlist written ($ndev devices)"
 quit -noprompt

@@ -11,4 +11,7 @@ if {[catch {load $cell} err]} { puts stderr "magic_gds: cannot load $mag: $err";
 # A copied kit cell carries GDS_FILE: Magic would then write the kit's bytes, not the drawing.
 if {[property GDS_FILE] ne ""} { puts stderr "magic_gds: $cell carries a GDS_FILE property"; exit 1 }
 gds write $env(OUT)
+# the log's last line is the verdict (Magic exits 0 after a Tcl error)
+if {![file exists $env(OUT)] || [file size $env(OUT)] == 0} { puts "magic_gds: FAIL no GDS written"; exit 1 }
+puts "magic_gds: PASS $cell written ([file size $env(OUT)] bytes)"
 quit -noprompt

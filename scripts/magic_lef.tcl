@@ -8,4 +8,7 @@ locking disable
 addpath [file dirname $mag]
 if {[catch {load $cell} err]} { puts stderr "magic_lef: cannot load $mag: $err"; exit 2 }
 lef write $env(OUT)
+# the log's last line is the verdict (Magic exits 0 after a Tcl error)
+if {![file exists $env(OUT)] || [file size $env(OUT)] == 0} { puts "magic_lef: FAIL no LEF written"; exit 1 }
+puts "magic_lef: PASS $cell written ([file size $env(OUT)] bytes)"
 quit -noprompt

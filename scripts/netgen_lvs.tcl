@@ -26,13 +26,17 @@ set why {}
 if {![regexp {Final result: Circuits match uniquely\.} $rep]} { lappend why "no unique match" }
 if {[regexp {Property errors were found} $rep]} { lappend why "property errors" }
 if {[regexp -nocase {failed pin matching|Mismatch} $rep]} { lappend why "pin mismatch" }
-if {![regexp {Number of devices: *([1-9][0-9]*) *\|Number of devices: *([1-9][0-9]*)} $rep - n1 n2]} {
+if {![regexp {Number of devices: *([1-9][0-9]*)(?: \*\*Mismatch\*\*)? *\|Number of devices: *([1-9][0-9]*)} $rep - n1 n2]} {
   lappend why "an empty circuit"
 } elseif {$n1 != $n2} { lappend why "device counts $n1 vs $n2" }
+# The verdict is the report's last line (netgen -batch exits 0 after a Tcl error).
+set f [open $env(REPORT) a]
 if {[llength $why]} {
-  file rename -force $env(REPORT) $env(REPORT).failed
-  puts stderr "netgen_lvs: $env(CELL) LVS FAILED: [join $why {, }] (see $env(REPORT).failed)"
+  puts $f "netgen_lvs: FAIL $env(CELL): [join $why {, }]"
+  close $f
+  puts stderr "netgen_lvs: $env(CELL) LVS FAILED: [join $why {, }] (see $env(REPORT))"
   exit 1
 }
-puts "netgen_lvs: $env(CELL) matches uniquely ($n1 devices)"
+puts $f "netgen_lvs: PASS $env(CELL) matches uniquely ($n1 devices)"
+close $f
 exit 0

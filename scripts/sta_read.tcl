@@ -9,11 +9,12 @@
 # file is not found by OpenSTA.
 
 proc sr_die {msg} {
-    puts stderr "sta_read: $msg"
+    puts "sta_read: FAIL $msg"
     exit 1
 }
 if {[llength $argv] < 1} { sr_die "usage: tclsh sta_read.tcl <lib>..." }
 
+set nlib 0
 foreach lib $argv {
     if {![file exists $lib]} { sr_die "no such file: $lib" }
     set fh [open $lib]
@@ -45,4 +46,6 @@ foreach lib $argv {
         if {[regexp {STA_READ_MISSING (\S+)} $line -> n]} { sr_die "$lib: cell $n not found by OpenSTA" }
     }
     puts "sta_read: $lib: [llength $names] cell(s) read without warnings"
+    incr nlib
 }
+puts "sta_read: PASS $nlib Liberty file(s) read by OpenSTA without a warning"

@@ -5,7 +5,7 @@
 #          checks one Magic-written cell against it: footprint on whole sites, met1 rails,
 #          nwell and implant strips at the kit's heights and full width, areaid.sc drawn,
 #          no tap inside, signal pins on li1.
-# Prints one line per check; exits 1 on any miss.
+# Prints one line per check, then the verdict; exits 1 on any miss.
 import os, re, sys
 import klayout.db as db
 
@@ -19,7 +19,10 @@ def template(path):
 LAYERS = {'nwell': (64, 20), 'nsdm': (93, 44), 'psdm': (94, 20), 'hvtp': (78, 44),
           'areaid_sc': (81, 4), 'met1': (68, 20), 'tap': (65, 44), 'li1': (67, 20)}
 misses = []
+nchecks = 0
 def check(ok, what):
+    global nchecks
+    nchecks += 1
     print('%-4s %s' % ('ok' if ok else 'MISS', what))
     if not ok:
         misses.append(what)
@@ -85,5 +88,8 @@ elif mode == 'cell':
                 check('LAYER li1' in body, 'signal pin %s has li1 shapes' % pin)
 else:
     sys.exit('template_check: mode must be kit or cell')
-if misses:
-    sys.exit('template_check: %d miss(es)' % len(misses))
+# the last line is the verdict
+n = len(misses)
+print('template_check: %s %d of %d checks met%s' % ('FAIL' if n else 'PASS', nchecks - n, nchecks,
+      '; missed: ' + misses[0] if n else ''))
+sys.exit(1 if n else 0)

@@ -1,7 +1,8 @@
 #!/bin/bash
-# Damage tests: each folder of tests/cases/damage/ damages a copy of the committed cells
-# and Liberty (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits of text views,
-# with $TESTS the tests folder), then runs the named make steps on the copy; every step
+# Damage tests: each folder of tests/cases/damage/ damages a copy of the committed cells,
+# Liberty and sign-off scripts (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits
+# of text views or scripts, with $TESTS the tests folder), then runs the named make steps on
+# the copy (S: its scripts); every step
 # must fail, with output matching the expected pattern.  A damage that passes a step is a
 # test failure.  Steps that compare with the main build (libcheck: its regenerated
 # Liberty; benchcheck.*: its bench results) build those there first.
@@ -20,7 +21,8 @@ for name in "${cases[@]}"; do
   [ -d "$case_dir" ] || { echo "damage: no case $name"; fail=1; continue; }
   d=$root/build/damage/$name
   rm -rf "$d"; mkdir -p "$d"
-  cp -r cells lib "$d/"
+  cp -r cells lib scripts tech "$d/"
+  ln -s "$root/tests" "$d/tests"   # the scripts' own inputs (vectors), read-only
   if [ -f "$case_dir/damage.tcl" ]; then
     ( cd "$d/$(dirname $mag_rel)" &&
       { echo "load $cell"; cat "$case_dir/damage.tcl"; echo "save $cell"; echo "quit -noprompt"; } > damage_run.tcl &&
@@ -30,7 +32,8 @@ for name in "${cases[@]}"; do
     ( cd "$d" && bash "$case_dir/damage.sh" ) || { echo "damage: $name could not be applied"; fail=1; continue; }
   fi
   # the copy must differ from the committed tree (Magic's timestamp line aside)
-  if diff -rq -I '^timestamp' -x 'damage*' cells "$d/cells" >/dev/null && diff -rq lib "$d/lib" >/dev/null; then
+  if diff -rq -I '^timestamp' -x 'damage*' cells "$d/cells" >/dev/null && diff -rq lib "$d/lib" >/dev/null \
+     && diff -rq scripts "$d/scripts" >/dev/null; then
     echo "damage: $name left the copy unchanged"; fail=1; continue
   fi
   while IFS=$'\t' read -r step pattern; do
@@ -39,13 +42,13 @@ for name in "${cases[@]}"; do
       # compares the damaged committed Liberty with the main build's regenerated one
       make --no-print-directory -C "$root" libs > /dev/null 2>&1 \
         || { echo "damage: $name: the main build's regenerated Liberty could not be made"; fail=1; continue; }
-      target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" REGEN="$root/build/lib")
+      target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" S="$d/scripts" B="$d/build" REGEN="$root/build/lib")
     else
       if [[ $step == benchcheck.* ]]; then
         make --no-print-directory -C "$root" bench-results > /dev/null 2>&1 \
           || { echo "damage: $name: the main build's bench results could not be made"; fail=1; continue; }
       fi
-      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" B="$d/build" BENCH="$root/build" "$d/build/$cell/$step")
+      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" S="$d/scripts" B="$d/build" BENCH="$root/build" "$d/build/$cell/$step")
     fi
     out=$(make --no-print-directory -C "$root" "${target[@]}" 2>&1)
     if [ $? -eq 0 ]; then

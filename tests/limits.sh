@@ -1,8 +1,9 @@
 #!/bin/bash
 # Limit cases of a check: each line of <case>/cases.txt replaces one text, which must occur
-# exactly once among the files <case>/check names for editing, in copies of them, runs the
-# check on the copies and wants its verdict: "pass" must end in PASS; "fail" must end in
-# FAIL with one FAIL report line that holds the entry named.
+# exactly once among the files <case>/check names for editing (paths from the case folder),
+# in copies of them, runs the check on the copies and wants its verdict: "pass" must end in
+# PASS; "fail" must end in FAIL with one FAIL report line (or, for a check that stops at its
+# first miss, the verdict line) that holds the entry named.
 # <case>/check: "edit <file>..." and "check <command>" ({run}: the folder of the copies,
 # {dir}: the case folder).
 # Usage: tests/limits.sh <case-folder>...   (e.g. tests/cases/bench_limits)
@@ -37,6 +38,8 @@ for dir in "$@"; do
       [[ $last == *PASS* ]] || { echo "limits: $name case $n ($entry, $what) should pass: $last"; bad=$((bad + 1)); }
     else
       fails=$(grep -E '^(FAIL|line [0-9]+:)' <<<"$out")
+      # a check that stops at its first miss says it in its verdict line alone
+      [ -n "$fails" ] || fails=$last
       if [[ $last != *FAIL* ]]; then
         echo "limits: $name case $n ($entry, $what) should fail: $last"; bad=$((bad + 1))
       elif [ "$(grep -c . <<<"$fails")" -ne 1 ] || ! grep -qF -- "$entry" <<<"$fails"; then

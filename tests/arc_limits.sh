@@ -1,0 +1,32 @@
+#!/bin/bash
+# Limit cases of the arc re-simulation (scripts/arc_check.tcl: the CLK->GCLK cell_rise table
+# entry against a fresh ngspice run, within 5% or 2 ps): the table of a copy of the committed
+# Liberty scaled by 1.06 and 0.94 (just past, either way) must fail, by 1.04 and 0.96 (just
+# inside) must pass, and the committed table passes.
+# Usage: tests/arc_limits.sh [CORNER]   (every cell of the Makefile's CELLS)
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+corner=${1:-tt_025C_1v80}
+lib=lib/sky130_fcg_sc_hd__$corner.lib
+[ -r "$lib" ] || { echo "arc_limits: no Liberty $lib"; exit 1; }
+fail=0
+run=build/tests/arc_limits
+rm -rf "$run"
+for cell in $(make -s --no-print-directory list-cells); do
+  make -s --no-print-directory "build/$cell/rc.spice" || { echo "arc_limits: no netlist of $cell"; fail=1; continue; }
+  for c in 1:pass 1.06:fail 0.94:fail 1.04:pass 0.96:pass; do
+    f=${c%:*}; d=$run/$cell/$f; mkdir -p "$d"
+    cp "$lib" "$d/cell.lib"
+    [ "$f" = 1 ] || tclsh tests/liberty_edit.tcl "$d/cell.lib" scale cell_rise "$f" || { fail=1; continue; }
+    tclsh scripts/arc_check.tcl "$cell" "$corner" "build/$cell/rc.spice" "$d/cell.lib" "$d/run" > "$d/arc.log" 2>&1 &
+  done
+  wait
+  for c in 1:pass 1.06:fail 0.94:fail 1.04:pass 0.96:pass; do
+    f=${c%:*}; want=${c#*:}
+    v=$(scripts/verdict.sh "$run/$cell/$f/arc.log"); got=$([ $? -eq 0 ] && echo pass || echo fail)
+    if [ "$got" = "$want" ]; then echo "arc_limits: $cell table x$f: $got as wanted ($v)" | cut -c1-220
+    else echo "arc_limits: $cell table x$f: $got, wanted $want ($v)"; fail=1; fi
+  done
+done
+exit $fail

@@ -1,0 +1,2 @@
+# The KLayout context builder exits 0 half-way (the GDS read, no context written).
+perl -0pi -e 's/^(ly\.read\(cell_gds\))$/$1\nsys.exit(0)/m or die' scripts/klayout_context.py

@@ -35,12 +35,17 @@ The table, with every state, edge and corner: [docs/compare.md](docs/compare.md)
     make test     # the tests; .ci/run calls exactly this
 
 Both need `PDK_ROOT` (with `sky130A` under it) and, for the routed block, `FLOW_HOME`
-(OpenROAD-flow-scripts). A missing or unknown kit stops at once with a message that says
-`nokit`. The Debian packages used beyond the EDA tools under `/opt` (`gnuplot-nox` for
-the plots, `time`, `coreutils`, `tcl`, `perl-base`) are installed by
-`scripts/install_tools.sh` (as root), which `.ci/run` calls first and `make` through its
-tools stamp; no package comes from a registry. `.ci/run` also works with an empty or unset
-HOME (it makes one), and each xschem run gets a HOME of its own. `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
+(OpenROAD-flow-scripts). Both first run `scripts/install_tools.sh` (a stamp in `build/`
+keeps it to once): it apt-installs the Debian packages used beyond the EDA tools under
+`/opt` (`gnuplot-nox` for the plots, `time`, `coreutils`, `tcl`, `perl-base`; `apt-get
+update` first, and only when one is missing), pip-installs `klayout==0.30.8` into
+`$PYTHON_EXE` when its `klayout` module is missing (the only Python package the scripts
+import), and checks that the EDA tools it does not install (Magic, Netgen, KLayout, ngspice,
+xschem, OpenROAD, OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts) are there, with one line
+naming a missing one. A missing or unknown kit stops at once with a message that says
+`nokit`. `.ci/run` also works with an empty or unset HOME (it makes one); each xschem run
+gets a HOME of its own, and ngspice runs with `-n`, so no `~/.spiceinit` moves a figure
+(`tests/spiceinit.sh` shows one that would). `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
 committed tree, `make compare` the study's table and plots into `docs/` (review the diff
 before committing).
 
@@ -64,6 +69,11 @@ before committing).
 
 ## The sign-off of a cell (each a make stamp in build/<cell>/, each fails on a miss)
 
+Each step's verdict is the last line of its own report (`<step>: PASS <figure>` or
+`<step>: FAIL <why>`), read by `scripts/verdict.sh`, and its exit status must agree: Magic
+and `netgen -batch` exit 0 after a Tcl error, so a script that dies half-way leaves no
+verdict and fails its step.
+
 | step | script | pass means |
 |---|---|---|
 | schematic netlist | `xschem_netlist.sh` | xschem exports `.subckt` with the kit's device names |
@@ -71,12 +81,12 @@ before committing).
 | Magic DRC | `magic_drc.tcl` | `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a two-row array (second row flipped) beside itself and `dfxtp_1` |
 | KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl` | the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted |
 | template | `template_check.py` | footprint on whole 0.46 um sites, 0.48 um met1 rails, nwell/NSDM/PSDM/HVTP at the kit's heights and full width, areaid.sc, no taps, signal pins on li1 |
-| not a kit cell | `klayout_xor.py` | XOR of diff, poly and met1 against every kit cell finds no equal |
+| not a kit cell | `klayout_xor.py` | against every kit cell within one site of our size (60 for `icgtg_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
 | LEF | `magic_lef.tcl` | the committed LEF equals the one Magic writes now |
 | function | `function_test.tcl` | ngspice on the R+C extraction matches the Verilog model sample by sample at tt and ss; latch holds through a noise pulse; GCLK glitch-free |
 | Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | one ngspice session per corner on the R+C extraction; committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
-| block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; OpenSTA times every GATE pin by the cell's setup/hold arcs; its own damage cases (12) each caught |
+| block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
 | study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps) |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
@@ -97,23 +107,36 @@ GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad in
 clock gate, unknown corner, missing netlist or definition, no kit) stops it with one line;
 it writes its result only when every step succeeded.
 
-The damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) break a copy on purpose
-(a spacing cut below the rule, the only contact of a node removed, CLK and GATE swapped, the
-latch feedback node cut, a LEF pin moved, a Liberty delay halved; and, as a characteriser
-bug would, in the committed Liberty: a delay table halved, rise and fall swapped, the timing
-sense flipped, the setup tables doubled, the worst leakage state written as the best) and
-require the named step to fail. `tests/limits.sh` moves one figure just past each limit of
-`bench_check.tcl` and `compare_check.tcl`, on each side, and just inside it
-(`tests/cases/bench_limits/`, `tests/cases/compare_limits/`).
+The tests (`tests/README.md` has the table of every gate, its limit and its cases on each
+side): the damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) break a copy of
+the cells, the Liberty or a sign-off script on purpose and require the named step to fail;
+`tests/limits.sh`, `drc_limits.sh`, `arc_limits.sh` and `function_limits.sh` put each gate's
+figure just past its limit on each side, which must fail, and just inside, which must pass.
 
 ## Tool versions used
 
 Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice-45, xschem 3.4.7, OpenROAD 26Q2 with
 OpenROAD-flow-scripts (sky130hd platform), Yosys 0.69, OpenSTA 3.1.0, Icarus Verilog 13.0,
 Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` with `sky130_fd_sc_hd`
-2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry; gnuplot-nox comes from Debian.
+2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry here ($PYTHON_EXE has KLayout's module; `install_tools.sh` would pip-install `klayout==0.30.8` where it is missing); gnuplot-nox comes from Debian.
 
 ## What we learned (adds to ../shared/NOTES.md)
+
+- The sky130hd platform's OpenRCX rules (`rcx_patterns.rules`) hold a single RC model, which
+  the flow extracts into `6_final.spef`: both Liberty corners of the block are timed with that
+  one parasitic corner (`rcx_nom` in `block/spec.tcl`); ss is not paired with a worst-case RC.
+  tt timing uses the platform's copy of the kit's tt Liberty (the one the flow sizes with:
+  the same values, VPB/VNB `pg_type` the right way round); ss uses the kit's
+  `sky130_fd_sc_hd__ss_100C_1v60.lib`.
+- OpenSTA: one `read_spef` without `-corner` shared by two corners gave ss setup slack
+  5.9123 ns, each corner reading it with `-corner` 5.9158 ns; `read_spef -name X` without
+  `-corner` is applied to no corner at all, silently.
+- ORFS takes `ABC_CLOCK_PERIOD_IN_PS` from the SDC's text when not given: an SDC that reads
+  its period from a spec file must have the flow told the period (`block/config.mk`).
+- Magic's `save NAME` cannot give a loaded kit cell our name ("already exists"); the XOR
+  damage cases flatten the kit cell into ours instead.
+- The kit's netgen setup compares W and L within 1%: one 5 nm step on a device of W >= 0.5 um
+  is within it, so the LVS near-limit case uses a 0.42 um device (1.2%).
 
 - A phony order-only prerequisite (`| kit`) shared by every rule made `make -j2` run the two
   corners' characterisations one after the other; the kit is now checked once while make

@@ -1,0 +1,44 @@
+# Tests
+
+`make test` (what `.ci/run` calls) runs `tests/run.sh`: every stage runs, and the exit status
+is 1 when any failed. Inputs we wrote live in `cases/`; files from elsewhere in `fixtures/`.
+
+Every step's verdict is the last line of its own report, `<step>: PASS <figure>` or
+`<step>: FAIL <why>`, read by `scripts/verdict.sh`; the step's exit status must agree, and a
+missing report, or one whose last line is no verdict (a script that died half-way), fails.
+Magic and `netgen -batch` exit 0 after a Tcl error, so their exit status alone decides
+nothing.
+
+## Each gate, its limit, and the cases on each side of it
+
+"fails" cases must be refused by the gate, with the rule or entry named; "passes" cases must
+be accepted. A gate whose limit drifted either way is caught by one of its two sides.
+
+| gate (step) | limit | cases that must fail (just past) | cases that must pass (at or just inside) | where |
+|---|---|---|---|---|
+| Magic DRC (`drc_magic.ok`) | no `drc(full)` error, flat, in every row context | li1 gap 0.165 um (li.3 0.17), met1 0.135 (m1.2 0.14), poly 0.205 (poly.2 0.21), diff 0.265 (difftap.3 0.27); each fails on that rule alone. Far: a li1 stub 0.04 um from a contact (`damage/spacing_cut`) | the same shapes at 0.170, 0.140, 0.210, 0.270 um; the empty template frame; every cell | `drc_limits.sh`, `cases/drc_limits/` |
+| KLayout DRC (`drc_klayout.ok`) | no hit of the kit's `sky130A_mr.drc` (feol, beol, offgrid) in any context | the same four cells 5 nm under the rule, each failing on li.3, m1.2, poly.2, difftap.3 alone; `damage/spacing_cut` | the same four at the rule; the frame; every cell | `drc_limits.sh` |
+| LVS (`lvs.ok`) | unique match; no property error (kit setup: W and L within 1%) | a W one grid step off (MN0 0.42 -> 0.425 um, 1.2%): property error; an L one grid step off (MP7 0.15 -> 0.155 um, 3.3%): property error; one device more (17 vs 16); CLK and GATE swapped; a contact removed; the latch feedback cut | every cell as drawn | `damage/lvs_*`, `damage/clk_gate_swapped`, `damage/contact_removed`, `damage/feedback_cut` |
+| LEF (`lef.ok`) | the committed LEF is the one Magic writes | GATE's port moved by one 5 nm step | every cell | `damage/lef_pin_moved` |
+| not a kit cell (`xor.ok`) | diff+poly+met1 XOR, over 8 orientations and two corner alignments, at least 0.10 of the cell's area against every kit cell within one site | the kit's `dlclkp_1` renamed, shifted 5 nm, mirrored, with one li1 rectangle more: XOR 0.000 each; `dlclkp_1` with a met1 rectangle that makes the XOR 0.095 | `dlclkp_1` with a met1 rectangle that makes it 0.105; `icgtg_1`: 0.585 (closest `dlxtn_2`) | `damage/xor_kit_*`, `xor_limits.py` |
+| function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines | GCLK's high level at 0.895 VDD; low level at 0.105 VDD; CLK and GATE swapped, feedback cut (both at tt and ss) | high level at 0.905 VDD; low level at 0.095 VDD; the cell as drawn | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut` |
+| arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | `arc_limits.sh` |
+| Liberty regression (`libcheck`: `liberty_check.tcl`) | every figure within 1%; times also within 0.5 ps | delay, transition, constraint, capacitance, leakage and area each at 1.012x and 0.988x; a 20 ps delay 0.6 ps off either way; a delay table halved | the same at 1.008x and 0.992x; the 20 ps delay 0.4 ps off either way; unchanged | `limits.sh cases/liberty_limits`, `damage/liberty_delay_halved` |
+| Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; whole tables halved, rise and fall swapped, setup doubled, worst leakage written as the best | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
+| study table (`compare-check`) | every figure within 1% or 0.5 ps of the regenerated table; text equal | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned | 1.0099x, 0.4 ps off, unchanged | `limits.sh cases/compare_limits` |
+| verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
+| ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | `spiceinit.sh`, `cases/spiceinit/` |
+| block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | `block/damage.tcl` |
+| block LVS (`block/block_lvs.tcl`) | unique match, no property, pin or include error | a via cut; two flops' D swapped; CLK and GATE of a gate swapped; a gate's W 0.05 um wider in its reference; an include missing | the routed block | `block/damage.tcl` |
+| block STA (`block/block_sta.tcl`) | every slack >= 0 at tt and ss, each with its SPEF (required); every enable pin timed by the cell's setup and hold arcs; limits met; no OpenSTA warning | a period that leaves -1 ps setup slack (the slack checked to follow the period 1:1, hold unchanged); no SPEF; enable inputs without input delay; the setup arc deleted; OpenSTA's script exiting half-way | a period that leaves +1 ps; the spec's period | `block/damage.tcl` |
+| block spec (`block/spec_check.tcl`) | what OpenSTA applied (clock, period, I/O delays, uncertainty, driving cell, load, derates, limits, the SPEF per corner) equals `block/spec.tcl` | the period changed in the SDC alone (10.5 ns); the late derate changed in the SDC alone (1.06) | the routed block's SDC | `block/damage.tcl` |
+| block netlist (`block/check_netlist.tcl`) | the gates and flops are the cells written | a flop of another size slipped in | the routed block | `block/damage.tcl` |
+
+## Other tests
+
+- `nokit.sh`: a missing kit, an unknown kit (`nokit`) and a build step without a kit each stop
+  with one line that says `nokit`.
+- `smoke_inv1.sh`: the kit's `inv_1` passes our LVS step (the setup works).
+- `lyrdb_li6.sh`: the lyrdb counter counts a known report.
+- `bench_badinput.sh`: six bad inputs to the bench each stop it with one line, and the
+  earlier result is kept.
