@@ -89,11 +89,13 @@ $(B)/%/sch.spice: $$(src).sch
 
 $(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl
 	@mkdir -p $(@D)
-	@$(call step,$(@D)/gds.log,cd $(@D) && rm -f layout.gds && MAG=$(abspath $<) OUT=layout.gds $(MAGIC) $(S)/magic_gds.tcl < /dev/null > gds.log 2>&1,q)
+	@$(call step,$(@D)/gds.log,cd $(@D) && rm -f layout.new.gds && MAG=$(abspath $<) OUT=layout.new.gds $(MAGIC) $(S)/magic_gds.tcl < /dev/null > gds.log 2>&1,q)
+	@mv $(@D)/layout.new.gds $@
 
 $(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl
 	@mkdir -p $(@D)/lef
-	@$(call step,$(@D)/lef/lef.log,cd $(@D)/lef && rm -f ../cell.lef && MAG=$(abspath $<) OUT=../cell.lef $(MAGIC) $(S)/magic_lef.tcl < /dev/null > lef.log 2>&1,q)
+	@$(call step,$(@D)/lef/lef.log,cd $(@D)/lef && rm -f ../cell.new.lef && MAG=$(abspath $<) OUT=../cell.new.lef $(MAGIC) $(S)/magic_lef.tcl < /dev/null > lef.log 2>&1,q)
+	@mv $(@D)/cell.new.lef $@
 
 $(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_lvs && mkdir -p $(@D)/ext_lvs
