@@ -175,12 +175,12 @@ $(B)/%/bench.$(1).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)
 	@$$(call step,$$(@D)/bench.$(1).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1,q)
 
 $(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
-	$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
+	@$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 
 $(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@mkdir -p $$(@D)
-	$$(call bench_check,$$(@D)/benchcheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
+	@$$(call bench_check,$$(@D)/benchcheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 endef
 $(foreach c,$(COMPARE_CORNERS),$(eval $(call bench_rules,$(c))))
