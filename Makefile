@@ -31,13 +31,9 @@ S       ?= $(CURDIR)/scripts
 CELLROOT ?= cells
 LIBDIR  ?= lib
 
-# $(call step,REPORT,COMMAND[,quiet]): run COMMAND (in a subshell) after removing REPORT;
-# pass only when REPORT's last line says PASS and COMMAND exited 0. Prints the verdict
-# (not when quiet), or on a miss the report's FAIL lines (else its tail) and the verdict.
-step = rm -f $(1); rc=0; ( $(2) ) || rc=$$?; \
-  v=$$($(S)/verdict.sh $(1)) && [ $$rc -eq 0 ] || { grep -sE '^FAIL' $(1) | head -8 | grep . \
-    || tail -n 12 $(1) 2>/dev/null || true; echo "$$v (exit $$rc)"; exit 1; }; \
-  $(if $(3),:,echo "$$v")
+# $(call step,REPORT,COMMAND[,quiet]): a step's verdict from its report (scripts/step.mk)
+VERDICT  = $(CURDIR)/scripts/verdict.sh
+include $(CURDIR)/scripts/step.mk
 
 # cells/<base>/<lib>__<base>_<drive>.<ext>: the folder of a cell name
 cbase = $(firstword $(subst _, ,$(patsubst $(LIB)__%,%,$(1))))
@@ -230,7 +226,7 @@ BLOCK_VARS = GATE_CELLS="$(CELLS)" BLOCK_RUN=$(CURDIR)/$(B)/block \
   GATE_SPICE="$(foreach c,$(CELLS),$(CURDIR)/$(B)/$(c)/sch.spice)"
 BLOCK_SRC = $(wildcard block/*.tcl block/*.py block/*.mk block/*.sdc block/Makefile)
 $(B)/block/signoff.txt: $(foreach c,$(CELLS),$(B)/$(c)/layout.gds $(B)/$(c)/sch.spice $(call cdir,$(c))/$(c).lef) \
-                        $(foreach k,$(CORNERS),$(LIBDIR)/$(LIB)__$(k).lib) $(BLOCK_SRC) $(S)/verdict.sh
+                        $(foreach k,$(CORNERS),$(LIBDIR)/$(LIB)__$(k).lib) $(BLOCK_SRC) scripts/verdict.sh scripts/step.mk
 	@mkdir -p $(@D)
 	$(MAKE) --no-print-directory -C block signoff damage $(BLOCK_VARS) | tee $@.tmp
 	mv $@.tmp $@

@@ -85,12 +85,10 @@ FLOW = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 
 GDS     := $(RESULTS)/6_final.gds
 FINAL_V := $(RESULTS)/6_final.v
-# A check's verdict: the last line of its report (a missing or cut-short report fails).
+# A check's verdict: the last line of its report, $(call step,REPORT,COMMAND) (a missing or
+# cut-short report fails; see scripts/step.mk).
 VERDICT := $(REPO)/scripts/verdict.sh
-# $(call check,REPORT,COMMAND): run COMMAND after removing a stale REPORT; pass only when
-# REPORT's last line says PASS (printed) and COMMAND exited 0.
-check = rm -f $(1); rc=0; ( $(2) ) || rc=$$?; \
-  $(VERDICT) $(1) && [ $$rc -eq 0 ] || { [ $$rc -eq 0 ] || echo "  (exit status $$rc)"; exit 1; }
+include $(REPO)/scripts/step.mk
 
 .PHONY: signoff flow verilog drc klayout_drc magic_drc lvs sta spec damage clean env-check FORCE
 signoff: flow drc lvs sta spec
@@ -132,33 +130,33 @@ $(GDS): $(FLOW_INPUTS)
 # Each check: stale report removed, script output to a log, verdict from the report.
 flow: $(GDS)
 	@mkdir -p $(CHK)/netlist
-	@$(call check,$(CHK)/netlist/netlist.rpt,NETLIST_RPT=$(CHK)/netlist/netlist.rpt FINAL_V=$(FINAL_V) \
+	@$(call step,$(CHK)/netlist/netlist.rpt,NETLIST_RPT=$(CHK)/netlist/netlist.rpt FINAL_V=$(FINAL_V) \
 	  FINAL_DEF=$(RESULTS)/6_final.def tclsh $(BLOCK_DIR)/check_netlist.tcl > $(CHK)/netlist/netlist.log 2>&1)
 
 drc: klayout_drc magic_drc
 
 klayout_drc: $(GDS)
 	@mkdir -p $(CHK)/drc
-	@$(call check,$(CHK)/drc/klayout.rpt,$(TIME) $(CHK)/drc/klayout.time tclsh $(BLOCK_DIR)/klayout_drc.tcl \
+	@$(call step,$(CHK)/drc/klayout.rpt,$(TIME) $(CHK)/drc/klayout.time tclsh $(BLOCK_DIR)/klayout_drc.tcl \
 	  $(GDS) $(BANK_TOP) $(KLAYOUT_DECK) $(CHK)/drc > $(CHK)/drc/klayout_drc.log 2>&1)
 	@echo "  klayout drc time: $$(cat $(CHK)/drc/klayout.time)"
 
 magic_drc: $(GDS)
 	@mkdir -p $(CHK)/drc
-	@$(call check,$(CHK)/drc/magic.rpt,$(TIME) $(CHK)/drc/magic.time tclsh $(BLOCK_DIR)/magic_drc.tcl \
+	@$(call step,$(CHK)/drc/magic.rpt,$(TIME) $(CHK)/drc/magic.time tclsh $(BLOCK_DIR)/magic_drc.tcl \
 	  $(GDS) $(BANK_TOP) $(CHK)/drc > $(CHK)/drc/magic_drc.log 2>&1)
 	@echo "  magic drc time: $$(cat $(CHK)/drc/magic.time)"
 
 lvs: flow
 	@mkdir -p $(CHK)/lvs
-	@$(call check,$(CHK)/lvs/lvs.rpt,$(TIME) $(CHK)/lvs/lvs.time tclsh $(BLOCK_DIR)/block_lvs.tcl \
+	@$(call step,$(CHK)/lvs/lvs.rpt,$(TIME) $(CHK)/lvs/lvs.time tclsh $(BLOCK_DIR)/block_lvs.tcl \
 	  $(GDS) $(FINAL_V) $(BANK_TOP) $(CHK)/lvs > $(CHK)/lvs/block_lvs.log 2>&1)
 	@echo "  lvs time: $$(cat $(CHK)/lvs/lvs.time)"
 
 # Every corner of the spec, each with the SPEF of its RC corner from the flow's results.
 sta: flow
 	@mkdir -p $(CHK)/sta
-	@$(call check,$(CHK)/sta/sta.rpt,STA_VERILOG=$(FINAL_V) STA_TOP=$(BANK_TOP) STA_SDC=$(RESULTS)/6_final.sdc \
+	@$(call step,$(CHK)/sta/sta.rpt,STA_VERILOG=$(FINAL_V) STA_TOP=$(BANK_TOP) STA_SDC=$(RESULTS)/6_final.sdc \
 	  STA_SPEF_DIR=$(RESULTS) STA_OUT=$(CHK)/sta $(TIME) $(CHK)/sta/sta.time \
 	  tclsh $(BLOCK_DIR)/block_sta.tcl > $(CHK)/sta/block_sta.log 2>&1)
 	@echo "  sta time: $$(cat $(CHK)/sta/sta.time)"
@@ -166,11 +164,11 @@ sta: flow
 # What OpenSTA applied (sta's applied.sdc, Liberty and SPEF per corner) against spec.tcl.
 spec: sta
 	@mkdir -p $(CHK)/spec
-	@$(call check,$(CHK)/spec/spec.rpt,tclsh $(BLOCK_DIR)/spec_check.tcl $(CHK)/sta $(CHK)/spec > $(CHK)/spec/spec_check.log 2>&1)
+	@$(call step,$(CHK)/spec/spec.rpt,tclsh $(BLOCK_DIR)/spec_check.tcl $(CHK)/sta $(CHK)/spec > $(CHK)/spec/spec_check.log 2>&1)
 
 damage: flow
 	@mkdir -p $(CHK)/damage
-	@$(call check,$(CHK)/damage/damage.rpt,BANK_GDS=$(GDS) BANK_FINAL_V=$(FINAL_V) BANK_SDC=$(RESULTS)/6_final.sdc \
+	@$(call step,$(CHK)/damage/damage.rpt,BANK_GDS=$(GDS) BANK_FINAL_V=$(FINAL_V) BANK_SDC=$(RESULTS)/6_final.sdc \
 	  BANK_SPEF_DIR=$(RESULTS) BANK_DECK=$(KLAYOUT_DECK) DAMAGE_OUT=$(CHK)/damage \
 	  $(TIME) $(CHK)/damage/damage.time tclsh $(BLOCK_DIR)/damage.tcl > $(CHK)/damage/damage.log 2>&1; \
 	  r=$$?; sed '$$d' $(CHK)/damage/damage.rpt 2>/dev/null; exit $$r)

@@ -18,7 +18,6 @@ for ctx in alone tapped array; do
   counts="$counts${counts:+, }$(grep "^$ctx: " "$report.tmp" | tail -1 | sed 's/://')"
 done
 # the last line is the verdict; the report appears only when every context was counted
-cell=$(basename "$gds" .gds)
 [ $status -eq 0 ] && v=PASS || v=FAIL
 echo "klayout_drc: $v $(basename "$(dirname "$gds")") ($counts)" >> "$report.tmp"
 mv "$report.tmp" "$report"
