@@ -16,7 +16,10 @@ SHELL   := /bin/bash
 PDK     ?= sky130A
 export PDK
 LIB     := sky130_fcg_sc_hd
-CELLS   ?= $(LIB)__icgtg_1
+# every cell: cells/<base>/definition.tcl gives its drives (a new cell is a new folder)
+drives_of = $(shell sed -n 's/^set def(drives) *{\([^}]*\)}.*/\1/p' $(1))
+CELLS   ?= $(foreach d,$(sort $(wildcard cells/*/definition.tcl)),\
+             $(foreach n,$(call drives_of,$(d)),$(LIB)__$(notdir $(patsubst %/,%,$(dir $(d))))_$(n)))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # the corner the Verilog model and the routed block use
 TYPICAL := tt_025C_1v80
@@ -47,8 +50,10 @@ kitbase = $(firstword $(subst _, ,$(patsubst sky130_fd_sc_hd__%,%,$(1))))
 iskit   = $(filter sky130_fd_sc_hd__%,$(1))
 defn    = $(if $(call iskit,$(1)),kitcells/$(call kitbase,$(1)),$(call cdir,$(1)))/definition.tcl
 lefof   = $(if $(call iskit,$(1)),$(KITLEF),$(call cdir,$(1))/$(1).lef)
+# a cell's kind (def(kind)): its function-test vectors are tests/cases/<kind>/vectors.txt
+kind_of = $(shell sed -n 's/^set def(kind) *\([a-z_]*\).*/\1/p' $(call defn,$(1)))
 # our clock gates (definition kind clock_gate) join the comparison
-GATES   = $(foreach c,$(CELLS),$(if $(shell grep -qs 'def(kind) *clock_gate' $(call defn,$(c)) && echo y),$(c)))
+GATES   = $(foreach c,$(CELLS),$(if $(filter clock_gate,$(call kind_of,$(c))),$(c)))
 COMPARE_CELLS = $(KIT_GATES) $(GATES)
 # where the bench results are (the damage tests point it at the main build)
 BENCH  ?= $(B)
@@ -97,7 +102,7 @@ $(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl
 	@rm -rf $(@D)/ext_lvs && mkdir -p $(@D)/ext_lvs
 	@$(call step,$(@D)/ext_lvs/extract.log,cd $(@D)/ext_lvs && MAG=$(abspath $<) OUT=../lvs.spice MODE=lvs $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
-$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl
+$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
 	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
@@ -131,7 +136,7 @@ $(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef
 	@touch $@
 
 define corner_rules
-$(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/cases/$$$$(call cbase,$$$$*)/vectors.txt
+$(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/cases/$$$$(call kind_of,$$$$*)/vectors.txt
 	@$$(call step,$$(@D)/func.$(1).log,tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1)
 	@touch $$@
 
@@ -147,7 +152,7 @@ endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
 
 # ---- the kit's gates: extracted from the kit's .mag into build/ ----------------------
-$(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl
+$(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
 	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$< OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 

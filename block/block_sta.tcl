@@ -71,8 +71,8 @@ foreach c [dict keys $corners] {
   set spef [dict get $corners $c]
   if {"RESULT spef $c $spef" ni [split $text \n]} { fail "$c: SPEF $spef not read" }
   set f [open $out/annotation.$c.txt]; set ann [read $f]; close $f
-  foreach k {unannotated {partially unannotated}} {
-    if {![regexp "Found 0 $k drivers" $ann]} { fail "$c: drivers left without parasitics ($out/annotation.$c.txt)" }
+  foreach k {{unannotated drivers of a net} {partially unannotated drivers}} {
+    if {![regexp "Found 0 $k" $ann]} { fail "$c: drivers left without parasitics ($out/annotation.$c.txt)" }
   }
   set n 0
   set worst {}

@@ -191,7 +191,7 @@ foreach {c rc} $spec(corners) {
   set ann ""
   if {[file readable $sta/annotation.$c.txt]} { set f [open $sta/annotation.$c.txt]; set ann [read $f]; close $f }
   incr nchecked
-  if {![regexp {Found 0 unannotated drivers} $ann] || ![regexp {Found 0 partially unannotated drivers} $ann]} {
+  if {![regexp {Found 0 unannotated drivers of a net} $ann] || ![regexp {Found 0 partially unannotated drivers} $ann]} {
     miss "$c: not every driver annotated by its SPEF ($sta/annotation.$c.txt)"
   } else { report_line "  ok   every driver annotated in $c" }
 }

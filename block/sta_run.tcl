@@ -26,7 +26,26 @@ foreach dir {input output} {
 dict for {c spef} $env(STA_CORNERS) {
   read_spef -corner $c $spef
   puts "RESULT spef $c $spef"
-  report_parasitic_annotation -name $c > $out/annotation.$c.txt
+  report_parasitic_annotation -name $c -report_unannotated > $out/annotation_raw.$c.txt
+  # OpenSTA counts a driver whose output drives no net (a dummy clock load CTS inserted)
+  # as unannotated, though there is nothing to annotate: such drivers are listed apart.
+  set f [open $out/annotation_raw.$c.txt]; set raw [read $f]; close $f
+  set kind ""
+  set netted {}; set floating {}; set partial {}
+  foreach line [split $raw \n] {
+    if {[regexp {^Found \d+ unannotated drivers} $line]} { set kind un; continue }
+    if {[regexp {^Found \d+ partially unannotated drivers} $line]} { set kind part; continue }
+    set pin [string trim $line]
+    if {$pin eq "" || $kind eq ""} continue
+    if {$kind eq "part"} { lappend partial $pin; continue }
+    set p [get_pins -quiet $pin]
+    if {[llength $p] == 1 && [$p net] eq "NULL"} { lappend floating $pin } else { lappend netted $pin }
+  }
+  set f [open $out/annotation.$c.txt w]
+  puts $f "Found [llength $netted] unannotated drivers of a net. [join $netted]"
+  puts $f "Found [llength $partial] partially unannotated drivers. [join $partial]"
+  puts $f "Drivers of no net (nothing to annotate): [join $floating]"
+  close $f
 }
 puts "RESULT check_setup begin"
 check_setup -verbose

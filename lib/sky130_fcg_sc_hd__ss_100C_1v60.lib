@@ -52,36 +52,36 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
     index_1 ("0.05, 0.15, 1.5");
     index_2 ("0.05, 0.15, 1.5");
   }
-  /* sky130_fcg_sc_hd__icgtg_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
+  /* sky130_fcg_sc_hd__icgc2_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
      from rc.spice (R+C extraction); ngspice, one session.
      cell_leakage_power is the mean of the leakage_power states. */
-  cell ("sky130_fcg_sc_hd__icgtg_1") {
-    area : 16.2656;
+  cell ("sky130_fcg_sc_hd__icgc2_1") {
+    area : 20.0192;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.017936;
+    cell_leakage_power : 0.020465;
     leakage_power () {
       when : "!CLK&!GATE";
-      value : 0.0150536;
+      value : 0.0198446;
     }
     leakage_power () {
       when : "!CLK&GATE";
-      value : 0.0152419;
-    }
-    leakage_power () {
-      when : "CLK&!GATE&!IQ";
-      value : 0.0172042;
+      value : 0.0212907;
     }
     leakage_power () {
       when : "CLK&!GATE&IQ";
-      value : 0.0216317;
+      value : 0.0223318;
     }
     leakage_power () {
-      when : "CLK&GATE&!IQ";
-      value : 0.0177823;
+      when : "CLK&!GATE&!IQ";
+      value : 0.0184895;
     }
     leakage_power () {
       when : "CLK&GATE&IQ";
-      value : 0.0207021;
+      value : 0.0223296;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.0185037;
     }
     pg_pin ("VGND") {
       voltage_name : "VGND";
@@ -109,34 +109,34 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00688469;
-      rise_capacitance : 0.00688413;
-      fall_capacitance : 0.00688525;
+      capacitance : 0.00303306;
+      rise_capacitance : 0.0030427;
+      fall_capacitance : 0.00302342;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00839487;
-      rise_capacitance : 0.00840288;
-      fall_capacitance : 0.00838687;
+      capacitance : 0.00172127;
+      rise_capacitance : 0.00173191;
+      fall_capacitance : 0.00171064;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.358612, 0.38916, 1.10217", \
-                    "0.371033, 0.401917, 1.12198", \
-                    "0.934326, 0.959839, 1.70172");
+          values ("0.218628, 0.254211, 0.580841", \
+                    "0.178009, 0.213593, 0.540894", \
+                    "0.0309753, 0.0655518, 0.366669");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.144775, 0.18573, 0.790649", \
-                    "0.112885, 0.151489, 0.744324", \
-                    "0.0907288, 0.140747, 0.715118");
+          values ("0.287109, 0.328735, 0.750366", \
+                    "0.250183, 0.292145, 0.713776", \
+                    "-0.0170288, 0.0262756, 0.45462");
         }
       }
       timing () {
@@ -145,16 +145,16 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.250671, -0.280884, -0.902252", \
-                    "-0.278534, -0.309082, -0.923737", \
-                    "-0.766296, -0.786438, -1.50482");
+          values ("-0.110016, -0.145264, -0.45578", \
+                    "-0.0808105, -0.117737, -0.421875", \
+                    "0.0252686, -0.00830078, -0.288605");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0207214, -0.0522766, 0.261261", \
-                    "-0.0103149, -0.0489197, 0.098114", \
-                    "0.0165405, -0.0405273, -0.486664");
+          values ("-0.25, -0.291626, -0.716949", \
+                    "-0.205017, -0.246643, -0.675995", \
+                    "0.0977783, 0.0538025, -0.375549");
         }
       }
     }
@@ -173,38 +173,204 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.164007, 0.188141, 0.266662, 0.526656, 1.34558", \
-                    "0.179629, 0.20375, 0.282302, 0.542504, 1.36146", \
-                    "0.220105, 0.244092, 0.322349, 0.582805, 1.40203", \
-                    "0.343417, 0.368654, 0.448869, 0.70981, 1.52958", \
-                    "0.539558, 0.570686, 0.65741, 0.921324, 1.74306");
+          values ("0.163423, 0.18898, 0.273267, 0.557278, 1.4499", \
+                    "0.179534, 0.205106, 0.2894, 0.573536, 1.46616", \
+                    "0.214467, 0.240069, 0.324169, 0.60829, 1.50111", \
+                    "0.323021, 0.349755, 0.435264, 0.719477, 1.61276", \
+                    "0.513269, 0.54486, 0.635932, 0.922368, 1.81671");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.05329, 0.0768258, 0.170335, 0.527917, 1.68137", \
-                    "0.0534089, 0.0768352, 0.170383, 0.527927, 1.68138", \
-                    "0.0533143, 0.076919, 0.170472, 0.527954, 1.68138", \
-                    "0.0592536, 0.0820064, 0.173443, 0.528166, 1.68139", \
-                    "0.0819286, 0.101857, 0.184685, 0.533177, 1.68319");
+          values ("0.0507627, 0.0758997, 0.177211, 0.563388, 1.80234", \
+                    "0.0507998, 0.0759031, 0.177263, 0.563399, 1.80234", \
+                    "0.050874, 0.0761324, 0.177391, 0.563406, 1.80234", \
+                    "0.0551478, 0.0801297, 0.179665, 0.563526, 1.80234", \
+                    "0.0722904, 0.0952642, 0.188553, 0.566875, 1.80323");
         }
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.151899, 0.167621, 0.212652, 0.339645, 0.700434", \
-                    "0.169762, 0.185468, 0.230552, 0.357585, 0.721807", \
-                    "0.216379, 0.231971, 0.276989, 0.404158, 0.774578", \
-                    "0.374721, 0.391638, 0.438854, 0.567145, 0.945915", \
-                    "0.669123, 0.693319, 0.754264, 0.895005, 1.27936");
+          values ("0.15234, 0.167531, 0.21052, 0.332626, 0.669875", \
+                    "0.17065, 0.185818, 0.228836, 0.350976, 0.69264", \
+                    "0.218219, 0.233269, 0.2762, 0.398432, 0.748381", \
+                    "0.380132, 0.396093, 0.440446, 0.563423, 0.925022", \
+                    "0.687224, 0.70965, 0.765188, 0.896793, 1.2651");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0355817, 0.0471566, 0.0895077, 0.243114, 0.753482", \
-                    "0.0356009, 0.0472016, 0.0895043, 0.243121, 0.753457", \
-                    "0.0355113, 0.0472985, 0.0895189, 0.243137, 0.753429", \
-                    "0.0419072, 0.0529739, 0.0932062, 0.243888, 0.753414", \
-                    "0.0681879, 0.0803459, 0.118479, 0.258479, 0.757233");
+          values ("0.0331992, 0.0441244, 0.0843995, 0.232341, 0.716299", \
+                    "0.0332072, 0.0441423, 0.0844051, 0.232332, 0.716196", \
+                    "0.0331785, 0.0441837, 0.0844275, 0.23232, 0.716028", \
+                    "0.0379185, 0.0482458, 0.0869078, 0.232869, 0.715956", \
+                    "0.0613727, 0.0721846, 0.107516, 0.243415, 0.720665");
+        }
+      }
+    }
+    pin ("IQ") {
+      direction : internal;
+      internal_node : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+  }
+  /* sky130_fcg_sc_hd__icgtg_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
+  cell ("sky130_fcg_sc_hd__icgtg_1") {
+    area : 16.2656;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 0.0177542;
+    leakage_power () {
+      when : "!CLK&!GATE";
+      value : 0.0147804;
+    }
+    leakage_power () {
+      when : "!CLK&GATE";
+      value : 0.01498;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!IQ";
+      value : 0.0169373;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&IQ";
+      value : 0.0216208;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.0175153;
+    }
+    leakage_power () {
+      when : "CLK&GATE&IQ";
+      value : 0.0206912;
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      voltage_name : "VNB";
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      voltage_name : "VPB";
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00525383;
+      rise_capacitance : 0.00525328;
+      fall_capacitance : 0.00525437;
+    }
+    pin ("GATE") {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00633897;
+      rise_capacitance : 0.00634731;
+      fall_capacitance : 0.00633063;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.264618, 0.303223, 0.98938", \
+                    "0.28476, 0.3237, 1.01053", \
+                    "0.812469, 0.84671, 1.6131");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.113892, 0.15686, 0.731232", \
+                    "0.089386, 0.127319, 0.688599", \
+                    "0.0977783, 0.146454, 0.688934");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.185211, -0.22348, -0.796173", \
+                    "-0.218781, -0.257721, -0.818329", \
+                    "-0.657532, -0.687073, -1.40411");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0180359, -0.0465698, 0.209564", \
+                    "-0.0116577, -0.0489197, 0.0276184", \
+                    "-0.0106506, -0.0667114, -0.486328");
+        }
+      }
+    }
+    pin ("GCLK") {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.14479, 0.169217, 0.249094, 0.517024, 1.36275", \
+                    "0.160431, 0.184837, 0.264725, 0.532924, 1.37868", \
+                    "0.201236, 0.225412, 0.304939, 0.573541, 1.41966", \
+                    "0.317268, 0.342863, 0.424625, 0.693899, 1.54062", \
+                    "0.495728, 0.527219, 0.614225, 0.885656, 1.73453");
+        }
+        rise_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0481098, 0.0722676, 0.169273, 0.537989, 1.72198", \
+                    "0.0481935, 0.0723354, 0.16932, 0.538004, 1.72199", \
+                    "0.0482108, 0.0724432, 0.169416, 0.53804, 1.722", \
+                    "0.0545444, 0.0778746, 0.172838, 0.538243, 1.72199", \
+                    "0.0766241, 0.096537, 0.182143, 0.543031, 1.72397");
+        }
+        cell_fall ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.133595, 0.14879, 0.191974, 0.316932, 0.675132", \
+                    "0.151172, 0.166319, 0.20955, 0.334555, 0.696512", \
+                    "0.197849, 0.212827, 0.255997, 0.381173, 0.749944", \
+                    "0.350314, 0.367014, 0.413079, 0.539872, 0.91793", \
+                    "0.624659, 0.648771, 0.707933, 0.845445, 1.22898");
+        }
+        fall_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.031188, 0.0425572, 0.0846938, 0.239872, 0.75177", \
+                    "0.0311916, 0.0425905, 0.0847371, 0.239861, 0.751759", \
+                    "0.0310949, 0.0427081, 0.0848352, 0.239883, 0.751741", \
+                    "0.0387867, 0.0495177, 0.0897076, 0.240953, 0.751731", \
+                    "0.0644832, 0.0763221, 0.113388, 0.25413, 0.755718");
         }
       }
     }

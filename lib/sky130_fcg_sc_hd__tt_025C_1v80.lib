@@ -52,36 +52,36 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
     index_1 ("0.05, 0.15, 1.5");
     index_2 ("0.05, 0.15, 1.5");
   }
-  /* sky130_fcg_sc_hd__icgtg_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
+  /* sky130_fcg_sc_hd__icgc2_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
      from rc.spice (R+C extraction); ngspice, one session.
      cell_leakage_power is the mean of the leakage_power states. */
-  cell ("sky130_fcg_sc_hd__icgtg_1") {
-    area : 16.2656;
+  cell ("sky130_fcg_sc_hd__icgc2_1") {
+    area : 20.0192;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.00647703;
+    cell_leakage_power : 0.0104698;
     leakage_power () {
       when : "!CLK&!GATE";
-      value : 0.0028747;
+      value : 0.00666699;
     }
     leakage_power () {
       when : "!CLK&GATE";
-      value : 0.00293267;
-    }
-    leakage_power () {
-      when : "CLK&!GATE&!IQ";
-      value : 0.00691016;
+      value : 0.00860693;
     }
     leakage_power () {
       when : "CLK&!GATE&IQ";
-      value : 0.0096205;
+      value : 0.0152602;
     }
     leakage_power () {
-      when : "CLK&GATE&!IQ";
-      value : 0.00699945;
+      when : "CLK&!GATE&!IQ";
+      value : 0.00848945;
     }
     leakage_power () {
       when : "CLK&GATE&IQ";
-      value : 0.00952472;
+      value : 0.0152545;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.00854068;
     }
     pg_pin ("VGND") {
       voltage_name : "VGND";
@@ -109,34 +109,34 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00701583;
-      rise_capacitance : 0.00701417;
-      fall_capacitance : 0.0070175;
+      capacitance : 0.0031245;
+      rise_capacitance : 0.00313218;
+      fall_capacitance : 0.00311682;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00847683;
-      rise_capacitance : 0.00848633;
-      fall_capacitance : 0.00846733;
+      capacitance : 0.00176953;
+      rise_capacitance : 0.00177831;
+      fall_capacitance : 0.00176075;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.143097, 0.181366, 0.688263", \
-                    "0.170624, 0.210236, 0.677185", \
-                    "0.487854, 0.521088, 1.31064");
+          values ("0.131012, 0.157867, 0.299194", \
+                    "0.102478, 0.129669, 0.269989", \
+                    "0.133026, 0.157532, 0.278717");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.0752869, 0.11322, 0.530487", \
-                    "0.0638733, 0.0971069, 0.492218", \
-                    "0.128662, 0.174316, 0.538879");
+          values ("0.177338, 0.213593, 0.568085", \
+                    "0.153839, 0.190094, 0.545593", \
+                    "0.0662231, 0.103821, 0.468384");
         }
       }
       timing () {
@@ -145,16 +145,16 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0959167, -0.128815, -0.121429", \
-                    "-0.120422, -0.149292, -0.108002", \
-                    "-0.296661, -0.315796, -0.316803");
+          values ("-0.0606689, -0.0878601, -0.212738", \
+                    "-0.0452271, -0.0720825, -0.188568", \
+                    "-0.0626831, -0.0845032, -0.18219");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.015686, -0.0344849, 0.178345", \
-                    "-0.0153503, -0.0465698, 0.0158691", \
-                    "-0.0808105, -0.131836, -0.367157");
+          values ("-0.15332, -0.189575, -0.55011", \
+                    "-0.11673, -0.152649, -0.520569", \
+                    "0.000762939, -0.0375061, -0.403748");
         }
       }
     }
@@ -173,38 +173,204 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.097669, 0.114482, 0.170856, 0.362735, 0.969769", \
-                    "0.111549, 0.128328, 0.184668, 0.376784, 0.983882", \
-                    "0.146308, 0.162991, 0.219209, 0.411653, 1.01907", \
-                    "0.212385, 0.230769, 0.288885, 0.482901, 1.0905", \
-                    "0.272291, 0.296611, 0.361269, 0.555208, 1.1644");
+          values ("0.0993373, 0.117294, 0.17757, 0.382445, 1.02666", \
+                    "0.111349, 0.12933, 0.189561, 0.394508, 1.03876", \
+                    "0.138415, 0.156321, 0.216352, 0.421363, 1.06591", \
+                    "0.197378, 0.216714, 0.278239, 0.484107, 1.12896", \
+                    "0.252207, 0.276975, 0.343912, 0.550258, 1.19623");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.035551, 0.0533279, 0.12474, 0.396291, 1.26743", \
-                    "0.0356384, 0.0533436, 0.124781, 0.396306, 1.26743", \
-                    "0.0364521, 0.0537491, 0.124933, 0.396313, 1.26743", \
-                    "0.044232, 0.0601487, 0.128561, 0.397824, 1.26741", \
-                    "0.0640288, 0.079345, 0.138642, 0.399496, 1.26973");
+          values ("0.0337449, 0.0522906, 0.127544, 0.41205, 1.32234", \
+                    "0.0335948, 0.0524094, 0.127608, 0.41206, 1.32234", \
+                    "0.034261, 0.0528271, 0.127797, 0.412071, 1.32235", \
+                    "0.0399128, 0.057705, 0.130621, 0.413021, 1.32234", \
+                    "0.0570093, 0.0733254, 0.138579, 0.414687, 1.32376");
         }
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.101607, 0.112669, 0.143961, 0.230917, 0.486844", \
-                    "0.117985, 0.129011, 0.160294, 0.247292, 0.503708", \
-                    "0.16286, 0.173742, 0.205005, 0.292146, 0.549439", \
-                    "0.290452, 0.303954, 0.339562, 0.430307, 0.688719", \
-                    "0.51138, 0.530694, 0.579265, 0.682174, 0.943927");
+          values ("0.102688, 0.113462, 0.143285, 0.226156, 0.467215", \
+                    "0.119933, 0.130642, 0.160449, 0.243348, 0.485002", \
+                    "0.165523, 0.176125, 0.205867, 0.288875, 0.531601", \
+                    "0.298718, 0.311593, 0.344622, 0.430258, 0.674662", \
+                    "0.531787, 0.550435, 0.595072, 0.689533, 0.93675");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0245776, 0.032433, 0.0611694, 0.164633, 0.508431", \
-                    "0.0243956, 0.0324264, 0.0611792, 0.164626, 0.508429", \
-                    "0.0246694, 0.0326275, 0.061286, 0.164635, 0.508421", \
-                    "0.0347265, 0.0425856, 0.0691508, 0.168286, 0.508634", \
-                    "0.0559447, 0.0660553, 0.0937184, 0.183155, 0.513394");
+          values ("0.023473, 0.0307227, 0.0574027, 0.15519, 0.475178", \
+                    "0.0235298, 0.030643, 0.0573653, 0.155164, 0.475148", \
+                    "0.0232781, 0.0307253, 0.0574379, 0.155144, 0.475111", \
+                    "0.0325061, 0.0392693, 0.0636175, 0.158172, 0.475622", \
+                    "0.0531554, 0.0616767, 0.085161, 0.169229, 0.480693");
+        }
+      }
+    }
+    pin ("IQ") {
+      direction : internal;
+      internal_node : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+  }
+  /* sky130_fcg_sc_hd__icgtg_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
+  cell ("sky130_fcg_sc_hd__icgtg_1") {
+    area : 16.2656;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 0.00619034;
+    leakage_power () {
+      when : "!CLK&!GATE";
+      value : 0.00245525;
+    }
+    leakage_power () {
+      when : "!CLK&GATE";
+      value : 0.00250044;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!IQ";
+      value : 0.00649131;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&IQ";
+      value : 0.0096019;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.00658061;
+    }
+    leakage_power () {
+      when : "CLK&GATE&IQ";
+      value : 0.00951251;
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      voltage_name : "VNB";
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      voltage_name : "VPB";
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00538443;
+      rise_capacitance : 0.00538156;
+      fall_capacitance : 0.0053873;
+    }
+    pin ("GATE") {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00641047;
+      rise_capacitance : 0.00642078;
+      fall_capacitance : 0.00640017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.110535, 0.153168, 0.577484", \
+                    "0.140747, 0.183044, 0.553986", \
+                    "0.414337, 0.451599, 1.23511");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.0605164, 0.0997925, 0.477448", \
+                    "0.0524597, 0.0863647, 0.443542", \
+                    "0.140747, 0.185394, 0.514709");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0744324, -0.103973, -0.0542908", \
+                    "-0.0942383, -0.114716, -0.0492554", \
+                    "-0.263092, -0.290619, -0.27652");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0150146, -0.0297852, 0.130341", \
+                    "-0.0177002, -0.0465698, -0.00796509", \
+                    "-0.102631, -0.152313, -0.360107");
+        }
+      }
+    }
+    pin ("GCLK") {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.086438, 0.103406, 0.160244, 0.354754, 0.970489", \
+                    "0.100418, 0.117304, 0.174046, 0.368877, 0.984705", \
+                    "0.133967, 0.150849, 0.207493, 0.402759, 1.01898", \
+                    "0.192416, 0.210843, 0.269121, 0.466104, 1.08253", \
+                    "0.240193, 0.264636, 0.328448, 0.52461, 1.14278");
+        }
+        rise_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0318853, 0.0496626, 0.122532, 0.39722, 1.27602", \
+                    "0.0319037, 0.0496881, 0.122573, 0.397233, 1.27602", \
+                    "0.0332374, 0.050595, 0.122734, 0.39724, 1.27602", \
+                    "0.0402913, 0.0563746, 0.12605, 0.398915, 1.27599", \
+                    "0.0592101, 0.0742939, 0.134407, 0.400188, 1.2785");
+        }
+        cell_fall ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0894254, 0.100121, 0.130076, 0.215451, 0.470985", \
+                    "0.105724, 0.116314, 0.146248, 0.231669, 0.487716", \
+                    "0.150658, 0.161141, 0.191083, 0.276683, 0.53365", \
+                    "0.270706, 0.284079, 0.31853, 0.407663, 0.665873", \
+                    "0.477863, 0.497044, 0.543918, 0.643355, 0.90383");
+        }
+        fall_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.021453, 0.0291949, 0.0577293, 0.162169, 0.507254", \
+                    "0.0214833, 0.0292657, 0.0577566, 0.162152, 0.507244", \
+                    "0.0216993, 0.0295066, 0.0578665, 0.162172, 0.507249", \
+                    "0.0324921, 0.0400129, 0.065944, 0.166062, 0.507494", \
+                    "0.052838, 0.0626361, 0.089178, 0.178677, 0.511768");
         }
       }
     }

@@ -119,7 +119,8 @@ set M {}
 lappend M "# The study's table: latch-based clock gates on one extracted bench"
 lappend M ""
 lappend M "Written by \`make compare\` (scripts/compare.tcl) from scripts/bench.tcl runs on the Magic"
-lappend M "R+C extraction of each gate: the kit's [join [lmap c $kitcells {string cat `[short $c]`}] { and }]"
+lappend M "R+C extraction of each gate (resistors from extresist, every capacitance once from a"
+lappend M "capacitance-only extraction: scripts/rc_merge.tcl): the kit's [join [lmap c $kitcells {string cat `[short $c]`}] { and }]"
 lappend M "(extracted from the kit's \`.mag\` into \`build/\`) and this library's gates. Every figure is also"
 lappend M "produced by scripts/characterize.tcl on the same extraction and checked against the bench"
 lappend M "(\`make compare-check\`). Ratios in brackets are to \`[short $ref]\`."
@@ -252,47 +253,144 @@ foreach k $corners {
         }
         lappend M $out
     }
+}
 
-    # the user's criteria, for this library's gates
-    set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
-    if {[llength $rivals]} {
-        lappend M "" "The user's criteria for each rival, against the kit gate of its kind:" ""
-        lappend M "| rival | against | parked leakage lower | CLK->GCLK no worse | setup no worse | hold no worse | CLK capacitance (fF) | area (um2) |"
-        lappend M "|---|---|---|---|---|---|---|---|"
-        foreach cl $rivals {
-            set d [dict get $data $cl $k]
-            set kref [expr {[has_sce $d] && $kit_scan in $cells ? $kit_scan : $ref}]
-            set r [dict get $data $kref $k]
-            set wl [worst_parked $d]; set wr [worst_parked $r]
-            set c1 [expr {$wl < $wr ? "yes" : "no"}][ratio $wl $wr]
+# ---- the user's limits (issue 7), for this library's gates ----------------------------
+# Each rival against the kit gate of its kind (dlclkp_1; sdlclkp_1 for a gate with SCE).
+# A limit is judged at the corners it names; the other corners are shown for information.
+# The list of limits missed that closes the section is what UNMET.md must hold
+# (scripts/unmet_check.tcl).
+set lim_delay 1.10      ;# CLK->GCLK rise and fall, at most this ratio (tt, ss)
+set lim_area  1.15      ;# area, at most this ratio
+set lim_ffleak 0.5      ;# worst parked leakage at ff_100C_1v95, at most this ratio (lower at the others)
+set judged {tt_025C_1v80 ss_100C_1v60}
+set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
+set misses {}
+proc worst_cons {d r pin kind} {
+    # largest (ours - kit) over rise/fall and both constraint points: {diff label}
+    set w ""; set wl ""
+    foreach p {{0.05 0.05} {0.15 0.15}} {
+        foreach edge {rise fall} {
+            set key [list cons $pin $kind $edge $p]
+            if {![dict exists $d {*}$key] || ![dict exists $r {*}$key]} continue
+            set x [expr {[dict get $d {*}$key] - [dict get $r {*}$key]}]
+            if {$w eq "" || $x > $w} { set w $x; set wl "$edge [join $p /]" }
+        }
+    }
+    return [list $w $wl]
+}
+proc signed_ps {x} { return "[expr {$x >= 0 ? {+} : {}}][ps $x] ps" }
+if {[llength $rivals]} {
+    lappend M "" "## The user's limits" ""
+    lappend M "Each rival against the kit gate of its kind on the bench above: CLK->GCLK rise and fall at"
+    lappend M "most ${lim_delay}x at 0.05 ns / 5 fF and 0.2 ns / 20 fF; GATE setup and hold (rise and fall, both"
+    lappend M "constraint points) no larger; CLK capacitance (GATE low and high) no larger; area at most"
+    lappend M "${lim_area}x; worst parked leakage at most ${lim_ffleak}x at ff_100C_1v95 and lower at the other corners; the"
+    lappend M "latch holds through the park and the noise pulse. Timing and capacitance are judged at"
+    lappend M "[join $judged { and }]; the ff column is shown for information. Setup and hold give the largest"
+    lappend M "difference (ours - kit) and where it is."
+    foreach cl $rivals {
+        set kref [expr {[has_sce [dict get $data $cl [lindex $corners 0]]] && $kit_scan in $cells ? $kit_scan : $ref}]
+        lappend M "" "### `[short $cl]` against `[short $kref]`" ""
+        set head "| limit |"; set rule "|---|"
+        foreach k $corners { append head " $k |"; append rule "---|" }
+        append head " met |"; append rule "---|"
+        lappend M $head $rule
+        set rows {}
+        # delay
+        set cellsv {}; set ok 1; set worstj ""
+        foreach k $corners {
+            set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
             set worst 0
             foreach p {{0.05 0.005} {0.2 0.02}} {
                 foreach j {0 1} {
                     set worst [expr {max($worst, [lindex [dict get $d delay $p] $j] / [lindex [dict get $r delay $p] $j])}]
                 }
             }
-            set c2 "[expr {$worst <= 1 ? {yes} : {no}}] (worst [sig $worst]x)"
-            foreach kind {setup hold} {
-                set ok 1
-                set diffs {}
-                foreach pin {GATE SCE} {
-                    foreach edge {rise fall} {
-                        set key [list cons $pin $kind $edge {0.05 0.05}]
-                        if {![dict exists $d {*}$key]} continue
-                        if {![dict exists $r {*}$key]} continue
-                        set x [dict get $d {*}$key]; set y [dict get $r {*}$key]
-                        if {$x > $y} { set ok 0 }
-                        lappend diffs "$pin $edge [expr {$x >= $y ? {+} : {}}][ps [expr {$x - $y}]] ps"
-                    }
-                }
-                set crit($kind) "[expr {$ok ? {yes} : {no}}] ([join $diffs {, }])"
-            }
-            lassign [dict get $d cap CLK GATE1] cr cf
-            lassign [dict get $r cap CLK GATE1] rr rf
-            set cc "[sig [expr {($cr + $cf) / 2 * 1e15}]][ratio [expr {$cr + $cf}] [expr {$rr + $rf}]]"
-            set ar "[sig [dict get $area $cl]][ratio [dict get $area $cl] [dict get $area $kref]]"
-            lappend M "| `[short $cl]` | `[short $kref]` | $c1 | $c2 | $crit(setup) | $crit(hold) | $cc | $ar |"
+            lappend cellsv "[sig $worst]x"
+            if {$k in $judged && $worst > $lim_delay} { set ok 0; lappend worstj "[sig $worst]x at $k" }
         }
+        lappend rows [list "CLK->GCLK delay, worst ratio (at most ${lim_delay}x)" $cellsv $ok $worstj]
+        # setup and hold
+        foreach kind {setup hold} {
+            set cellsv {}; set ok 1; set worstj ""
+            foreach k $corners {
+                set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
+                set all {}
+                foreach pin {GATE SCE} {
+                    lassign [worst_cons $d $r $pin $kind] w wl
+                    if {$w eq ""} continue
+                    lappend all "$pin [signed_ps $w] ($wl)"
+                    if {$k in $judged && $w > 0} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }
+                }
+                lappend cellsv [join $all {, }]
+            }
+            lappend rows [list "GATE $kind, worst difference (no larger)" $cellsv $ok $worstj]
+        }
+        # CLK capacitance
+        set cellsv {}; set ok 1; set worstj ""
+        foreach k $corners {
+            set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
+            set wr 0; set wc 0
+            foreach cond {GATE0 GATE1} {
+                lassign [dict get $d cap CLK $cond] cr cf
+                lassign [dict get $r cap CLK $cond] rr rf
+                set x [expr {($cr + $cf) / ($rr + $rf)}]
+                if {$x > $wr} { set wr $x; set wc [expr {($cr + $cf) / 2 * 1e15}] }
+            }
+            lappend cellsv "[sig $wc] fF ([sig $wr]x)"
+            if {$k in $judged && $wr > 1} { set ok 0; lappend worstj "[sig $wr]x at $k" }
+        }
+        lappend rows [list "CLK capacitance, worst of GATE low and high (no larger)" $cellsv $ok $worstj]
+        # area
+        set ar [expr {[dict get $area $cl] / [dict get $area $kref]}]
+        set ok [expr {$ar <= $lim_area}]
+        lappend rows [list "area (at most ${lim_area}x)" [lrepeat [llength $corners] "[sig [dict get $area $cl]] um2 ([sig $ar]x)"] $ok \
+            [expr {$ok ? "" : "[sig $ar]x"}]]
+        # parked leakage
+        set cellsv {}; set ok 1; set worstj ""
+        foreach k $corners {
+            set x [expr {[worst_parked [dict get $data $cl $k]] / [worst_parked [dict get $data $kref $k]]}]
+            set lim [expr {$k eq "ff_100C_1v95" ? $lim_ffleak : 1.0}]
+            lappend cellsv "[sig [expr {[worst_parked [dict get $data $cl $k]] * 1e12}]] pW ([sig $x]x)"
+            if {$k eq "ff_100C_1v95" ? $x > $lim : $x >= $lim} { set ok 0; lappend worstj "[sig $x]x at $k" }
+        }
+        lappend rows [list "parked leakage, worst state (at most ${lim_ffleak}x at ff, lower elsewhere)" $cellsv $ok $worstj]
+        # holding through the park and the noise pulse
+        set cellsv {}; set ok 1; set worstj ""
+        foreach k $corners {
+            set held [expr {[lindex [dict get $data $cl $k noise 0] 2] eq "pass" && [lindex [dict get $data $cl $k noise 1] 2] eq "pass"}]
+            lappend cellsv [expr {$held ? "held" : "FLIPPED"}]
+            if {!$held} { set ok 0; lappend worstj "flipped at $k" }
+        }
+        lappend rows [list "latch holds 5 fC through the 100 ns park" $cellsv $ok $worstj]
+        # critical charge, stated beside the kit's
+        set cellsv {}
+        foreach k $corners {
+            set q {}
+            foreach c [list $cl $kref] {
+                set v {}
+                foreach g {0 1} {
+                    set x [dict get $data $c $k qcrit $g]
+                    lappend v [expr {[string index $x 0] eq ">" ? "> [sig [expr {[string range $x 1 end] * 1e15}]]" : [sig [expr {$x * 1e15}]]}]
+                }
+                lappend q [join $v /]
+            }
+            lappend cellsv "[lindex $q 0] fC (kit [lindex $q 1])"
+        }
+        lappend rows [list "critical charge, GATE low/high latched (stated)" $cellsv "-" ""]
+        foreach rw $rows {
+            lassign $rw label vals ok why
+            set met [expr {$ok eq "-" ? "-" : ($ok ? "yes" : "no")}]
+            lappend M "| $label | [join $vals { | }] | $met |"
+            if {$ok eq "0"} { lappend misses "`[short $cl]`: [lindex [split $label ,(] 0] ([join $why {; }])" }
+        }
+    }
+    lappend M "" "Limits missed (each is a row in UNMET.md):" ""
+    if {[llength $misses]} {
+        foreach m $misses { lappend M "- $m" }
+    } else {
+        lappend M "- none"
     }
 }
 lappend M "" "Plots: [string map {\n { }} {parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).}]"

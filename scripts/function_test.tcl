@@ -7,7 +7,7 @@
 #               -DFUNCTIONAL, so no specify delays are involved.
 #   -def F      cell definition, as for characterize.tcl (needed for kit cells).
 #
-# Vectors: tests/cases/<base>/vectors.txt (format described in that file). Both simulators
+# Vectors: tests/cases/<kind>/vectors.txt (format described in that file). Both simulators
 # get the same sequence; GCLK is sampled 0.1 ns before every next line and compared
 # sample by sample (SPICE: above 90% VDD is 1, below 10% is 0, between is a mismatch).
 #
@@ -105,7 +105,7 @@ proc ft::main {argv} {
     if {[lsort $ports] ne [lsort $want]} { die "subckt ports '$ports' differ from definition '$want'" }
     set latch [string tolower [char::internal_node $spice $cell $def(latch_node)]]
     lassign [char::corner $corner] section temp vdd
-    set vecfile [file join $root tests cases $def(base) vectors.txt]
+    set vecfile [file join $root tests cases $def(kind) vectors.txt]
     set ev [read_vectors $vecfile]
     file mkdir $outdir
 

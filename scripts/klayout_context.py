@@ -3,7 +3,8 @@
 # Usage: $PYTHON_EXE klayout_context.py CELL.gds CONTEXT OUT.gds
 #   alone : the cell by itself (its li.6 hits map straight onto its LEF pins)
 #   tapped: tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
-#   array : two rows sharing VPWR (the second flipped), the cell beside itself and
+#   array : three rows, the second flipped, so the cell shares its VPWR rail with the row
+#           above it and its VGND rail with the row below it; the cell beside itself and
 #           beside dfxtp_1, between tap cells (the same contexts as magic_drc.tcl)
 import os, sys
 import klayout.db as db
@@ -43,6 +44,7 @@ elif context == 'tapped':
 elif context == 'array':
     row([TAP, cell, cell, DFF, cell, TAP], 0, False)
     row([TAP, DFF, cell, cell, TAP], H, True)
+    row([TAP, cell, DFF, cell, TAP], 2 * H, False)
 else:
     sys.exit('klayout_context: unknown context %s' % context)
 

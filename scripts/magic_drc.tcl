@@ -1,8 +1,9 @@
 # Magic full DRC of one cell in the contexts a row gives it, counted flat.
 # Environment: MAG (the cell), REPORT (file to write).
 #   tapped: sky130_fd_sc_hd__tapvpwrvgnd_1 | cell | tapvpwrvgnd_1
-#   array : two rows sharing the VPWR rail (the second flipped): the cell beside itself
-#           and beside the kit's dfxtp_1, between tap cells.
+#   array : three rows, the second flipped, so the cell shares its VPWR rail with the row
+#           above it and its VGND rail with the row below it: the cell beside itself and
+#           beside the kit's dfxtp_1, between tap cells.
 # Exits 1 when any context has an error; the report lists every rule with its count.
 foreach v {MAG REPORT} {
   if {![info exists env($v)]} { puts stderr "magic_drc: $v is not set"; exit 2 }
@@ -68,7 +69,8 @@ set results {}
 lappend results tapped [context tapped [list [list $tap $cell $tap] 0 0]]
 lappend results array  [context array  [list \
     [list $tap $cell $cell $dff $cell $tap] 0 0 \
-    [list $tap $dff $cell $cell $tap] [expr {2*$H}] 1]]
+    [list $tap $dff $cell $cell $tap] [expr {2*$H}] 1 \
+    [list $tap $cell $dff $cell $tap] [expr {2*$H}] 0]]
 # The report is written whole at the end, its last line the verdict: a run that stops
 # half-way leaves none (Magic exits 0 after a Tcl error).
 set f [open $env(REPORT).tmp w]

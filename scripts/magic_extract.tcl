@@ -2,7 +2,11 @@
 # Environment: MAG (the .mag), OUT (spice to write), MODE lvs | rc.
 #   lvs: `extract unique` then `ext2spice lvs` (a cut wire that keeps its label on both
 #        pieces shows as NAME_uq0 instead of being rejoined by name).
-#   rc : resistance and capacitance extraction for simulation (extresist + cthresh 0).
+#   rc : resistance and capacitance extraction for simulation: devices and resistors from
+#        extresist, capacitors from a capacitance-only extraction of the same layout, each
+#        counted once (scripts/rc_merge.tcl: extresist alone counts a labelled net's
+#        coupling about twice and moves an unlabelled net's coupling to the substrate, so
+#        our cells and the kit's were not extracted alike).
 foreach v {MAG OUT MODE} {
   if {![info exists env($v)]} { puts stderr "magic_extract: $v is not set"; exit 2 }
 }
@@ -24,6 +28,10 @@ switch $env(MODE) {
     ext2spice -o $env(OUT)
   }
   rc {
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o cap.spice
     extract do resistance
     extract all
     ext2sim labels on
@@ -33,7 +41,10 @@ switch $env(MODE) {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice extresist on
-    ext2spice -o $env(OUT)
+    ext2spice -o res.spice
+    source [file join [file dirname [file normalize [info script]]] rc_merge.tcl]
+    if {[catch {rc_merge::merge res.spice cap.spice $env(OUT)} r]} { puts "magic_extract: FAIL $r"; exit 1 }
+    puts "magic_extract: capacitors merged: $r"
   }
   default { puts stderr "magic_extract: MODE must be lvs or rc"; exit 2 }
 }

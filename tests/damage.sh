@@ -1,8 +1,9 @@
 #!/bin/bash
-# Damage tests: each folder of tests/cases/damage/ damages a copy of the committed cells,
-# Liberty and sign-off scripts (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits
-# of text views or scripts, with $TESTS the tests folder), then runs the named make steps on
-# the copy (S: its scripts); every step
+# Damage tests: each folder of tests/cases/damage/ names the cell it damages (its file
+# `cell`), damages a copy of the committed cells, Liberty and sign-off scripts (damage.tcl:
+# Magic edits of that cell's .mag; damage.sh: edits of text views or scripts, with $TESTS
+# the tests folder, $CELL the cell and $CELL_DIR its folder), then runs the named make
+# steps of that cell on the copy (S: its scripts); every step
 # must fail, with output matching the expected pattern.  A damage that passes a step is a
 # test failure.  Steps that compare with the main build (libcheck: its regenerated
 # Liberty; benchcheck.*: its bench results) build those there first.
@@ -10,16 +11,25 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-cell=sky130_fcg_sc_hd__icgtg_1
-mag_rel=cells/icgtg/$cell.mag
+lib=sky130_fcg_sc_hd
 magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc")
 export TESTS=$root/tests
 cases=("$@"); [ ${#cases[@]} -gt 0 ] || cases=($(ls tests/cases/damage))
 fail=0
-for name in "${cases[@]}"; do
-  case_dir=$root/tests/cases/damage/$name
-  [ -d "$case_dir" ] || { echo "damage: no case $name"; fail=1; continue; }
-  d=$root/build/damage/$name
+for case in "${cases[@]}"; do
+  case_dir=$root/tests/cases/damage/$case
+  [ -d "$case_dir" ] || { echo "damage: no case $case"; fail=1; continue; }
+  cells=$(cat "$case_dir/cell" 2>/dev/null)
+  [ -n "$cells" ] || { echo "damage: $case names no cell (its file 'cell')"; fail=1; continue; }
+ for cell in $cells; do
+  base=${cell#${lib}__}; base=${base%_*}
+  if [[ $cell != ${lib}__* ]] || [ ! -f "cells/$base/$cell.mag" ]; then
+    echo "damage: $case names '$cell', not a cell of this library"; fail=1; continue
+  fi
+  export CELL=$cell CELL_DIR=cells/$base
+  mag_rel=$CELL_DIR/$cell.mag
+  name=$case; [ "$(wc -w <<<"$cells")" -eq 1 ] || name="$case ($cell)"
+  d=$root/build/damage/$case/$cell
   rm -rf "$d"; mkdir -p "$d"
   cp -r cells lib scripts tech "$d/"
   ln -s "$root/tests" "$d/tests"   # the scripts' own inputs (vectors), read-only
@@ -61,5 +71,6 @@ for name in "${cases[@]}"; do
       echo "damage: $name caught by $step: $(grep -E -- "$pattern" <<<"$out" | grep -v '^\(cd\|tclsh\|/\)' | tail -1 | cut -c1-110)"
     fi
   done < "$case_dir/steps"
+ done
 done
 exit $fail

@@ -21,13 +21,15 @@ scripts/kit_check.sh || exit 2
 stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
-stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits
+stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits
+stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "spiceinit"               tests/spiceinit.sh
 stage "DRC limits"              tests/drc_limits.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
+stage "R+C extraction counts once" tests/rc_merge.sh
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
 stage "arc limits"              tests/arc_limits.sh

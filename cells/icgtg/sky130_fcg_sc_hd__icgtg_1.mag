@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797436156
+timestamp 1797474391
 << checkpaint >>
 rect -1260 1842 2456 1852
 rect -1298 -999 2494 1842
@@ -27,7 +27,7 @@ rect 555 425 585 497
 rect 665 425 695 497
 rect 853 369 883 497
 rect 937 369 967 497
-rect 1086 297 1116 497
+rect 1085 297 1116 497
 << ndiff >>
 rect 27 106 79 131
 rect 27 72 35 106
@@ -108,11 +108,11 @@ rect 883 450 937 497
 rect 883 416 893 450
 rect 927 416 937 450
 rect 883 369 937 416
-rect 967 450 1086 497
+rect 967 450 1085 497
 rect 967 416 977 450
-rect 1011 416 1086 450
-rect 967 369 1086 416
-rect 1042 297 1086 369
+rect 1011 416 1085 450
+rect 967 369 1085 416
+rect 1042 297 1085 369
 rect 1116 454 1168 497
 rect 1116 420 1126 454
 rect 1160 420 1168 454
@@ -152,7 +152,7 @@ rect 555 497 585 523
 rect 665 497 695 523
 rect 853 497 883 523
 rect 937 497 967 523
-rect 1086 497 1116 523
+rect 1085 497 1116 523
 rect 79 380 109 413
 rect 309 388 339 425
 rect 79 364 147 380
@@ -202,7 +202,7 @@ rect 937 288 961 322
 rect 995 288 1005 322
 rect 937 272 1005 288
 rect 937 131 967 272
-rect 1086 265 1116 297
+rect 1085 265 1116 297
 rect 1048 249 1116 265
 rect 1048 215 1058 249
 rect 1092 215 1116 249

@@ -275,7 +275,7 @@ C {lab_pin.sym} 420 400 0 0 {name=l58 sim_pinnumber=1 lab=NB}
 C {lab_pin.sym} 460 430 0 0 {name=l59 sim_pinnumber=1 lab=VGND}
 C {lab_pin.sym} 460 400 0 0 {name=l60 sim_pinnumber=1 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 400 0 0 {name=MP7
-L=0.15
+L=0.155
 W=1
 nf=1
 mult=1

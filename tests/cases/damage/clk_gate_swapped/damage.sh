@@ -1,4 +1,7 @@
 # The CLK and GATE pin labels of the layout swapped: it now latches CLK and gates with GATE.
-f=cells/icgtg/sky130_fcg_sc_hd__icgtg_1.mag
+f=$CELL_DIR/$CELL.mag
+at() { sed -n -E "s/^flabel (.*) $1\$/\\1/p" $f; }
+clk=$(at CLK); gate=$(at GATE)
+[ -n "$clk" ] && [ -n "$gate" ] && [ "$clk" != "$gate" ] || exit 1
 sed -i -E 's/^(flabel .* )CLK$/\1@@SWAP@@/; s/^(flabel .* )GATE$/\1CLK/; s/^(flabel .* )@@SWAP@@$/\1GATE/' $f
-grep -Eq '^flabel locali 103 366 137 380 .* GATE$' $f
+[ "$(at GATE)" = "$clk" ] && [ "$(at CLK)" = "$gate" ]

@@ -1,7 +1,7 @@
 # One device more in the schematic: a copy of MN0 named MN8 with its drain on MB (MB to
 # VGND, gate CLK).  No other device has those terminals, so netgen cannot merge it into
 # a parallel one: the schematic has 17 devices, the layout 16.
-f=cells/icgtg/sky130_fcg_sc_hd__icgtg_1.sch
+f=$CELL_DIR/$CELL.sch
 grep -q '{name=MN8$' $f && exit 1
 perl -0ne 'print "$1\n" if /(C \{sky130_fd_pr\/nfet_01v8\.sym\} 0 0 0 0 \{name=MN0\n.*?\n\}\n)/s' $f \
   | sed 's/ 0 0 0 0 {name=MN0$/ 0 600 0 0 {name=MN8/' > mn8.tmp

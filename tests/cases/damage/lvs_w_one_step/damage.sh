@@ -1,6 +1,6 @@
 # MN0 (the CLK inverter's nFET) one 5 nm grid step wider in the schematic: W 0.42 -> 0.425,
 # 1.2% against the kit netgen setup's 1% W tolerance.  MN0 has no parallel twin (no other
 # device on CKB/CLK/VGND) for `parallel {w add}` to merge it with.
-f=cells/icgtg/sky130_fcg_sc_hd__icgtg_1.sch
+f=$CELL_DIR/$CELL.sch
 perl -0pi -e 's/(\{name=MN0\nL=0\.15\nW=)0\.42\n/${1}0.425\n/' $f
 grep -A2 '{name=MN0$' $f | grep -qx 'W=0.425'

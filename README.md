@@ -6,25 +6,39 @@ AND) leaks least with its clock parked low, without losing hold margin or timing
 kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`. The user's words are in
 `../shared/MISSION.md`; the figures not yet met are in [UNMET.md](UNMET.md).
 
-Cells drawn so far:
+Cells drawn so far (one folder each under `cells/`; a new cell is a new folder):
 
 | cell | what it is |
 |---|---|
-| `sky130_fcg_sc_hd__icgtg_1` | transmission-gate negative-level latch, NAND2 with CLK, inverter: GCLK = CLK & GATE latched while CLK is low |
+| `sky130_fcg_sc_hd__icgc2_1` | clocked-inverter (C2MOS) negative-level latch, inverter, NAND2 with CLK, inverter; the devices that are off with CLK parked are 0.42 um nFETs or pFETs at L 0.155-0.16 um; 16 sites |
+| `sky130_fcg_sc_hd__icgtg_1` | transmission-gate negative-level latch, NAND2 with CLK, inverter (output pFET at L 0.155 um); 13 sites |
 
-Compared with them on one bench (nothing of theirs is in this tree; `kitcells/` only names
-their ports and latch node): the kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
+Both give GCLK = CLK & GATE latched while CLK is low. Compared with them on one bench
+(nothing of theirs is in this tree; `kitcells/` only names their ports and latch node): the
+kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
 
 ## The answer so far
 
-So far only the transmission-gate rival `icgtg_1` is drawn: parked with CLK low its worst state
-leaks 2.93 pW at tt_025C_1v80, 15.2 pW at ss_100C_1v60 and 928 pW at ff_100C_1v95, against
-9.73, 22.5 and 1301 pW for the kit's `dlclkp_1` (0.30x, 0.68x, 0.71x; `sdlclkp_1` 12.2, 23.9
-and 1363 pW). It does not yet keep the timing: its CLK->GCLK delay is up to 1.065x the kit's
-(339.1 vs 318.4 ps at 0.2 ns / 20 fF, tt) and its GATE hold (fall) is 142.7 ps worse
-(-15.7 vs -158.4 ps at tt), so the answer waits for the C2MOS, stacked and scan rivals on
-the same bench ([UNMET.md](UNMET.md)).
-The table, with every state, edge and corner: [docs/compare.md](docs/compare.md)
+Of the two rivals drawn, the C2MOS gate `icgc2_1` comes closest to keeping the kit's timing
+and leaks a third of it where leakage matters: parked with CLK low its worst state draws
+450.3 pW at ff_100C_1v95 against 1301 pW for `dlclkp_1` (0.35x; `sdlclkp_1` 1363 pW), 8.61
+against 9.74 pW at tt_025C_1v80 (0.88x) and 21.29 against 22.54 pW at ss_100C_1v60 (0.94x:
+there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is at most
+1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.68x (2.96 vs
+4.65 fF), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the kit's within
+1.3 ps at tt except one hold 3.0 ps short (rise, 0.15/0.15 ns), and its setup for a falling
+GATE is 9.8 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology; what buys the
+leakage is sizing for the parked state (the kit's models leak 244 pA in a W 1.0 um, L 0.15 um
+HVT pFET at ff and 69 pA at L 0.155 um).
+
+The transmission-gate gate `icgtg_1` leaks least at tt and ss (2.50 and 14.98 pW, 0.26x and
+0.66x) and 585.8 pW at ff (0.45x), and is as fast (1.012x), but it does not keep the hold
+margin: a falling GATE must stay 14.9 ps before CLK where the kit's allows -150.8 ps (tt),
+its setup with 0.15 ns slews is 53.0 ps longer, and its CLK pin is 1.16x the kit's. These are
+its topology's, not its sizing's ([UNMET.md](UNMET.md)).
+
+The stacked long-channel and scan rivals (issues 8 and 9) are still to come on the same bench.
+The table, with every state, edge and corner, and the limits: [docs/compare.md](docs/compare.md)
 (plots: [parked leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)).
 
 ## Two commands on a fresh machine
@@ -78,17 +92,18 @@ verdict and fails its step.
 |---|---|---|
 | schematic netlist | `xschem_netlist.sh` | xschem exports `.subckt` with the kit's device names |
 | LVS | `magic_extract.tcl` (MODE=lvs), `netgen_lvs.tcl` | unique match, no property error, no pin mismatch, every `.include` present |
-| Magic DRC | `magic_drc.tcl` | `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a two-row array (second row flipped) beside itself and `dfxtp_1` |
+| Magic DRC | `magic_drc.tcl` | `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a three-row array (the middle row flipped, so the cell shares its VPWR rail with the row above and its VGND rail with the row below) beside itself and `dfxtp_1` |
 | KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl` | the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted |
 | template | `template_check.py` | footprint on whole 0.46 um sites, 0.48 um met1 rails, nwell/NSDM/PSDM/HVTP at the kit's heights and full width, areaid.sc, no taps, signal pins on li1 |
-| not a kit cell | `klayout_xor.py` | against every kit cell within one site of our size (60 for `icgtg_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
+| not a kit cell | `klayout_xor.py` | against every kit cell within one site of our size (60 for `icgtg_1`, 43 for `icgc2_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
 | LEF | `magic_lef.tcl` | the committed LEF equals the one Magic writes now |
+| R+C extraction | `magic_extract.tcl` (MODE=rc), `rc_merge.tcl` | devices and resistors from `extresist`, every capacitor once from a capacitance-only extraction of the same layout, placed on its net's heaviest subnode (ours and the kit's gates alike); `tests/rc_merge.sh` checks each net's total against the capacitance-only extraction |
 | function | `function_test.tcl` | ngspice on the R+C extraction matches the Verilog model sample by sample at tt and ss; latch holds through a noise pulse; GCLK glitch-free |
 | Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | one ngspice session per corner on the R+C extraction; committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps) |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (issue 7's limits), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)
@@ -202,3 +217,40 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 - With an empty HOME, xschem runs started together race to create `~/.xschem` and some
   exit 1 without a netlist (2 of 4 here). `xschem_netlist.sh` now gives each run its own
   HOME with `.xschem` made, and `set undo_type memory`.
+- Magic 8.3.629's `extresist` adds each coupling capacitance to the substrate capacitance
+  of both nets, and `ext2spice` still writes the coupling capacitor itself when a resistor
+  subnode keeps the net's name, which it does for a labelled net (an open Magic issue,
+  RTimothyEdwards/magic #550). Against a capacitance-only extraction of the same layout, a
+  labelled internal net of ours came out 1.9-2.0x (`icgc2_1`'s LB, `icgtg_1`'s FB), the
+  kit's unlabelled internal nets 0.70-0.91x (`dlclkp_1`'s CKB node a_27_47 0.70x), and the
+  ports of both about 1.4-1.8x. The bench was comparing cells that were not extracted alike.
+  The R+C netlist now takes its capacitors from the capacitance-only extraction
+  (`scripts/rc_merge.tcl`); with it `dlclkp_1` at tt: CLK->GCLK rise 156.8 instead of
+  151.6 ps, CLK pin 4.652 instead of 4.968 fF, GATE setup (rise) 129.7 instead of 121.2 ps;
+  `icgtg_1`'s worst CLK->GCLK ratio went from 1.079x to 1.012x and its CLK pin from 1.41x
+  to 1.16x the kit's. Every committed figure was regenerated with it.
+- The kit's models are binned, and the parked figures lean on the bins. `pfet_01v8_hvt`
+  W 1.0 um, off at ff_100C_1v95: 244 pA at L 0.15 um, 68.6 pA at L 0.155, 30.5 pA at L 0.16,
+  6.1 pA at L 0.18, for 1.6%, 3.7% and 10% less drive at tt (W 1.12 um at L 0.15: 134 pA).
+  `nfet_01v8` off at ss_100C_1v60: 0.105 pA at W 0.42 um, 0.70 pA at 0.50, 1.57 pA at 0.55,
+  2.83 pA at 0.65 (L 0.15); at ff W 0.42 is 25.6 pA at L 0.15 and 9.9 pA at L 0.18 but
+  30.1 pA at L 0.25. A 5 nm grid step (L 0.155) is a legal and useful size.
+- In `icgc2_1` the devices off with CLK parked are the CLK-inverter nFET (W 0.45), the
+  CK-inverter pFET (1.0/0.155), the GATE devices (nFET 0.42/0.15, pFET 0.70/0.155), the
+  latch inverter (nFET 0.50, pFET 1.0/0.155), the NAND's CLK nFET (0.42) and the output pFET
+  (1.0/0.16). At ss_100C_1v60 half the parked current is p-junction leakage into VPB, and an
+  nFET wider than 0.45 um costs about 1.7 pW there: that, not drive, set the CLK-inverter
+  and latch-inverter nFETs. Shrinking the PI diffusion's area by a third did not move the
+  junction current (its extracted perimeter stayed the same).
+- With the double-counted extraction `icgc2_1`'s setup+hold windows came out 40-60 ps wider
+  than the kit's; counted once they are the kit's width within 1-2 ps at tt. Sizing went
+  fastest on an extracted netlist with its devices rewritten (`W`, `L`, `ad`..`ps`; the R
+  and C network kept), checked against the next layout's extraction, which agreed within
+  1 ps. What no sizing moved is the tt-to-ss drift of the GATE-fall window (9-10 ps later
+  than the kit's at ss); it followed the layout (the PI node's length, the CK jog), not the
+  device sizes.
+- The two-row array context shared only the VPWR rail between rows. A layout whose poly
+  came 0.08 um from its bottom edge (n diffusion lowered to 0.21 um to make room for a
+  contact) passed it and both DRCs, and failed poly.2 19 times in the routed block, against
+  the flipped row below. The array now has three rows, so the VGND-shared edge is checked
+  in each cell's own DRC; the kit keeps poly 0.105 um inside both edges, as ours now do.

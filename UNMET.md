@@ -1,10 +1,14 @@
 # Unmet figures
 
 The one list of figures the project has not yet met. CI prints it on every run; nothing else
-is skipped, and no release is cut while a row stands here.
+is skipped, and no release is cut while a row stands here. The rows about the user's limits
+must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row each
+(`scripts/unmet_check.tcl` checks it both ways in CI).
 
 | figure | cell or step | where it stands | issue |
 |---|---|---|---|
-| CLK->GCLK delay no worse than `dlclkp_1` (0.05 ns / 5 fF and 0.2 ns / 20 fF, rise and fall) | `icgtg_1` | worst 1.065x at tt (rise 339.1 vs 318.4 ps at 0.2 ns / 20 fF), 1.046x at ss, 1.080x at ff (docs/compare.md) | 7 |
-| GATE setup no worse than `dlclkp_1` (0.05/0.05 ns) | `icgtg_1` | setup (rise) +21.8 ps at tt (143.0 vs 121.2 ps), +154.4 ps at ss; met at ff | 7 |
-| GATE hold no worse than `dlclkp_1` (0.05/0.05 ns) | `icgtg_1` | hold (fall) +142.7 ps at tt (-15.7 vs -158.4 ps), +227.7 ps at ss, +84.2 ps at ff | 7 |
+| GATE setup no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | fall at ss: +9.2 ps at 0.05/0.05 ns (287.0 against 277.8 ps), +9.8 ps at 0.15/0.15 ns; rise: +1.3 ps at tt (131.0 against 129.7 ps, 0.05/0.05), +0.4 ps at ss. At tt the fall setups are within 0.7 ps of the kit's. It is the kit's latch clocked the same way, but its GATE-fall path (GATE pFET, L 0.155 um, then the CK pFET, onto a PI node made 0.69 um long to seat the CKB and GATE contacts clear of the CK jog) slows more from tt to ss than the kit's does: a search over the eight latch and clock devices that matter (CLK- and CK-inverter, GATE and clock devices, latch inverter) moved tt and ss together and left at best 8-9 ps at ss | 7 |
+| GATE hold no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | rise at tt, 0.15/0.15 ns: -72.1 against -75.1 ps (+3.0 ps); every other hold at or inside the kit's (fall by 1.5-14 ps). The rise window (setup+hold) at tt is the kit's width within 1 ps, and it sits 3 ps late at this point and 1.3 ps early-side at 0.05/0.05: no size of the input or CLK-inverter nFETs placed both inside, and a wider CLK-inverter nFET (faster CKB) is what the ss leakage limit (0.945x) has no room for | 7 |
+| GATE setup no larger than `dlclkp_1`'s | `icgtg_1` | setup (rise) at 0.15/0.15 ns: +53.0 ps at tt (182.9 against 129.9 ps), +111.3 ps at ss. The transmission gate hands GATE's own slope to the latch node and on to the NAND; with a 0.15 ns GATE slew that node rises as slowly as GATE, and GCLK misses the 1.1x delay bound unless GATE comes earlier. At 0.05/0.05 ns its setup is 19 ps shorter than the kit's | 7 |
+| GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.9 ps at tt (-14.9 against -150.8 ps), +217.3 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
+| CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |

@@ -9,6 +9,10 @@ missing report, or one whose last line is no verdict (a script that died half-wa
 Magic and `netgen -batch` exit 0 after a Tcl error, so their exit status alone decides
 nothing.
 
+Each damage case (`cases/damage/<case>/`) names the cell or cells it damages in its file
+`cell`; the harness applies the case to a copy per cell (`$CELL`, `$CELL_DIR`) and runs the
+named steps of that cell.
+
 ## Each gate, its limit, and the cases on each side of it
 
 "fails" cases must be refused by the gate, with the rule or entry named; "passes" cases must
@@ -18,13 +22,14 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 |---|---|---|---|---|
 | Magic DRC (`drc_magic.ok`) | no `drc(full)` error, flat, in every row context | li1 gap 0.165 um (li.3 0.17), met1 0.135 (m1.2 0.14), poly 0.205 (poly.2 0.21), diff 0.265 (difftap.3 0.27); each fails on that rule alone. Far: a li1 stub 0.04 um from a contact (`damage/spacing_cut`) | the same shapes at 0.170, 0.140, 0.210, 0.270 um; the empty template frame; every cell | `drc_limits.sh`, `cases/drc_limits/` |
 | KLayout DRC (`drc_klayout.ok`) | no hit of the kit's `sky130A_mr.drc` (feol, beol, offgrid) in any context | the same four cells 5 nm under the rule, each failing on li.3, m1.2, poly.2, difftap.3 alone; `damage/spacing_cut` | the same four at the rule; the frame; every cell | `drc_limits.sh` |
-| LVS (`lvs.ok`) | unique match; no property error (kit setup: W and L within 1%) | a W one grid step off (MN0 0.42 -> 0.425 um, 1.2%): property error; an L one grid step off (MP7 0.15 -> 0.155 um, 3.3%): property error; one device more (17 vs 16); CLK and GATE swapped; a contact removed; the latch feedback cut | every cell as drawn | `damage/lvs_*`, `damage/clk_gate_swapped`, `damage/contact_removed`, `damage/feedback_cut` |
+| LVS (`lvs.ok`) | unique match; no property error (kit setup: W and L within 1%) | a W one grid step off (MN0 0.42 -> 0.425 um, 1.2%): property error; an L one grid step off (`icgtg_1`'s MP7 0.155 -> 0.16 um, 3.2%): property error; one device more (17 vs 16); CLK and GATE swapped (each cell); a contact removed; the latch feedback cut (each cell) | every cell as drawn | `damage/lvs_*`, `damage/clk_gate_swapped`, `damage/contact_removed`, `damage/feedback_cut_*` |
 | LEF (`lef.ok`) | the committed LEF is the one Magic writes | GATE's port moved by one 5 nm step | every cell | `damage/lef_pin_moved` |
-| not a kit cell (`xor.ok`) | diff+poly+met1 XOR, over 8 orientations and two corner alignments, at least 0.10 of the cell's area against every kit cell within one site | the kit's `dlclkp_1` renamed, shifted 5 nm, mirrored, with one li1 rectangle more: XOR 0.000 each; `dlclkp_1` with a met1 rectangle that makes the XOR 0.095 | `dlclkp_1` with a met1 rectangle that makes it 0.105; `icgtg_1`: 0.585 (closest `dlxtn_2`) | `damage/xor_kit_*`, `xor_limits.py` |
-| function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines | GCLK's high level at 0.895 VDD; low level at 0.105 VDD; CLK and GATE swapped, feedback cut (both at tt and ss) | high level at 0.905 VDD; low level at 0.095 VDD; the cell as drawn | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut` |
+| not a kit cell (`xor.ok`) | diff+poly+met1 XOR, over 8 orientations and two corner alignments, at least 0.10 of the cell's area against every kit cell within one site | the kit's `dlclkp_1` renamed, shifted 5 nm, mirrored, with one li1 rectangle more: XOR 0.000 each; `dlclkp_1` with a met1 rectangle that makes the XOR 0.095 | `dlclkp_1` with a met1 rectangle that makes it 0.105; `icgtg_1`: 0.585 (closest `dlxtn_2`); `icgc2_1`: 0.608 | `damage/xor_kit_*`, `xor_limits.py` |
+| function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines | GCLK's high level at 0.895 VDD; low level at 0.105 VDD; CLK and GATE swapped, feedback cut (each cell, at tt and ss) | high level at 0.905 VDD; low level at 0.095 VDD; each cell as drawn | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut_*` |
 | arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | `arc_limits.sh` |
 | Liberty regression (`libcheck`: `liberty_check.tcl`) | every figure within 1%; times also within 0.5 ps | delay, transition, constraint, capacitance, leakage and area each at 1.012x and 0.988x; a 20 ps delay 0.6 ps off either way; a delay table halved | the same at 1.008x and 0.992x; the 20 ps delay 0.4 ps off either way; unchanged | `limits.sh cases/liberty_limits`, `damage/liberty_delay_halved` |
 | Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; whole tables halved, rise and fall swapped, setup doubled, worst leakage written as the best | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
+| limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival; no such row for a limit met | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row | unchanged; a row about something else removed; a row's figure changed | `limits.sh cases/unmet_limits`, CI stage on `docs/compare.md` |
 | study table (`compare-check`) | every figure within 1% or 0.5 ps of the regenerated table; text equal | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned | 1.0099x, 0.4 ps off, unchanged | `limits.sh cases/compare_limits` |
 | verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | `spiceinit.sh`, `cases/spiceinit/` |
@@ -35,6 +40,10 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | block netlist (`block/check_netlist.tcl`) | the gates and flops are the cells written | a flop of another size slipped in | the routed block | `block/damage.tcl` |
 
 ## Other tests
+
+- `rc_merge.sh`: the R+C merge on a written pair (capacitors land on the heaviest subnode,
+  resistors and devices kept), an unknown net refused, and for every extracted cell in
+  `build/` each net's capacitance equal to the capacitance-only extraction (summed apart).
 
 - `nokit.sh`: a missing kit, an unknown kit (`nokit`) and a build step without a kit each stop
   with one line that says `nokit`.

@@ -1,0 +1,7 @@
+# Unmet figures (written for tests/limits.sh: scripts/unmet_check.tcl)
+
+| figure | cell or step | where it stands | issue |
+|---|---|---|---|
+| GATE setup no worse than `dlclkp_1` | `icgx_1` | +47.9 ps at tt | 7 |
+| CLK capacitance no larger than `dlclkp_1`'s | `icgx_1` | 1.41x | 7 |
+| routed block at the fast corner | block | not timed yet | 10 |

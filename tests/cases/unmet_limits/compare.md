@@ -1,0 +1,16 @@
+# A study table cut to its limits section (written for tests/limits.sh: scripts/unmet_check.tcl)
+
+## The user's limits
+
+### `icgx_1` against `dlclkp_1`
+
+| limit | tt_025C_1v80 | met |
+|---|---|---|
+| GATE setup, worst difference (no larger) | GATE +47.9 ps (rise 0.05/0.05) | no |
+| CLK capacitance, worst of GATE low and high (no larger) | 7.017 fF (1.412x) | no |
+| area (at most 1.15x) | 16.27 um2 (0.9286x) | yes |
+
+Limits missed (each is a row in UNMET.md):
+
+- `icgx_1`: GATE setup (GATE +47.9 ps at tt_025C_1v80)
+- `icgx_1`: CLK capacitance (1.412x at tt_025C_1v80)
