@@ -5,7 +5,8 @@
 #                                            groups (in timing groups of <timing_type>) times <factor>
 #   swap <a> <b>                             the group names <a> and <b> exchanged everywhere
 #   sense                                    positive_unate <-> negative_unate
-#   leak-worst-as-best                       the largest leakage_power value written as the smallest
+#   leak-worst-as-best ?<cell>?              the largest leakage_power value written as the smallest
+#                                            (within cell <cell> when given)
 # Rewrites the file in place; exits 1 when the edit finds nothing to change.
 
 proc le_die {msg} { puts stderr "liberty_edit: $msg"; exit 1 }
@@ -73,8 +74,15 @@ switch -- $edit {
         set t [string map {@@P negative_unate} $t]
     }
     leak-worst-as-best {
+        # within one cell's group when a cell is named, else the whole file
+        set from 0; set to [string length $t]
+        if {[set cell [lindex $argv 2]] ne ""} {
+            if {![regexp -indices "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\x7b" $t m]} { le_die "no cell $cell" }
+            set from [lindex $m 0]; set to [group_end $t [lindex $m 1]]
+        }
         set vals {}
-        foreach {m g} [regexp -all -inline -indices {leakage_power\s*\(\s*\)\s*\{[^\}]*?value\s*:\s*([-0-9.eE+]+)} $t] {
+        foreach {m g} [regexp -all -inline -indices -start $from {leakage_power\s*\(\s*\)\s*\{[^\}]*?value\s*:\s*([-0-9.eE+]+)} $t] {
+            if {[lindex $g 1] > $to} break
             lappend vals [list [string range $t {*}$g] $g]
         }
         if {[llength $vals] < 2} { le_die "fewer than two leakage states" }

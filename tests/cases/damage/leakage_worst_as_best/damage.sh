@@ -1,2 +1,3 @@
-# A min reported for a max: the leakage of the worst state written as the best state's.
-tclsh "$TESTS/liberty_edit.tcl" lib/sky130_fcg_sc_hd__tt_025C_1v80.lib leak-worst-as-best
+# A min reported for a max: the leakage of the cell's worst state written as its best
+# state's.
+tclsh "$TESTS/liberty_edit.tcl" lib/sky130_fcg_sc_hd__tt_025C_1v80.lib leak-worst-as-best "$CELL"

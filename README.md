@@ -24,8 +24,8 @@ and leaks a third of it where leakage matters: parked with CLK low its worst sta
 450.3 pW at ff_100C_1v95 against 1301 pW for `dlclkp_1` (0.35x; `sdlclkp_1` 1363 pW), 8.61
 against 9.74 pW at tt_025C_1v80 (0.88x) and 21.29 against 22.54 pW at ss_100C_1v60 (0.94x:
 there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is at most
-1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.68x (2.96 vs
-4.65 fF), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the kit's within
+1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.67x (3.13 vs
+4.65 fF, GATE high), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the kit's within
 1.3 ps at tt except one hold 3.0 ps short (rise, 0.15/0.15 ns), and its setup for a falling
 GATE is 9.8 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology; what buys the
 leakage is sizing for the parked state (the kit's models leak 244 pA in a W 1.0 um, L 0.15 um
