@@ -43,7 +43,7 @@ foreach corner $corners {
 
 puts "# Sign-off summary: sky130_fcg_sc_hd"
 puts ""
-puts "DRC counts are per context (alone / between two tapvpwrvgnd_1 / two-row abutment array"
+puts "DRC counts are per context (alone / between two tapvpwrvgnd_1 / three-row abutment array"
 puts "beside dfxtp_1); Magic has no 'alone' context (a lone cell shows tap rules by design)."
 puts "Delay: CLK->GCLK at the middle table point; parked leakage: CLK low, GATE 0 / GATE 1, pW."
 puts ""
@@ -79,7 +79,12 @@ foreach cell $cells {
         set lvs "MISMATCH"
     }
     set t [slurp $d/xor.rpt]
-    set xor [expr {[regexp {: 0 equal} $t] ? "equals none" : "EQUALS A KIT CELL"}]
+    # its verdict line: PASS "... closest <kit cell> (<orientation>) XOR <x> ..." or FAIL
+    if {[regexp {klayout_xor: PASS .*closest sky130_fd_sc_hd__(\S+) \(\S+\) XOR ([0-9.]+)} $t -> kc x]} {
+        set xor "differs (closest $kc, $x)"
+    } elseif {[regexp {klayout_xor: FAIL .*matches kit cell sky130_fd_sc_hd__(\S+)} $t -> kc]} {
+        set xor "EQUALS $kc"
+    } else { set xor "no verdict" }
     set cols ""
     foreach corner $corners {
         if {[catch {lib::find [dict get $libs $corner] library "" cell $cell} cb]} {
