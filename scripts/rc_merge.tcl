@@ -10,8 +10,8 @@
 # rc_merge::merge <res.spice> <cap.spice> <out.spice>: devices and resistors from the
 # resistance extraction (res.spice), capacitors from the capacitance-only extraction of the
 # same layout (cap.spice: every coupling and substrate capacitance once). Each capacitor of
-# net N is attached to N's subnode that carries the most substrate capacitance in
-# res.spice (N itself when it is a node there). Returns "<n> capacitors, <total> fF";
+# net N is attached to N's subnode that carries the most capacitance in res.spice (N
+# itself when it is a node there). Returns "<n> capacitors, <total> fF";
 # errors (one line) when a net of cap.spice has no node in res.spice.
 
 namespace eval rc_merge {}

@@ -10,7 +10,7 @@ Cells drawn so far (one folder each under `cells/`; a new cell is a new folder):
 
 | cell | what it is |
 |---|---|
-| `sky130_fcg_sc_hd__icgc2_1` | clocked-inverter (C2MOS) negative-level latch, inverter, NAND2 with CLK, inverter; the devices that are off with CLK parked are 0.42 um nFETs or pFETs at L 0.155-0.16 um; 16 sites |
+| `sky130_fcg_sc_hd__icgc2_1` | clocked-inverter (C2MOS) negative-level latch, inverter, NAND2 with CLK, inverter; the devices that are off with CLK parked are nFETs of W 0.42-0.50 um or HVT pFETs at L 0.155-0.16 um; 16 sites |
 | `sky130_fcg_sc_hd__icgtg_1` | transmission-gate negative-level latch, NAND2 with CLK, inverter (output pFET at L 0.155 um); 13 sites |
 
 Both give GCLK = CLK & GATE latched while CLK is low. Compared with them on one bench
