@@ -4,6 +4,9 @@
 # `extract unique` keeps a cut wire whose pieces share a label from being rejoined by name.
 source [file join [file dirname [file normalize [info script]]] magic_gds_load.tcl]
 select top cell
+# .ext files into this run folder (Magic's default is each cell's own .mag folder; cells
+# read from GDS have none, and the current folder is taken)
+extract path [pwd]
 extract no capacitance
 extract no coupling
 extract no resistance

@@ -1,4 +1,6 @@
-# Magic extraction of one cell, run in its own run folder (extract writes .ext files here).
+# Magic extraction of one cell, run in its own run folder: every file Magic makes (.ext,
+# .res.ext, .sim, .nodes) is written there, never beside the .mag (the source tree or the
+# kit's install, where parallel runs would share and overwrite them).
 # Environment: MAG (the .mag), OUT (spice to write), MODE lvs | rc.
 #   lvs: `extract unique` then `ext2spice lvs` (a cut wire that keeps its label on both
 #        pieces shows as NAME_uq0 instead of being rejoined by name).
@@ -18,7 +20,9 @@ set cell [file rootname [file tail $mag]]
 locking disable
 addpath [file dirname $mag]
 if {[catch {load $cell} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
-if {[cellname list top] ne $cell} {}
+# Magic writes a cell's .ext into the folder of its .mag unless told otherwise; ext2spice,
+# ext2sim and extresist then read and write them here too.
+extract path [pwd]
 select top cell
 switch $env(MODE) {
   lvs {
