@@ -80,7 +80,10 @@ export BANK_SPICE := $(KIT_SPICE) $(call repo_path,$(GATE_SPICE))
 
 # -j1: the flow's own Makefile is not safe in parallel (under `make -j2` it asked for
 # 2_1_floorplan.sdc before making it); its tools use NUM_CORES threads instead.
-FLOW = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
+# In the run folder, not in HOME: the command history the flow's Yosys keeps
+# (XDG_STATE_HOME, by default ~/.local/state) and the settings folder KLayout makes when the
+# flow runs it with -zz to merge the GDS (KLAYOUT_HOME, by default ~/.klayout).
+FLOW = env XDG_STATE_HOME=$(RUN)/state KLAYOUT_HOME=$(RUN)/klayout_home $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
        DESIGN_CONFIG=$(BLOCK_DIR)/config.mk WORK_HOME=$(RUN) NUM_CORES=$(NUM_CORES)
 
 GDS     := $(RESULTS)/6_final.gds

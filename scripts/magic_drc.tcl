@@ -19,7 +19,8 @@ addpath [file dirname $mag]
 addpath $kitmag
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set dff sky130_fd_sc_hd__dfxtp_1
-if {[catch {load $cell} err]} { puts stderr "magic_drc: cannot load $mag: $err"; exit 2 }
+# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
+if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_drc: cannot load $mag: $err"; exit 2 }
 snap internal
 # width of a cell in internal units, from its FIXED_BBOX
 proc width {c} {

@@ -19,7 +19,8 @@ set cell [file rootname [file tail $mag]]
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
 locking disable
 addpath [file dirname $mag]
-if {[catch {load $cell} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
+# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
+if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
 # Magic writes a cell's .ext into the folder of its .mag unless told otherwise; ext2spice,
 # ext2sim and extresist then read and write them here too.
 extract path [pwd]

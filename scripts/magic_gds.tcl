@@ -7,7 +7,8 @@ set cell [file rootname [file tail $mag]]
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
 locking disable
 addpath [file dirname $mag]
-if {[catch {load $cell} err]} { puts stderr "magic_gds: cannot load $mag: $err"; exit 2 }
+# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
+if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_gds: cannot load $mag: $err"; exit 2 }
 # A copied kit cell carries GDS_FILE: Magic would then write the kit's bytes, not the drawing.
 if {[property GDS_FILE] ne ""} { puts stderr "magic_gds: $cell carries a GDS_FILE property"; exit 1 }
 gds write $env(OUT)

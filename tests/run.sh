@@ -3,7 +3,8 @@
 # the kit, the loop's own tests, the central cells' sign-off and the routed block first,
 # then the Liberty arcs, every Liberty entry against the bench, the study's table (kit
 # gates and ours, each figure simulated twice), then the damage tests.  Every stage runs; the exit status is 1 if
-# any failed.  A missing or unknown kit stops everything with a nokit message.
+# any failed.  A missing or unknown kit stops everything with a nokit message.  The last
+# stage requires that nothing was written outside build/ (and the system temp folder).
 set -u
 cd "$(dirname "$0")/.."
 jobs=$(nproc 2>/dev/null || echo 2)
@@ -18,8 +19,20 @@ stage() {
 echo "==== unmet figures (UNMET.md)"
 cat UNMET.md
 scripts/kit_check.sh || exit 2
+# The whole run writes only under build/ (and the system temp folder): the repository, the
+# kit's install, ../shared and the flow's folder are recorded now and compared in the last
+# stage. The tools get an empty HOME of the run's own, which must stay empty (a tool that
+# kept settings or a history in HOME would write outside build/ for a user).
+export HOME=$PWD/build/tests/home
+rm -rf "$HOME"; mkdir -p "$HOME"
+watched=(-x "$PWD/build" -x "$PWD/.git" "$PWD" "$PDK_ROOT/${PDK:-sky130A}/libs.ref" "$PDK_ROOT/${PDK:-sky130A}/libs.tech" "$HOME")
+[ -d ../shared ] && watched+=("$(cd ../shared && pwd)")
+[ -d "${FLOW_HOME:-}" ] && watched+=("$FLOW_HOME")
+mkdir -p build/tests
+tests/tree_state.sh "${watched[@]}" > build/tests/run_state_before.txt || { echo "run: the watched folders could not be recorded"; exit 2; }
 stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
+stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/no_writes.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
 stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
@@ -37,6 +50,15 @@ stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
 stage "comparison table"        make --no-print-directory -k -j"$jobs" compare-check
 stage "damage tests"            tests/damage.sh
+written_outside() {
+  tests/tree_state.sh "${watched[@]}" > build/tests/run_state_after.txt \
+    && tests/tree_state.sh -c build/tests/run_state_before.txt build/tests/run_state_after.txt > build/tests/run_state_changes.txt
+  local rc=$?
+  [ $rc -eq 0 ] && echo "run: nothing written outside build/ ($(wc -l < build/tests/run_state_after.txt) entries watched)" \
+    || { echo "run: written outside build/ during this run, or the state could not be taken:"; head -20 build/tests/run_state_changes.txt; }
+  return $rc
+}
+stage "nothing written outside build/ by this whole run" written_outside
 if [ ${#fail[@]} -gt 0 ]; then
   printf 'FAILED: %s\n' "${fail[@]}"; exit 1
 fi

@@ -43,10 +43,18 @@ The table, with every state, edge and corner, and the limits: [docs/compare.md](
 
 ## Two commands on a fresh machine
 
-    make          # builds every cell's views, signs each off, routes the block,
-                  # writes build/summary.md (DRC counts, LVS, area, delay, parked leakage)
-                  # and the study's table build/compare/compare.md (it prints where)
-    make test     # the tests; .ci/run calls exactly this
+    make -j$(nproc)   # builds every cell's views, signs each off, routes the block,
+                      # writes build/summary.md (DRC counts, LVS, area, delay, parked
+                      # leakage) and the study's table build/compare/compare.md (it prints
+                      # where)
+    make test         # the tests; .ci/run calls exactly this
+
+Any `-j` works: every tool run writes only in its own run folder under `build/` (Magic's
+`.ext`, `.res.ext`, `.sim` and `.nodes` too; nothing beside a `.mag`, in the kit's install,
+`../shared` or HOME), so steps of one cell and two clones on one machine run side by side.
+`make -j$(nproc)` on a fresh clone took 521 s here (8 cores; run of the commit that
+introduced `tests/no_writes.sh`, 2026-12-17, `make -j8`); `tests/no_writes.sh` and the last
+stage of `make test` check that nothing is written elsewhere.
 
 Both need `PDK_ROOT` (with `sky130A` under it) and, for the routed block, `FLOW_HOME`
 (OpenROAD-flow-scripts). Both first run `scripts/install_tools.sh` (a stamp in `build/`
@@ -127,6 +135,13 @@ side): the damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) brea
 the cells, the Liberty or a sign-off script on purpose and require the named step to fail;
 `tests/limits.sh`, `drc_limits.sh`, `arc_limits.sh` and `function_limits.sh` put each gate's
 figure just past its limit on each side, which must fail, and just inside, which must pass.
+`tests/no_writes.sh` builds one of our cells and the kit's `dlclkp_1` (both extractions, LVS,
+Magic and KLayout DRC, LEF, GDS) in a fresh build folder with an empty HOME, and fails on any
+file added, changed (size or modification time) or removed in the repository outside
+`build/`, in the kit's `libs.ref` and `libs.tech`, in `../shared` or in that HOME; planted
+bugs (an `.ext` written beside our `.mag`, one beside the kit's, xschem run with the
+user's HOME) must each be caught, and nothing else. `make test` records the same folders
+(and the flow's) at its start and requires them unchanged at its end.
 
 ## Tool versions used
 
@@ -185,6 +200,27 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 - A Magic `.mag` saved again differs only in its `timestamp` line; compare layouts with that
   line ignored.
 - `magic -dnull` scripts can end with `exit N`: the exit status reaches make.
+- Magic's `extract all` writes a cell's `.ext` into the folder of its `.mag` when that folder
+  is writable, and into the current folder only when it is not (run as another user on a
+  read-only copy) or when the cell was read from GDS; `../shared/NOTES.md` says the current
+  folder. Extracting `cells/icgc2/` wrote `cells/icgc2/sky130_fcg_sc_hd__icgc2_1.ext`, and the
+  kit's gates wrote into `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/`. Under `make -j8`
+  the LVS and R+C extractions of one cell then overwrote each other's `.ext` ("Current
+  extraction style does not match .ext file", an LVS netlist with no ports). `extract path
+  [pwd]` after loading puts every `.ext` in the run folder; `ext2spice`, `ext2sim` and
+  `extresist` read it there. Against the old way, for both our cells and `dlclkp_1`: the LVS
+  netlists the same line for line (sorted), the capacitance-only netlists the same capacitor
+  for capacitor (Magic numbers them in another order each run); `extresist`'s own netlist of
+  `dlclkp_1` differed in four substrate capacitors (up to 1%), which `rc_merge.tcl` does not
+  take.
+- `addpath FOLDER; load CELL` takes the first `CELL.mag` on Magic's search path, and the kit's
+  magicrc puts the kit's folders first: a copy of a kit gate given as MAG would have been
+  ignored for the kit's own. The scripts load the `.mag` by its path (`load [file rootname
+  $mag]`).
+- KLayout run with `-zz` (the flow's GDS merge) makes `~/.klayout` with seven empty folders;
+  with `-b` it makes nothing. The flow's Yosys appends its commands to
+  `~/.local/state/yosys/history`. The block's flow now runs with `KLAYOUT_HOME` and
+  `XDG_STATE_HOME` in its run folder.
 - A setup/hold pass test written as `meas max v(gclk) from=tc to=tb > 90%` takes the last
   time point before tb, up to one time step (5 ps) early. Where GCLK is still rising at tb
   (slow GATE slews) the bisection then moved by tens of ps, and another machine's CI got a

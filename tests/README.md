@@ -32,6 +32,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival; no such row for a limit met | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row | unchanged; a row about something else removed; a row's figure changed | `limits.sh cases/unmet_limits`, CI stage on `docs/compare.md` |
 | study table (`compare-check`) | every figure within 1% or 0.5 ps of the regenerated table; text equal | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned | 1.0099x, 0.4 ps off, unchanged | `limits.sh cases/compare_limits` |
 | verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
+| nothing written outside `build/` (`no_writes.sh`, the last stage of `run.sh`) | no file or folder added, removed, or changed in size or modification time in the repository outside `build/`, the kit's `libs.ref` and `libs.tech`, `../shared` or an empty HOME (and, for the whole run, the flow's folder) | in a scratch tree, alone each: a file added in cells, lib, docs, kit, shared, HOME; a folder added; a file removed; one byte more with the date put back; the date 1 s later; a scratch file made and removed (the folder's date); a garbled or empty listing. Planted in a copy of the scripts, on a copy of the cells and a kit of links: the LVS extraction writing our cell's `.ext` beside its `.mag`; the R+C extraction writing the kit gate's beside the kit's; xschem run with the user's HOME (`~/.xschem`); each found, and nothing else | a file written under `build/`, or in the system temp folder; the build of one cell and `dlclkp_1` (GDS, LEF, both extractions, LVS, Magic and KLayout DRC; every step must pass) | `no_writes.sh`, `tree_state.sh`, `cases/no_writes/` |
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | `spiceinit.sh`, `cases/spiceinit/` |
 | block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | `block/damage.tcl` |
 | block LVS (`block/block_lvs.tcl`) | unique match, no property, pin or include error | a via cut; two flops' D swapped; CLK and GATE of a gate swapped; a gate's W 0.05 um wider in its reference; an include missing | the routed block | `block/damage.tcl` |
