@@ -262,7 +262,7 @@ $(B)/lib/committed.%.ok: $(LIBDIR)/$(LIB)__%.lib $(REGEN)/$(LIB)__%.lib $(S)/lib
 	@touch $@
 $(B)/lib/sta_read.ok: $(LIBFILES) $(S)/sta_read.tcl
 	@mkdir -p $(@D)
-	@$(call step,$(@D)/sta_read.rpt,tclsh $(S)/sta_read.tcl $(LIBFILES) > $(@D)/sta_read.rpt 2>&1)
+	@$(call step,$(@D)/sta_read.rpt,tclsh $(S)/sta_read.tcl $(@D)/sta_read $(LIBFILES) > $(@D)/sta_read.rpt 2>&1)
 	@touch $@
 libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.ok \
           $(foreach c,$(CELLS),$(B)/$(c)/views.ok $(foreach k,$(CORNERS),$(B)/$(c)/arc.$(k).ok))

@@ -1,9 +1,10 @@
 # sta_read.tcl - OpenSTA must read each Liberty file without a single warning or error.
 #
 # Usage:
-#   tclsh scripts/sta_read.tcl <lib>...
+#   tclsh scripts/sta_read.tcl <rundir> <lib>...
 #
-# Runs `sta -no_init -exit` on a generated script that reads each library and reports
+# Runs `sta -no_init -exit` on a script it writes into <rundir> (sta_read_<n>.tcl, one per
+# library; nothing is written beside the Liberty) that reads each library and reports
 # every cell's GCLK arcs and GATE checks (so the timing groups are really parsed), then
 # fails on any line of the output holding "Warning" or "Error", or when a cell of the
 # file is not found by OpenSTA.
@@ -12,7 +13,9 @@ proc sr_die {msg} {
     puts "sta_read: FAIL $msg"
     exit 1
 }
-if {[llength $argv] < 1} { sr_die "usage: tclsh sta_read.tcl <lib>..." }
+if {[llength $argv] < 2} { sr_die "usage: tclsh sta_read.tcl <rundir> <lib>..." }
+set argv [lassign $argv rundir]
+file mkdir $rundir
 
 set nlib 0
 foreach lib $argv {
@@ -26,7 +29,7 @@ foreach lib $argv {
     if {![llength $names]} { sr_die "$lib: no cell groups" }
     if {![regexp {library \("([^"]+)"\)} $txt -> libname]} { sr_die "$lib: no library group" }
 
-    set tmp [file join [file dirname [file normalize $lib]] .sta_read_[pid].tcl]
+    set tmp [file join $rundir sta_read_$nlib.tcl]
     set fh [open $tmp w]
     puts $fh "read_liberty [file normalize $lib]"
     foreach n $names {
@@ -37,7 +40,6 @@ foreach lib $argv {
     puts $fh "puts STA_READ_DONE"
     close $fh
     set rc [catch {exec sta -no_init -exit $tmp 2>@1} out]
-    file delete $tmp
     if {[string first STA_READ_DONE $out] < 0} {
         sr_die "$lib: sta did not finish: [lindex [split $out \n] 0]"
     }
