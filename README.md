@@ -221,6 +221,11 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   with `-b` it makes nothing. The flow's Yosys appends its commands to
   `~/.local/state/yosys/history`. The block's flow now runs with `KLAYOUT_HOME` and
   `XDG_STATE_HOME` in its run folder.
+- A scratch file made and removed again leaves no file behind but moves its folder's date:
+  that is how the whole-run check found `sta_read.tcl` writing its OpenSTA script beside the
+  committed Liberty in `lib/` (now in its run folder). Linux dates files from a clock that
+  ticks every few milliseconds, so the check's own scratch cases date their tree in the
+  past first.
 - A setup/hold pass test written as `meas max v(gclk) from=tc to=tb > 90%` takes the last
   time point before tb, up to one time step (5 ps) early. Where GCLK is still rising at tb
   (slow GATE slews) the bisection then moved by tens of ps, and another machine's CI got a
