@@ -52,9 +52,11 @@ The table, with every state, edge and corner, and the limits: [docs/compare.md](
 Any `-j` works: every tool run writes only in its own run folder under `build/` (Magic's
 `.ext`, `.res.ext`, `.sim` and `.nodes` too; nothing beside a `.mag`, in the kit's install,
 `../shared` or HOME), so steps of one cell and two clones on one machine run side by side.
-`make -j$(nproc)` on a fresh clone took 521 s here (8 cores; run of the commit that
-introduced `tests/no_writes.sh`, 2026-12-17, `make -j8`); `tests/no_writes.sh` and the last
-stage of `make test` check that nothing is written elsewhere.
+On a fresh clone with `../shared` beside it and an empty HOME, `make -j$(nproc)` took 437 s
+here (8 cores; commit d7b627d, 2026-12-17, `make -j8`), and two fresh clones built at once,
+each `make -j6` on the same six cores, 1229 and 1240 s (commit dd308c3, 2026-12-17); all three
+green, HOME still empty. `tests/no_writes.sh` and the last stage of `make test` check that
+nothing is written elsewhere.
 
 Both need `PDK_ROOT` (with `sky130A` under it) and, for the routed block, `FLOW_HOME`
 (OpenROAD-flow-scripts). Both first run `scripts/install_tools.sh` (a stamp in `build/`
