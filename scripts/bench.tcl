@@ -161,7 +161,9 @@ proc bench::start {dir} {
     set log [open [file join $dir bench.log] w]
     set cwd [pwd]
     cd $dir
-    set chan [open "|stdbuf -oL -eL ngspice -p -n 2>@1" r+]
+    # HOME: the run folder. Interactive ngspice writes every command to ~/.ngspice_history
+    # as it exits.
+    set chan [open "|env HOME=[pwd] stdbuf -oL -eL ngspice -p -n 2>@1" r+]
     cd $cwd
     fconfigure $chan -buffering line
     send "set num_threads=1"
@@ -660,6 +662,8 @@ proc bench::main {argv} {
     variable chan
     puts $chan quit
     flush $chan
+    # let ngspice finish its exit before the pipe closes (at most 100 lines of goodbye)
+    for {set n 0} {$n < 100 && [gets $chan line] >= 0} {incr n} {}
     catch {close $chan}
     set chan ""
     set tmp $out.tmp

@@ -223,6 +223,12 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   with `-b` it makes nothing. The flow's Yosys appends its commands to
   `~/.local/state/yosys/history`. The block's flow now runs with `KLAYOUT_HOME` and
   `XDG_STATE_HOME` in its run folder.
+- Interactive ngspice (`ngspice -p`, the bench's pipe session) writes every command to
+  `~/.ngspice_history` as it exits; `ngspice -b` writes none. The bench closed its pipe right
+  after `quit`, so the write happened only when ngspice got there first: in one CI run one of
+  the twelve bench sessions wrote 2226 lines into HOME (`icgtg_1` at ff), in the run before
+  none did. The bench now reads ngspice's goodbye before closing, and runs it with its run
+  folder as HOME, where the history now always lands.
 - A scratch file made and removed again leaves no file behind but moves its folder's date:
   that is how the whole-run check found `sta_read.tcl` writing its OpenSTA script beside the
   committed Liberty in `lib/` (now in its run folder). Linux dates files from a clock that
