@@ -12,4 +12,4 @@ must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row 
 | GATE setup no larger than `dlclkp_1`'s | `icgtg_1` | setup (rise) at 0.15/0.15 ns: +53.0 ps at tt (182.9 against 129.9 ps), +111.3 ps at ss. The transmission gate hands GATE's own slope to the latch node and on to the NAND; with a 0.15 ns GATE slew that node rises as slowly as GATE, and GCLK misses the 1.1x delay bound unless GATE comes earlier. At 0.05/0.05 ns its setup is 19 ps shorter than the kit's | 7 |
 | GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.9 ps at tt (-14.9 against -150.8 ps), +217.3 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
-| CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 3440 s (57.3 min) on this machine, commit d7b627d, 2026-12-17, green: comparison table 1880 s, Liberty and arcs 463 s, damage tests 332 s, Liberty vs bench 197 s, function limits 135 s, routed block 131 s, DRC limits 89 s, sign-off 82 s, the no-write test 51 s. The last landed run took 1455 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
+| CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 3078 s (51.3 min) on this machine, commit 503b849, 2026-12-17, green: comparison table 1686 s, Liberty and arcs 412 s, damage tests 281 s, Liberty vs bench 191 s, routed block 117 s, DRC limits 94 s, function limits 91 s, sign-off 83 s, the no-write test 49 s (the run before, d7b627d: 3440 s). The last landed run took 1455 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
