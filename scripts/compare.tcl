@@ -255,7 +255,7 @@ foreach k $corners {
     }
 }
 
-# ---- the user's limits (issue 7), for this library's gates ----------------------------
+# ---- the user's limits (the section "The user's limits" of the table), for our gates --
 # Each rival against the kit gate of its kind (dlclkp_1; sdlclkp_1 for a gate with SCE).
 # A limit is judged at the corners it names; the other corners are shown for information.
 # The list of limits missed that closes the section is what UNMET.md must hold

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # The CLK and GATE pin labels of the layout swapped: it now latches CLK and gates with GATE.
 f=$CELL_DIR/$CELL.mag
 at() { sed -n -E "s/^flabel (.*) $1\$/\\1/p" $f; }

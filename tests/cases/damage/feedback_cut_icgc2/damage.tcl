@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # The latch feedback cut: the NF and PF diffusion between the feedback clocked inverter's
 # clock devices (MN6, MP6, on the latch node LB) and its M devices (MN5, MP5) removed, so
 # nothing drives LB while CLK is high.

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # The first rectangle of the GATE pin in the committed LEF moved one 5 nm grid step right:
 # the smallest move the layout grid allows.  Only its two x numbers change; the line keeps
 # Magic's format (three decimals, same indentation), so the diff is the move and not a

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # The first cell_rise table of the committed typical Liberty has its first value halved.
 f=lib/sky130_fcg_sc_hd__tt_025C_1v80.lib
 tclsh /dev/stdin "$f" <<'TCL'

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # One device more in the schematic: a copy of MN0 named MN8 with its drain on MB (MB to
 # VGND, gate CLK).  No other device has those terminals, so netgen cannot merge it into
 # a parallel one: the schematic has 17 devices, the layout 16.

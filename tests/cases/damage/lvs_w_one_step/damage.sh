@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # MN0 (the CLK inverter's nFET) one 5 nm grid step wider in the schematic: W 0.42 -> 0.425,
 # 1.2% against the kit netgen setup's 1% W tolerance.  MN0 has no parallel twin (no other
 # device on CKB/CLK/VGND) for `parallel {w add}` to merge it with.

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # A characteriser that writes the falling edge as the rising one: cell_rise <-> cell_fall
 # and rise_transition <-> fall_transition in the typical Liberty.
 f=lib/sky130_fcg_sc_hd__tt_025C_1v80.lib

@@ -1,3 +1,4 @@
+# Deliberate test bug: tests/damage.sh applies it to a copy, and the named step must catch it.
 # The kit's sky130_fd_sc_hd__dlclkp_1 saved under our name: our drawing erased (select
 # area leaves the device types scnmos/scpmoshvt behind, hence erase *), the kit cell placed
 # at its own origin and flattened in, its boundary (1288 internal units = 6.44 um) taken

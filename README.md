@@ -37,7 +37,7 @@ margin: a falling GATE must stay 14.9 ps before CLK where the kit's allows -150.
 its setup with 0.15 ns slews is 53.0 ps longer, and its CLK pin is 1.16x the kit's. These are
 its topology's, not its sizing's ([UNMET.md](UNMET.md)).
 
-The stacked long-channel and scan rivals (issues 8 and 9) are still to come on the same bench.
+The stacked long-channel and scan rivals are still to come on the same bench (rows of [UNMET.md](UNMET.md)).
 The table, with every state, edge and corner, and the limits: [docs/compare.md](docs/compare.md)
 (plots: [parked leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)).
 
@@ -113,7 +113,7 @@ verdict and fails its step.
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (issue 7's limits), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)

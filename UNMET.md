@@ -1,7 +1,8 @@
 # Unmet figures
 
-The one list of figures the project has not yet met. CI prints it on every run; nothing else
-is skipped, and no release is cut while a row stands here. The rows about the user's limits
+The one list of what the project has not yet met: figures missed, and the cells, corners
+and views of the mission not yet built. CI prints it on every run; nothing else is skipped,
+and no release is cut while a row stands here. The rows about the user's limits
 must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row each
 (`scripts/unmet_check.tcl` checks it both ways in CI).
 
@@ -13,3 +14,11 @@ must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row 
 | GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.9 ps at tt (-14.9 against -150.8 ps), +217.3 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
 | CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 3078 s (51.3 min) on this machine, commit 503b849, 2026-12-17, green: comparison table 1686 s, Liberty and arcs 412 s, damage tests 281 s, Liberty vs bench 191 s, routed block 117 s, DRC limits 94 s, function limits 91 s, sign-off 83 s, the no-write test 49 s (the run before, d7b627d: 3440 s). The last landed run took 1455 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
+| Not built: the stacked, long-channel rival (`icglc`: `pfet_01v8_hvt` pull-ups, `nfet_01v8` at L above 0.15 um), a central cell | no folder under `cells/` | not drawn; not on the bench, not in the routed block | 18 |
+| Not built: the scan rival with a test enable (`sicg`, judged against `sdlclkp_1`), a central cell | no folder under `cells/` | not drawn; `characterize.tcl` and the bench already take an SCE pin (the kit's `sdlclkp_1` runs through them) | 21 |
+| Not built: the plain negative-level latches in the style of `dlxtn`, at _1 and _2 | no folder under `cells/` | not drawn; the characteriser and the bench have no latch kind yet | 25, 20 |
+| Not built: the plain positive-level latches in the style of `dlxtp`, at _1 and _2 | no folder under `cells/` | not drawn; as the `dlxtn`-style latches | 25, 20 |
+| Not built: the _4/_8 clock-gate drives | no drive but _1 in any `definition.tcl` | not drawn | 20 |
+| Not built: the retention-friendly latch | no folder under `cells/` | not drawn | 20 |
+| Not built: the fast hot corner ff_100C_1v95 as a make target with its committed Liberty | `CORNERS` in the Makefile (tt, ss) | the bench and the study's table already run at ff_100C_1v95; no Liberty, function test or arc check there | 23 |
+| Not built: internal power and minimum pulse width in the Liberty | `characterize.tcl` | the Liberty holds delay, transition, setup/hold, capacitance and leakage only; energy per cycle is measured by the bench alone | 23 |
