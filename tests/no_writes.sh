@@ -89,12 +89,11 @@ build_one() {
     case $st in
       cell:*) targets+=("$b/$cell/${st#cell:}") ;;
       kit:rc) targets+=("$k/rc.spice") ;;
-      kit:ext_lvs|kit:lvs) reports+=(ext_lvs/log) ;;&
-      kit:lvs) reports+=(lvs.rpt) ;;
+      kit:ext_lvs) reports+=(ext_lvs/log) ;;
+      kit:lvs) reports+=(ext_lvs/log lvs.rpt) ;;
       kit:drc) reports+=(drc_magic.rpt) ;;
       kit:lef) reports+=(lef/log) ;;
       kit:gds) reports+=(gds/log) ;;
-      kit:ext_lvs) ;;
       *) echo "  no step $st"; return 1 ;;
     esac
   done
@@ -123,19 +122,21 @@ build_one() {
   done
   return $ok
 }
-# the roots a build must leave alone; -x: the build folder
-roots() {
-  echo -x "$root/build" -x "$root/.git" "$root" "$PDK_ROOT/$PDK/libs.ref" "$PDK_ROOT/$PDK/libs.tech" "$HOME"
-  [ -d "$root/../shared" ] && echo "$root/../shared"
+# set_roots: the folders a build must leave alone, into the array roots (-x: left out)
+set_roots() {
+  roots=(-x "$root/build" -x "$root/.git" "$root" "$PDK_ROOT/$PDK/libs.ref" "$PDK_ROOT/$PDK/libs.tech" "$HOME")
+  [ -d "$root/../shared" ] && roots+=("$root/../shared")
+  return 0
 }
 
 # 2. the build as it is
 r=$run/clean; mkdir -p "$r"
-"$state" $(roots) > "$r/before" || miss "clean: no state before the build"
+set_roots
+"$state" "${roots[@]}" > "$r/before" || miss "clean: no state before the build"
 if ! out=$(build_one "$r" "$root/scripts" "$root/cells" $ALL_STEPS); then
   miss "clean: a step of $cell or $kitgate did not pass, so the test proves nothing:"; echo "$out"
 fi
-"$state" $(roots) > "$r/after" || miss "clean: no state after the build"
+"$state" "${roots[@]}" > "$r/after" || miss "clean: no state after the build"
 found=$("$state" -c "$r/before" "$r/after"); rc=$?
 case $rc in
   0) say "clean: the build of $cell and $kitgate wrote nothing outside build/ ($(wc -l < "$r/after") entries watched)" ;;
@@ -169,7 +170,7 @@ for c in tests/cases/no_writes/planted/*/; do
     # an empty HOME of its own; the real roots, the copy of the cells and the kit of links
     # (its real folders) watched
     HOME=$r/home; mkdir -p "$HOME"
-    proots=($(roots) "$r/cells" "$r/pdk/$PDK/libs.ref")
+    set_roots; proots=("${roots[@]}" "$r/cells" "$r/pdk/$PDK/libs.ref")
     PDK_ROOT=$r/pdk
     "$state" "${proots[@]}" > "$r/before" || exit 3
     build_one "$r" "$r/scripts" "$r/cells" $steps > "$r/steps.txt" || exit 4
