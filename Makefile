@@ -172,8 +172,20 @@ $(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/cha
 $(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)/kit.tcl
 	@$$(call step,$$(@D)/char.$(1).log,tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1,q)
 
-$(B)/%/bench.$(1).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
-	@$$(call step,$$(@D)/bench.$(1).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) > $$(@D)/bench.$(1).log 2>&1,q)
+# edges.<corner>/: the devices on a model-bin edge, the cell with each one grid step either
+# side (variants.spice), and the parked leakage of all by .op (bin_edges.tcl); the bench
+# measures the same variants, edgecheck compares the two.
+$(B)/%/edges.$(1)/edges.txt: $(B)/%/rc.spice $(S)/bin_edges.tcl $(S)/characterize.tcl $(S)/kit.tcl tech/corners.tcl
+	@mkdir -p $$(@D)
+	@$$(call step,$$(@D)/bin_edges.log,tclsh $(S)/bin_edges.tcl $$* $(1) $$< $$(@D) > $$(@D)/bin_edges.log 2>&1,q)
+
+$(B)/%/bench.$(1).txt: $(B)/%/rc.spice $(B)/%/edges.$(1)/edges.txt $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
+	@$$(call step,$$(@D)/bench.$(1).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) \
+	  -variants $$(@D)/edges.$(1)/variants.spice > $$(@D)/bench.$(1).log 2>&1,q)
+
+$(B)/%/edgecheck.$(1).ok: $(B)/%/edges.$(1)/edges.txt $(B)/%/bench.$(1).txt $(S)/edges_check.tcl
+	@$$(call step,$$(@D)/edgecheck.$(1).rpt,tclsh $(S)/edges_check.tcl $$< $$(word 2,$$^) > $$(@D)/edgecheck.$(1).rpt 2>&1)
+	@touch $$@
 
 $(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
@@ -199,7 +211,8 @@ COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)
 CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlclkp_1,$(KIT_GATES)),\
                   $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok)) \
                 $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
-$(B)/compare/compare.md: $(COMPARE_BENCH) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl
+EDGECHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/edgecheck.$(k).ok))
+$(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
 compare-table: $(B)/compare/compare.md
 crosscheck: $(CROSSCHECK)

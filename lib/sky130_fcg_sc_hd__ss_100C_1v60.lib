@@ -58,14 +58,14 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
   cell ("sky130_fcg_sc_hd__icgc2_1") {
     area : 20.0192;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.020465;
+    cell_leakage_power : 0.020424;
     leakage_power () {
       when : "!CLK&!GATE";
-      value : 0.0198446;
+      value : 0.0197633;
     }
     leakage_power () {
       when : "!CLK&GATE";
-      value : 0.0212907;
+      value : 0.0212378;
     }
     leakage_power () {
       when : "CLK&!GATE&IQ";
@@ -73,15 +73,15 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
     }
     leakage_power () {
       when : "CLK&!GATE&!IQ";
-      value : 0.0184895;
+      value : 0.0184378;
     }
     leakage_power () {
       when : "CLK&GATE&IQ";
-      value : 0.0223296;
+      value : 0.0223268;
     }
     leakage_power () {
       when : "CLK&GATE&!IQ";
-      value : 0.0185037;
+      value : 0.0184464;
     }
     pg_pin ("VGND") {
       voltage_name : "VGND";
@@ -127,9 +127,9 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.218628, 0.254211, 0.580841", \
-                    "0.178009, 0.213593, 0.540894", \
-                    "0.0309753, 0.0655518, 0.366669");
+          values ("0.218964, 0.254547, 0.581177", \
+                    "0.178345, 0.213928, 0.541229", \
+                    "0.0309753, 0.0658875, 0.366669");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
@@ -145,16 +145,16 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.110016, -0.145264, -0.45578", \
-                    "-0.0808105, -0.117737, -0.421875", \
-                    "0.0252686, -0.00830078, -0.288605");
+          values ("-0.110016, -0.145599, -0.45578", \
+                    "-0.0811462, -0.117737, -0.421875", \
+                    "0.0252686, -0.00830078, -0.28894");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.25, -0.291626, -0.716949", \
-                    "-0.205017, -0.246643, -0.675995", \
-                    "0.0977783, 0.0538025, -0.375549");
+          values ("-0.249664, -0.29129, -0.716949", \
+                    "-0.204681, -0.246307, -0.675659", \
+                    "0.098114, 0.0541382, -0.375214");
         }
       }
     }
@@ -173,38 +173,38 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.163423, 0.18898, 0.273267, 0.557278, 1.4499", \
-                    "0.179534, 0.205106, 0.2894, 0.573536, 1.46616", \
-                    "0.214467, 0.240069, 0.324169, 0.60829, 1.50111", \
-                    "0.323021, 0.349755, 0.435264, 0.719477, 1.61276", \
-                    "0.513269, 0.54486, 0.635932, 0.922368, 1.81671");
+          values ("0.163659, 0.189307, 0.273958, 0.559338, 1.45633", \
+                    "0.179772, 0.205435, 0.290094, 0.575599, 1.47259", \
+                    "0.214699, 0.240393, 0.324855, 0.610346, 1.50753", \
+                    "0.323251, 0.350074, 0.435937, 0.721512, 1.61916", \
+                    "0.513539, 0.545216, 0.636614, 0.924394, 1.8231");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0507627, 0.0758997, 0.177211, 0.563388, 1.80234", \
-                    "0.0507998, 0.0759031, 0.177263, 0.563399, 1.80234", \
-                    "0.050874, 0.0761324, 0.177391, 0.563406, 1.80234", \
-                    "0.0551478, 0.0801297, 0.179665, 0.563526, 1.80234", \
-                    "0.0722904, 0.0952642, 0.188553, 0.566875, 1.80323");
+          values ("0.0509408, 0.0762087, 0.178065, 0.566198, 1.81137", \
+                    "0.0510142, 0.0762424, 0.178096, 0.566204, 1.81137", \
+                    "0.051061, 0.0764478, 0.178218, 0.566217, 1.81137", \
+                    "0.055349, 0.0804752, 0.180477, 0.566333, 1.81137", \
+                    "0.0724976, 0.0955774, 0.189348, 0.569678, 1.81225");
         }
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.15234, 0.167531, 0.21052, 0.332626, 0.669875", \
-                    "0.17065, 0.185818, 0.228836, 0.350976, 0.69264", \
-                    "0.218219, 0.233269, 0.2762, 0.398432, 0.748381", \
-                    "0.380132, 0.396093, 0.440446, 0.563423, 0.925022", \
-                    "0.687224, 0.70965, 0.765188, 0.896793, 1.2651");
+          values ("0.152377, 0.167568, 0.210555, 0.332658, 0.669144", \
+                    "0.170686, 0.185855, 0.228871, 0.351009, 0.692006", \
+                    "0.218254, 0.233305, 0.276235, 0.398465, 0.747946", \
+                    "0.380172, 0.396132, 0.440486, 0.563461, 0.924928", \
+                    "0.687287, 0.709714, 0.765254, 0.89686, 1.26516");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0331992, 0.0441244, 0.0843995, 0.232341, 0.716299", \
-                    "0.0332072, 0.0441423, 0.0844051, 0.232332, 0.716196", \
-                    "0.0331785, 0.0441837, 0.0844275, 0.23232, 0.716028", \
-                    "0.0379185, 0.0482458, 0.0869078, 0.232869, 0.715956", \
-                    "0.0613727, 0.0721846, 0.107516, 0.243415, 0.720665");
+          values ("0.033194, 0.0441197, 0.0844008, 0.232343, 0.716317", \
+                    "0.0332022, 0.0441378, 0.0844064, 0.232334, 0.71621", \
+                    "0.0331768, 0.0441818, 0.0844296, 0.232322, 0.716036", \
+                    "0.0379139, 0.0482403, 0.0869051, 0.23287, 0.715958", \
+                    "0.0613769, 0.072182, 0.107512, 0.243417, 0.720664");
         }
       }
     }
@@ -224,18 +224,18 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
   cell ("sky130_fcg_sc_hd__icgtg_1") {
     area : 16.2656;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.0177542;
+    cell_leakage_power : 0.0177363;
     leakage_power () {
       when : "!CLK&!GATE";
-      value : 0.0147804;
+      value : 0.0147494;
     }
     leakage_power () {
       when : "!CLK&GATE";
-      value : 0.01498;
+      value : 0.0149547;
     }
     leakage_power () {
       when : "CLK&!GATE&!IQ";
-      value : 0.0169373;
+      value : 0.0169119;
     }
     leakage_power () {
       when : "CLK&!GATE&IQ";
@@ -243,7 +243,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
     }
     leakage_power () {
       when : "CLK&GATE&!IQ";
-      value : 0.0175153;
+      value : 0.01749;
     }
     leakage_power () {
       when : "CLK&GATE&IQ";
@@ -277,7 +277,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
       related_ground_pin : "VGND";
       capacitance : 0.00525383;
       rise_capacitance : 0.00525328;
-      fall_capacitance : 0.00525437;
+      fall_capacitance : 0.00525438;
     }
     pin ("GATE") {
       direction : "input";
@@ -293,9 +293,9 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.264618, 0.303223, 0.98938", \
-                    "0.28476, 0.3237, 1.01053", \
-                    "0.812469, 0.84671, 1.6131");
+          values ("0.264282, 0.303223, 0.989044", \
+                    "0.28476, 0.3237, 1.01019", \
+                    "0.812134, 0.846375, 1.61276");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
@@ -318,9 +318,9 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0180359, -0.0465698, 0.209564", \
-                    "-0.0116577, -0.0489197, 0.0276184", \
-                    "-0.0106506, -0.0667114, -0.486328");
+          values ("-0.0180359, -0.0465698, 0.207886", \
+                    "-0.0116577, -0.0489197, 0.0262756", \
+                    "-0.0109863, -0.0667114, -0.486328");
         }
       }
     }
@@ -339,38 +339,38 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.14479, 0.169217, 0.249094, 0.517024, 1.36275", \
-                    "0.160431, 0.184837, 0.264725, 0.532924, 1.37868", \
-                    "0.201236, 0.225412, 0.304939, 0.573541, 1.41966", \
-                    "0.317268, 0.342863, 0.424625, 0.693899, 1.54062", \
-                    "0.495728, 0.527219, 0.614225, 0.885656, 1.73453");
+          values ("0.145023, 0.16953, 0.249721, 0.518842, 1.36837", \
+                    "0.160665, 0.185152, 0.265355, 0.534742, 1.3843", \
+                    "0.201471, 0.225724, 0.305564, 0.57536, 1.42528", \
+                    "0.31753, 0.3432, 0.425275, 0.695729, 1.54625", \
+                    "0.4961, 0.527643, 0.614915, 0.887525, 1.74021");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0481098, 0.0722676, 0.169273, 0.537989, 1.72198", \
-                    "0.0481935, 0.0723354, 0.16932, 0.538004, 1.72199", \
-                    "0.0482108, 0.0724432, 0.169416, 0.53804, 1.722", \
-                    "0.0545444, 0.0778746, 0.172838, 0.538243, 1.72199", \
-                    "0.0766241, 0.096537, 0.182143, 0.543031, 1.72397");
+          values ("0.0482357, 0.0725124, 0.169946, 0.540245, 1.72927", \
+                    "0.048351, 0.07256, 0.16997, 0.540274, 1.72927", \
+                    "0.04834, 0.0726942, 0.170097, 0.540295, 1.72928", \
+                    "0.0546549, 0.0781043, 0.173483, 0.540505, 1.72928", \
+                    "0.0767326, 0.0967355, 0.182753, 0.545293, 1.73124");
         }
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.133595, 0.14879, 0.191974, 0.316932, 0.675132", \
-                    "0.151172, 0.166319, 0.20955, 0.334555, 0.696512", \
-                    "0.197849, 0.212827, 0.255997, 0.381173, 0.749944", \
-                    "0.350314, 0.367014, 0.413079, 0.539872, 0.91793", \
-                    "0.624659, 0.648771, 0.707933, 0.845445, 1.22898");
+          values ("0.13362, 0.148814, 0.191994, 0.316951, 0.674602", \
+                    "0.151196, 0.166343, 0.209571, 0.334574, 0.696058", \
+                    "0.197872, 0.212851, 0.256018, 0.381192, 0.749635", \
+                    "0.350342, 0.367042, 0.413106, 0.539897, 0.917867", \
+                    "0.624703, 0.648816, 0.707979, 0.84549, 1.22902");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.031188, 0.0425572, 0.0846938, 0.239872, 0.75177", \
-                    "0.0311916, 0.0425905, 0.0847371, 0.239861, 0.751759", \
-                    "0.0310949, 0.0427081, 0.0848352, 0.239883, 0.751741", \
-                    "0.0387867, 0.0495177, 0.0897076, 0.240953, 0.751731", \
-                    "0.0644832, 0.0763221, 0.113388, 0.25413, 0.755718");
+          values ("0.0311842, 0.0425537, 0.0846931, 0.239873, 0.75177", \
+                    "0.0311892, 0.0425881, 0.0847367, 0.239863, 0.751761", \
+                    "0.0310947, 0.0427066, 0.0848357, 0.239884, 0.751743", \
+                    "0.0387815, 0.0495101, 0.0897048, 0.240954, 0.751731", \
+                    "0.0644871, 0.0763176, 0.113383, 0.254131, 0.755718");
         }
       }
     }

@@ -81,7 +81,7 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
     }
     leakage_power () {
       when : "CLK&GATE&!IQ";
-      value : 0.00854068;
+      value : 0.00854066;
     }
     pg_pin ("VGND") {
       voltage_name : "VGND";

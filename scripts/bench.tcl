@@ -1,9 +1,10 @@
 # bench.tcl - the study's bench: one latch-based clock gate on its Magic R+C extraction,
-# measured in ONE ngspice session (models loaded twice: a DC deck, then a transient deck)
+# measured in ONE ngspice session (models loaded twice: a leakage deck, then a transient deck)
 # that this script drives command by command through a pipe (`ngspice -p`). It is
 # written apart from characterize.tcl: its decks, waveforms, measurements and port
-# mapping share no code with it (only tech/corners.tcl and the kit's model path), so a
-# characteriser error shows as a disagreement instead of being committed twice.
+# mapping share no code with it (only tech/corners.tcl, and from scripts/kit.tcl the
+# kit's model path and ngspice's mode), so a characteriser error shows as a disagreement
+# instead of being committed twice.
 #
 # Usage:
 #   tclsh scripts/bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>
@@ -12,6 +13,9 @@
 #   <corner>    a corner of tech/corners.tcl
 #   -def F      the cell's definition: only def(latch_node) is read (the node the noise
 #               pulse goes into; after R-extraction any piece <node>.t<n>/.n<n> of it)
+#   -variants F a netlist of variants of the cell (bin_edges.tcl: one device one grid step
+#               off a model-bin edge), each a subckt with the cell's ports: the leakage of
+#               each in every parked state (CLK low), measured as the cell's ("vleak" lines)
 #
 # What it measures (conditions stated here are the ones docs/compare.md quotes):
 #   delay    CLK->GCLK cell_rise/cell_fall (50%->50%) and GCLK rise/fall transition
@@ -29,10 +33,13 @@
 #            than 1.1 x the settled CLK(50%)->GCLK(90%) time and stays above 90% until CLK
 #            falls; one that must gate it passes when GCLK stays below 10% VDD throughout.
 #            The reported value is the passing end of the bracket.
-#   leak     every input and latch state, from a DC sweep that walks the cell into it:
-#            CLK rises with the enables at the latching value, then the enables move to
-#            their final levels (continuation keeps the latched state; gmin = abstol =
-#            1e-18). Power delivered by VPWR, by VPB, by the input sources (CLK, GATE,
+#   leak     every input and latch state: a transient walks the cell into it (CLK ramps
+#            to its level with the enables at the latching value, then the enables ramp to
+#            their final levels; GCLK must hold its level), then the DC solution from
+#            there (`op` with the latch node's .nodeset at its walked voltage, gmin =
+#            abstol = 1e-18; it must stay in the walked state). The walk, not a DC sweep:
+#            in the kit's mode (hsa) a DC sweep does not continue from its last point.
+#            Power delivered by VPWR, by VPB, by the input sources (CLK, GATE,
 #            SCE), and their total, in W. States are named as Liberty `when`s, IQ being
 #            the latched GATE | SCE.
 #   energy   per CLK cycle (period $e_period ns, slews $e_slew ns, GCLK into $e_load pF),
@@ -53,7 +60,8 @@
 # on a cell that is not a clock gate, an unknown corner, a missing netlist or definition,
 # or any measurement that fails; an existing <out.txt> is then left as it was.
 
-# the corner table and the kit's model path: the only code shared with characterize.tcl
+# the corner table, the kit's model path and ngspice's mode: the only code shared with
+# characterize.tcl
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval bench {
@@ -81,6 +89,7 @@ namespace eval bench {
     variable q_flat     100
     variable qmax       500e-15
     variable qsteps     16
+    variable leak_walk  50e-9        ;# the transient that walks the cell into a leakage state (s)
     variable chan       ""
     variable log        ""
 }
@@ -163,7 +172,7 @@ proc bench::start {dir} {
     cd $dir
     # HOME: the run folder. Interactive ngspice writes every command to ~/.ngspice_history
     # as it exits.
-    set chan [open "|env HOME=[pwd] stdbuf -oL -eL ngspice -p -n 2>@1" r+]
+    set chan [open "|env HOME=[pwd] stdbuf -oL -eL ngspice -p -n [kit::ngspice_flags] 2>@1" r+]
     cd $cwd
     fconfigure $chan -buffering line
     send "set num_threads=1"
@@ -230,52 +239,106 @@ proc bench::ramp {slew} { expr {$slew * 1e-9 / 0.6} }
 
 # ---- measurements --------------------------------------------------------------------
 
-# Every input and latch state: returns a list of {when pvpwr pvpb pin ptotal}.
-proc bench::leakage {vdd enables} {
-    set states {}
+# The leakage deck: one instance per {sfx subckt} of <instances>, each with sources of its
+# own (names ending in sfx; the instance is x1 for sfx ""), all driven by the same
+# parameters: CLK ramps to vdd*c at 1-2 ns; each enable starts at a_<e> and ramps to f_<e>
+# at 3-4 ns; with ph=1 every source starts at its final level (the DC solution). The latch
+# node of each instance has a .nodeset at nsv<sfx>.
+proc bench::leak_deck {file title includes temp vdd enables ports net latch instances} {
+    set D [list "* $title" {*}$includes ".temp $temp"]
+    set P [list "vdd=$vdd" ph=0 c=0]
+    foreach e $enables { set l [string tolower $e]; lappend P a_$l=0 f_$l=0 }
+    foreach {sfx sub} $instances { lappend P nsv$sfx=0 }
+    lappend D ".param [join $P]"
+    foreach {sfx sub} $instances {
+        set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+        set vnet [dict map {p n} $net { expr {$n eq "0" ? 0 : "$n$sfx"} }]
+        lappend D "vpwr$sfx vpwr$sfx 0 $vdd" "vpb$sfx vpb$sfx 0 $vdd"
+        lappend D "vclk$sfx clk$sfx 0 pwl(0 {ph*vdd*c} 1n {ph*vdd*c} 2n {vdd*c} 1 {vdd*c})"
+        foreach e $enables {
+            set l [string tolower $e]
+            set v0 "{vdd*(ph*f_$l+(1-ph)*a_$l)}"
+            lappend D "v$l$sfx $l$sfx 0 pwl(0 $v0 3n $v0 4n {vdd*f_$l} 1 {vdd*f_$l})"
+        }
+        lappend D "cl$sfx gclk$sfx 0 5f" "$x [lmap p $ports {dict get $vnet $p}] $sub" ".nodeset v($x.$latch)={nsv$sfx}"
+    }
+    lappend D ".option method=gear gmin=1e-18 abstol=1e-15" ".end"
+    set fh [open $file w]; puts $fh [join $D \n]; close $fh
+}
+
+# Every input and latch state of every instance of the leakage deck (sourced): returns a
+# dict sfx -> list of {when pvpwr pvpb pin ptotal}. clks: the CLK levels to measure.
+# Each state: a transient walks the instances into it ($leak_walk s: CLK ramps with the
+# enables at the latching value, then the enables ramp to their final levels); GCLK must
+# stay at the latched level from 5 ns on (the latch held). Then the DC solution from there:
+# the sources at their final levels, each latch node's .nodeset at its voltage at the end
+# of the walk, `op` with gmin = abstol = 1e-18; GCLK and the latch node must still be
+# where the walk left them.
+proc bench::leakage {vdd enables latch sfxs clks} {
+    variable leak_walk
+    set res {}
     set n [llength $enables]
-    for {set clk 0} {$clk < 2} {incr clk} {
+    foreach clk $clks {
         for {set code 0} {$code < (1 << $n)} {incr code} {
             set final {}
             for {set k 0} {$k < $n} {incr k} { lappend final [expr {($code >> ($n - 1 - $k)) & 1}] }
             foreach q [expr {$clk ? {0 1} : {-}}] {
-                # latching levels: GATE = q, SCE = 0 (CLK low: the final levels themselves)
-                set params [list c=$clk]
+                set what "state CLK=$clk $enables=$final latched=$q"
+                set params [list ph=0 c=$clk]
                 foreach e $enables f $final {
+                    # latching levels: GATE = q, SCE = 0 (CLK low: the final levels themselves)
                     set a [expr {$q eq "-" ? $f : ($e eq "GATE" ? $q : 0)}]
                     lappend params a_[string tolower $e]=$a f_[string tolower $e]=$f
                 }
                 foreach p $params { send "alterparam $p" }
                 send "reset"
+                send "destroy all"
+                send "tran [expr {$leak_walk / 500}] $leak_walk"
+                set want [expr {$clk && $q eq "1" ? $vdd : 0}]
+                set walked {}
+                foreach sfx $sfxs {
+                    set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+                    set lo [must [meas "glo min v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
+                    set hi [must [meas "ghi max v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
+                    if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
+                        die "leakage: GCLK$sfx between [format %.3f $lo] and [format %.3f $hi] V in $what (latch did not hold)"
+                    }
+                    dict set walked $sfx [must [meas "vl find v($x.$latch) at=$leak_walk"] "latch node at the end of the walk in $what"]
+                }
+                send "alterparam ph=1"
+                foreach sfx $sfxs { send "alterparam nsv$sfx=[format %.6g [dict get $walked $sfx]]" }
+                send "reset"
                 send "option gmin=1e-18 abstol=1e-18"
                 send "destroy all"
-                send "dc vs 0 2 0.02"
-                send "let lastp = length(v(s)) - 1"
-                set got {}
-                foreach vec [list v(gclk) i(vpwr) i(vpb) i(vmclk) {*}[lmap e $enables {string cat "i(vm" [string tolower $e] ")"}]] {
-                    set v [value [send "print $vec\[lastp\]"] "$vec\[lastp\]"]
-                    if {$v eq ""} { die "leakage: no $vec in state CLK=$clk $enables=$final q=$q" }
-                    dict set got $vec $v
+                send "op"
+                foreach sfx $sfxs {
+                    set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+                    set got {}
+                    foreach vec [list v(gclk$sfx) v($x.$latch) i(vpwr$sfx) i(vpb$sfx) i(vclk$sfx) {*}[lmap e $enables {string cat "i(v" [string tolower $e] $sfx ")"}]] {
+                        set v [value [send "print $vec"] $vec]
+                        if {$v eq ""} { die "leakage: no $vec in $what" }
+                        dict set got $vec $v
+                    }
+                    set g [dict get $got v(gclk$sfx)]
+                    set l [dict get $got v($x.$latch)]
+                    if {abs($g - $want) > 0.1 * $vdd || abs($l - [dict get $walked $sfx]) > 0.1 * $vdd} {
+                        die "leakage: the DC solution left the walked state in $what (GCLK$sfx [format %.3f $g] V, latch node [format %.3f $l] V, walked to [format %.3f [dict get $walked $sfx]] V)"
+                    }
+                    set pvpwr [expr {-$vdd * [dict get $got i(vpwr$sfx)]}]
+                    set pvpb  [expr {-$vdd * [dict get $got i(vpb$sfx)]}]
+                    set pin   [expr {-$clk * $vdd * [dict get $got i(vclk$sfx)]}]
+                    foreach e $enables f $final {
+                        set pin [expr {$pin - $f * $vdd * [dict get $got i(v[string tolower $e]$sfx)]}]
+                    }
+                    set when [expr {$clk ? "CLK" : "!CLK"}]
+                    foreach e $enables f $final { append when & [expr {$f ? "" : "!"}] $e }
+                    if {$q ne "-"} { append when & [expr {$q ? "" : "!"}] IQ }
+                    dict lappend res $sfx [list $when $pvpwr $pvpb $pin [expr {$pvpwr + $pvpb + $pin}]]
                 }
-                set gclk [dict get $got v(gclk)]
-                set want [expr {$clk && $q eq "1"}]
-                if {abs($gclk - $want * $vdd) > 0.1 * $vdd} {
-                    die "leakage: GCLK at [format %.3f $gclk] V in state CLK=$clk $enables=$final latched=$q (latch did not hold)"
-                }
-                set pvpwr [expr {-$vdd * [dict get $got i(vpwr)]}]
-                set pvpb  [expr {-$vdd * [dict get $got i(vpb)]}]
-                set pin   [expr {$clk * $vdd * [dict get $got i(vmclk)]}]
-                foreach e $enables f $final {
-                    set pin [expr {$pin + $f * $vdd * [dict get $got i(vm[string tolower $e])]}]
-                }
-                set when [expr {$clk ? "CLK" : "!CLK"}]
-                foreach e $enables f $final { append when & [expr {$f ? "" : "!"}] $e }
-                if {$q ne "-"} { append when & [expr {$q ? "" : "!"}] IQ }
-                lappend states [list $when $pvpwr $pvpb $pin [expr {$pvpwr + $pvpb + $pin}]]
             }
         }
     }
-    return $states
+    return $res
 }
 
 # CLK pulse at slew s (ns) into load c (pF), GATE high: {rise fall rtr ftr v_before v_high v_after}.
@@ -525,11 +588,16 @@ proc bench::main {argv} {
     variable pts; variable mid_pt; variable sweep_slew; variable sweep_loads; variable cons_pts
     variable park; variable qnoise; variable step
     set deffile ""
+    set vfile ""
     set pos {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
-        if {[lindex $argv $i] eq "-def"} { set deffile [lindex $argv [incr i]] } else { lappend pos [lindex $argv $i] }
+        switch -- [lindex $argv $i] {
+            -def      { set deffile [lindex $argv [incr i]] }
+            -variants { set vfile [lindex $argv [incr i]] }
+            default   { lappend pos [lindex $argv $i] }
+        }
     }
-    if {[llength $pos] != 4} { die "usage: tclsh bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>" }
+    if {[llength $pos] != 4} { die "usage: tclsh bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl> ?-variants <variants.spice>?" }
     lassign $pos cell cname spice out
     lassign [corner $cname] section temp vdd
     set models [model_lib]
@@ -545,6 +613,19 @@ proc bench::main {argv} {
         if {$p ni $ports} { die "$cell has no $p port" }
     }
     set enables [expr {"SCE" in $ports ? {GATE SCE} : {GATE}}]
+    set variants {}
+    if {$vfile ne ""} {
+        if {![file readable $vfile]} { die "no variants netlist $vfile" }
+        set fh [open $vfile]
+        foreach line [split [read $fh] \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> v vp]} {
+                if {[lsearch -all -inline -not $vp *=*] ne $ports} { die "variant $v of $vfile has ports '$vp', not the cell's '$ports'" }
+                lappend variants $v
+            }
+        }
+        close $fh
+        set vfile [file normalize $vfile]
+    }
     set latch [string tolower [latch_piece $nodes [latch_label $deffile]]]
     set net {CLK clk GATE gate SCE sce GCLK gclk VPWR vpwr VGND 0 VPB vpb VNB 0}
     set inst "x1 [lmap p $ports {dict get $net $p}] $cell"
@@ -554,20 +635,30 @@ proc bench::main {argv} {
     file delete -force $run
     start $run
 
-    # -- leakage: DC deck with behavioural drivers walked by vs ----------------------
-    set D [list "* bench DC deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp"]
-    lappend D ".param vdd=$vdd c=0" "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vs s 0 0"
-    lappend D "bclk clkd 0 v = {vdd*c}*min(max(v(s),0),1)" "vmclk clkd clk 0"
-    foreach e $enables {
-        set l [string tolower $e]
-        lappend D ".param a_$l=0 f_$l=0"
-        lappend D "b$l ${l}d 0 v = {vdd}*({a_$l} + ({f_$l}-{a_$l})*min(max(v(s)-1,0),1))" "vm$l ${l}d $l 0"
-    }
-    lappend D "cl gclk 0 5f" $inst ".end"
-    set fh [open [file join $run dc.sp] w]; puts $fh [join $D \n]; close $fh
-    send "source [file join $run dc.sp]"
-    set leak [leakage $vdd $enables]
+    # -- leakage: a deck of its own (gear integration: the walk does not ring; gmin =
+    # 1e-18 so no conductance of the solver's adds to a pA leakage) --------------------
+    set inc [list ".lib $models $section" ".include $spice"]
+    leak_deck [file join $run leak.sp] "bench leakage deck: $cell $cname" $inc $temp $vdd $enables $ports $net $latch [list "" $cell]
+    send "source [file join $run leak.sp]"
+    set leak [dict get [leakage $vdd $enables $latch {""} {0 1}] ""]
     send "remcirc"
+
+    # -- variants (-variants F): their parked states, every variant in one deck with
+    # sources of its own ------------------------------------------------------------
+    set vleak {}
+    if {[llength $variants]} {
+        set inst_v {}
+        set k 0
+        foreach v $variants { lappend inst_v _v[incr k] $v }
+        leak_deck [file join $run variants.sp] "bench variants deck: $cell $cname" [list {*}$inc ".include $vfile"] \
+            $temp $vdd $enables $ports $net $latch $inst_v
+        send "source [file join $run variants.sp]"
+        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0]
+        foreach {sfx v} $inst_v {
+            foreach l [dict get $vres $sfx] { lappend vleak "vleak $v [join $l]" }
+        }
+        send "remcirc"
+    }
 
     # -- transients: PWL drivers ---------------------------------------------------------
     set D [list "* bench transient deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp"]
@@ -581,6 +672,7 @@ proc bench::main {argv} {
     set R {}
     lappend R "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch"
     foreach l $leak { lappend R "leak [join $l]" }
+    lappend R {*}$vleak
 
     # delay points and the load sweep: GATE high, SCE low
     level vgate $vdd

@@ -295,7 +295,8 @@ proc char::options {argv opts} {
 # <dir> (ngspice drops model-check files such as bsim4v5.out in its cwd: one folder per
 # run) and return the text of its log <dir>/<name>.log. ngspice's exit status is not used:
 # each caller checks for its own end marker. -n: no ~/.spiceinit or ./.spiceinit (a user's
-# options would change the figures); the deck sets all it relies on.
+# options would change the figures); the kit's mode comes from kit::ngspice_flags, the rest
+# is set by the deck.
 proc char::run_ngspice {dir name lines} {
     file mkdir $dir
     set fh [open [file join $dir $name.sp] w]
@@ -303,7 +304,7 @@ proc char::run_ngspice {dir name lines} {
     close $fh
     set cwd [pwd]
     cd $dir
-    catch {exec ngspice -n -b $name.sp > $name.log 2>@1}
+    catch {exec ngspice -n {*}[kit::ngspice_flags] -b $name.sp > $name.log 2>@1}
     cd $cwd
     set fh [open [file join $dir $name.log]]
     set out [read $fh]

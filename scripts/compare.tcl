@@ -49,6 +49,7 @@ proc read_bench {f} {
             glitch { dict set d glitch [lindex $line 1] [lindex $line 2] }
             noise  { dict set d noise [lindex $line 1] [lrange $line 2 4] }
             qcrit  { dict set d qcrit [lindex $line 1] [lindex $line 2] }
+            vleak  { dict set d vleak [lindex $line 1] [lindex $line 2] [lrange $line 3 6] }
             default { dict set d $k [lrange $line 1 end] }
         }
     }
@@ -56,11 +57,34 @@ proc read_bench {f} {
     return $d
 }
 
+# bin_edges.tcl's list of a cell's devices on a model-bin edge: dict n -> description,
+# and dict subckt -> {n side value}
+proc read_edges {f} {
+    if {![file readable $f]} { cmp_die "no bin-edge list $f (run bin_edges.tcl)" }
+    set fh [open $f]
+    set dev {}; set var {}
+    foreach line [split [read $fh] \n] {
+        switch -- [lindex $line 0] {
+            edge    {
+                lassign $line - n inst model dim v d g s
+                regsub {^sky130_fd_pr__} $model {} model
+                dict set dev $n "$model [string toupper $dim] $v um ([string map {= { }} $d], [string map {= { }} $g])"
+            }
+            variant { dict set var [lindex $line 1] [lrange $line 2 4] }
+        }
+    }
+    close $fh
+    return [list $dev $var]
+}
+
 set data {}
 foreach c $cells {
     if {[catch {kit::lef_area $lefs $c} a]} { cmp_die $a }
     dict set area $c $a
-    foreach k $corners { dict set data $c $k [read_bench [file join $build $c bench.$k.txt]] }
+    foreach k $corners {
+        dict set data $c $k [read_bench [file join $build $c bench.$k.txt]]
+        dict set edges $c $k [read_edges [file join $build $c edges.$k edges.txt]]
+    }
 }
 
 # ---- formatting ----------------------------------------------------------------------
@@ -113,6 +137,13 @@ proc worst_parked {d} {
     foreach {w v} [dict get $d leak] { if {[string match !CLK* $w]} { set m [expr {max($m, [lindex $v 3])}] } }
     return $m
 }
+# the worst parked state of a variant (bench.tcl -variants)
+proc worst_parked_variant {d sub} {
+    if {![dict exists $d vleak $sub]} { cmp_die "no bench figure of the variant $sub" }
+    set m 0
+    foreach {w v} [dict get $d vleak $sub] { set m [expr {max($m, [lindex $v 3])}] }
+    return $m
+}
 
 # ---- the table -----------------------------------------------------------------------
 set M {}
@@ -128,7 +159,9 @@ lappend M ""
 lappend M "Conditions: delays 50%->50% and transitions 20-80% with GATE high (SCE low); setup and"
 lappend M "hold against CLK rising, at CLK slew / GATE slew 0.05/0.05 ns and 0.15/0.15 ns, 8 fF on"
 lappend M "GCLK, passing when GCLK reaches 90% VDD within 1.1x its settled delay (or, for an edge"
-lappend M "that must gate, stays below 10%); leakage from settled DC states (gmin 1e-18), total of"
+lappend M "that must gate, stays below 10%); leakage: a 50 ns transient walks the gate into each"
+lappend M "state, then the DC solution from there (op, gmin 1e-18, the latch node's .nodeset at its"
+lappend M "walked voltage; ngspice in the kit's mode, ngbehavior=hsa), total of"
 lappend M "what VPWR, VPB and the inputs deliver; parked means CLK low; energy per 10 ns CLK cycle"
 lappend M "(0.05 ns slews, 5 fF on GCLK) over the third cycle, supply = VPWR + VPB, CLK = VDD x the"
 lappend M "charge the CLK source delivers; critical charge: the least charge (120 ps pulse) into the"
@@ -253,6 +286,42 @@ foreach k $corners {
         }
         lappend M $out
     }
+}
+
+# ---- model-bin edges ----------------------------------------------------------------------
+lappend M "" "## Devices on a model-bin edge" ""
+lappend M "The kit's transistor models are binned in W and L, and a figure can jump where two bins"
+lappend M "meet (at ff the HVT pFET's leakage by 25-29% at W = 1.0 um). In the kit's mode of ngspice"
+lappend M "(\`ngbehavior=hsa\`, which every deck here runs in) a device exactly on an edge takes the bin"
+lappend M "above it. For every device of every gate that sits on an edge (scripts/bin_edges.tcl), the"
+lappend M "worst parked leakage of the gate as drawn / with that device one 5 nm grid step below the"
+lappend M "edge / one step above (only the channel changes; the junctions stay as drawn), in pW, from"
+lappend M "the bench; bin_edges.tcl simulates each again by \`.op\` (\`make compare-check\`)."
+lappend M ""
+set head "| gate | device on the edge |"; set rule "|---|---|"
+foreach k $corners { append head " $k |"; append rule "---|" }
+lappend M $head $rule
+foreach c $cells {
+    set rows {}
+    lassign [dict get $edges $c [lindex $corners 0]] dev -
+    dict for {n desc} $dev {
+        set out "| `[short $c]` | $desc |"
+        foreach k $corners {
+            lassign [dict get $edges $c $k] kdev var
+            if {![dict exists $kdev $n] || [dict get $kdev $n] ne $desc} { cmp_die "$c: the devices on an edge differ between corners" }
+            set d [dict get $data $c $k]
+            set v [list [sig [expr {[worst_parked $d] * 1e12}]]]
+            foreach side {- +} {
+                set sub [lindex [dict keys [dict filter $var script {s x} {expr {[lindex $x 0] == $n && [lindex $x 1] eq $side}}]] 0]
+                if {$sub eq ""} { cmp_die "$c at $k: no variant $side of device $n" }
+                lappend v [sig [expr {[worst_parked_variant $d $sub] * 1e12}]]
+            }
+            append out " [join $v { / }] |"
+        }
+        lappend rows $out
+    }
+    if {![llength $rows]} { lappend rows "| `[short $c]` | none |[string repeat { - |} [llength $corners]]" }
+    lappend M {*}[lsort $rows]
 }
 
 # ---- the user's limits (the section "The user's limits" of the table), for our gates --

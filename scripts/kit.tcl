@@ -1,5 +1,6 @@
 # kit.tcl - what the characteriser, the bench and their checks may share: the corner
-# table (tech/corners.tcl), the kit's model library and a cell's area in a LEF. Each proc
+# table (tech/corners.tcl), the kit's model library, the mode ngspice runs the kit's models
+# in, and a cell's area in a LEF. Each proc
 # returns an error whose message is one line; the caller prefixes its own name and exits.
 
 namespace eval kit {
@@ -24,6 +25,16 @@ proc kit::model_lib {} {
     set f [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
     if {![file readable $f]} { return -code error "nokit: no model library $f" }
     return $f
+}
+
+# The command-line flags of every ngspice run of the project: the variables the kit's own
+# init file (libs.tech/ngspice/spinit) sets, given with -D because every run also passes
+# -n (no init file, so no user's ~/.spiceinit moves a figure). ngbehavior=hsa picks a
+# binned model card by wmin <= W/nf < wmax; without it ngspice takes the first card whose
+# closed range holds W, so a device exactly on a bin edge (the kit's HVT pFETs of W 1.0 um)
+# gets the card below the edge. ng_nomodcheck only skips the model-parameter checks.
+proc kit::ngspice_flags {} {
+    return {-D ngbehavior=hsa -D ng_nomodcheck}
 }
 
 # The area (um2) of MACRO <cell>: the SIZE in the first of the LEF files that holds it.

@@ -1,7 +1,8 @@
 #!/bin/bash
-# scripts/bench.tcl on bad input: a cell that is not a clock gate, an unknown corner, a
-# missing netlist or definition, no kit. Each must stop with one line that says why and a
-# non-zero exit, and leave a result already written where it was.
+# scripts/bench.tcl, bin_edges.tcl and edges_check.tcl on bad input: a cell that is not a
+# clock gate, an unknown corner, a missing netlist, definition or variants netlist, variants
+# with other ports, no kit, a missing or garbled list. Each must stop with one line that
+# says why and a non-zero exit, and leave a result already written where it was.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 run=$root/build/tests/bench_badinput
@@ -36,4 +37,26 @@ expect "missing definition" "no definition file" \
   "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$run/none.tcl"
 expect "no kit" "nokit" \
   env -u PDK_ROOT "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$def"
+expect "missing variants netlist" "no variants netlist .*none.spice" \
+  "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$def" -variants "$run/none.spice"
+printf '.subckt sky130_fd_sc_hd__dlclkp_1__e1m GATE CLK VGND VNB VPB VPWR GCLK\n.ends\n' > "$run/swapped.spice"
+expect "variant with other ports" "variant .* has ports 'GATE CLK" \
+  "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$def" -variants "$run/swapped.spice"
+# bin_edges.tcl: its outputs go to a folder that already holds a result
+edges=(tclsh "$root/scripts/bin_edges.tcl")
+eout=$run/edges
+mkdir -p "$eout"; out=$eout/edges.txt; echo "a result built before" > "$out"
+expect "bin_edges: not a clock gate" "no CLK port: not a clock gate" \
+  "${edges[@]}" sky130_fd_sc_hd__inv_1 tt_025C_1v80 "$kitspice" "$eout"
+expect "bin_edges: unknown corner" "unknown corner 'xx_000C_0v00'" \
+  "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 xx_000C_0v00 "$kitspice" "$eout"
+expect "bin_edges: missing netlist" "no netlist .*missing.spice" \
+  "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$run/missing.spice" "$eout"
+expect "bin_edges: no kit" "nokit" \
+  env -u PDK_ROOT "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$eout"
+# edges_check.tcl: a missing list, a garbled line
+check=(tclsh "$root/scripts/edges_check.tcl")
+printf 'parked sky130_fd_sc_hd__dlclkp_1 !CLK&!GATE 1.0e-9\nparked sky130_fd_sc_hd__dlclkp_1 !CLK&GATE\n' > "$run/garbled.txt"
+expect "edges_check: missing list" "no file .*none.txt" "${check[@]}" "$run/none.txt" "$out"
+expect "edges_check: garbled line" "bad line 'parked sky130_fd_sc_hd__dlclkp_1 !CLK&GATE'" "${check[@]}" "$run/garbled.txt" "$out"
 exit $fail

@@ -34,9 +34,10 @@ stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/no_writes.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
-stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits
+stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "spiceinit"               tests/spiceinit.sh
+stage "ngspice in the kit's mode"  tests/ngspice_mode.sh
 stage "DRC limits"              tests/drc_limits.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
@@ -49,6 +50,7 @@ stage "arc limits"              tests/arc_limits.sh
 stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
 stage "comparison table"        make --no-print-directory -k -j"$jobs" compare-check
+stage "worst parked leakage both ways" tests/compare_worst.sh
 stage "damage tests"            tests/damage.sh
 written_outside() {
   tests/tree_state.sh "${watched[@]}" > build/tests/run_state_after.txt \

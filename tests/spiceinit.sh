@@ -10,7 +10,9 @@ case_dir=tests/cases/spiceinit
 run=$root/build/tests/spiceinit
 rm -rf "$run"; mkdir -p "$run/plain" "$run/hostile"
 cp "$case_dir/spiceinit" "$run/hostile/.spiceinit"
-probe() { (cd "$run/$1" && HOME=$run/$1 ngspice -b "$root/$case_dir/probe.sp" 2>&1 | grep -E '^vb ') ; }
+# the probe runs in the kit's mode like every deck of the project, but without -n
+flags=$(echo 'source scripts/kit.tcl; puts [kit::ngspice_flags]' | tclsh) || { echo "spiceinit: FAIL no ngspice flags from scripts/kit.tcl"; exit 1; }
+probe() { (cd "$run/$1" && HOME=$run/$1 ngspice $flags -b "$root/$case_dir/probe.sp" 2>&1 | grep -E '^vb ') ; }
 p0=$(probe plain); p1=$(probe hostile)
 if [ -z "$p0" ] || [ "$p0" = "$p1" ]; then
   echo "spiceinit: FAIL the .spiceinit does not change the probe deck ('$p0' vs '$p1'): this test would prove nothing"; exit 1

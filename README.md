@@ -20,22 +20,38 @@ kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
 ## The answer so far
 
 Of the two rivals drawn, the C2MOS gate `icgc2_1` comes closest to keeping the kit's timing
-and leaks a third of it where leakage matters: parked with CLK low its worst state draws
-450.3 pW at ff_100C_1v95 against 1301 pW for `dlclkp_1` (0.35x; `sdlclkp_1` 1363 pW), 8.61
-against 9.74 pW at tt_025C_1v80 (0.88x) and 21.29 against 22.54 pW at ss_100C_1v60 (0.94x:
-there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is at most
-1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.67x (3.13 vs
-4.65 fF, GATE high), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the kit's within
-1.3 ps at tt except one hold 3.0 ps short (rise, 0.15/0.15 ns), and its setup for a falling
-GATE is 9.8 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology; what buys the
-leakage is sizing for the parked state (the kit's models leak 244 pA in a W 1.0 um, L 0.15 um
-HVT pFET at ff and 69 pA at L 0.155 um).
+and leaks well under half of it where leakage matters: parked with CLK low its worst state
+draws 440.3 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.40x; `sdlclkp_1` 1151 pW),
+8.607 against 9.737 pW at tt_025C_1v80 (0.88x) and 21.24 against 22.51 pW at ss_100C_1v60
+(0.94x: there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is
+at most 1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.67x (3.13
+vs 4.65 fF, GATE high), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the
+kit's within 1.3 ps at tt except one hold 3.0 ps short (rise, 0.15/0.15 ns), and its setup
+for a falling GATE is 9.8 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology;
+what buys the leakage is sizing for the parked state (the kit's models leak 191.6 pA in a
+W 1.0 um, L 0.15 um HVT pFET off at ff and 65.7 pA at L 0.155 um).
 
-The transmission-gate gate `icgtg_1` leaks least at tt and ss (2.50 and 14.98 pW, 0.26x and
-0.66x) and 585.8 pW at ff (0.45x), and is as fast (1.012x), but it does not keep the hold
-margin: a falling GATE must stay 14.9 ps before CLK where the kit's allows -150.8 ps (tt),
-its setup with 0.15 ns slews is 53.0 ps longer, and its CLK pin is 1.16x the kit's. These are
-its topology's, not its sizing's ([UNMET.md](UNMET.md)).
+The transmission-gate gate `icgtg_1` leaks least at tt and ss (2.500 and 14.95 pW, 0.26x
+and 0.66x) but 576.3 pW at ff (0.53x, past the 0.5x limit), and is as fast (1.012x); it does
+not keep the hold margin: a falling GATE must stay 14.9 ps before CLK where the kit's allows
+-150.8 ps (tt), its setup with 0.15 ns slews is 53.0 ps longer, and its CLK pin is 1.16x the
+kit's. The timing misses are its topology's, not its sizing's ([UNMET.md](UNMET.md)).
+
+Every figure is ngspice in the kit's mode (`ngbehavior=hsa`, what the kit's own ngspice init
+file sets). Until this run the decks skipped that file (`-n`), and ngspice's own mode put the
+kit gates' two HVT pFETs of W exactly 1.0 um into the model bin below that edge: the table
+said 1301 pW for `dlclkp_1` at ff (now 1090), 0.35x for `icgc2_1` and 0.45x for `icgtg_1`;
+at tt and ss the table's figures moved by at most 0.5%, the committed Liberty's by at most
+0.8% (9 ps at the slowest ss point). Devices on a model-bin edge (W exactly 1.0 um for the HVT
+pFET, 0.39 um for the special nFET; none of ours or the kit's is on an L edge): `icgc2_1`
+has three HVT pFETs of W 1.0 um (the CK inverter's, the latch inverter's and the output's),
+`icgtg_1` one (the output's), `dlclkp_1` two and a special nFET of W 0.39 um, `sdlclkp_1`
+two. One 5 nm grid step narrower raises `icgc2_1`'s worst parked leakage at ff by at most
+2.1% (449.7 pW, the CK inverter's pFET) and `icgtg_1`'s by 1.6% (585.7 pW), but the kit's
+`dlclkp_1`'s by 9.4% (1192 pW) and `sdlclkp_1`'s by 8.9% (1253 pW); one step wider moves
+each by under 1%, and at tt and ss every step by under 0.3%. So the ff ratios lean on where
+the kit drew its pFETs: against the kit's gate one step narrower `icgc2_1` is 0.37x and
+`icgtg_1` 0.48x; the table's section "Devices on a model-bin edge" has every figure.
 
 The stacked long-channel and scan rivals are still to come on the same bench (rows of [UNMET.md](UNMET.md)).
 The table, with every state, edge and corner, and the limits: [docs/compare.md](docs/compare.md)
@@ -69,7 +85,10 @@ xschem, OpenROAD, OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts) are there, with
 naming a missing one. A missing or unknown kit stops at once with a message that says
 `nokit`. `.ci/run` also works with an empty or unset HOME (it makes one); each xschem run
 gets a HOME of its own, and ngspice runs with `-n`, so no `~/.spiceinit` moves a figure
-(`tests/spiceinit.sh` shows one that would). `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
+(`tests/spiceinit.sh` shows one that would), and with `-D ngbehavior=hsa -D ng_nomodcheck`
+(`kit::ngspice_flags` in `scripts/kit.tcl`, the one place every deck takes them from): the
+mode the kit's own ngspice init file sets, which `-n` would otherwise skip
+(`tests/ngspice_mode.sh` proves it is in force in each kind of deck). `make update` copies regenerated LEF, Liberty, Verilog and datasheets into the
 committed tree, `make compare` the study's table and plots into `docs/` (review the diff
 before committing).
 
@@ -113,7 +132,7 @@ verdict and fails its step.
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)
@@ -121,11 +140,14 @@ verdict and fails its step.
 One ngspice session per cell and corner, driven command by command from Tcl through a pipe
 (`ngspice -p`), one thread, 4 ps steps, counted bisections, on the Magic R+C extraction. Its
 decks, waveforms (PWL ramps), measurements and port mapping (by port name) are its own; it
-shares only `tech/corners.tcl` and the kit's model path with `characterize.tcl`. It measures
+shares only `tech/corners.tcl`, the kit's model path and ngspice's mode with `characterize.tcl`. It measures
 CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 fF and
 0.15 ns / 8 fF and against load; setup and hold of GATE (and SCE) at 0.05/0.05 and
-0.15/0.15 ns; pin capacitances; the leakage of every input and latch state from a DC sweep
-that walks the cell into the state (VPWR, VPB and inputs apart); energy per CLK cycle with
+0.15/0.15 ns; pin capacitances; the leakage of every input and latch state (VPWR, VPB and
+inputs apart): a 50 ns transient walks the cell into the state and must hold GCLK there, then
+`op` from there (the latch node's `.nodeset` at its walked voltage) must stay in it; the
+parked leakage of every bin-edge variant of the cell (`-variants`, from `bin_edges.tcl`), the
+same way in one deck; energy per CLK cycle with
 GATE high and low; the timing sense; glitch-free GCLK with GATE toggling while CLK is high;
 a 5 fC charge on the latch node through a 100 ns park, and the critical charge that flips
 GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad input (not a
@@ -250,7 +272,27 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 - Latched leakage states by continuation instead of `.nodeset`: a DC sweep of one source
   that drives behavioural sources (CLK rises with GATE at the latching value, then GATE
   moves to its final level) keeps the bistable latch on its branch; at the last point the
-  currents equal the characteriser's `.op` + `.nodeset` figures to 4-5 digits.
+  currents equal the characteriser's `.op` + `.nodeset` figures to 4-5 digits. This holds
+  in ngspice's own mode only: see the kit's mode below.
+- ngspice run with `-n` skips the kit's init file (`libs.tech/ngspice/spinit`), which sets
+  `ngbehavior=hsa`. In ngspice's own mode a binned device exactly on a bin edge takes the
+  first card whose closed range holds it; in hsa the card with wmin <= W < wmax. The kit's
+  HVT pFET of W 1.0 um leaks 245.8 pA off at ff (the 0.55-1.0 um card) against 191.6 pA
+  in hsa (1-3 um). `-D ngbehavior=hsa -D ng_nomodcheck` on ngspice's command line sets the
+  kit's variables before the deck is read and keeps `-n`; `dlclkp_1`'s parked leakage at ff
+  moved by -16% (1301 to 1090 pW), tt and ss figures by at most 0.8%.
+- In hsa mode a DC sweep no longer continues from its last point: the bench's walk of one
+  source into a latched state (CLK rises with GATE at the latching value, then GATE turns)
+  landed on either latch state from point to point (`icgc2_1` at ff: GCLK 1.95 V at 0.7 of
+  the sweep, 0 at 0.8, 1.95 at 0.9, 0 from 1.2 on). A transient walk holds the state. A
+  transient alone did not give DC figures: its behavioural sources stopped gear integration
+  ("Timestep too small"), and with PWL sources, settled for 10 ms to 10 s, the VPWR current
+  of `sdlclkp_1` at tt (0.1 pA) still moved by 10% from one end time to the next, whatever
+  abstol, reltol or maximum step. The bench now walks for 50 ns, then solves `op` with the
+  latch node's `.nodeset` at its walked voltage and requires the same state: the figures
+  agree with `bin_edges.tcl`'s plain `.op` to 6 digits. (In ngspice's own mode a 10 ms
+  settling transient had given the old DC sweep's figures to 5 digits: `icgc2_1` at ff, six
+  states, at most 0.012 pW apart.)
 - Magic's R+C extraction of the kit's `.mag` names internal nets without the `#` of the
   kit's netlist (`a_476_413#` becomes `a_476_413.t0`, `.n0`, ...).
 - With `{0.01 0.15 1.5}` ns as constraint slews, the hold (GATE rise) of icgtg_1 at
@@ -279,8 +321,12 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   `icgtg_1`'s worst CLK->GCLK ratio went from 1.079x to 1.012x and its CLK pin from 1.41x
   to 1.16x the kit's. Every committed figure was regenerated with it.
 - The kit's models are binned, and the parked figures lean on the bins. `pfet_01v8_hvt`
-  W 1.0 um, off at ff_100C_1v95: 244 pA at L 0.15 um, 68.6 pA at L 0.155, 30.5 pA at L 0.16,
-  6.1 pA at L 0.18, for 1.6%, 3.7% and 10% less drive at tt (W 1.12 um at L 0.15: 134 pA).
+  W 1.0 um, off at ff_100C_1v95 (drain 0 V; gate, source and body at VDD; the kit's mode):
+  191.6 pA at L 0.15 um, 65.7 pA at L 0.155, 32.2 pA at L 0.16, 8.6 pA at L 0.18, for 1.6%,
+  3.7% and 10% less drive at tt (W 1.12 um at L 0.15: 135.7 pA). In ngspice's own mode the
+  same device at L 0.15 leaked 245.8 pA (the 0.55-1.0 um bin). The nFET figures in the
+  rest of this note were taken in ngspice's own mode, before the decks ran in the kit's;
+  W 0.55 um is a bin edge there, and the others are not.
   `nfet_01v8` off at ss_100C_1v60: 0.105 pA at W 0.42 um, 0.70 pA at 0.50, 1.57 pA at 0.55,
   2.83 pA at 0.65 (L 0.15); at ff W 0.42 is 25.6 pA at L 0.15 and 9.9 pA at L 0.18 but
   30.1 pA at L 0.25. A 5 nm grid step (L 0.155) is a legal and useful size.

@@ -10,7 +10,9 @@ produced by scripts/characterize.tcl on the same extraction and checked against 
 Conditions: delays 50%->50% and transitions 20-80% with GATE high (SCE low); setup and
 hold against CLK rising, at CLK slew / GATE slew 0.05/0.05 ns and 0.15/0.15 ns, 8 fF on
 GCLK, passing when GCLK reaches 90% VDD within 1.1x its settled delay (or, for an edge
-that must gate, stays below 10%); leakage from settled DC states (gmin 1e-18), total of
+that must gate, stays below 10%); leakage: a 50 ns transient walks the gate into each
+state, then the DC solution from there (op, gmin 1e-18, the latch node's .nodeset at its
+walked voltage; ngspice in the kit's mode, ngbehavior=hsa), total of
 what VPWR, VPB and the inputs deliver; parked means CLK low; energy per 10 ns CLK cycle
 (0.05 ns slews, 5 fF on GCLK) over the third cycle, supply = VPWR + VPB, CLK = VDD x the
 charge the CLK source delivers; critical charge: the least charge (120 ps pulse) into the
@@ -28,10 +30,10 @@ state) and again after CLK rose.
 | parked leakage !CLK&GATE (pW) | 9.737 | 12.22 (1.255x) | 8.607 (0.8839x) | 2.500 (0.2568x) |
 | parked leakage !CLK&!GATE&SCE (pW) | n/a | 9.781 | n/a | n/a |
 | parked leakage !CLK&GATE&SCE (pW) | n/a | 12.20 | n/a | n/a |
-| leakage CLK&!GATE&!IQ (pW) | 8.160 | 8.252 (1.011x) | 8.496 (1.041x) | 6.491 (0.7955x) |
-| leakage CLK&!GATE&IQ (pW) | 12.41 | 12.60 (1.015x) | 15.26 (1.230x) | 9.602 (0.7737x) |
+| leakage CLK&!GATE&!IQ (pW) | 8.160 | 8.252 (1.011x) | 8.489 (1.040x) | 6.491 (0.7955x) |
+| leakage CLK&!GATE&IQ (pW) | 12.42 | 12.60 (1.014x) | 15.26 (1.229x) | 9.602 (0.7731x) |
 | leakage CLK&GATE&!IQ (pW) | 8.212 | 14.87 (1.811x) | 8.541 (1.040x) | 6.581 (0.8014x) |
-| leakage CLK&GATE&IQ (pW) | 12.41 | 19.04 (1.534x) | 15.26 (1.230x) | 9.512 (0.7665x) |
+| leakage CLK&GATE&IQ (pW) | 12.41 | 19.04 (1.534x) | 15.25 (1.229x) | 9.513 (0.7666x) |
 | leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 12.43 | n/a | n/a |
 | leakage CLK&!GATE&SCE&IQ (pW) | n/a | 16.59 | n/a | n/a |
 | leakage CLK&GATE&SCE&!IQ (pW) | n/a | 14.85 | n/a | n/a |
@@ -83,11 +85,11 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | !CLK&GATE | 0.317 / 9.420 / 0.000 | 0.333 / 11.891 / 0.000 | 0.240 / 8.367 / 0.000 | 0.198 / 2.300 / 0.002 |
 | !CLK&!GATE&SCE | n/a | 0.333 / 9.449 / 0.000 | n/a | n/a |
 | !CLK&GATE&SCE | n/a | 0.307 / 11.892 / 0.000 | n/a | n/a |
-| CLK&!GATE&!IQ | 0.173 / 7.971 / 0.017 | 0.281 / 7.971 / 0.000 | 0.227 / 8.269 / 0.000 | 0.141 / 6.350 / 0.001 |
-| CLK&!GATE&IQ | 0.489 / 11.907 / 0.017 | 0.691 / 11.907 / 0.000 | 0.400 / 14.860 / 0.000 | 0.409 / 9.192 / 0.001 |
+| CLK&!GATE&!IQ | 0.173 / 7.971 / 0.017 | 0.281 / 7.971 / 0.000 | 0.221 / 8.269 / 0.000 | 0.141 / 6.350 / 0.001 |
+| CLK&!GATE&IQ | 0.496 / 11.907 / 0.017 | 0.691 / 11.907 / 0.000 | 0.400 / 14.861 / 0.000 | 0.409 / 9.192 / 0.001 |
 | CLK&GATE&!IQ | 0.224 / 7.971 / 0.017 | 0.281 / 14.590 / 0.000 | 0.272 / 8.269 / 0.000 | 0.141 / 6.349 / 0.091 |
-| CLK&GATE&IQ | 0.486 / 11.908 / 0.017 | 0.512 / 18.526 / 0.000 | 0.396 / 14.861 / 0.000 | 0.320 / 9.191 / 0.002 |
-| CLK&!GATE&SCE&!IQ | n/a | 0.281 / 12.147 / 0.000 | n/a | n/a |
+| CLK&GATE&IQ | 0.489 / 11.908 / 0.017 | 0.512 / 18.526 / 0.000 | 0.393 / 14.861 / 0.000 | 0.320 / 9.191 / 0.002 |
+| CLK&!GATE&SCE&!IQ | n/a | 0.281 / 12.148 / 0.000 | n/a | n/a |
 | CLK&!GATE&SCE&IQ | n/a | 0.512 / 16.083 / 0.000 | n/a | n/a |
 | CLK&GATE&SCE&!IQ | n/a | 0.256 / 14.590 / 0.000 | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 0.486 / 18.526 / 0.000 | n/a | n/a |
@@ -97,52 +99,52 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
 | area (um2) | 17.52 | 18.77 (1.071x) | 20.02 (1.143x) | 16.27 (0.9287x) |
-| parked leakage, worst state (pW) | 22.54 | 23.85 (1.058x) | 21.29 (0.9445x) | 14.98 (0.6646x) |
-| parked leakage !CLK&!GATE (pW) | 19.81 | 19.37 (0.9778x) | 19.84 (1.002x) | 14.78 (0.7461x) |
-| parked leakage !CLK&GATE (pW) | 22.54 | 23.73 (1.053x) | 21.29 (0.9445x) | 14.98 (0.6646x) |
-| parked leakage !CLK&!GATE&SCE (pW) | n/a | 23.85 | n/a | n/a |
-| parked leakage !CLK&GATE&SCE (pW) | n/a | 23.43 | n/a | n/a |
-| leakage CLK&!GATE&!IQ (pW) | 18.54 | 21.08 (1.137x) | 18.49 (0.9973x) | 16.94 (0.9137x) |
+| parked leakage, worst state (pW) | 22.51 | 23.81 (1.058x) | 21.24 (0.9436x) | 14.95 (0.6641x) |
+| parked leakage !CLK&!GATE (pW) | 19.76 | 19.32 (0.9777x) | 19.76 (1.000x) | 14.75 (0.7465x) |
+| parked leakage !CLK&GATE (pW) | 22.51 | 23.69 (1.052x) | 21.24 (0.9436x) | 14.95 (0.6641x) |
+| parked leakage !CLK&!GATE&SCE (pW) | n/a | 23.81 | n/a | n/a |
+| parked leakage !CLK&GATE&SCE (pW) | n/a | 23.42 | n/a | n/a |
+| leakage CLK&!GATE&!IQ (pW) | 18.49 | 21.00 (1.136x) | 18.44 (0.9973x) | 16.91 (0.9145x) |
 | leakage CLK&!GATE&IQ (pW) | 26.23 | 29.03 (1.107x) | 22.33 (0.8513x) | 21.62 (0.8242x) |
-| leakage CLK&GATE&!IQ (pW) | 18.55 | 22.27 (1.201x) | 18.50 (0.9973x) | 17.52 (0.9445x) |
+| leakage CLK&GATE&!IQ (pW) | 18.49 | 22.20 (1.201x) | 18.45 (0.9978x) | 17.49 (0.9459x) |
 | leakage CLK&GATE&IQ (pW) | 26.22 | 28.97 (1.105x) | 22.33 (0.8516x) | 20.69 (0.7891x) |
-| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 22.39 | n/a | n/a |
+| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 22.34 | n/a | n/a |
 | leakage CLK&!GATE&SCE&IQ (pW) | n/a | 29.11 | n/a | n/a |
-| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 22.00 | n/a | n/a |
-| leakage CLK&GATE&SCE&IQ (pW) | n/a | 28.71 | n/a | n/a |
-| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 250.1 | 251.9 (1.007x) | 248.8 (0.9948x) | 226.4 (0.9052x) |
+| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 21.95 | n/a | n/a |
+| leakage CLK&GATE&SCE&IQ (pW) | n/a | 28.70 | n/a | n/a |
+| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 250.5 | 252.3 (1.007x) | 249.3 (0.9952x) | 226.8 (0.9054x) |
 | CLK->GCLK fall, 0.05 ns / 5 fF (ps) | 209.2 | 208.0 (0.9943x) | 209.2 (1.000x) | 189.7 (0.9068x) |
-| GCLK rise transition, 0.05 ns / 5 fF (ps) | 118.2 | 118.8 (1.005x) | 126.0 (1.066x) | 120.4 (1.019x) |
+| GCLK rise transition, 0.05 ns / 5 fF (ps) | 118.5 | 119.1 (1.005x) | 126.6 (1.068x) | 120.9 (1.020x) |
 | GCLK fall transition, 0.05 ns / 5 fF (ps) | 66.4 | 66.6 (1.003x) | 64.5 (0.9714x) | 63.9 (0.9623x) |
-| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 476.6 | 478.5 (1.004x) | 497.3 (1.043x) | 472.6 (0.9916x) |
-| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 370.0 | 368.9 (0.9970x) | 368.9 (0.9970x) | 350.0 (0.9459x) |
-| GCLK rise transition, 0.2 ns / 20 fF (ps) | 354.6 | 354.6 (1.000x) | 387.0 (1.091x) | 369.5 (1.042x) |
+| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 477.5 | 479.5 (1.004x) | 498.8 (1.045x) | 473.9 (0.9925x) |
+| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 370.0 | 368.9 (0.9970x) | 369.0 (0.9973x) | 350.0 (0.9459x) |
+| GCLK rise transition, 0.2 ns / 20 fF (ps) | 355.7 | 355.7 (1.000x) | 388.9 (1.093x) | 371.0 (1.043x) |
 | GCLK fall transition, 0.2 ns / 20 fF (ps) | 166.8 | 167.1 (1.002x) | 164.4 (0.9856x) | 168.5 (1.010x) |
-| GATE setup (rise), 0.05/0.05 ns (ps) | 218.4 | 242.5 | 218.8 | 264.5 |
-| GATE setup (fall), 0.05/0.05 ns (ps) | 277.8 | 368.1 | 287.0 | 116.9 |
-| GATE hold (rise), 0.05/0.05 ns (ps) | -108.7 | -121.7 | -110.0 | -184.3 |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 218.8 | 243.0 | 219.2 | 264.3 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 277.6 | 368.1 | 287.0 | 116.9 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -108.9 | -121.7 | -110.0 | -184.3 |
 | GATE hold (fall), 0.05/0.05 ns (ps) | -235.4 | -332.8 | -249.9 | -18.1 |
-| GATE setup (rise), 0.15/0.15 ns (ps) | 212.4 | 243.2 | 213.7 | 323.7 |
+| GATE setup (rise), 0.15/0.15 ns (ps) | 212.6 | 243.6 | 213.9 | 323.7 |
 | GATE setup (fall), 0.15/0.15 ns (ps) | 282.0 | 370.1 | 291.9 | 129.3 |
-| GATE hold (rise), 0.15/0.15 ns (ps) | -117.2 | -139.0 | -117.6 | -256.9 |
-| GATE hold (fall), 0.15/0.15 ns (ps) | -234.3 | -333.0 | -246.7 | -49.1 |
-| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 255.8 | n/a | n/a |
+| GATE hold (rise), 0.15/0.15 ns (ps) | -117.4 | -139.2 | -117.9 | -256.9 |
+| GATE hold (fall), 0.15/0.15 ns (ps) | -234.3 | -333.0 | -246.5 | -49.1 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 256.0 | n/a | n/a |
 | SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 389.9 | n/a | n/a |
-| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -133.0 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -133.2 | n/a | n/a |
 | SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -354.6 | n/a | n/a |
-| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 256.8 | n/a | n/a |
+| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 257.3 | n/a | n/a |
 | SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 393.3 | n/a | n/a |
-| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -151.8 | n/a | n/a |
+| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -152.0 | n/a | n/a |
 | SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -356.3 | n/a | n/a |
 | CLK capacitance, GATE low (fF, mean of rise and fall) | 4.258 | 3.625 (0.8513x) | 2.872 (0.6745x) | 4.772 (1.121x) |
 | CLK capacitance, GATE high (fF, mean of rise and fall) | 4.563 | 3.968 (0.8696x) | 3.034 (0.6649x) | 5.253 (1.151x) |
 | GATE capacitance (fF, mean of rise and fall) | 1.821 | 2.088 (1.147x) | 1.726 (0.9478x) | 6.340 (3.482x) |
 | SCE capacitance (fF, mean of rise and fall) | n/a | 1.897 | n/a | n/a |
-| energy per cycle, GATE high, supply (fJ) | 51.24 | 52.25 (1.020x) | 53.58 (1.046x) | 35.31 (0.6891x) |
+| energy per cycle, GATE high, supply (fJ) | 51.24 | 52.25 (1.020x) | 53.59 (1.046x) | 35.31 (0.6891x) |
 | energy per cycle, GATE high, CLK driver (fJ) | 11.66 | 10.14 (0.8696x) | 7.749 (0.6646x) | 13.45 (1.154x) |
 | energy per cycle, GATE low, supply (fJ) | 20.91 | 22.25 (1.064x) | 23.74 (1.135x) | 6.636 (0.3174x) |
 | energy per cycle, GATE low, CLK driver (fJ) | 10.88 | 9.265 (0.8516x) | 7.334 (0.6741x) | 12.26 (1.127x) |
-| critical charge, GATE low latched (fC) | 6.851 | 6.882 (1.005x) | 6.622 (0.9666x) | 11.06 (1.614x) |
+| critical charge, GATE low latched (fC) | 6.859 | 6.889 (1.004x) | 6.630 (0.9666x) | 11.06 (1.612x) |
 | critical charge, GATE high latched (fC) | 10.40 | 10.04 (0.9654x) | 10.77 (1.036x) | 9.338 (0.8979x) |
 | 5 fC through a 100 ns park, GATE low | held | held | held | held |
 | 5 fC through a 100 ns park, GATE high | held | held | held | held |
@@ -153,71 +155,71 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
-| !CLK&!GATE | 10.954 / 8.859 / 0.000 | 10.550 / 8.823 / 0.000 | 10.462 / 9.382 / 0.000 | 6.014 / 8.766 / 0.000 |
-| !CLK&GATE | 12.560 / 9.976 / 0.000 | 13.529 / 10.203 / 0.000 | 9.877 / 11.414 / 0.000 | 6.247 / 4.682 / 4.051 |
-| !CLK&!GATE&SCE | n/a | 13.415 / 10.431 / 0.000 | n/a | n/a |
-| !CLK&GATE&SCE | n/a | 12.960 / 10.474 / 0.000 | n/a | n/a |
-| CLK&!GATE&!IQ | 9.672 / 8.859 / 0.009 | 12.255 / 8.823 / 0.000 | 9.535 / 8.957 / 0.000 | 5.554 / 11.383 / 0.000 |
-| CLK&!GATE&IQ | 16.877 / 9.345 / 0.009 | 20.668 / 8.358 / 0.000 | 12.562 / 9.769 / 0.000 | 13.210 / 8.410 / 0.000 |
-| CLK&GATE&!IQ | 9.683 / 8.859 / 0.009 | 10.232 / 12.042 / 0.000 | 9.547 / 8.957 / 0.000 | 5.554 / 9.281 / 2.680 |
-| CLK&GATE&IQ | 16.780 / 9.432 / 0.009 | 17.394 / 11.577 / 0.000 | 12.460 / 9.867 / 0.000 | 12.460 / 6.308 / 1.923 |
-| CLK&!GATE&SCE&!IQ | n/a | 10.118 / 12.271 / 0.000 | n/a | n/a |
+| !CLK&!GATE | 10.928 / 8.828 / 0.000 | 10.527 / 8.792 / 0.000 | 10.465 / 9.297 / 0.000 | 6.008 / 8.741 / 0.000 |
+| !CLK&GATE | 12.551 / 9.960 / 0.000 | 13.506 / 10.187 / 0.000 | 9.885 / 11.354 / 0.000 | 6.247 / 4.656 / 4.051 |
+| !CLK&!GATE&SCE | n/a | 13.392 / 10.416 / 0.000 | n/a | n/a |
+| !CLK&GATE&SCE | n/a | 12.960 / 10.458 / 0.000 | n/a | n/a |
+| CLK&!GATE&!IQ | 9.649 / 8.828 / 0.009 | 12.210 / 8.792 / 0.000 | 9.541 / 8.897 / 0.000 | 5.554 / 11.358 / 0.001 |
+| CLK&!GATE&IQ | 16.877 / 9.345 / 0.009 | 20.668 / 8.358 / 0.000 | 12.562 / 9.769 / 0.000 | 13.210 / 8.410 / 0.001 |
+| CLK&GATE&!IQ | 9.658 / 8.828 / 0.009 | 10.186 / 12.012 / 0.000 | 9.550 / 8.897 / 0.000 | 5.554 / 9.256 / 2.680 |
+| CLK&GATE&IQ | 16.780 / 9.432 / 0.009 | 17.394 / 11.577 / 0.000 | 12.463 / 9.867 / 0.000 | 12.460 / 6.308 / 1.923 |
+| CLK&!GATE&SCE&!IQ | n/a | 10.095 / 12.240 / 0.000 | n/a | n/a |
 | CLK&!GATE&SCE&IQ | n/a | 17.303 / 11.806 / 0.000 | n/a | n/a |
-| CLK&GATE&SCE&!IQ | n/a | 9.686 / 12.314 / 0.000 | n/a | n/a |
-| CLK&GATE&SCE&IQ | n/a | 16.848 / 11.857 / 0.000 | n/a | n/a |
+| CLK&GATE&SCE&!IQ | n/a | 9.663 / 12.283 / 0.000 | n/a | n/a |
+| CLK&GATE&SCE&IQ | n/a | 16.848 / 11.849 / 0.000 | n/a | n/a |
 
 ## ff_100C_1v95 (ff models, 100 C, 1.95 V)
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
 | area (um2) | 17.52 | 18.77 (1.071x) | 20.02 (1.143x) | 16.27 (0.9287x) |
-| parked leakage, worst state (pW) | 1301 | 1363 (1.048x) | 450.3 (0.3461x) | 585.8 (0.4503x) |
-| parked leakage !CLK&!GATE (pW) | 1301 | 1363 (1.048x) | 441.7 (0.3395x) | 540.3 (0.4153x) |
-| parked leakage !CLK&GATE (pW) | 1075 | 1146 (1.066x) | 450.3 (0.4189x) | 585.8 (0.5449x) |
-| parked leakage !CLK&!GATE&SCE (pW) | n/a | 1081 | n/a | n/a |
-| parked leakage !CLK&GATE&SCE (pW) | n/a | 943.3 | n/a | n/a |
-| leakage CLK&!GATE&!IQ (pW) | 1348 | 1445 (1.072x) | 434.6 (0.3224x) | 616.8 (0.4576x) |
+| parked leakage, worst state (pW) | 1090 | 1151 (1.056x) | 440.3 (0.4039x) | 576.3 (0.5287x) |
+| parked leakage !CLK&!GATE (pW) | 1090 | 1151 (1.056x) | 422.1 (0.3872x) | 530.7 (0.4869x) |
+| parked leakage !CLK&GATE (pW) | 969.6 | 1041 (1.074x) | 440.3 (0.4541x) | 576.3 (0.5944x) |
+| parked leakage !CLK&!GATE&SCE (pW) | n/a | 974.9 | n/a | n/a |
+| parked leakage !CLK&GATE&SCE (pW) | n/a | 837.6 | n/a | n/a |
+| leakage CLK&!GATE&!IQ (pW) | 1137 | 1233 (1.084x) | 424.6 (0.3734x) | 607.3 (0.5341x) |
 | leakage CLK&!GATE&IQ (pW) | 1069 | 1422 (1.330x) | 749.8 (0.7014x) | 1317 (1.232x) |
-| leakage CLK&GATE&!IQ (pW) | 1392 | 1917 (1.377x) | 478.0 (0.3434x) | 953.6 (0.6851x) |
+| leakage CLK&GATE&!IQ (pW) | 1180 | 1705 (1.445x) | 468.0 (0.3966x) | 944.0 (0.8000x) |
 | leakage CLK&GATE&IQ (pW) | 1006 | 1229 (1.222x) | 682.5 (0.6784x) | 980.0 (0.9742x) |
-| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 1851 | n/a | n/a |
+| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 1640 | n/a | n/a |
 | leakage CLK&!GATE&SCE&IQ (pW) | n/a | 1163 | n/a | n/a |
-| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 1714 | n/a | n/a |
+| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 1502 | n/a | n/a |
 | leakage CLK&GATE&SCE&IQ (pW) | n/a | 1026 | n/a | n/a |
-| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 122.6 | 122.9 (1.002x) | 119.2 (0.9723x) | 112.0 (0.9135x) |
+| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 121.7 | 122.0 (1.002x) | 119.3 (0.9803x) | 112.0 (0.9203x) |
 | CLK->GCLK fall, 0.05 ns / 5 fF (ps) | 107.7 | 107.6 (0.9991x) | 110.1 (1.022x) | 100.3 (0.9313x) |
-| GCLK rise transition, 0.05 ns / 5 fF (ps) | 73.2 | 73.4 (1.003x) | 70.0 (0.9563x) | 68.3 (0.9331x) |
+| GCLK rise transition, 0.05 ns / 5 fF (ps) | 72.1 | 72.3 (1.003x) | 70.0 (0.9709x) | 68.2 (0.9459x) |
 | GCLK fall transition, 0.05 ns / 5 fF (ps) | 39.4 | 39.6 (1.005x) | 38.9 (0.9873x) | 37.9 (0.9619x) |
-| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 255.3 | 255.5 (1.001x) | 244.7 (0.9585x) | 243.3 (0.9530x) |
-| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 209.4 | 209.5 (1.000x) | 212.3 (1.014x) | 199.2 (0.9513x) |
-| GCLK rise transition, 0.2 ns / 20 fF (ps) | 228.1 | 227.9 (0.9991x) | 217.3 (0.9527x) | 214.4 (0.9399x) |
+| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 252.0 | 252.1 (1.000x) | 244.8 (0.9714x) | 243.1 (0.9647x) |
+| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 209.4 | 209.6 (1.001x) | 212.3 (1.014x) | 199.2 (0.9513x) |
+| GCLK rise transition, 0.2 ns / 20 fF (ps) | 223.9 | 223.7 (0.9991x) | 217.3 (0.9705x) | 214.0 (0.9558x) |
 | GCLK fall transition, 0.2 ns / 20 fF (ps) | 100.1 | 100.2 (1.001x) | 98.7 (0.9860x) | 102.9 (1.028x) |
-| GATE setup (rise), 0.05/0.05 ns (ps) | 101.3 | 109.2 | 98.8 | 58.4 |
-| GATE setup (fall), 0.05/0.05 ns (ps) | 115.0 | 135.9 | 115.0 | 44.7 |
-| GATE hold (rise), 0.05/0.05 ns (ps) | -48.9 | -48.4 | -46.5 | -36.0 |
-| GATE hold (fall), 0.05/0.05 ns (ps) | -96.3 | -126.0 | -96.9 | -16.0 |
-| GATE setup (rise), 0.15/0.15 ns (ps) | 107.1 | 121.0 | 102.0 | 91.1 |
-| GATE setup (fall), 0.15/0.15 ns (ps) | 124.6 | 163.5 | 124.8 | 72.1 |
-| GATE hold (rise), 0.15/0.15 ns (ps) | -60.8 | -62.7 | -55.5 | -51.0 |
-| GATE hold (fall), 0.15/0.15 ns (ps) | -97.4 | -149.3 | -95.9 | -42.0 |
-| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 116.7 | n/a | n/a |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 100.9 | 108.8 | 98.8 | 58.4 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 114.8 | 135.9 | 115.0 | 44.7 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -48.9 | -48.4 | -46.7 | -36.0 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -96.1 | -126.0 | -96.9 | -16.0 |
+| GATE setup (rise), 0.15/0.15 ns (ps) | 106.4 | 120.1 | 102.0 | 91.1 |
+| GATE setup (fall), 0.15/0.15 ns (ps) | 124.6 | 163.3 | 124.6 | 72.1 |
+| GATE hold (rise), 0.15/0.15 ns (ps) | -60.8 | -62.7 | -55.7 | -51.0 |
+| GATE hold (fall), 0.15/0.15 ns (ps) | -97.4 | -149.3 | -95.6 | -42.0 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 116.1 | n/a | n/a |
 | SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 146.2 | n/a | n/a |
 | SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -55.3 | n/a | n/a |
-| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -136.2 | n/a | n/a |
-| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 129.5 | n/a | n/a |
-| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 164.6 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -136.0 | n/a | n/a |
+| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 128.9 | n/a | n/a |
+| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 164.3 | n/a | n/a |
 | SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -71.9 | n/a | n/a |
 | SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -150.3 | n/a | n/a |
 | CLK capacitance, GATE low (fF, mean of rise and fall) | 4.553 | 3.920 (0.8610x) | 3.147 (0.6912x) | 5.063 (1.112x) |
 | CLK capacitance, GATE high (fF, mean of rise and fall) | 4.875 | 4.280 (0.8779x) | 3.326 (0.6823x) | 5.634 (1.156x) |
 | GATE capacitance (fF, mean of rise and fall) | 1.992 | 2.240 (1.124x) | 1.905 (0.9563x) | 6.669 (3.348x) |
 | SCE capacitance (fF, mean of rise and fall) | n/a | 2.055 | n/a | n/a |
-| energy per cycle, GATE high, supply (fJ) | 75.51 | 77.29 (1.024x) | 80.60 (1.067x) | 52.68 (0.6977x) |
+| energy per cycle, GATE high, supply (fJ) | 75.51 | 77.30 (1.024x) | 80.59 (1.067x) | 52.68 (0.6977x) |
 | energy per cycle, GATE high, CLK driver (fJ) | 18.52 | 16.26 (0.8780x) | 12.63 (0.6820x) | 21.42 (1.157x) |
-| energy per cycle, GATE low, supply (fJ) | 31.06 | 33.17 (1.068x) | 36.28 (1.168x) | 9.678 (0.3116x) |
+| energy per cycle, GATE low, supply (fJ) | 31.06 | 33.17 (1.068x) | 36.27 (1.168x) | 9.678 (0.3116x) |
 | energy per cycle, GATE low, CLK driver (fJ) | 17.29 | 14.88 (0.8606x) | 11.94 (0.6906x) | 19.33 (1.118x) |
-| critical charge, GATE low latched (fC) | 10.12 | 10.22 (1.010x) | 9.636 (0.9522x) | 19.45 (1.922x) |
-| critical charge, GATE high latched (fC) | 19.90 | 19.47 (0.9784x) | 18.40 (0.9246x) | 14.10 (0.7085x) |
+| critical charge, GATE low latched (fC) | 10.12 | 10.23 (1.011x) | 9.651 (0.9537x) | 19.45 (1.922x) |
+| critical charge, GATE high latched (fC) | 19.90 | 19.48 (0.9789x) | 18.40 (0.9246x) | 14.10 (0.7085x) |
 | 5 fC through a 100 ns park, GATE low | held | held | held | held |
 | 5 fC through a 100 ns park, GATE high | held | held | held | held |
 | GCLK glitch-free, GATE toggling while CLK high | yes | yes | yes | yes |
@@ -227,18 +229,40 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
-| !CLK&!GATE | 1265.154 / 36.242 / 0.000 | 1326.505 / 36.198 / 0.000 | 406.945 / 34.739 / 0.000 | 522.411 / 17.867 / 0.000 |
-| !CLK&GATE | 1037.630 / 37.668 / 0.000 | 1101.629 / 44.591 / 0.000 | 410.732 / 39.586 / 0.000 | 567.581 / 13.665 / 4.592 |
-| !CLK&!GATE&SCE | n/a | 1041.608 / 39.039 / 0.000 | n/a | n/a |
-| !CLK&GATE&SCE | n/a | 897.924 / 45.375 / 0.000 | n/a | n/a |
-| CLK&!GATE&!IQ | 1311.812 / 36.242 / 0.018 | 1408.391 / 36.198 / 0.001 | 400.370 / 34.194 / 0.000 | 587.615 / 29.183 / 0.001 |
-| CLK&!GATE&IQ | 1028.153 / 40.754 / 0.018 | 1382.593 / 39.554 / 0.001 | 705.592 / 44.160 / 0.000 | 1285.674 / 31.357 / 0.001 |
-| CLK&GATE&!IQ | 1355.595 / 36.242 / 0.018 | 1861.802 / 54.932 / 0.001 | 443.853 / 34.194 / 0.000 | 587.629 / 26.816 / 339.136 |
-| CLK&GATE&IQ | 963.864 / 42.089 / 0.018 | 1170.603 / 58.286 / 0.001 | 635.628 / 46.909 / 0.000 | 948.747 / 28.989 / 2.229 |
-| CLK&!GATE&SCE&!IQ | n/a | 1801.753 / 49.380 / 0.001 | n/a | n/a |
+| !CLK&!GATE | 1054.632 / 35.375 / 0.000 | 1115.985 / 35.331 / 0.000 | 388.081 / 34.053 / 0.000 | 513.143 / 17.590 / 0.000 |
+| !CLK&GATE | 932.369 / 37.235 / 0.000 | 996.382 / 44.157 / 0.000 | 401.129 / 39.178 / 0.000 | 558.310 / 13.388 / 4.592 |
+| !CLK&!GATE&SCE | n/a | 936.333 / 38.605 / 0.000 | n/a | n/a |
+| !CLK&GATE&SCE | n/a | 792.677 / 44.941 / 0.000 | n/a | n/a |
+| CLK&!GATE&!IQ | 1101.284 / 35.375 / 0.018 | 1197.871 / 35.331 / 0.001 | 390.768 / 33.786 / 0.000 | 578.360 / 28.906 / 0.001 |
+| CLK&!GATE&IQ | 1028.153 / 40.754 / 0.018 | 1382.593 / 39.554 / 0.001 | 705.596 / 44.160 / 0.000 | 1285.674 / 31.357 / 0.001 |
+| CLK&GATE&!IQ | 1145.067 / 35.375 / 0.018 | 1651.252 / 54.065 / 0.001 | 434.251 / 33.786 / 0.000 | 578.360 / 26.539 / 339.135 |
+| CLK&GATE&IQ | 963.864 / 42.089 / 0.018 | 1170.603 / 58.286 / 0.001 | 635.636 / 46.909 / 0.000 | 948.747 / 28.989 / 2.229 |
+| CLK&!GATE&SCE&!IQ | n/a | 1591.231 / 48.513 / 0.001 | n/a | n/a |
 | CLK&!GATE&SCE&IQ | n/a | 1110.580 / 52.734 / 0.001 | n/a | n/a |
-| CLK&GATE&SCE&!IQ | n/a | 1658.126 / 55.717 / 0.001 | n/a | n/a |
+| CLK&GATE&SCE&!IQ | n/a | 1447.577 / 54.849 / 0.001 | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 966.898 / 59.070 / 0.001 | n/a | n/a |
+
+## Devices on a model-bin edge
+
+The kit's transistor models are binned in W and L, and a figure can jump where two bins
+meet (at ff the HVT pFET's leakage by 25-29% at W = 1.0 um). In the kit's mode of ngspice
+(`ngbehavior=hsa`, which every deck here runs in) a device exactly on an edge takes the bin
+above it. For every device of every gate that sits on an edge (scripts/bin_edges.tcl), the
+worst parked leakage of the gate as drawn / with that device one 5 nm grid step below the
+edge / one step above (only the channel changes; the junctions stay as drawn), in pW, from
+the bench; bin_edges.tcl simulates each again by `.op` (`make compare-check`).
+
+| gate | device on the edge | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|---|
+| `dlclkp_1` | pfet_01v8_hvt W 1 um (d GCLK, g a_957_369) | 9.737 / 9.735 / 9.741 | 22.51 / 22.55 / 22.50 | 1090 / 1192 / 1084 |
+| `dlclkp_1` | pfet_01v8_hvt W 1 um (d VPWR, g a_476_413) | 9.737 / 9.737 / 9.737 | 22.51 / 22.51 / 22.51 | 1090 / 1192 / 1084 |
+| `dlclkp_1` | special_nfet_01v8 W 0.39 um (d a_651_47, g a_193_47) | 9.737 / 9.737 / 9.737 | 22.51 / 22.51 / 22.51 | 1090 / 1090 / 1090 |
+| `sdlclkp_1` | pfet_01v8_hvt W 1 um (d GCLK, g a_1012_47) | 12.22 / 12.22 / 12.22 | 23.81 / 23.86 / 23.80 | 1151 / 1253 / 1145 |
+| `sdlclkp_1` | pfet_01v8_hvt W 1 um (d a_464_315, g a_286_413) | 12.22 / 12.22 / 12.22 | 23.81 / 23.81 / 23.81 | 1151 / 1253 / 1145 |
+| `icgc2_1` | pfet_01v8_hvt W 1 um (d GCLK, g NB) | 8.607 / 8.614 / 8.614 | 21.24 / 21.28 / 21.23 | 440.3 / 440.9 / 440.1 |
+| `icgc2_1` | pfet_01v8_hvt W 1 um (d M, g LB) | 8.607 / 8.607 / 8.607 | 21.24 / 21.24 / 21.24 | 440.3 / 440.3 / 440.3 |
+| `icgc2_1` | pfet_01v8_hvt W 1 um (d VPWR, g CKB) | 8.607 / 8.609 / 8.606 | 21.24 / 21.28 / 21.23 | 440.3 / 449.7 / 439.4 |
+| `icgtg_1` | pfet_01v8_hvt W 1 um (d GCLK, g NB) | 2.500 / 2.503 / 2.499 | 14.95 / 14.99 / 14.95 | 576.3 / 585.7 / 575.4 |
 
 ## The user's limits
 
@@ -255,33 +279,34 @@ difference (ours - kit) and where it is.
 | limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met |
 |---|---|---|---|---|
 | CLK->GCLK delay, worst ratio (at most 1.10x) | 1.053x | 1.044x | 1.022x | yes |
-| GATE setup, worst difference (no larger) | GATE +1.3 ps (rise 0.05/0.05) | GATE +9.8 ps (fall 0.15/0.15) | GATE +0.2 ps (fall 0.15/0.15) | no |
-| GATE hold, worst difference (no larger) | GATE +3.0 ps (rise 0.15/0.15) | GATE -0.4 ps (rise 0.15/0.15) | GATE +5.3 ps (rise 0.15/0.15) | no |
+| GATE setup, worst difference (no larger) | GATE +1.3 ps (rise 0.05/0.05) | GATE +9.8 ps (fall 0.15/0.15) | GATE +0.2 ps (fall 0.05/0.05) | no |
+| GATE hold, worst difference (no larger) | GATE +3.0 ps (rise 0.15/0.15) | GATE -0.4 ps (rise 0.15/0.15) | GATE +5.1 ps (rise 0.15/0.15) | no |
 | CLK capacitance, worst of GATE low and high (no larger) | 2.958 fF (0.6813x) | 2.872 fF (0.6744x) | 3.147 fF (0.6912x) | yes |
 | area (at most 1.15x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | yes |
-| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) | 21.29 pW (0.9448x) | 450.3 pW (0.3460x) | yes |
+| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) | 21.24 pW (0.9435x) | 440.3 pW (0.4039x) | yes |
 | latch holds 5 fC through the 100 ns park | held | held | held | yes |
-| critical charge, GATE low/high latched (stated) | 8.293/15.7 fC (kit 8.568/16.47) | 6.622/10.77 fC (kit 6.851/10.4) | 9.636/18.4 fC (kit 10.12/19.9) | - |
+| critical charge, GATE low/high latched (stated) | 8.293/15.7 fC (kit 8.568/16.47) | 6.63/10.77 fC (kit 6.859/10.4) | 9.651/18.4 fC (kit 10.12/19.9) | - |
 
 ### `icgtg_1` against `dlclkp_1`
 
 | limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met |
 |---|---|---|---|---|
-| CLK->GCLK delay, worst ratio (at most 1.10x) | 1.012x | 0.9918x | 0.9532x | yes |
-| GATE setup, worst difference (no larger) | GATE +53.0 ps (rise 0.15/0.15) | GATE +111.3 ps (rise 0.15/0.15) | GATE -16.0 ps (rise 0.15/0.15) | no |
-| GATE hold, worst difference (no larger) | GATE +135.9 ps (fall 0.05/0.05) | GATE +217.3 ps (fall 0.05/0.05) | GATE +80.3 ps (fall 0.05/0.05) | no |
+| CLK->GCLK delay, worst ratio (at most 1.10x) | 1.012x | 0.9925x | 0.9648x | yes |
+| GATE setup, worst difference (no larger) | GATE +53.0 ps (rise 0.15/0.15) | GATE +111.1 ps (rise 0.15/0.15) | GATE -15.4 ps (rise 0.15/0.15) | no |
+| GATE hold, worst difference (no larger) | GATE +135.9 ps (fall 0.05/0.05) | GATE +217.3 ps (fall 0.05/0.05) | GATE +80.1 ps (fall 0.05/0.05) | no |
 | CLK capacitance, worst of GATE low and high (no larger) | 5.385 fF (1.158x) | 5.253 fF (1.151x) | 5.634 fF (1.156x) | no |
 | area (at most 1.15x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | yes |
-| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 2.500 pW (0.2568x) | 14.98 pW (0.6647x) | 585.8 pW (0.4502x) | yes |
+| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 2.500 pW (0.2568x) | 14.95 pW (0.6643x) | 576.3 pW (0.5287x) | no |
 | latch holds 5 fC through the 100 ns park | held | held | held | yes |
-| critical charge, GATE low/high latched (stated) | 16.79/12.04 fC (kit 8.568/16.47) | 11.06/9.338 fC (kit 6.851/10.4) | 19.45/14.1 fC (kit 10.12/19.9) | - |
+| critical charge, GATE low/high latched (stated) | 16.79/12.04 fC (kit 8.568/16.47) | 11.06/9.338 fC (kit 6.859/10.4) | 19.45/14.1 fC (kit 10.12/19.9) | - |
 
 Limits missed (each is a row in UNMET.md):
 
 - `icgc2_1`: GATE setup (GATE +1.3 ps at tt_025C_1v80; GATE +9.8 ps at ss_100C_1v60)
 - `icgc2_1`: GATE hold (GATE +3.0 ps at tt_025C_1v80)
-- `icgtg_1`: GATE setup (GATE +53.0 ps at tt_025C_1v80; GATE +111.3 ps at ss_100C_1v60)
+- `icgtg_1`: GATE setup (GATE +53.0 ps at tt_025C_1v80; GATE +111.1 ps at ss_100C_1v60)
 - `icgtg_1`: GATE hold (GATE +135.9 ps at tt_025C_1v80; GATE +217.3 ps at ss_100C_1v60)
 - `icgtg_1`: CLK capacitance (1.158x at tt_025C_1v80; 1.151x at ss_100C_1v60)
+- `icgtg_1`: parked leakage (0.5287x at ff_100C_1v95)
 
 Plots: parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).

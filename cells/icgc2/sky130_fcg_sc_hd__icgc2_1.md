@@ -22,28 +22,28 @@ Area 20.0192 um2: 7.36 x 2.72 um, 16 sites of 0.46 um.
 |---|---|---|
 | CLK capacitance, fF | 3.12 | 3.03 |
 | GATE capacitance, fF | 1.77 | 1.72 |
-| CLK->GCLK cell_rise, ps (slew 0.01 ns, load 0.0005 pF) | 99.3 | 163.4 |
-| CLK->GCLK cell_fall, ps (slew 0.01 ns, load 0.0005 pF) | 102.7 | 152.3 |
-| CLK->GCLK rise_transition, ps (slew 0.01 ns, load 0.0005 pF) | 33.7 | 50.8 |
+| CLK->GCLK cell_rise, ps (slew 0.01 ns, load 0.0005 pF) | 99.3 | 163.7 |
+| CLK->GCLK cell_fall, ps (slew 0.01 ns, load 0.0005 pF) | 102.7 | 152.4 |
+| CLK->GCLK rise_transition, ps (slew 0.01 ns, load 0.0005 pF) | 33.7 | 50.9 |
 | CLK->GCLK fall_transition, ps (slew 0.01 ns, load 0.0005 pF) | 23.5 | 33.2 |
-| CLK->GCLK cell_rise, ps (slew 0.15 ns, load 0.008 pF) | 216.4 | 324.2 |
+| CLK->GCLK cell_rise, ps (slew 0.15 ns, load 0.008 pF) | 216.4 | 324.9 |
 | CLK->GCLK cell_fall, ps (slew 0.15 ns, load 0.008 pF) | 205.9 | 276.2 |
-| CLK->GCLK rise_transition, ps (slew 0.15 ns, load 0.008 pF) | 127.8 | 177.4 |
+| CLK->GCLK rise_transition, ps (slew 0.15 ns, load 0.008 pF) | 127.8 | 178.2 |
 | CLK->GCLK fall_transition, ps (slew 0.15 ns, load 0.008 pF) | 57.4 | 84.4 |
-| CLK->GCLK cell_rise, ps (slew 1.5 ns, load 0.1 pF) | 1196.2 | 1816.7 |
-| CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 936.8 | 1265.1 |
-| CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1323.8 | 1803.2 |
+| CLK->GCLK cell_rise, ps (slew 1.5 ns, load 0.1 pF) | 1196.2 | 1823.1 |
+| CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 936.8 | 1265.2 |
+| CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1323.8 | 1812.2 |
 | CLK->GCLK fall_transition, ps (slew 1.5 ns, load 0.1 pF) | 480.7 | 720.7 |
-| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 129.7 | 213.6 |
+| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 129.7 | 213.9 |
 | GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 190.1 | 292.1 |
 | GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -72.1 | -117.7 |
-| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -152.6 | -246.6 |
-| leakage !CLK&!GATE (parked), pW | 6.667 | 19.845 |
-| leakage !CLK&GATE (parked), pW | 8.607 | 21.291 |
+| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -152.6 | -246.3 |
+| leakage !CLK&!GATE (parked), pW | 6.667 | 19.763 |
+| leakage !CLK&GATE (parked), pW | 8.607 | 21.238 |
 | leakage CLK&!GATE&IQ, pW | 15.260 | 22.332 |
-| leakage CLK&!GATE&!IQ, pW | 8.489 | 18.489 |
-| leakage CLK&GATE&IQ, pW | 15.255 | 22.330 |
-| leakage CLK&GATE&!IQ, pW | 8.541 | 18.504 |
+| leakage CLK&!GATE&!IQ, pW | 8.489 | 18.438 |
+| leakage CLK&GATE&IQ, pW | 15.255 | 22.327 |
+| leakage CLK&GATE&!IQ, pW | 8.541 | 18.446 |
 
 Leakage is the power drawn from VPWR, VPB and the inputs in each DC state (IQ: the latched
 GATE). Setup and hold: GCLK must reach 90% VDD within 1.1x its nominal delay when GATE

@@ -22,27 +22,27 @@ Area 16.2656 um2: 5.98 x 2.72 um, 13 sites of 0.46 um.
 |---|---|---|
 | CLK capacitance, fF | 5.38 | 5.25 |
 | GATE capacitance, fF | 6.41 | 6.34 |
-| CLK->GCLK cell_rise, ps (slew 0.01 ns, load 0.0005 pF) | 86.4 | 144.8 |
+| CLK->GCLK cell_rise, ps (slew 0.01 ns, load 0.0005 pF) | 86.4 | 145.0 |
 | CLK->GCLK cell_fall, ps (slew 0.01 ns, load 0.0005 pF) | 89.4 | 133.6 |
-| CLK->GCLK rise_transition, ps (slew 0.01 ns, load 0.0005 pF) | 31.9 | 48.1 |
+| CLK->GCLK rise_transition, ps (slew 0.01 ns, load 0.0005 pF) | 31.9 | 48.2 |
 | CLK->GCLK fall_transition, ps (slew 0.01 ns, load 0.0005 pF) | 21.5 | 31.2 |
-| CLK->GCLK cell_rise, ps (slew 0.15 ns, load 0.008 pF) | 207.5 | 304.9 |
+| CLK->GCLK cell_rise, ps (slew 0.15 ns, load 0.008 pF) | 207.5 | 305.6 |
 | CLK->GCLK cell_fall, ps (slew 0.15 ns, load 0.008 pF) | 191.1 | 256.0 |
-| CLK->GCLK rise_transition, ps (slew 0.15 ns, load 0.008 pF) | 122.7 | 169.4 |
+| CLK->GCLK rise_transition, ps (slew 0.15 ns, load 0.008 pF) | 122.7 | 170.1 |
 | CLK->GCLK fall_transition, ps (slew 0.15 ns, load 0.008 pF) | 57.9 | 84.8 |
-| CLK->GCLK cell_rise, ps (slew 1.5 ns, load 0.1 pF) | 1142.8 | 1734.5 |
+| CLK->GCLK cell_rise, ps (slew 1.5 ns, load 0.1 pF) | 1142.8 | 1740.2 |
 | CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 903.8 | 1229.0 |
-| CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1278.5 | 1724.0 |
+| CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1278.5 | 1731.2 |
 | CLK->GCLK fall_transition, ps (slew 1.5 ns, load 0.1 pF) | 511.8 | 755.7 |
 | GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 183.0 | 323.7 |
 | GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 86.4 | 127.3 |
 | GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -114.7 | -257.7 |
 | GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -46.6 | -48.9 |
-| leakage !CLK&!GATE (parked), pW | 2.455 | 14.780 |
-| leakage !CLK&GATE (parked), pW | 2.500 | 14.980 |
-| leakage CLK&!GATE&!IQ, pW | 6.491 | 16.937 |
+| leakage !CLK&!GATE (parked), pW | 2.455 | 14.749 |
+| leakage !CLK&GATE (parked), pW | 2.500 | 14.955 |
+| leakage CLK&!GATE&!IQ, pW | 6.491 | 16.912 |
 | leakage CLK&!GATE&IQ, pW | 9.602 | 21.621 |
-| leakage CLK&GATE&!IQ, pW | 6.581 | 17.515 |
+| leakage CLK&GATE&!IQ, pW | 6.581 | 17.490 |
 | leakage CLK&GATE&IQ, pW | 9.513 | 20.691 |
 
 Leakage is the power drawn from VPWR, VPB and the inputs in each DC state (IQ: the latched
