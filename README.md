@@ -159,7 +159,10 @@ side): the damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) brea
 the cells, the Liberty or a sign-off script on purpose and require the named step to fail;
 `tests/limits.sh`, `drc_limits.sh`, `arc_limits.sh` and `function_limits.sh` put each gate's
 figure just past its limit on each side, which must fail, and just inside, which must pass.
-`tests/no_writes.sh` builds one of our cells and the kit's `dlclkp_1` (both extractions, LVS,
+`tests/ngspice_mode.sh` runs an HVT pFET of W exactly 1.0 um through each kind of deck and
+requires the kit's bin for it (and catches decks planted without the mode);
+`tests/compare_worst.sh` requires the table's worst parked leakage to be the greatest state
+in both orders. `tests/no_writes.sh` builds one of our cells and the kit's `dlclkp_1` (both extractions, LVS,
 Magic and KLayout DRC, LEF, GDS) in a fresh build folder with an empty HOME, and fails on any
 file added, changed (size or modification time) or removed in the repository outside
 `build/`, in the kit's `libs.ref` and `libs.tech`, in `../shared` or in that HOME; planted
@@ -290,7 +293,7 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   of `sdlclkp_1` at tt (0.1 pA) still moved by 10% from one end time to the next, whatever
   abstol, reltol or maximum step. The bench now walks for 50 ns, then solves `op` with the
   latch node's `.nodeset` at its walked voltage and requires the same state: the figures
-  agree with `bin_edges.tcl`'s plain `.op` to 6 digits. (In ngspice's own mode a 10 ms
+  agree with `bin_edges.tcl`'s plain `.op` within 0.1%. (In ngspice's own mode a 10 ms
   settling transient had given the old DC sweep's figures to 5 digits: `icgc2_1` at ff, six
   states, at most 0.012 pW apart.)
 - Magic's R+C extraction of the kit's `.mag` names internal nets without the `#` of the

@@ -36,6 +36,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the characteriser's batch launcher, which the function test, arc check and bin-edge run also use; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (both kinds fail), the bench started without the kit's flags (the bench alone fails), the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`) | the parked leakage of each gate and of each bin-edge variant by `.op` (`bin_edges.tcl`) within 5% of the bench's settling transient; every variant in both, no other | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
 | worst parked leakage in the table (`compare_worst.sh`) | the table's worst parked state of a gate and of a bin-edge variant is the greatest of its parked states | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400), then in the other order: a table that reports 100 (300), the least, fails | the table reports 200 and 400 in both orders | `compare_worst.sh` |
+| the bench's leakage states (`bench.<corner>.txt`) | each state walked into by transient: GCLK within 10% of VDD of the latched level from 5 ns to the end of the walk; the DC solution after it (`op`, the latch node's `.nodeset` at its walked voltage) keeps GCLK and the latch node within 10% of VDD of where the walk left them | the walk turning the enables before CLK rises (the latch takes the final level: GCLK leaves the latched one); the DC solution without the `.nodeset` (it leaves the walked state) | every gate as drawn, at every corner | `damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset` |
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | `spiceinit.sh`, `cases/spiceinit/` |
 | block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | `block/damage.tcl` |
 | block LVS (`block/block_lvs.tcl`) | unique match, no property, pin or include error | a via cut; two flops' D swapped; CLK and GATE of a gate swapped; a gate's W 0.05 um wider in its reference; an include missing | the routed block | `block/damage.tcl` |
