@@ -57,8 +57,9 @@
 #
 # Writes <out.txt> (one figure per line, SI units) only when every step succeeded; the
 # session log goes to <out.txt minus .txt>.run/bench.log. Exits 1 with a one-line message
-# on a cell that is not a clock gate, an unknown corner, a missing netlist or definition,
-# or any measurement that fails; an existing <out.txt> is then left as it was.
+# on a cell that is not a clock gate, an unknown corner, a missing netlist, definition or
+# variants netlist, variants whose ports are not the cell's, or any measurement that
+# fails; an existing <out.txt> is then left as it was.
 
 # the corner table, the kit's model path and ngspice's mode: the only code shared with
 # characterize.tcl

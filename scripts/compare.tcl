@@ -3,20 +3,24 @@
 # Usage:
 #   tclsh scripts/compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...
 #
-# Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl) for every cell and corner,
-# the area of each cell from the first LEF that holds its MACRO, and writes into <outdir>:
+# Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl) and the list of its devices
+# on a model-bin edge <build>/<cell>/edges.<corner>/edges.txt (scripts/bin_edges.tcl) for
+# every cell and corner, the area of each cell from the first LEF that holds its MACRO, and
+# writes into <outdir>:
 #   compare.md            a section per corner: a column per cell, each figure, every
 #                         cell's ratio to the first cell (the kit's dlclkp_1); the leakage
 #                         of every state split into VPWR, VPB and the inputs; and for each
 #                         of this library's gates which of the user's criteria it meets
 #                         against the kit gate of its kind (dlclkp_1, or sdlclkp_1 for a
-#                         gate with SCE)
+#                         gate with SCE); and a section with each gate's worst parked
+#                         leakage with each device on a model-bin edge one grid step
+#                         either side (the bench's -variants figures)
 #   parked_leakage.png    worst parked leakage per corner and cell (bars, log scale)
 #   delay_vs_load.png     CLK->GCLK delay against GCLK load at 0.05 ns CLK slew
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
 # (scripts/compare_check.tcl compares them with those limits).
-# Exits 1 with a one-line message when a bench file or an area is missing.
+# Exits 1 with a one-line message when a bench file, a bin-edge list or an area is missing.
 
 proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
 
