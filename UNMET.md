@@ -15,7 +15,7 @@ must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row 
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
 | parked leakage, worst state, at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | 0.5287x: 576.3 against 1090 pW, its worst parked state is GATE high (558.3 pW of it from VPWR). Measured with ngspice in the kit's mode (`ngbehavior=hsa`); before every deck ran in it the table said 0.45x (585.8 against 1301 pW), because ngspice's own mode put two of the kit gate's HVT pFETs (W exactly 1.0 um, on a model-bin edge) into the bin below, which leaks more at ff. The kit's figure itself sits on that edge: with either of those two devices one 5 nm grid step narrower `dlclkp_1` leaks 1192 pW (the ratio 0.48x), one step wider 1084 pW (0.53x) (`docs/compare.md`, "Devices on a model-bin edge"). Not tried yet: a longer output pFET (L 0.16 um, as in `icgc2_1`) | 16 |
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
-| CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 2699 s (45.0 min) on this machine, commit 4edabb7, 2026-12-17, green: comparison table 1533 s, Liberty and arcs 309 s, damage tests 245 s, Liberty vs bench 189 s, function limits 92 s, routed block 84 s, sign-off 59 s, DRC limits 58 s, the no-write test 38 s, arc limits 37 s, the ngspice-mode test 31 s (the run before, 3b8965d: 2730 s; 503b849: 3078 s). The last landed run took 1540 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
+| CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 2699 s (45.0 min) on this machine, commit 4edabb7, 2026-12-17, green: comparison table 1533 s, Liberty and arcs 309 s, damage tests 245 s, Liberty vs bench 189 s, function limits 92 s, routed block 84 s, sign-off 59 s, DRC limits 58 s, the no-write test 38 s, arc limits 37 s, the ngspice-mode test 31 s (3b8965d: 2730 s; 503b849: 3078 s). The next run, b51ebc4 (only comments changed), took 3188 s on the same machine, every stage slower (comparison table 1709 s, damage tests 357 s): the time varies by some 15% from run to run here. The last landed run took 1540 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
 | Not built: the stacked, long-channel rival (`icglc`: `pfet_01v8_hvt` pull-ups, `nfet_01v8` at L above 0.15 um), a central cell | no folder under `cells/` | not drawn; not on the bench, not in the routed block | 18 |
 | Not built: the scan rival with a test enable (`sicg`, judged against `sdlclkp_1`), a central cell | no folder under `cells/` | not drawn; `characterize.tcl` and the bench already take an SCE pin (the kit's `sdlclkp_1` runs through them) | 21 |
 | Not built: the plain negative-level latches in the style of `dlxtn`, at _1 and _2 | no folder under `cells/` | not drawn; the characteriser and the bench have no latch kind yet | 25, 20 |
