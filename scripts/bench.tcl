@@ -240,8 +240,8 @@ proc bench::ramp {slew} { expr {$slew * 1e-9 / 0.6} }
 
 # ---- measurements --------------------------------------------------------------------
 
-# The leakage deck: one instance per {sfx subckt} of <instances>, each with sources of its
-# own (names ending in sfx; the instance is x1 for sfx ""), all driven by the same
+# The leakage deck: one instance x1<sfx> per {sfx subckt} of <instances>, each with sources
+# of its own (names ending in sfx), all driven by the same
 # parameters: CLK ramps to vdd*c at 1-2 ns; each enable starts at a_<e> and ramps to f_<e>
 # at 3-4 ns; with ph=1 every source starts at its final level (the DC solution). The latch
 # node of each instance has a .nodeset at nsv<sfx>.
@@ -252,7 +252,7 @@ proc bench::leak_deck {file title includes temp vdd enables ports net latch inst
     foreach {sfx sub} $instances { lappend P nsv$sfx=0 }
     lappend D ".param [join $P]"
     foreach {sfx sub} $instances {
-        set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+        set x x1$sfx
         set vnet [dict map {p n} $net { expr {$n eq "0" ? 0 : "$n$sfx"} }]
         lappend D "vpwr$sfx vpwr$sfx 0 $vdd" "vpb$sfx vpb$sfx 0 $vdd"
         lappend D "vclk$sfx clk$sfx 0 pwl(0 {ph*vdd*c} 1n {ph*vdd*c} 2n {vdd*c} 1 {vdd*c})"
@@ -298,7 +298,7 @@ proc bench::leakage {vdd enables latch sfxs clks} {
                 set want [expr {$clk && $q eq "1" ? $vdd : 0}]
                 set walked {}
                 foreach sfx $sfxs {
-                    set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+                    set x x1$sfx
                     set lo [must [meas "glo min v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
                     set hi [must [meas "ghi max v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
                     if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
@@ -313,7 +313,7 @@ proc bench::leakage {vdd enables latch sfxs clks} {
                 send "destroy all"
                 send "op"
                 foreach sfx $sfxs {
-                    set x [expr {$sfx eq "" ? "x1" : "x$sfx"}]
+                    set x x1$sfx
                     set got {}
                     foreach vec [list v(gclk$sfx) v($x.$latch) i(vpwr$sfx) i(vpb$sfx) i(vclk$sfx) {*}[lmap e $enables {string cat "i(v" [string tolower $e] $sfx ")"}]] {
                         set v [value [send "print $vec"] $vec]
@@ -636,8 +636,9 @@ proc bench::main {argv} {
     file delete -force $run
     start $run
 
-    # -- leakage: a deck of its own (gear integration: the walk does not ring; gmin =
-    # 1e-18 so no conductance of the solver's adds to a pA leakage) --------------------
+    # -- leakage: a deck of its own (gmin = 1e-18 so no conductance of the solver's adds to a
+    # pA leakage; the walk runs with gear and abstol 1e-15: with 1e-18 its transient stopped
+    # on "Timestep too small", and the DC solution then sets abstol 1e-18) ---------------
     set inc [list ".lib $models $section" ".include $spice"]
     leak_deck [file join $run leak.sp] "bench leakage deck: $cell $cname" $inc $temp $vdd $enables $ports $net $latch [list "" $cell]
     send "source [file join $run leak.sp]"

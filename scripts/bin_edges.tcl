@@ -114,9 +114,8 @@ proc edges::main {argv} {
     set cards [cards $models $section]
 
     # the cell's subckt, continuation lines joined
-    set fh [open $spice]; set text [string map {"\n+" " "} [read $fh]]; close $fh
     set body {}; set ports {}; set inside 0
-    foreach line [split $text \n] {
+    foreach line [char::spice_lines $spice] {
         set w [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $w 0]]
         if {$head eq ".subckt"} {

@@ -136,17 +136,17 @@ proc leak_of {d r} {
     foreach {w v} [dict get $d leak] { if {[rowname $w] eq $r} { return $v } }
     return ""
 }
-proc worst_parked {d} {
+# the greatest total of a dict when -> {pvpwr pvpb pin ptotal}
+proc max_total {states} {
     set m 0
-    foreach {w v} [dict get $d leak] { if {[string match !CLK* $w]} { set m [expr {max($m, [lindex $v 3])}] } }
+    foreach {w v} $states { set m [expr {max($m, [lindex $v 3])}] }
     return $m
 }
-# the worst parked state of a variant (bench.tcl -variants)
+proc worst_parked {d} { max_total [dict filter [dict get $d leak] key !CLK*] }
+# the worst parked state of a variant (bench.tcl -variants measures only parked states)
 proc worst_parked_variant {d sub} {
     if {![dict exists $d vleak $sub]} { cmp_die "no bench figure of the variant $sub" }
-    set m 0
-    foreach {w v} [dict get $d vleak $sub] { set m [expr {max($m, [lindex $v 3])}] }
-    return $m
+    max_total [dict get $d vleak $sub]
 }
 
 # ---- the table -----------------------------------------------------------------------

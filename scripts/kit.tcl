@@ -1,7 +1,7 @@
 # kit.tcl - what the characteriser, the bench and their checks may share: the corner
 # table (tech/corners.tcl), the kit's model library, the mode ngspice runs the kit's models
-# in, and a cell's area in a LEF. Each proc
-# returns an error whose message is one line; the caller prefixes its own name and exits.
+# in, and a cell's area in a LEF. Each proc returns an error whose message is one line;
+# the caller prefixes its own name and exits.
 
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]

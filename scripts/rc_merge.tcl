@@ -2,8 +2,8 @@
 #
 # Magic's extresist adds each coupling capacitance to the substrate capacitance of both
 # nodes, and ext2spice still writes the original coupling capacitor when a resistor
-# subnode keeps the net's name, which it does for labelled nets (Magic issue 550). So a
-# labelled internal net (ours) is counted about twice and an unlabelled one (the kit's)
+# subnode keeps the net's name, which it does for labelled nets (a known fault of Magic
+# 8.3). So a labelled internal net (ours) is counted about twice and an unlabelled one (the kit's)
 # loses its coupling, while ports are counted about twice in both. The bench would then
 # compare cells that were not extracted alike.
 #
