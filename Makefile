@@ -59,7 +59,7 @@ COMPARE_CELLS = $(KIT_GATES) $(GATES)
 BENCH  ?= $(B)
 
 .PHONY: all test update kit clean list-cells summary signoff libcheck libs template-kit block \
-        bench-results libbench compare compare-table compare-check crosscheck
+        bench-results libbench compare compare-table compare-check crosscheck bench-speed
 all: summary compare-table
 	@echo "the study's table: $(B)/compare/compare.md (committed copy: docs/compare.md; make compare updates it)"
 
@@ -289,6 +289,15 @@ update: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(LIBS)
 
 test:
 	bash tests/run.sh
+
+# A benchmark, not a test: one cell at one corner characterised and benched with an older
+# commit's scripts and with this tree's, core seconds and transients of each
+# (scripts/speed_benchmark.sh).
+SPEED_CELL   ?= sky130_fd_sc_hd__dlclkp_1
+SPEED_CORNER ?= tt_025C_1v80
+SPEED_OLD    ?= 92a7c33
+bench-speed:
+	@scripts/speed_benchmark.sh $(SPEED_CELL) $(SPEED_CORNER) $(SPEED_OLD)
 
 # the cells, for the tests that run every cell
 list-cells:

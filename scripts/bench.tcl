@@ -1,6 +1,8 @@
 # bench.tcl - the study's bench: one latch-based clock gate on its Magic R+C extraction,
-# measured in ONE ngspice session (models loaded twice: a leakage deck, then a transient deck)
-# that this script drives command by command through a pipe (`ngspice -p`). It is
+# measured in ngspice sessions that this script drives command by command through a pipe
+# (`ngspice -p`), one per deck (a second deck read in one session loads the models
+# several times slower than the first): the leakage deck, the transient deck and the
+# bin-edge variants' deck (-variants). It is
 # written apart from characterize.tcl: its decks, waveforms, measurements and port
 # mapping share no code with it (only tech/corners.tcl, and from scripts/kit.tcl the
 # kit's model path and ngspice's mode), so a characteriser error shows as a disagreement
@@ -27,11 +29,16 @@
 #            settling, over VDD: CLK with GATE low and with GATE high (SCE low); GATE and
 #            SCE with CLK low, the other enable low. Rise and fall.
 #   cons     setup/hold of each enable (the other low) against CLK rising, rise and fall,
-#            at $cons_pts (CLK slew, enable slew), load $cons_load pF, by $bisect counted
-#            bisection steps in [$xlo, $xhi] ns after checking both ends. An enable edge
+#            at $cons_pts (CLK slew, enable slew), load $cons_load pF. An enable edge
 #            that must let the pulse through passes when GCLK crosses 90% VDD no later
-#            than 1.1 x the settled CLK(50%)->GCLK(90%) time and stays above 90% until CLK
-#            falls; one that must gate it passes when GCLK stays below 10% VDD throughout.
+#            than 1.1 x the settled CLK(50%)->GCLK(90%) time (the enable risen $xhi ns
+#            before) and stays above 90% until CLK falls; one that must gate it passes
+#            when GCLK stays below 10% VDD throughout. A trial starts from the DC state, its
+#            first ramp $cons_lead s in, and ends at its first failing time point. Each
+#            constraint: a passing and a failing offset found around 0 (first point) or
+#            around the point before, within [$xlo, $xhi] ns, then the bracket narrowed to
+#            $cons_tol ns by regula falsi on GCLK's level at the bound (a setup rise) or
+#            by splitting it $cons_split of the way from the failing end (the others).
 #            The reported value is the passing end of the bracket.
 #   leak     every input and latch state: a transient walks the cell into it (CLK ramps
 #            to its level with the enables at the latching value, then the enables ramp to
@@ -53,13 +60,15 @@
 #            each pushing it towards the other rail ($q_edge ps edges, $q_flat ps top).
 #            GCLK must stay low while parked and at g's rail while CLK is high.
 #   qcrit    the smallest charge, injected the same way after CLK rose and GATE turned,
-#            that flips GCLK: $qsteps counted bisection steps in [0, $qmax] C.
+#            that flips GCLK: from $q_first C by factors of 2 (at most $qmax C) to a
+#            charge that does not flip it and one that does, then bisection to $q_tol of
+#            the charge; each run ends at its first failing time point.
 #
 # Writes <out.txt> (one figure per line, SI units) only when every step succeeded; the
-# session log goes to <out.txt minus .txt>.run/bench.log. Exits 1 with a one-line message
-# on a cell that is not a clock gate, an unknown corner, a missing netlist, definition or
-# variants netlist, variants whose ports are not the cell's, or any measurement that
-# fails; an existing <out.txt> is then left as it was.
+# session logs go to <out.txt minus .txt>.run/ (leak.log, bench.log, variants.log).
+# Exits 1 with a one-line message on a cell that is not a clock gate, an unknown corner,
+# a missing netlist, definition or variants netlist, variants whose ports are not the
+# cell's, or any measurement that fails; an existing <out.txt> is then left as it was.
 
 # the corner table, the kit's model path and ngspice's mode: the only code shared with
 # characterize.tcl
@@ -77,8 +86,12 @@ namespace eval bench {
     variable cons_load  0.008        ;# pF on GCLK in setup/hold trials: the Liberty's (characterize.tcl)
     variable xlo        -1.5
     variable xhi        2.0
-    variable bisect     14
-    variable tc         2.5e-9       ;# CLK 50% in a setup/hold trial (s)
+    variable cons_wide  0.25         ;# setup/hold: the first bracket at the first point (ns)
+    variable cons_near  0.02         ;#   and around the point before (ns)
+    variable cons_tol   2.5e-4       ;#   the final bracket (ns)
+    variable cons_split 0.3          ;#   a verdict-only trial this far from the failing end
+    variable cons_trials 40          ;#   trials per constraint at most
+    variable cons_lead  0.05e-9      ;#   the first ramp starts this far into a trial (s)
     variable tc_high    2.5e-9       ;# CLK high after its ramp (s)
     variable e_period   10.0
     variable e_slew     0.05
@@ -89,7 +102,8 @@ namespace eval bench {
     variable q_edge     20
     variable q_flat     100
     variable qmax       500e-15
-    variable qsteps     16
+    variable q_first    8e-15        ;# qcrit: the first charge tried (C)
+    variable q_tol      0.005        ;#   and the final bracket, relative
     variable leak_walk  50e-9        ;# the transient that walks the cell into a leakage state (s)
     variable chan       ""
     variable log        ""
@@ -165,10 +179,10 @@ proc bench::latch_label {deffile} {
 
 # ---- the ngspice session -----------------------------------------------------------
 
-proc bench::start {dir} {
+proc bench::start {dir {name bench.log}} {
     variable chan; variable log
     file mkdir $dir
-    set log [open [file join $dir bench.log] w]
+    set log [open [file join $dir $name] w]
     set cwd [pwd]
     cd $dir
     # HOME: the run folder. Interactive ngspice writes every command to ~/.ngspice_history
@@ -177,6 +191,18 @@ proc bench::start {dir} {
     cd $cwd
     fconfigure $chan -buffering line
     send "set num_threads=1"
+}
+
+# End the session: ngspice quits, its goodbye goes to the log.
+proc bench::finish {} {
+    variable chan; variable log
+    puts $chan quit
+    flush $chan
+    # let ngspice finish its exit before the pipe closes (at most 100 lines of goodbye)
+    for {set n 0} {$n < 100 && [gets $chan line] >= 0} {incr n} { puts $log $line }
+    catch {close $chan}
+    close $log
+    set chan ""
 }
 
 # Send one command, return its output lines (up to the echoed marker).
@@ -346,9 +372,11 @@ proc bench::leakage {vdd enables latch sfxs clks} {
 proc bench::delay_run {vdd slew load} {
     set r [ramp $slew]
     set t0 0.3e-9
-    set width [expr {$r + 4e-9}]
+    # after each CLK ramp GCLK gets 4 ns at loads from 0.05 pF, less below (1 ns at 0)
+    set wait [expr {4e-9 * min(1.0, 0.25 + 15 * $load)}]
+    set width [expr {$r + $wait}]
     set tf [expr {$t0 + $r + $width}]
-    set tstop [expr {$tf + $r + 4e-9}]
+    set tstop [expr {$tf + $r + $wait}]
     send "alter cl = [expr {$load * 1e-12}]"
     pwl vclk [list 0 0 $t0 0 [expr {$t0 + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 $tstop 0]
     tran $tstop
@@ -379,69 +407,155 @@ proc bench::pin_cap {vdd src} {
     return [list [expr {-$qr / $vdd}] [expr {$qf / $vdd}]]
 }
 
-# One setup/hold trial. pin: enable source; kind setup|hold; edge rise|fall of the enable;
-# x (ns): setup -> edge x before CLK, hold -> x after. Returns 1 on pass.
-proc bench::cons_trial {vdd src kind edge sc sp x bound} {
-    variable tc; variable tc_high
+# One setup/hold trial. src: the enable's source; kind setup|hold; edge rise|fall of the
+# enable; x (ns): setup -> its 50% x before CLK's 50%, hold -> x after; bound (s): how late
+# after CLK's 50% GCLK may cross 90%. Returns {verdict margin}: 1 on pass, and how far
+# GCLK was from failing (V; > 0 on pass). The trial starts from the DC state
+# with the inputs at their starting levels, the first ramp $cons_lead s in; it ends at
+# the first time point that fails it (`stop when`), which the verdict then reads.
+proc bench::cons_trial {vdd src kind edge sc sp bound x} {
+    variable tc_high; variable cons_lead
     set rc [ramp $sc]
     set rp [ramp $sp]
-    set tcfall [expr {$tc + $rc / 2 + $tc_high}]
-    set tstop [expr {$tcfall + $rc + 0.3e-9}]
-    set tp [expr {$kind eq "setup" ? $tc - $x * 1e-9 : $tc + $x * 1e-9}]
-    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] p0 p1
-    pwl $src [list 0 $p0 [expr {$tp - $rp / 2}] $p0 [expr {$tp + $rp / 2}] $p1 [expr {$tstop + 1e-9}] $p1]
-    tran $tstop
-    set through [expr {($kind eq "setup") == ($edge eq "rise")}]
-    if {$through} {
-        set tx [meas "tx when v(gclk)=[expr {0.9 * $vdd}] rise=1"]
-        if {$tx eq "" || $tx > $tc + $bound} { return 0 }
-        set vmin [must [meas "vmin min v(gclk) from=$tx to=[expr {$tcfall + $rc / 2}]"] "GCLK minimum"]
-        return [expr {$vmin >= 0.9 * $vdd}]
-    }
-    set vmax [must [meas "vmax max v(gclk) from=0 to=$tstop"] "GCLK maximum"]
-    return [expr {$vmax < 0.1 * $vdd}]
-}
-
-proc bench::cons_clock {vdd sc} {
-    variable tc; variable tc_high
-    set rc [ramp $sc]
+    set dx [expr {($kind eq "setup" ? -$x : $x) * 1e-9}]
+    set tc [expr {$cons_lead + max($rc / 2, $rp / 2 - $dx)}]
     set tcfall [expr {$tc + $rc / 2 + $tc_high}]
     set tstop [expr {$tcfall + $rc + 0.3e-9}]
     pwl vclk [list 0 0 [expr {$tc - $rc / 2}] 0 [expr {$tc + $rc / 2}] $vdd $tcfall $vdd [expr {$tcfall + $rc}] 0 [expr {$tstop + 1e-9}] 0]
-    return $tstop
+    set tp [expr {$tc + $dx}]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] p0 p1
+    pwl $src [list 0 $p0 [expr {$tp - $rp / 2}] $p0 [expr {$tp + $rp / 2}] $p1 [expr {$tstop + 1e-9}] $p1]
+    set hi [expr {0.9 * $vdd}]
+    set lo [expr {0.1 * $vdd}]
+    if {($kind eq "setup") == ($edge eq "rise")} {
+        # GCLK must pulse: it fails once below 90% later than the bound. The margin: GCLK
+        # at the bound less 90%, of the sign of the verdict.
+        send "stop when time > [expr {$tc + $bound}] when v(gclk) < $hi"
+        tran $tstop
+        send "delete all"
+        set vb [must [meas "vb find v(gclk) at=[expr {$tc + $bound}]"] "GCLK at the bound"]
+        set tx [meas "tx when v(gclk)=$hi rise=1"]
+        set ok 0
+        if {$tx ne "" && $tx <= $tc + $bound} {
+            set vmin [must [meas "vmin min v(gclk) from=$tx to=[expr {$tcfall + $rc / 2}]"] "GCLK minimum"]
+            set ok [expr {$vmin >= $hi}]
+        }
+        return [list $ok [expr {$ok ? max($vb - $hi, 1e-9) : min($vb - $hi, -1e-9)}]]
+    }
+    # GCLK must stay gated: it fails once at or above 10%
+    send "stop when v(gclk) >= $lo"
+    tran $tstop
+    send "delete all"
+    set vmax [must [meas "vmax max v(gclk) from=0 to=$tstop"] "GCLK maximum"]
+    return [list [expr {$vmax < $lo}] [expr {$lo - $vmax}]]
 }
 
-# Setup and hold of one enable at one point: dict {setup rise} ns ...
-proc bench::constraints {vdd pin others sc sp} {
-    variable xlo; variable xhi; variable bisect; variable cons_load; variable tc
-    set src v[string tolower $pin]
-    foreach o $others { level v[string tolower $o] 0 }
-    send "alter cl = [expr {$cons_load * 1e-12}]"
-    set tstop [cons_clock $vdd $sc]
-    # settled: the enable rose $xhi ns before CLK
+# The settled CLK(50%) -> GCLK(90%) time (s) at CLK slew sc: the enable src rose $xhi ns
+# before CLK, GCLK must pulse.
+proc bench::cons_nominal {vdd pin src sc sp} {
+    variable xhi; variable cons_lead; variable tc_high
+    set rc [ramp $sc]
     set rp [ramp $sp]
-    set te [expr {$tc - $xhi * 1e-9}]
-    pwl $src [list 0 0 [expr {$te - $rp / 2}] 0 [expr {$te + $rp / 2}] $vdd 1 $vdd]
+    set te [expr {$cons_lead + $rp / 2}]
+    set tc [expr {$te + $xhi * 1e-9}]
+    set tcfall [expr {$tc + $rc / 2 + $tc_high}]
+    set tstop [expr {$tcfall + $rc + 0.3e-9}]
+    pwl vclk [list 0 0 [expr {$tc - $rc / 2}] 0 [expr {$tc + $rc / 2}] $vdd $tcfall $vdd [expr {$tcfall + $rc}] 0 [expr {$tstop + 1e-9}] 0]
+    pwl $src [list 0 0 [expr {$te - $rp / 2}] 0 [expr {$te + $rp / 2}] $vdd [expr {$tstop + 1e-9}] $vdd]
     tran $tstop
     set tn [meas "tn when v(gclk)=[expr {0.9 * $vdd}] rise=1"]
     if {$tn eq ""} { die "$pin at $sc/$sp: GCLK does not pulse with $pin settled high" }
-    set bound [expr {1.1 * ($tn - $tc)}]
+    return [expr {$tn - $tc}]
+}
+
+# One constraint (ns) from the trial's verdicts (try: a command prefix called with x,
+# returning {verdict margin}). The bracket: around near (ns; the last point's result) by
+# $cons_near ns either side, or around 0 by $cons_wide ns; a side that is not what it
+# must be moves out four times as far, within [$xlo, $xhi] (a range end on the wrong side
+# is an error). Then the bracket narrows to $cons_tol ns: where the margin is smooth
+# (smooth 1: GCLK's late rise) by regula falsi (Illinois), otherwise on the verdict alone,
+# each trial $cons_split of the way from the failing end (a failing trial ends early, so
+# one nearer the failing end costs less per halving on average). At most $cons_trials
+# trials. Returns the passing end.
+proc bench::cons_search {try near smooth what} {
+    variable xlo; variable xhi; variable cons_near; variable cons_wide; variable cons_tol
+    variable cons_split; variable cons_trials
+    set n 0
+    set t [list apply {{try x what} {
+        upvar 1 n n
+        variable cons_trials
+        if {[incr n] > $cons_trials} { die "$what: no bracket of the tolerance in $cons_trials trials" }
+        return [{*}$try $x]
+    } ::bench} $try]
+    lassign [expr {$near eq "" ? [list 0.0 $cons_wide] : [list $near $cons_near]}] c w
+    set up [expr {min($c + $w, $xhi)}]
+    lassign [{*}$t $up $what] ok m
+    if {$ok} {
+        # a passing end: look below for a failing one
+        lassign [list $up $m] pass_end pm
+        set fail_end [expr {max($c - $w, $xlo)}]
+        while {1} {
+            lassign [{*}$t $fail_end $what] ok fm
+            if {!$ok} break
+            if {$fail_end <= $xlo} { die "$what: the failing end $xlo ns passes" }
+            lassign [list $fail_end $fm] pass_end pm
+            set w [expr {4 * $w}]
+            set fail_end [expr {max($c - $w, $xlo)}]
+        }
+    } else {
+        # a failing end: look above for a passing one
+        lassign [list $up $m] fail_end fm
+        while {1} {
+            if {$fail_end >= $xhi} { die "$what: the passing end $xhi ns fails" }
+            set w [expr {4 * $w}]
+            set pass_end [expr {min($c + $w, $xhi)}]
+            lassign [{*}$t $pass_end $what] ok pm
+            if {$ok} break
+            lassign [list $pass_end $pm] fail_end fm
+        }
+    }
+    set last ""
+    while {$pass_end - $fail_end > $cons_tol} {
+        set width [expr {$pass_end - $fail_end}]
+        if {$smooth} {
+            # the secant through the ends, kept a tenth of the tolerance inside them
+            set x [expr {$pass_end - $pm * $width / ($pm - $fm)}]
+            set x [expr {min(max($x, $fail_end + 0.1 * $cons_tol), $pass_end - 0.1 * $cons_tol)}]
+        } else {
+            set x [expr {$fail_end + $cons_split * $width}]
+        }
+        lassign [{*}$t $x $what] ok m
+        if {$ok} {
+            lassign [list $x $m] pass_end pm
+            # Illinois: the same end moved twice, the other end's margin counts half
+            if {$last eq "pass"} { set fm [expr {$fm / 2}] }
+            set last pass
+        } else {
+            lassign [list $x $m] fail_end fm
+            if {$last eq "fail"} { set pm [expr {$pm / 2}] }
+            set last fail
+        }
+    }
+    variable log
+    puts $log "# $what: [format %.6g $pass_end] ns after $n trials"
+    return $pass_end
+}
+
+# Setup and hold of one enable at one point: dict {setup rise} ns ... near: the same
+# constraints at the point before (seconds), or "".
+proc bench::constraints {vdd pin others sc sp near} {
+    variable cons_load
+    set src v[string tolower $pin]
+    foreach o $others { level v[string tolower $o] 0 }
+    send "alter cl = [expr {$cons_load * 1e-12}]"
+    set bound [expr {1.1 * [cons_nominal $vdd $pin $src $sc $sp]}]
     set res {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            set pass_end $xhi
-            set fail_end $xlo
-            if {![cons_trial $vdd $src $kind $edge $sc $sp $pass_end $bound]} {
-                die "$pin $kind $edge at $sc/$sp: the passing end $pass_end ns fails"
-            }
-            if {[cons_trial $vdd $src $kind $edge $sc $sp $fail_end $bound]} {
-                die "$pin $kind $edge at $sc/$sp: the failing end $fail_end ns passes"
-            }
-            for {set i 0} {$i < $bisect} {incr i} {
-                set x [expr {($pass_end + $fail_end) / 2.0}]
-                if {[cons_trial $vdd $src $kind $edge $sc $sp $x $bound]} { set pass_end $x } else { set fail_end $x }
-            }
-            dict set res $kind $edge [expr {$pass_end * 1e-9}]
+            set c [expr {$near eq "" ? "" : [dict get $near $kind $edge] * 1e9}]
+            set x [cons_search [list bench::cons_trial $vdd $src $kind $edge $sc $sp $bound] $c \
+                       [expr {$kind eq "setup" && $edge eq "rise"}] "$pin $kind $edge at $sc/$sp"]
+            dict set res $kind $edge [expr {$x * 1e-9}]
         }
     }
     return $res
@@ -528,7 +642,7 @@ proc bench::pulse_pairs {t q sign} {
 # Park (CLK low from the DC state for tpark ns), then CLK rises and GATE turns to !g;
 # charges qpark (during the park, may be 0) and qhold (after GATE turned).
 # Returns {pass deviation_V}.
-proc bench::noise_run {vdd g sign enables tpark qpark qhold tmax} {
+proc bench::noise_run {vdd g sign enables tpark qpark qhold tmax {early 0}} {
     variable e_slew
     set r [ramp $e_slew]
     set tr [expr {$tpark * 1e-9}]
@@ -550,7 +664,16 @@ proc bench::noise_run {vdd g sign enables tpark qpark qhold tmax} {
     lappend pairs [expr {$tstop + 1e-9}] 0
     pwl iinj $pairs
     send "alter cl = 5e-15"
+    if {$early} {
+        # end the run at the first time point that fails it (the verdict reads the same)
+        if {$g} {
+            send "stop when time > [expr {$tr + 1e-9}] when v(gclk) < [expr {0.9 * $vdd}]"
+        } else {
+            send "stop when v(gclk) >= [expr {0.1 * $vdd}]"
+        }
+    }
     tran $tstop $tmax
+    if {$early} { send "delete all" }
     set parked [must [meas "pk max v(gclk) from=0 to=$tr"] "GCLK while parked"]
     set ok [expr {$parked < 0.1 * $vdd}]
     set dev $parked
@@ -567,17 +690,34 @@ proc bench::noise_run {vdd g sign enables tpark qpark qhold tmax} {
 }
 
 proc bench::qcrit {vdd g sign enables} {
-    variable qmax; variable qsteps; variable step
-    set short 0.5
+    variable qmax; variable q_first; variable q_tol; variable step
+    set short 0.05
     lassign [noise_run $vdd $g $sign $enables $short 0 0 $step] ok
     if {!$ok} { die "noise: GCLK wrong without any charge (GATE $g)" }
-    lassign [noise_run $vdd $g $sign $enables $short 0 $qmax $step] ok
-    if {$ok} { return [list 0 $qmax] }
-    set lo 0.0
-    set hi $qmax
-    for {set i 0} {$i < $qsteps} {incr i} {
+    # a charge that does not flip GCLK and one that does, from $q_first by factors of 2
+    # (at most $qmax; at least $q_tol of it)
+    set q $q_first
+    if {[lindex [noise_run $vdd $g $sign $enables $short 0 $q $step 1] 0]} {
+        set lo $q
+        while {1} {
+            if {$lo >= $qmax} { return [list 0 $qmax] }
+            set hi [expr {min(2 * $lo, $qmax)}]
+            if {![lindex [noise_run $vdd $g $sign $enables $short 0 $hi $step 1] 0]} break
+            set lo $hi
+        }
+    } else {
+        set hi $q
+        while {1} {
+            set lo [expr {$hi / 2}]
+            if {$lo < $q_tol * $qmax} { set lo 0.0; break }
+            if {[lindex [noise_run $vdd $g $sign $enables $short 0 $lo $step 1] 0]} break
+            set hi $lo
+        }
+    }
+    # then bisection to $q_tol of it
+    while {$hi - $lo > $q_tol * $hi} {
         set q [expr {($lo + $hi) / 2}]
-        lassign [noise_run $vdd $g $sign $enables $short 0 $q $step] ok
+        lassign [noise_run $vdd $g $sign $enables $short 0 $q $step 1] ok
         if {$ok} { set lo $q } else { set hi $q }
     }
     return [list 1 $hi]
@@ -634,36 +774,23 @@ proc bench::main {argv} {
     set t0 [clock milliseconds]
     set run [file normalize [file rootname $out].run]
     file delete -force $run
-    start $run
-
-    # -- leakage: a deck of its own (gmin = 1e-18 so no conductance of the solver's adds to a
-    # pA leakage; the walk runs with gear and abstol 1e-15: with 1e-18 its transient stopped
-    # on "Timestep too small", and the DC solution then sets abstol 1e-18) ---------------
+    # -- leakage: a deck and a session of its own (gmin = 1e-18 so no conductance of the
+    # solver's adds to a pA leakage; the walk runs with gear and abstol 1e-15: with 1e-18
+    # its transient stopped on "Timestep too small", and the DC solution then sets abstol
+    # 1e-18). Each deck has its own session: a second deck read in one session loads the
+    # models several times slower than the first ------------------------------------------
+    start $run leak.log
     set inc [list ".lib $models $section" ".include $spice"]
     leak_deck [file join $run leak.sp] "bench leakage deck: $cell $cname" $inc $temp $vdd $enables $ports $net $latch [list "" $cell]
     send "source [file join $run leak.sp]"
     set leak [dict get [leakage $vdd $enables $latch {""} {0 1}] ""]
-    send "remcirc"
+    finish
 
-    # -- variants (-variants F): their parked states, every variant in one deck with
-    # sources of its own ------------------------------------------------------------
-    set vleak {}
-    if {[llength $variants]} {
-        set inst_v {}
-        set k 0
-        foreach v $variants { lappend inst_v _v[incr k] $v }
-        leak_deck [file join $run variants.sp] "bench variants deck: $cell $cname" [list {*}$inc ".include $vfile"] \
-            $temp $vdd $enables $ports $net $latch $inst_v
-        send "source [file join $run variants.sp]"
-        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0]
-        foreach {sfx v} $inst_v {
-            foreach l [dict get $vres $sfx] { lappend vleak "vleak $v [join $l]" }
-        }
-        send "remcirc"
-    }
-
-    # -- transients: PWL drivers ---------------------------------------------------------
-    set D [list "* bench transient deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp"]
+    # -- transients: PWL drivers, the KLU solver (a third faster than Sparse here, alike to
+    # 1e-9; the leakage decks keep Sparse, whose DC solutions of a parked state split its
+    # picoamperes between VPWR and VPB differently) ----------------------------------------
+    start $run
+    set D [list "* bench transient deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp" ".options klu"]
     lappend D "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vclk clk 0 pwl(0 0 1 0)"
     foreach e $enables { lappend D "v[string tolower $e] [string tolower $e] 0 pwl(0 0 1 0)" }
     lappend D "cl gclk 0 5f" "iinj 0 x1.$latch pwl(0 0 1 0)" $inst ".end"
@@ -674,7 +801,6 @@ proc bench::main {argv} {
     set R {}
     lappend R "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch"
     foreach l $leak { lappend R "leak [join $l]" }
-    lappend R {*}$vleak
 
     # delay points and the load sweep: GATE high, SCE low
     level vgate $vdd
@@ -721,9 +847,10 @@ proc bench::main {argv} {
     # setup and hold
     foreach e $enables {
         set others [lsearch -all -inline -not $enables $e]
+        set res ""
         foreach p $cons_pts {
             lassign $p sc sp
-            set res [constraints $vdd $e $others $sc $sp]
+            set res [constraints $vdd $e $others $sc $sp $res]
             foreach kind {setup hold} {
                 foreach edge {rise fall} {
                     lappend R "cons $e $kind $edge $sc $sp [dict get $res $kind $edge]"
@@ -753,13 +880,25 @@ proc bench::main {argv} {
         lappend R "qcrit $g [expr {$flips ? {} : {>}}]$q"
     }
 
-    variable chan
-    puts $chan quit
-    flush $chan
-    # let ngspice finish its exit before the pipe closes (at most 100 lines of goodbye)
-    for {set n 0} {$n < 100 && [gets $chan line] >= 0} {incr n} {}
-    catch {close $chan}
-    set chan ""
+    finish
+
+    # -- variants (-variants F): their parked states, every variant in one deck with
+    # sources of its own, in a session of its own -------------------------------------
+    if {[llength $variants]} {
+        set inst_v {}
+        set k 0
+        foreach v $variants { lappend inst_v _v[incr k] $v }
+        start $run variants.log
+        leak_deck [file join $run variants.sp] "bench variants deck: $cell $cname" [list {*}$inc ".include $vfile"] \
+            $temp $vdd $enables $ports $net $latch $inst_v
+        send "source [file join $run variants.sp]"
+        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0]
+        foreach {sfx v} $inst_v {
+            foreach l [dict get $vres $sfx] { lappend R "vleak $v [join $l]" }
+        }
+        finish
+    }
+
     set tmp $out.tmp
     set fh [open $tmp w]
     puts $fh "# bench.tcl: $cell at $cname on [file tail $spice]; SI units (s, F, W, J, C, V)"

@@ -15,9 +15,12 @@
 #              cells/<base>/definition.tcl with <base> from sky130_fcg_sc_hd__<base>_<drive>.
 #              A kit cell has none: pass the definition of the cell it is compared with.
 #
-# Writes one ngspice deck (<out.lib.frag minus .lib>.run/char.sp) and runs ONE ngspice session on it (models
-# loaded once, everything else by `alter` in the control block), log char.log beside it,
-# then writes the Liberty `cell (...) {...}` fragment to <out.lib.frag>.
+# In <out.lib.frag minus .lib>.run/: the leakage states in one batch run of their own
+# (leak.sp, leak.log; ngspice's Sparse solver), then every transient in ONE ngspice session
+# (char.sp; the KLU solver) driven command by command through a pipe (`ngspice -p`;
+# models loaded once, everything else by `alter`), so that each setup/hold trial is chosen
+# from the ones before; every command and its answer go to char.log. Then writes the
+# Liberty `cell (...) {...}` fragment to <out.lib.frag>.
 #
 # What is measured (all thresholds: delay 50%, slew 20-80%, like the kit):
 #   - CLK->GCLK cell_rise/cell_fall/rise_transition/fall_transition over
@@ -26,14 +29,21 @@
 #     enable low): charge drawn from the source over the ramp plus settling, divided by the
 #     supply; rise, fall and their mean.
 #   - GATE (and SCE) setup_rising and hold_rising against CLK, the other enable held low,
-#     for rise and fall of the enable, over
-#     $char(cslews) (CLK) x $char(cslews) (GATE) at load $char(cload), each by bisection with
-#     a fixed $char(bisect) steps between a passing and a failing bracket end that are checked.
-#     Pass when GCLK must pulse: GCLK reaches 90% VDD no later than
-#     1.1 x the nominal CLK(50%)->GCLK(90%) time (GATE long settled; the kit's 10%
-#     degradation) and stays above 90% until CLK falls. Pass when GCLK must stay gated:
-#     GCLK stays below 10% VDD for the whole run (no glitch). Anything in between fails, so
-#     the reported constraint is the passing bracket end (conservative by < one step).
+#     for rise and fall of the enable, over $char(cslews) (CLK) x $char(cslews) (GATE) at
+#     load $char(cload). Pass when GCLK must pulse: GCLK reaches 90% VDD no later than
+#     1.1 x the nominal CLK(50%)->GCLK(90%) time (the enable risen 2.5 ns before; the kit's
+#     10% degradation) and stays above 90% until CLK falls (1.5 ns after its ramp). Pass
+#     when GCLK must stay gated: GCLK stays below 10% VDD for the whole run (no glitch).
+#     Anything in between fails. Each trial starts from the DC state with the inputs at
+#     their starting levels, the first ramp 20 ps in, and stops at the first time point
+#     that fails it. Each constraint is searched between a passing and a failing offset,
+#     both simulated (from the neighbouring table points' results outwards, or around 0 at
+#     the first point), then narrowed to a bracket of $char(xtol) ns (the old 14-step
+#     bisection's 0.34 ps): by Brent's method on the margin where it is smooth (GCLK's
+#     late rise: a setup rise), by bisection on the verdict where it is a latch decision.
+#     The reported constraint is the bracket's passing end (conservative by < $char(xtol)).
+#     SCE's tables follow GATE's: GATE's result at the point, moved by the difference the
+#     two had at the point before.
 #   - leakage for every input and latch state (.op, gmin=abstol=1e-18): CLK low with
 #     each GATE (x SCE) level, CLK high with each GATE (x SCE) level x latch 0/1. The
 #     latch node carries
@@ -45,12 +55,16 @@
 #     (VPWR, VPB, CLK, GATE, SCE), in nW. The latch state is named in `when` by the internal
 #     pin IQ of the statetable (IQ = GATE | SCE as latched, GCLK = CLK & IQ).
 #     cell_leakage_power is the mean of the states (said in the fragment's comment).
+#   - delay runs: GCLK settles for 1 ns + 70 ns/pF x load (at most 4 ns) after each CLK
+#     ramp.
 #   - tran step 5 ps, max internal step 5 ps: against 1 ps, delays within 0.3 ps and setup
 #     within 2.5 ps on the kit dlclkp_1; a 20 ps max step put fast slews 15% off.
-#   - runtime (dlclkp_1 R+C, one core): about 205 s per corner, ~610 transients.
+#   - runtime (dlclkp_1 R+C, one core): about 45 s per corner, ~330 transients
+#     (make bench-speed compares it with the earlier fixed bisection).
 #
-# Exits non-zero with a one-line message on any failure (missing data, unbracketed
-# bisection, latch not bistable, non-monotonic or absurd figures).
+# Exits non-zero with a one-line message on any failure (missing data, a range end on the
+# wrong side of a constraint, a search past $char(maxtrials) trials, latch not bistable,
+# non-monotonic or absurd figures, ngspice reporting an error).
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
@@ -65,9 +79,22 @@ namespace eval char {
     # simulates there (bench_check.tcl): the constraint is not linear below 0.05 ns.
     variable cslews {0.05 0.15 1.5}
     variable cload  0.008
-    variable bisect 14
     variable step   5p
     variable tmax   5p  ;# max internal step: 20p put fast slews 15% off against 1p
+    # setup/hold trials: the range searched (ns), the final bracket (ns), the first
+    # bracket around a neighbour's result (ns), CLK's high time (s) and the run before
+    # the first edge (s)
+    variable xlo   -3.0
+    variable xhi    2.5
+    variable xtol   3.3e-4
+    variable xstep  0.001
+    variable chigh  1.5e-9
+    variable lead   0.02e-9
+    variable split  0.35    ;# where a bisection step tries, from the failing end
+    variable maxtrials 40   ;# trials per constraint at most
+    variable sim    ""      ;# the ngspice session's pipe
+    variable simlog ""      ;# and its log
+    variable trans  0       ;# transients run
 }
 
 proc char::die {msg} {
@@ -199,32 +226,24 @@ proc char::roles {portsdef} {
     return $r
 }
 
-# SPICE number with unit suffix -> float (for the step string).
-proc char::num {s} {
-    set m {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[regexp {^([-0-9.eE+]+)([fpnum]?)$} $s -> v u]} {
-        if {$u eq ""} { return [expr {double($v)}] }
-        return [expr {$v * [dict get $m $u]}]
-    }
-    die "bad number $s"
-}
-
 # ---------------------------------------------------------------------------
 # Deck generation
 # ---------------------------------------------------------------------------
 
 # Common deck head: models, netlist, one instance x1 with sources vsup (VPWR), vpb (VPB),
-# vclk, vgate (and vsce for a scan gate) and load cl. The latch node carries `.nodeset` to parameter nsv, which the
-# leakage step sets to 0 and to VDD (alterparam + reset: the circuit is rebuilt from the
-# deck already in memory, the model files are not read again).
-proc char::deck_head {cell corner spice ports latch} {
+# vclk, vgate (and vsce for a scan gate) and load cl. The latch node carries `.nodeset` to
+# parameter nsv (default nsv), which the leakage step sets to 0 and to VDD (alterparam +
+# reset: the circuit is rebuilt from the deck already in memory, the model files are not
+# read again). solver: sparse (ngspice's default) or klu.
+proc char::deck_head {cell corner spice ports latch {nsv 0} {solver sparse}} {
     lassign [corner $corner] section temp vdd
     set lines {}
     lappend lines "* characterisation deck: $cell $corner (generated by characterize.tcl)"
     lappend lines [models $section]
     lappend lines ".include [file normalize $spice]"
     lappend lines ".temp $temp"
-    lappend lines ".param nsv=0"
+    if {$solver eq "klu"} { lappend lines ".options klu" }
+    lappend lines ".param nsv=$nsv"
     lappend lines "vsup vdd 0 $vdd"
     lappend lines "vpb vpb 0 $vdd"
     lappend lines "vclk clk 0 pulse(0 $vdd 1n 10p 10p 2n 100n)"
@@ -312,9 +331,323 @@ proc char::run_ngspice {dir name lines} {
     return $out
 }
 
+
+# ---------------------------------------------------------------------------
+# The ngspice session: one interactive process (`ngspice -p`) fed one command at a time,
+# so that each setup/hold trial is chosen from the results of the ones before. The models
+# are loaded once (the deck is sourced once); every command and ngspice's answer go to
+# <run>/char.log.
+# ---------------------------------------------------------------------------
+
+proc char::sim_open {dir deck} {
+    variable sim; variable simlog; variable trans
+    file mkdir $dir
+    set fh [open [file join $dir char.sp] w]
+    puts $fh [join $deck \n]
+    close $fh
+    set simlog [open [file join $dir char.log] w]
+    set cwd [pwd]
+    cd $dir
+    # HOME: the run folder (ngspice -p keeps its command history in HOME). -n: no
+    # ~/.spiceinit or ./.spiceinit (a user's options would change the figures); the kit's
+    # mode comes from kit::ngspice_flags, the rest is set by the deck and the commands.
+    set sim [open "|env HOME=[pwd] stdbuf -oL -eL ngspice -p -n [kit::ngspice_flags] 2>@1" r+]
+    cd $cwd
+    fconfigure $sim -buffering line
+    set trans 0
+    sim "set num_threads=1"
+    sim "source [file join [file normalize $dir] char.sp]"
+}
+
+# One command: returns ngspice's output lines. Dies when ngspice ends, reports an error
+# or a transient stops short.
+proc char::sim {command} {
+    variable sim; variable simlog
+    puts $simlog "> $command"
+    puts $sim $command
+    puts $sim "echo CHAR_DONE"
+    set out {}
+    while {1} {
+        if {[gets $sim line] < 0} { die "ngspice ended during '$command' (see [file normalize [file join [pwd] char.log]])" }
+        if {$line eq "CHAR_DONE"} break
+        puts $simlog $line
+        lappend out $line
+    }
+    foreach line $out {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|singular matrix|no such vector|error on line|could not find|unknown command} $line]} {
+            die "ngspice: '[string trim $line]' after '$command'"
+        }
+    }
+    return $out
+}
+
+proc char::sim_close {} {
+    variable sim; variable simlog
+    puts $sim quit
+    flush $sim
+    # ngspice's goodbye, then the pipe closes
+    for {set n 0} {$n < 100 && [gets $sim line] >= 0} {incr n} { puts $simlog $line }
+    catch {close $sim}
+    close $simlog
+    set sim ""
+}
+
+# A transient of tstop seconds, the old one's vectors destroyed first; stop: the
+# conditions (`stop when ...`) that end it early.
+proc char::tran {tstop {stop ""}} {
+    variable step; variable tmax; variable trans
+    sim "destroy all"
+    if {$stop ne ""} { sim "stop $stop" }
+    sim "tran $step $tstop 0 $tmax"
+    if {$stop ne ""} { sim "delete all" }
+    incr trans
+}
+
+# The value of one `meas tran` (spec: its name, then what it measures); dies when the
+# measurement fails.
+proc char::measure {spec} {
+    set name [lindex $spec 0]
+    foreach line [sim "meas tran $spec"] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> v] && [string is double -strict $v]} { return $v }
+    }
+    die "measurement failed: meas tran $spec"
+}
+
+# The value of one vector of the current plot (after `op`).
+proc char::vec {name} {
+    set pat [string map {( \\( ) \\)} $name]
+    foreach line [sim "print $name"] {
+        if {[regexp "^\\s*$pat\\s*=\\s*(\\S+)" $line -> v] && [string is double -strict $v]} { return $v }
+    }
+    die "no value of $name"
+}
+
+# ---------------------------------------------------------------------------
+# Setup and hold: trials and the root search
+# ---------------------------------------------------------------------------
+
+# CLK (and an enable edge) laid out for one trial: CLK's 50% is at time 0 before the shift,
+# and everything is shifted so that the first edge starts $lead s into the run (the run
+# starts from the DC solution with every input at its initial level: what a long wait
+# before the edges gives). Returns {tc tdc tdg tfall tstop}: CLK's 50%, the ramp starts of
+# CLK and of the enable, CLK's fall and the end of the run (s).
+proc char::layout {trc tg trg} {
+    variable lead; variable chigh
+    set tdc [expr {-$trc / 2}]
+    set tdg [expr {$tg - $trg / 2}]
+    set s [expr {min($tdc, $tdg) - $lead}]
+    set tdc [expr {$tdc - $s}]
+    set tfall [expr {$tdc + $trc + $chigh}]
+    return [list [expr {-$s}] $tdc [expr {$tdg - $s}] $tfall [expr {$tfall + 0.05e-9}]]
+}
+
+# How long (s) GCLK is given to settle after a CLK ramp in a delay run with load c (pF):
+# 4 ns at the largest load, less at small loads (1 ns + 70 ns/pF; at ss a 0.03 pF load
+# leaves GCLK within 0.02% of its rail after 3.1 ns).
+proc char::settle {c} { expr {min(4e-9, 1e-9 + 70e-9 * $c)} }
+
+# The settled CLK(50%) -> GCLK(90%) time (s) at CLK slew sc, the enable src having risen
+# $xhi ns before CLK (the others low): 1.1 x this bounds GCLK's 90% crossing in a passing trial (the kit's 10%
+# degradation).
+proc char::nominal {vdd src sc sg} {
+    variable xhi
+    set trc [ramp $sc]
+    set trg [ramp $sg]
+    lassign [layout $trc [expr {-$xhi * 1e-9}] $trg] tc tdc tdg tfall tstop
+    sim "alter @$src\[pulse\] = \[ 0 $vdd $tdg $trg $trg 1 2 \]"
+    sim "alter @vclk\[pulse\] = \[ 0 $vdd $tdc $trc $trc [expr {$tfall - $tdc - $trc}] 1 \]"
+    tran $tstop
+    set t90 [measure "t90 trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(gclk) val=[expr {0.9 * $vdd}] rise=1"]
+    if {$t90 <= 0} { die "$src at CLK slew $sc: GCLK reaches 90% before CLK's 50% ($t90 s)" }
+    return $t90
+}
+
+# One trial: the enable src makes edge (rise|fall) x ns before (setup) or after (hold)
+# CLK's 50%. Returns its margin (V), > 0 when it passes. When GCLK must pulse (a setup
+# rise, a hold fall): GCLK at CLK(50%) + 1.1 x t90 less 90% VDD, or GCLK's lowest from then
+# until CLK falls less 90% VDD, whichever is less (it passes when GCLK crossed 90% by then
+# and stayed above). When GCLK must stay gated: 10% VDD less GCLK's highest over the run.
+# A run stops at the first time point that fails it (`stop when`): what it measured up to
+# there gives the same verdict, and for a late GCLK rise the same margin.
+proc char::trial {vdd src kind edge sc sg t90 x} {
+    set trc [ramp $sc]
+    set trg [ramp $sg]
+    set tg [expr {($kind eq "setup" ? -$x : $x) * 1e-9}]
+    lassign [layout $trc $tg $trg] tc tdc tdg tfall tstop
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] g0 g1
+    sim "alter @vclk\[pulse\] = \[ 0 $vdd $tdc $trc $trc [expr {$tfall - $tdc - $trc}] 1 \]"
+    sim "alter @$src\[pulse\] = \[ $g0 $g1 $tdg $trg $trg 1 2 \]"
+    if {[pulses $kind $edge]} {
+        set tb [expr {$tc + 1.1 * $t90}]
+        tran $tstop "when time > $tb when v(gclk) < [expr {0.9 * $vdd}]"
+        set vb [measure "vb find v(gclk) at=$tb"]
+        set vm [measure "vm min v(gclk) from=$tb to=$tfall"]
+        return [expr {min($vb, $vm) - 0.9 * $vdd}]
+    }
+    tran $tstop "when v(gclk) > [expr {0.1 * $vdd}]"
+    return [expr {0.1 * $vdd - [measure "va max v(gclk) from=0 to=$tstop"]}]
+}
+
+# Must GCLK pulse when the constraint is met (a setup rise, a hold fall)?
+proc char::pulses {kind edge} { expr {($kind eq "setup") == ($edge eq "rise")} }
+
+# Where to look for constraint w at table point (i, j) of the slews sl (ns), from the
+# results found so far and how far each was from where it was looked for (miss):
+# {seed step} (ns). Inside the table the neighbours' plane (the point before in the row,
+# the row above, and the one before both), the step half their misses; on the first row
+# or column the point before, moved on by half the change the two before it give per ns of
+# ramp (the constraint grows less than linearly with slew), or without two, 0.1 x the
+# change of ramp as the first step; at the first point 0 and 0.25 ns.
+proc char::neighbours {found miss w sl i j} {
+    variable xstep
+    if {$i == 0 && $j == 0} { return {0.0 0.25} }
+    set f [dict get $found $w]
+    set m [dict get $miss $w]
+    if {$i > 0 && $j > 0} {
+        set a [list [expr {$i-1}] $j]
+        set b [list $i [expr {$j-1}]]
+        set v [expr {[dict get $f {*}$a] + [dict get $f {*}$b] - [dict get $f [expr {$i-1}] [expr {$j-1}]]}]
+        # the step: twice the larger miss of the neighbours that were looked for the same way
+        set d $xstep
+        foreach p [list $a $b] {
+            if {[lindex $p 0] > 0 && [lindex $p 1] > 0} { set d [expr {max($d, 2 * [dict get $m {*}$p])}] }
+        }
+        return [list $v $d]
+    }
+    # along the row (j) or down the column (i)
+    set k [expr {$i + $j}]
+    set at [lmap n [list [expr {$k-2}] [expr {$k-1}]] { expr {$n < 0 ? "" : ($i > 0 ? [list $n 0] : [list 0 $n])} }]
+    set r [lmap n [list [expr {$k-2}] [expr {$k-1}] $k] { expr {$n < 0 ? "" : [ramp [lindex $sl $n]] * 1e9} }]
+    set prev [dict get $f {*}[lindex $at 1]]
+    if {$k == 1} {
+        return [list $prev [expr {0.1 * ([lindex $r 2] - [lindex $r 1])}]]
+    }
+    set slope [expr {($prev - [dict get $f {*}[lindex $at 0]]) / ([lindex $r 1] - [lindex $r 0])}]
+    set move [expr {0.5 * $slope * ([lindex $r 2] - [lindex $r 1])}]
+    return [list [expr {$prev + $move}] [expr {abs($move) / 4}]]
+}
+
+# Where to look for constraint w at point (i, j) when constraint u of another pin is known
+# at every point: u there, moved by w - u at the point before in the same column (the
+# same enable slew) or, on the first row, in the same row; the first step 5% of how much u
+# changes between the two points (10% along the first row), at least 2 ps; at the first
+# point u and 20 ps. {seed step} (ns).
+proc char::follow {found u w i j} {
+    set here [dict get $found $u $i $j]
+    if {$i == 0 && $j == 0} { return [list $here 0.02] }
+    lassign [expr {$i > 0 ? [list [expr {$i - 1}] $j 0.05] : [list 0 [expr {$j - 1}] 0.1]}] pi pj k
+    set d [expr {max(0.002, $k * abs($here - [dict get $found $u $pi $pj]))}]
+    return [list [expr {$here + [dict get $found $w $pi $pj] - [dict get $found $u $pi $pj]}] $d]
+}
+
+# The constraint (ns) of one trial command prefix (called with x, returns the margin):
+# a passing and a failing x first, found from the seed outwards by doubling steps (a range
+# end on the wrong side is an error), then narrowed to a bracket of $xtol ns: by Brent's
+# method on the margin when it is smooth (smooth: GCLK's late rise, the setup rise), by
+# bisection on the verdict otherwise (a latch decision: the margin jumps). Returns the
+# bracket's passing end.
+proc char::search {trial seed d smooth what} {
+    variable xlo; variable xhi
+    variable ntrial 0
+    set q [list char::counted $trial]
+    set d0 $d
+    set seed [expr {min(max($seed, $xlo), $xhi)}]
+    set xp [expr {min($seed + $d, $xhi)}]; set qp [{*}$q $xp $what]
+    if {$qp > 0} {
+        set xf [expr {max($seed - $d, $xlo)}]; set qf [{*}$q $xf $what]
+        while {$qf > 0} {
+            if {$xf <= $xlo} { die "$what: failing end $xlo ns passes" }
+            set xp $xf; set qp $qf
+            set d [expr {2 * $d}]
+            set xf [expr {max($xf - $d, $xlo)}]; set qf [{*}$q $xf $what]
+        }
+    } else {
+        while {$qp <= 0} {
+            if {$xp >= $xhi} { die "$what: passing end $xhi ns fails" }
+            set xf $xp; set qf $qp
+            set d [expr {2 * $d}]
+            set xp [expr {min($xp + $d, $xhi)}]; set qp [{*}$q $xp $what]
+        }
+    }
+    if {$smooth} {
+        set x [brent $q $what $xf $qf $xp $qp]
+    } else {
+        set x [bisect $q $what $xf $xp]
+    }
+    variable simlog
+    puts $simlog "# $what: $x ns after $ntrial trials (looked for at $seed ns, first step $d0 ns)"
+    return $x
+}
+
+# Bisection between a failing xf and a passing xp to a bracket of $xtol ns: its passing
+# end. Each trial is $split of the way from the failing end: a failing trial stops early,
+# so trials that fail more often cost less per halving of the bracket on average.
+proc char::bisect {q what xf xp} {
+    variable xtol; variable split
+    while {abs($xp - $xf) > $xtol} {
+        set x [expr {$xf + $split * ($xp - $xf)}]
+        if {[{*}$q $x $what] > 0} { set xp $x } else { set xf $x }
+    }
+    return $xp
+}
+
+# One trial of a search, counted: more than $maxtrials is an error.
+proc char::counted {trial x what} {
+    variable ntrial; variable maxtrials
+    if {[incr ntrial] > $maxtrials} { die "$what: no result in $maxtrials trials" }
+    return [{*}$trial $x]
+}
+
+# Brent's method (Brent 1973, zeroin) on a bracket: a fails (qa <= 0), b passes (qb > 0).
+# Returns the passing end of the final bracket, once it is at most $xtol wide.
+proc char::brent {q what a fa b fb} {
+    variable xtol
+    set c $a; set fc $fa
+    set d [expr {$b - $a}]; set e $d
+    while {1} {
+        if {($fb > 0) == ($fc > 0)} {
+            set c $a; set fc $fa
+            set d [expr {$b - $a}]; set e $d
+        }
+        if {abs($fc) < abs($fb)} {
+            set a $b; set b $c; set c $a
+            set fa $fb; set fb $fc; set fc $fa
+        }
+        set tol1 [expr {0.5 * $xtol}]
+        set m [expr {0.5 * ($c - $b)}]
+        if {abs($m) <= $tol1} {
+            return [expr {$fb > 0 ? $b : $c}]
+        }
+        if {abs($e) >= $tol1 && abs($fa) > abs($fb)} {
+            set s [expr {double($fb) / $fa}]
+            if {$a == $c} {
+                set p [expr {2 * $m * $s}]
+                set qq [expr {1 - $s}]
+            } else {
+                set qa [expr {double($fa) / $fc}]
+                set r [expr {double($fb) / $fc}]
+                set p [expr {$s * (2 * $m * $qa * ($qa - $r) - ($b - $a) * ($r - 1))}]
+                set qq [expr {($qa - 1) * ($r - 1) * ($s - 1)}]
+            }
+            if {$p > 0} { set qq [expr {-$qq}] } else { set p [expr {-$p}] }
+            if {2 * $p < min(3 * $m * $qq - abs($tol1 * $qq), abs($e * $qq))} {
+                set e $d
+                set d [expr {$p / $qq}]
+            } else {
+                set d $m; set e $m
+            }
+        } else {
+            set d $m; set e $m
+        }
+        set a $b; set fa $fb
+        set b [expr {$b + (abs($d) > $tol1 ? $d : ($m > 0 ? $tol1 : -$tol1))}]
+        set fb [{*}$q $b $what]
+    }
+}
+
 # ---------------------------------------------------------------------------
 proc char::main {argv} {
-    variable slews; variable loads; variable cslews; variable cload; variable bisect; variable step; variable tmax
+    variable slews; variable loads; variable cslews; variable cload; variable trans
     lassign [options $argv {-lef "" -def ""}] opts pos
     set lef [dict get $opts -lef]; set deffile [dict get $opts -def]
     if {[llength $pos] != 4} {
@@ -343,14 +676,18 @@ proc char::main {argv} {
     set p20 [expr {0.2 * $vdd}]
     set p80 [expr {0.8 * $vdd}]
 
-    set L [deck_head $cell $cornername $spice $ports $latch]
-    lappend L ".control" "set num_threads=1" "setplot const"
-    # loop variables live in the const plot (created here: `let const.x` cannot create)
-    foreach v {r tb xl xh k okl okh x tdg ok} { lappend L "let $v = 0" }
+    set run [file normalize [file rootname $frag].run]
+    set log [file join $run char.log]
+    set t0 [clock milliseconds]
 
-    # -- leakage ------------------------------------------------------------
+    # -- leakage: a batch run of its own (Sparse) ----------------------------
     # a: nodeset latch node 0, b: nodeset VDD. Every state in both; with CLK low the
-    # latch is transparent and both must agree, with CLK high they must differ.
+    # latch is transparent and both must agree, with CLK high they must differ. The
+    # transients below run with KLU, and a solver is chosen when a deck is read: with KLU
+    # the DC solutions of the parked states split their picoamperes between VPWR and VPB
+    # otherwise (a state's total within 0.8%).
+    set L [deck_head $cell $cornername $spice $ports $latch]
+    lappend L ".control" "set num_threads=1" "setplot const" "let r = 0"
     foreach i {a b} ns [list 0 $vdd] {
         lappend L "alterparam nsv=$ns" "reset" "option gmin=1e-18 abstol=1e-18"
         foreach c {0 1} {
@@ -371,157 +708,136 @@ proc char::main {argv} {
             }
         }
     }
-    # transients: back to the default-sized gmin/abstol (1e-18 stalls the time step)
-    lappend L "option gmin=1e-12 abstol=1e-12"
-
-    # -- pin capacitance ------------------------------------------------------
-    # slew: the second table slew; window: ramp plus 1 ns settling.
-    set cs [lindex $slews 1]
-    set tr [ramp $cs]
-    set t0 1e-9
-    set tw [expr {$t0 + $tr + 1e-9}]
-    set tstop [expr {2 * $tw + 1e-9}]
-    lappend L "alter cl = [expr {$cload * 1e-12}]"
-    # CLK: GATE high (SCE low); each enable: CLK low (latch transparent), the others low
-    foreach pin [list CLK {*}$ens] {
-        foreach other [list CLK {*}$ens] {
-            if {$other eq $pin} {
-                lappend L "alter @v[string tolower $pin]\[pulse\] = \[ 0 $vdd $t0 $tr $tr [expr {$tw - $t0 - $tr}] 1 \]"
-            } else {
-                set v [expr {$pin eq "CLK" && $other eq "GATE" ? $vdd : 0}]
-                lappend L "alter @v[string tolower $other]\[pulse\] = \[ $v $v 0 10p 10p 1 2 \]"
-            }
-        }
-        set src v[string tolower $pin]
-        lappend L "tran $step $tstop 0 $tmax"
-        lappend L "meas tran qr integ i($src) from=$t0 to=$tw"
-        lappend L "meas tran qf integ i($src) from=[expr {$tw}] to=[expr {2*$tw - $t0}]"
-        lappend L "echo CAP $pin \$&qr \$&qf" "destroy \$curplot" "setplot const"
-    }
-
-    # -- CLK -> GCLK delay tables (GATE high, SCE low) ------------------------
-    lappend L "alter @vgate\[pulse\] = \[ $vdd $vdd 0 10p 10p 1 2 \]"
-    if {$nen > 1} { lappend L "alter @vsce\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
-    foreach s $slews {
-        set tr [ramp $s]
-        set td 0.2e-9
-        set pw [expr {$tr + 4e-9}]
-        set tstop [expr {$td + 2 * $tr + $pw + 4e-9}]
-        lappend L "alter @vclk\[pulse\] = \[ 0 $vdd $td $tr $tr $pw 1 \]"
-        foreach c $loads {
-            lappend L "alter cl = [expr {$c * 1e-12}]"
-            lappend L "tran $step $tstop 0 $tmax"
-            lappend L "meas tran dr trig v(clk) val=$mid rise=1 targ v(gclk) val=$mid rise=1"
-            lappend L "meas tran df trig v(clk) val=$mid fall=1 targ v(gclk) val=$mid fall=1"
-            lappend L "meas tran sr trig v(gclk) val=$p20 rise=1 targ v(gclk) val=$p80 rise=1"
-            lappend L "meas tran sf trig v(gclk) val=$p80 fall=1 targ v(gclk) val=$p20 fall=1"
-            lappend L "echo DELAY $s $c \$&dr \$&df \$&sr \$&sf"
-            lappend L "destroy \$curplot" "setplot const"
-        }
-    }
-
-    # -- setup / hold by bisection -------------------------------------------
-    # CLK rises (50%) at tc and stays high for 1.5 ns after its ramp; GATE crosses 50% at tg.
-    # setup: tg = tc - x; hold: tg = tc + x. The pass side is the larger x.
-    # xlo reaches 3 ns: at ss with 1.5 ns slews on both pins, a GATE rise 1.5 ns before CLK
-    # is neither captured nor a glitch, so the hold bracket must start earlier.
-    set tc 4.5e-9
-    set xlo -3.0e-9
-    set xhi 2.5e-9
-    lappend L "alter cl = [expr {$cload * 1e-12}]"
-    # Each enable pin in turn (GATE, then SCE), the other enable held low.
-    foreach pin $ens {
-    set src v[string tolower $pin]
-    foreach other $ens {
-        if {$other ne $pin} { lappend L "alter @v[string tolower $other]\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
-    }
-    foreach sc $cslews {
-        set trc [ramp $sc]
-        set tdc [expr {$tc - $trc / 2}]
-        set tfall [expr {$tdc + $trc + 1.5e-9}]
-        set tstop [expr {$tfall + 0.05e-9}]
-        lappend L "alter @vclk\[pulse\] = \[ 0 $vdd $tdc $trc $trc 1.5e-9 1 \]"
-        foreach sg $cslews {
-            set trg [ramp $sg]
-            # nominal: the enable rose long before (tg = tc - xhi): bound = 1.1 x CLK50->GCLK90
-            set tdg [expr {$tc - $xhi - $trg / 2}]
-            lappend L "alter @$src\[pulse\] = \[ 0 $vdd $tdg $trg $trg 1 2 \]"
-            lappend L "tran $step $tstop 0 $tmax"
-            lappend L "meas tran t90 trig v(clk) val=$mid rise=1 targ v(gclk) val=$hi rise=1"
-            lappend L "let const.tb = $tc + 1.1 * t90"
-            lappend L "echo NOMINAL $pin $sc $sg \$&t90"
-            lappend L "destroy \$curplot" "setplot const"
-            foreach kind {setup hold} {
-                foreach edge {rise fall} {
-                    # GATE levels: before -> after its transition
-                    if {$edge eq "rise"} { set g0 0; set g1 $vdd } else { set g0 $vdd; set g1 0 }
-                    # must GCLK pulse (1) or stay low (0) when the constraint is met?
-                    if {$kind eq "setup"} {
-                        set expect [expr {$edge eq "rise"}]
-                        set sign -1
-                    } else {
-                        set expect [expr {$edge eq "fall"}]
-                        set sign 1
-                    }
-                    lappend L "let const.xl = $xlo" "let const.xh = $xhi"
-                    # endpoint checks then bisection: one block, run (2 + bisect) times
-                    lappend L "let const.k = 0" "let const.okl = -1" "let const.okh = -1"
-                    lappend L "repeat [expr {$bisect + 2}]"
-                    lappend L "  if const.k = 0" "    let const.x = const.xh"
-                    lappend L "  else" "    if const.k = 1" "      let const.x = const.xl"
-                    lappend L "    else" "      let const.x = (const.xl + const.xh) / 2" "    end" "  end"
-                    lappend L "  let const.tdg = $tc + ($sign) * const.x - [expr {$trg / 2}]"
-                    lappend L "  alter @$src\[pulse\] = \[ $g0 $g1 \$&const.tdg $trg $trg 1 2 \]"
-                    lappend L "  tran $step $tstop 0 $tmax"
-                    if {$expect} {
-                        # pass: GCLK reaches 90% within 1.1 x the nominal delay (an interpolated
-                        # crossing: a window max takes the last time point before tb, up to one
-                        # step early, which moved slow-slew constraints by tens of ps) and
-                        # stays above 90% until CLK falls. td keeps 1 s when GCLK never rises.
-                        lappend L "  let td = 1"
-                        lappend L "  meas tran td trig v(clk) val=$mid rise=1 targ v(gclk) val=$hi rise=1"
-                        lappend L "  meas tran gb min v(gclk) from=\$&const.tb to=$tfall"
-                        lappend L "  let const.ok = 0"
-                        lappend L "  if td <= const.tb - $tc" "    if gb > $hi" "      let const.ok = 1" "    end" "  end"
-                    } else {
-                        lappend L "  meas tran ga max v(gclk) from=0 to=$tstop"
-                        lappend L "  let const.ok = 0"
-                        lappend L "  if ga < $lo" "    let const.ok = 1" "  end"
-                    }
-                    lappend L "  destroy \$curplot" "  setplot const"
-                    lappend L "  if const.k = 0" "    let const.okh = const.ok"
-                    lappend L "  else" "    if const.k = 1" "      let const.okl = const.ok"
-                    lappend L "    else" "      if const.ok = 1" "        let const.xh = const.x"
-                    lappend L "      else" "        let const.xl = const.x" "      end" "    end" "  end"
-                    lappend L "  let const.k = const.k + 1"
-                    lappend L "end"
-                    lappend L "echo CONS $pin $kind $edge $sc $sg \$&const.okh \$&const.okl \$&const.xh \$&const.xl"
-                }
-            }
-        }
-    }
-    }
-    lappend L "echo DONE" "quit" ".endc" ".end"
-
-    set run [file normalize [file rootname $frag].run]
-    set log [file join $run char.log]
-    set t0 [clock milliseconds]
-    set out [run_ngspice $run char $L]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {[string first "\nDONE" $out] < 0} { die "ngspice did not finish (see $log)" }
-
-    # -- parse ------------------------------------------------------------------
-    set leak {}; set cap {}; set del {}; set cons {}
+    lappend L "echo LEAK_DONE" "quit" ".endc" ".end"
+    set out [run_ngspice $run leak $L]
+    if {[string first "\nLEAK_DONE" $out] < 0} { die "the leakage run did not finish (see $run/leak.log)" }
+    set leak {}
     foreach line [split $out \n] {
         set w [regexp -all -inline {\S+} $line]
         switch -- [lindex $w 0] {
             LEAKV { dict set leak v [lindex $w 1] [lindex $w 2] [lindex $w 3] [lindex $w 4] }
             LEAKI { dict set leak i [lindex $w 1] [lindex $w 2] [lindex $w 3] [lindex $w 4] [lindex $w 5] }
-            CAP   { dict set cap [lindex $w 1] [lrange $w 2 3] }
-            DELAY { dict set del [lindex $w 1] [lindex $w 2] [lrange $w 3 6] }
-            CONS  { dict set cons {*}[lrange $w 1 5] [lrange $w 6 9] }
         }
     }
+
+    # -- the transients: one session (KLU), the latch node's nodeset at VDD ------
+    set L [deck_head $cell $cornername $spice $ports $latch $vdd klu]
+    lappend L ".end"
+    sim_open $run $L
+
+    # the default-sized gmin and abstol (1e-18, as in the leakage run, stalls the time step)
+    sim "option gmin=1e-12 abstol=1e-12"
+
+    # -- pin capacitance ------------------------------------------------------
+    # slew: the second table slew; window: ramp plus 1 ns settling.
+    set cs [lindex $slews 1]
+    set tr [ramp $cs]
+    set t1 1e-9
+    set tw [expr {$t1 + $tr + 1e-9}]
+    set tstop [expr {2 * $tw + 1e-9}]
+    sim "alter cl = [expr {$cload * 1e-12}]"
+    set cap {}
+    # CLK: GATE high (SCE low); each enable: CLK low (latch transparent), the others low
+    foreach pin [list CLK {*}$ens] {
+        foreach other [list CLK {*}$ens] {
+            if {$other eq $pin} {
+                sim "alter @v[string tolower $pin]\[pulse\] = \[ 0 $vdd $t1 $tr $tr [expr {$tw - $t1 - $tr}] 1 \]"
+            } else {
+                set v [expr {$pin eq "CLK" && $other eq "GATE" ? $vdd : 0}]
+                sim "alter @v[string tolower $other]\[pulse\] = \[ $v $v 0 10p 10p 1 2 \]"
+            }
+        }
+        set src v[string tolower $pin]
+        tran $tstop
+        dict set cap $pin [list [measure "qr integ i($src) from=$t1 to=$tw"] \
+                                [measure "qf integ i($src) from=$tw to=[expr {2*$tw - $t1}]"]]
+    }
+
+    # -- CLK -> GCLK delay tables (GATE high, SCE low) ------------------------
+    sim "alter @vgate\[pulse\] = \[ $vdd $vdd 0 10p 10p 1 2 \]"
+    if {$nen > 1} { sim "alter @vsce\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
+    set del {}
+    foreach s $slews {
+        set tr [ramp $s]
+        set td 0.2e-9
+        foreach c $loads {
+            # GCLK settles for [settle] after each CLK ramp before the next edge or the end
+            set w [settle $c]
+            set pw [expr {$tr + $w}]
+            set tstop [expr {$td + 2 * $tr + $pw + $w}]
+            sim "alter @vclk\[pulse\] = \[ 0 $vdd $td $tr $tr $pw 1 \]"
+            sim "alter cl = [expr {$c * 1e-12}]"
+            tran $tstop
+            set r {}
+            lappend r [measure "dr trig v(clk) val=$mid rise=1 targ v(gclk) val=$mid rise=1"]
+            lappend r [measure "df trig v(clk) val=$mid fall=1 targ v(gclk) val=$mid fall=1"]
+            lappend r [measure "sr trig v(gclk) val=$p20 rise=1 targ v(gclk) val=$p80 rise=1"]
+            lappend r [measure "sf trig v(gclk) val=$p80 fall=1 targ v(gclk) val=$p20 fall=1"]
+            dict set del $s $c $r
+        }
+    }
+
+    # -- setup / hold by root search ------------------------------------------
+    # setup: the enable crosses 50% x ns before CLK's 50%; hold: x ns after. The pass side
+    # is the larger x. Each constraint is searched between a passing and a failing x, both
+    # simulated: from the whole range [$xlo, $xhi] at the first table point, from around
+    # the neighbouring points' results after that (bracket), then narrowed by Brent's
+    # method on the trial's margin (trial) to $xtol ns; the reported constraint is the
+    # passing end of the final bracket (conservative by less than $xtol).
+    # xlo reaches 3 ns: at ss with 1.5 ns slews on both pins, a GATE rise 1.5 ns before CLK
+    # is neither captured nor a glitch, so the hold bracket must start earlier.
+    sim "alter cl = [expr {$cload * 1e-12}]"
+    set ctab {}
+    set found {}
+    set miss {}
+    set n [llength $cslews]
+    # Each enable pin in turn (GATE, then SCE), the other enable held low.
+    foreach pin $ens {
+        set src v[string tolower $pin]
+        foreach other $ens {
+            if {$other ne $pin} { sim "alter @v[string tolower $other]\[pulse\] = \[ 0 0 0 10p 10p 1 2 \]" }
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set sc [lindex $cslews $i]
+            # the nominal delay does not depend on the enable's slew (it rose 2.5 ns before
+            # CLK): within 0.01 ps at tt
+            set t90 [nominal $vdd $src $sc [lindex $cslews 0]]
+            for {set j 0} {$j < $n} {incr j} {
+                set sg [lindex $cslews $j]
+                foreach kind {setup hold} {
+                    foreach edge {rise fall} {
+                        set w [list $pin $kind $edge]
+                        if {$pin eq [lindex $ens 0]} {
+                            lassign [neighbours $found $miss $w $cslews $i $j] seed d
+                        } else {
+                            # the first enable's table at this point, moved by the two
+                            # pins' difference at the point before
+                            lassign [follow $found [list [lindex $ens 0] $kind $edge] $w $i $j] seed d
+                        }
+                        set trial [list char::trial $vdd $src $kind $edge $sc $sg $t90]
+                        set x [search $trial $seed $d [expr {$kind eq "setup" && $edge eq "rise"}] \
+                                   "$pin $kind $edge at CLK slew $sc $pin slew $sg"]
+                        dict set found $w $i $j $x
+                        dict set miss $w $i $j [expr {abs($x - $seed)}]
+                    }
+                }
+            }
+        }
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set rows {}
+                for {set i 0} {$i < $n} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < $n} {incr j} { lappend row [dict get $found [list $pin $kind $edge] $i $j] }
+                    lappend rows $row
+                }
+                dict set ctab $pin $kind $edge $rows
+            }
+        }
+    }
+    sim_close
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+
     proc isnum {x} { string is double -strict $x }
 
     # leakage states
@@ -608,27 +924,6 @@ proc char::main {argv} {
         }
     }
 
-    # constraints (ns)
-    foreach pin $ens {
-    foreach kind {setup hold} {
-        foreach edge {rise fall} {
-            set rows {}
-            foreach sc $cslews {
-                set row {}
-                foreach sg $cslews {
-                    if {![dict exists $cons $pin $kind $edge $sc $sg]} { die "no $pin $kind $edge result at $sc/$sg" }
-                    lassign [dict get $cons $pin $kind $edge $sc $sg] okh okl xh xl
-                    if {$okh != 1} { die "$pin $kind $edge at CLK slew $sc $pin slew $sg: passing end [expr {$xhi*1e9}] ns fails" }
-                    if {$okl != 0} { die "$pin $kind $edge at CLK slew $sc $pin slew $sg: failing end [expr {$xlo*1e9}] ns passes" }
-                    lappend row [expr {$xh * 1e9}]
-                }
-                lappend rows $row
-            }
-            dict set ctab $pin $kind $edge $rows
-        }
-    }
-    }
-
     # -- write fragment -------------------------------------------------------
     set F {}
     set fmt {%.6g}
@@ -708,7 +1003,7 @@ proc char::main {argv} {
     puts $fh [join $F \n]
     close $fh
     file rename -force $frag.tmp $frag
-    puts "characterize: PASS $cell $cornername: fragment $frag (ngspice [format %.1f $secs] s)"
+    puts "characterize: PASS $cell $cornername: fragment $frag (ngspice [format %.1f $secs] s, $trans transients)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,76 +1,34 @@
 #!/bin/bash
-# Damage tests: each folder of tests/cases/damage/ names the cell it damages (its file
-# `cell`), damages a copy of the committed cells, Liberty and sign-off scripts (damage.tcl:
-# Magic edits of that cell's .mag; damage.sh: edits of text views or scripts, with $TESTS
-# the tests folder, $CELL the cell and $CELL_DIR its folder), then runs the named make
-# steps of that cell on the copy (S: its scripts); every step
-# must fail, with output matching the expected pattern.  A damage that passes a step is a
-# test failure.  Steps that compare with the main build (libcheck: its regenerated
-# Liberty; benchcheck.*: its bench results) build those there first.
+# Damage tests: each folder of tests/cases/damage/ names the cell or cells it damages (its
+# file `cell`), how (damage.tcl: Magic edits of the cell's .mag; damage.sh: edits of text
+# views or scripts) and the make steps that must then fail, with the output they must show
+# (`steps`). tests/damage_case.sh applies one case to one cell in a copy and runs its steps;
+# every (case, cell) runs side by side under make -j (tests/damage.mk), each in its own
+# build/damage/<case>/<cell>/. The results are printed in case order; the exit status is 1
+# when any step of any case passed, failed otherwise than expected, or could not run.
 # Usage: tests/damage.sh [CASE...]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-lib=sky130_fcg_sc_hd
-magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc")
-export TESTS=$root/tests
+jobs=$(nproc 2>/dev/null || echo 2)
 cases=("$@"); [ ${#cases[@]} -gt 0 ] || cases=($(ls tests/cases/damage))
+run=build/damage
+rm -rf "$run"; mkdir -p "$run"
 fail=0
+pairs=()
 for case in "${cases[@]}"; do
-  case_dir=$root/tests/cases/damage/$case
-  [ -d "$case_dir" ] || { echo "damage: no case $case"; fail=1; continue; }
-  cells=$(cat "$case_dir/cell" 2>/dev/null)
+  [ -d "tests/cases/damage/$case" ] || { echo "damage: no case $case"; fail=1; continue; }
+  cells=$(cat "tests/cases/damage/$case/cell" 2>/dev/null)
   [ -n "$cells" ] || { echo "damage: $case names no cell (its file 'cell')"; fail=1; continue; }
- for cell in $cells; do
-  base=${cell#${lib}__}; base=${base%_*}
-  if [[ $cell != ${lib}__* ]] || [ ! -f "cells/$base/$cell.mag" ]; then
-    echo "damage: $case names '$cell', not a cell of this library"; fail=1; continue
-  fi
-  export CELL=$cell CELL_DIR=cells/$base
-  mag_rel=$CELL_DIR/$cell.mag
-  name=$case; [ "$(wc -w <<<"$cells")" -eq 1 ] || name="$case ($cell)"
-  d=$root/build/damage/$case/$cell
-  rm -rf "$d"; mkdir -p "$d"
-  cp -r cells lib scripts tech "$d/"
-  ln -s "$root/tests" "$d/tests"   # the scripts' own inputs (vectors), read-only
-  if [ -f "$case_dir/damage.tcl" ]; then
-    ( cd "$d/$(dirname $mag_rel)" &&
-      { echo "load $cell"; cat "$case_dir/damage.tcl"; echo "save $cell"; echo "quit -noprompt"; } > damage_run.tcl &&
-      "${magic_cmd[@]}" damage_run.tcl > damage.log 2>&1 ) || { echo "damage: $name could not be applied"; fail=1; continue; }
-  fi
-  if [ -f "$case_dir/damage.sh" ]; then
-    ( cd "$d" && bash "$case_dir/damage.sh" ) || { echo "damage: $name could not be applied"; fail=1; continue; }
-  fi
-  # the copy must differ from the committed tree (Magic's timestamp line aside)
-  if diff -rq -I '^timestamp' -x 'damage*' cells "$d/cells" >/dev/null && diff -rq lib "$d/lib" >/dev/null \
-     && diff -rq scripts "$d/scripts" >/dev/null; then
-    echo "damage: $name left the copy unchanged"; fail=1; continue
-  fi
-  while IFS=$'\t' read -r step pattern; do
-    [ -n "$step" ] || continue
-    if [ "$step" = libcheck ]; then
-      # compares the damaged committed Liberty with the main build's regenerated one
-      make --no-print-directory -C "$root" libs > /dev/null 2>&1 \
-        || { echo "damage: $name: the main build's regenerated Liberty could not be made"; fail=1; continue; }
-      target=(-k libcheck CELLROOT="$d/cells" LIBDIR="$d/lib" S="$d/scripts" B="$d/build" REGEN="$root/build/lib")
-    else
-      if [[ $step == benchcheck.* ]]; then
-        make --no-print-directory -C "$root" bench-results > /dev/null 2>&1 \
-          || { echo "damage: $name: the main build's bench results could not be made"; fail=1; continue; }
-      fi
-      target=(CELLROOT="$d/cells" LIBDIR="$d/lib" S="$d/scripts" B="$d/build" BENCH="$root/build" "$d/build/$cell/$step")
-    fi
-    out=$(make --no-print-directory -C "$root" "${target[@]}" 2>&1)
-    if [ $? -eq 0 ]; then
-      echo "damage: $name NOT caught by $step"; fail=1
-    elif grep -q 'No rule to make target' <<<"$out"; then
-      echo "damage: $name: no step $step"; fail=1
-    elif ! grep -Eq -- "$pattern" <<<"$out"; then
-      echo "damage: $name failed $step without the expected '$pattern':"; tail -3 <<<"$out"; fail=1
-    else
-      echo "damage: $name caught by $step: $(grep -E -- "$pattern" <<<"$out" | grep -v '^\(cd\|tclsh\|/\)' | tail -1 | cut -c1-110)"
-    fi
-  done < "$case_dir/steps"
- done
+  for cell in $cells; do pairs+=("$case/$cell"); done
+done
+[ ${#pairs[@]} -gt 0 ] || { echo "damage: no case to run"; exit 1; }
+make --no-print-directory -k -j"$jobs" -f tests/damage.mk RUN="$run" CASES="${pairs[*]}" \
+  || { echo "damage: the cases could not all be run (make failed)"; fail=1; }
+for p in "${pairs[@]}"; do
+  r=$run/$p.result
+  if [ ! -f "$r" ]; then echo "damage: ${p%/*} on ${p#*/}: no result"; fail=1; continue; fi
+  grep -v '^exit ' "$r"
+  [ "$(tail -1 "$r")" = "exit 0" ] || fail=1
 done
 exit $fail

@@ -1,13 +1,13 @@
 #!/bin/bash
 # Every kind of ngspice deck of the project runs in the kit's mode (ngbehavior=hsa):
-# tests/ngspice_mode.tcl on the scripts as committed must pass for each kind (the
-# characteriser's batch launcher, the bench's pipe session); then each planted case of
+# tests/ngspice_mode.tcl on the scripts as committed must pass for each kind (the batch
+# launcher of characterize.tcl, the characteriser's pipe session, the bench's); then each planted case of
 # tests/cases/ngspice_mode/ (a damage.sh applied to a copy of scripts/) must make exactly
 # the kinds listed in its `fails` fail, and the others still pass.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-kinds=(batch bench)
+kinds=(batch char bench)
 run=$root/build/tests/ngspice_mode
 rm -rf "$run"; mkdir -p "$run"
 fail=0
@@ -15,8 +15,14 @@ fail=0
 # that neither passes nor fails on the mode (a crash, no current) is "error:<kind>"
 failing() {
   local k out failed=()
+  mkdir -p "$2"
+  # the kinds side by side, each into a file of its own
   for k in "${kinds[@]}"; do
-    out=$(tclsh tests/ngspice_mode.tcl "$1" "$2/$k" $k 2>&1 | tail -1)
+    tclsh tests/ngspice_mode.tcl "$1" "$2/$k" $k > "$2/$k.out" 2>&1 &
+  done
+  wait
+  for k in "${kinds[@]}"; do
+    out=$(tail -1 "$2/$k.out")
     echo "  $out" >&2
     case $out in
       "ngspice_mode: PASS $k: "*) ;;

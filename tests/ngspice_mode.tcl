@@ -8,15 +8,16 @@
 # of 1.0 um must leak the card above's within 1%, and the two cards must differ by more
 # than 10%, or the test proves nothing.
 #
-# Usage: tclsh tests/ngspice_mode.tcl <scripts-folder> <run-folder> batch|bench
-#   batch  char::run_ngspice of characterize.tcl: the characteriser, the function test,
-#          the arc check and the bin-edge leakage run their decks with it
+# Usage: tclsh tests/ngspice_mode.tcl <scripts-folder> <run-folder> batch|char|bench
+#   batch  char::run_ngspice of characterize.tcl: the function test, the arc check and the
+#          bin-edge leakage run their decks with it
+#   char   the characteriser's pipe session (char::sim_open, char::sim)
 #   bench  bench.tcl's pipe session (bench::start, bench::send)
 # Last line: "ngspice_mode: PASS <kind> ..." or "ngspice_mode: FAIL <kind> ...".
 proc fail {msg} { puts "ngspice_mode: FAIL $msg"; exit 1 }
-if {[llength $argv] != 3} { fail "usage: tclsh ngspice_mode.tcl <scripts> <run> batch|bench" }
+if {[llength $argv] != 3} { fail "usage: tclsh ngspice_mode.tcl <scripts> <run> batch|char|bench" }
 lassign $argv scripts run kind
-if {$kind ni {batch bench}} { fail "unknown kind '$kind' (batch or bench)" }
+if {$kind ni {batch char bench}} { fail "unknown kind '$kind' (batch, char or bench)" }
 foreach f {kit.tcl characterize.tcl bench.tcl} {
     if {![file readable [file join $scripts $f]]} { fail "$kind: no $scripts/$f" }
 }
@@ -38,6 +39,11 @@ file mkdir $run
 if {$kind eq "batch"} {
     set out [split [char::run_ngspice $run probe [list {*}$D ".control" "op" "print [join $prints]" "echo PROBE_DONE" ".endc" ".end"]] \n]
     if {[lsearch $out PROBE_DONE] < 0} { fail "batch: ngspice did not finish (see $run/probe.log)" }
+} elseif {$kind eq "char"} {
+    char::sim_open $run [list {*}$D ".end"]
+    char::sim "op"
+    set out [char::sim "print [join $prints]"]
+    char::sim_close
 } else {
     set fh [open [file join $run probe.sp] w]; puts $fh [join [list {*}$D ".end"] \n]; close $fh
     bench::start $run

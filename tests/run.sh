@@ -61,6 +61,7 @@ written_outside() {
   return $rc
 }
 stage "nothing written outside build/ by this whole run" written_outside
+echo "==== all stages: $SECONDS s on $jobs cores (each stage's time above)"
 if [ ${#fail[@]} -gt 0 ]; then
   printf 'FAILED: %s\n' "${fail[@]}"; exit 1
 fi
