@@ -109,34 +109,34 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00303306;
+      capacitance : 0.00303022;
       rise_capacitance : 0.0030427;
-      fall_capacitance : 0.00302342;
+      fall_capacitance : 0.00301774;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00172127;
+      capacitance : 0.00171923;
       rise_capacitance : 0.00173191;
-      fall_capacitance : 0.00171064;
+      fall_capacitance : 0.00170655;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.218964, 0.254547, 0.581177", \
-                    "0.178345, 0.213928, 0.541229", \
-                    "0.0309753, 0.0658875, 0.366669");
+          values ("0.218954, 0.254563, 0.581032", \
+                    "0.178215, 0.213641, 0.541111", \
+                    "0.0309619, 0.0655536, 0.366597");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.287109, 0.328735, 0.750366", \
-                    "0.250183, 0.292145, 0.713776", \
-                    "-0.0170288, 0.0262756, 0.45462");
+          values ("0.287203, 0.328696, 0.75008", \
+                    "0.250402, 0.29205, 0.713885", \
+                    "-0.0170124, 0.0263361, 0.454615");
         }
       }
       timing () {
@@ -145,16 +145,16 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.110016, -0.145599, -0.45578", \
-                    "-0.0811462, -0.117737, -0.421875", \
-                    "0.0252686, -0.00830078, -0.28894");
+          values ("-0.109924, -0.145603, -0.455968", \
+                    "-0.0810545, -0.117734, -0.422098", \
+                    "0.0252127, -0.00845098, -0.28898");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.249664, -0.29129, -0.716949", \
-                    "-0.204681, -0.246307, -0.675659", \
-                    "0.098114, 0.0541382, -0.375214");
+          values ("-0.249678, -0.291524, -0.716876", \
+                    "-0.2049, -0.24659, -0.675906", \
+                    "0.0982307, 0.0539447, -0.375133");
         }
       }
     }
@@ -177,7 +177,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
                     "0.179772, 0.205435, 0.290094, 0.575599, 1.47259", \
                     "0.214699, 0.240393, 0.324855, 0.610346, 1.50753", \
                     "0.323251, 0.350074, 0.435937, 0.721512, 1.61916", \
-                    "0.513539, 0.545216, 0.636614, 0.924394, 1.8231");
+                    "0.513539, 0.545215, 0.636614, 0.924394, 1.8231");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
@@ -191,20 +191,20 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.152377, 0.167568, 0.210555, 0.332658, 0.669144", \
-                    "0.170686, 0.185855, 0.228871, 0.351009, 0.692006", \
-                    "0.218254, 0.233305, 0.276235, 0.398465, 0.747946", \
-                    "0.380172, 0.396132, 0.440486, 0.563461, 0.924928", \
-                    "0.687287, 0.709714, 0.765254, 0.89686, 1.26516");
+          values ("0.152381, 0.167572, 0.210557, 0.332655, 0.669144", \
+                    "0.17069, 0.185858, 0.228873, 0.351007, 0.692006", \
+                    "0.218257, 0.233307, 0.276237, 0.398465, 0.747946", \
+                    "0.380173, 0.396134, 0.440487, 0.563462, 0.924928", \
+                    "0.687288, 0.709715, 0.765255, 0.89686, 1.26516");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.033194, 0.0441197, 0.0844008, 0.232343, 0.716317", \
-                    "0.0332022, 0.0441378, 0.0844064, 0.232334, 0.71621", \
-                    "0.0331768, 0.0441818, 0.0844296, 0.232322, 0.716036", \
-                    "0.0379139, 0.0482403, 0.0869051, 0.23287, 0.715958", \
-                    "0.0613769, 0.072182, 0.107512, 0.243417, 0.720664");
+          values ("0.0331941, 0.0441198, 0.0844007, 0.232344, 0.716317", \
+                    "0.0332023, 0.0441378, 0.0844062, 0.232335, 0.71621", \
+                    "0.0331771, 0.044182, 0.0844295, 0.232323, 0.716036", \
+                    "0.0379138, 0.0482402, 0.086905, 0.23287, 0.715958", \
+                    "0.0613769, 0.072182, 0.107512, 0.243416, 0.720664");
         }
       }
     }
@@ -275,34 +275,34 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00525383;
+      capacitance : 0.00524648;
       rise_capacitance : 0.00525328;
-      fall_capacitance : 0.00525438;
+      fall_capacitance : 0.00523969;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00633897;
+      capacitance : 0.00633716;
       rise_capacitance : 0.00634731;
-      fall_capacitance : 0.00633063;
+      fall_capacitance : 0.006327;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.264282, 0.303223, 0.989044", \
-                    "0.28476, 0.3237, 1.01019", \
-                    "0.812134, 0.846375, 1.61276");
+          values ("0.264399, 0.303155, 0.988999", \
+                    "0.2847, 0.323541, 1.01018", \
+                    "0.812139, 0.846295, 1.61298");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.113892, 0.15686, 0.731232", \
-                    "0.089386, 0.127319, 0.688599", \
-                    "0.0977783, 0.146454, 0.688934");
+          values ("0.113877, 0.156739, 0.731451", \
+                    "0.0894331, 0.127355, 0.68866", \
+                    "0.0978948, 0.146311, 0.688984");
         }
       }
       timing () {
@@ -311,16 +311,16 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.185211, -0.22348, -0.796173", \
-                    "-0.218781, -0.257721, -0.818329", \
-                    "-0.657532, -0.687073, -1.40411");
+          values ("-0.185212, -0.223546, -0.796188", \
+                    "-0.218774, -0.257703, -0.818403", \
+                    "-0.657673, -0.687094, -1.40417");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0180359, -0.0465698, 0.207886", \
-                    "-0.0116577, -0.0489197, 0.0262756", \
-                    "-0.0109863, -0.0667114, -0.486328");
+          values ("-0.018272, -0.0466492, 0.207517", \
+                    "-0.0116394, -0.0489445, 0.0261145", \
+                    "-0.0108931, -0.0667935, -0.486595");
         }
       }
     }
@@ -339,8 +339,8 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.145023, 0.16953, 0.249721, 0.518842, 1.36837", \
-                    "0.160665, 0.185152, 0.265355, 0.534742, 1.3843", \
+          values ("0.145023, 0.169529, 0.249721, 0.518842, 1.36837", \
+                    "0.160665, 0.185151, 0.265355, 0.534742, 1.3843", \
                     "0.201471, 0.225724, 0.305564, 0.57536, 1.42528", \
                     "0.31753, 0.3432, 0.425275, 0.695729, 1.54625", \
                     "0.4961, 0.527643, 0.614915, 0.887525, 1.74021");
@@ -348,7 +348,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0482357, 0.0725124, 0.169946, 0.540245, 1.72927", \
+          values ("0.0482358, 0.0725124, 0.169946, 0.540245, 1.72927", \
                     "0.048351, 0.07256, 0.16997, 0.540274, 1.72927", \
                     "0.04834, 0.0726942, 0.170097, 0.540295, 1.72928", \
                     "0.0546549, 0.0781043, 0.173483, 0.540505, 1.72928", \
@@ -357,10 +357,10 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.13362, 0.148814, 0.191994, 0.316951, 0.674602", \
-                    "0.151196, 0.166343, 0.209571, 0.334574, 0.696058", \
+          values ("0.13362, 0.148814, 0.191994, 0.316948, 0.674602", \
+                    "0.151196, 0.166343, 0.209571, 0.334572, 0.696058", \
                     "0.197872, 0.212851, 0.256018, 0.381192, 0.749635", \
-                    "0.350342, 0.367042, 0.413106, 0.539897, 0.917867", \
+                    "0.350342, 0.367042, 0.413106, 0.539898, 0.917867", \
                     "0.624703, 0.648816, 0.707979, 0.84549, 1.22902");
         }
         fall_transition ("delay_template_5x5") {
@@ -368,7 +368,7 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ("0.0311842, 0.0425537, 0.0846931, 0.239873, 0.75177", \
                     "0.0311892, 0.0425881, 0.0847367, 0.239863, 0.751761", \
-                    "0.0310947, 0.0427066, 0.0848357, 0.239884, 0.751743", \
+                    "0.0310946, 0.0427066, 0.0848357, 0.239884, 0.751743", \
                     "0.0387815, 0.0495101, 0.0897048, 0.240954, 0.751731", \
                     "0.0644871, 0.0763176, 0.113383, 0.254131, 0.755718");
         }

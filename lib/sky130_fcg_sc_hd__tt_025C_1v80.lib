@@ -109,34 +109,34 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0031245;
-      rise_capacitance : 0.00313218;
-      fall_capacitance : 0.00311682;
+      capacitance : 0.00312168;
+      rise_capacitance : 0.00313222;
+      fall_capacitance : 0.00311114;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00176953;
+      capacitance : 0.00176748;
       rise_capacitance : 0.00177831;
-      fall_capacitance : 0.00176075;
+      fall_capacitance : 0.00175666;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.131012, 0.157867, 0.299194", \
-                    "0.102478, 0.129669, 0.269989", \
-                    "0.133026, 0.157532, 0.278717");
+          values ("0.130754, 0.157862, 0.299099", \
+                    "0.102282, 0.129584, 0.269646", \
+                    "0.132887, 0.15719, 0.278759");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.177338, 0.213593, 0.568085", \
-                    "0.153839, 0.190094, 0.545593", \
-                    "0.0662231, 0.103821, 0.468384");
+          values ("0.177519, 0.213647, 0.568195", \
+                    "0.154022, 0.190009, 0.545558", \
+                    "0.0662151, 0.103902, 0.468437");
         }
       }
       timing () {
@@ -145,16 +145,16 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0606689, -0.0878601, -0.212738", \
-                    "-0.0452271, -0.0720825, -0.188568", \
-                    "-0.0626831, -0.0845032, -0.18219");
+          values ("-0.0606773, -0.0878518, -0.212712", \
+                    "-0.0453144, -0.0720382, -0.18855", \
+                    "-0.0625451, -0.0845504, -0.182398");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.15332, -0.189575, -0.55011", \
-                    "-0.11673, -0.152649, -0.520569", \
-                    "0.000762939, -0.0375061, -0.403748");
+          values ("-0.153359, -0.189512, -0.550058", \
+                    "-0.116838, -0.152836, -0.520637", \
+                    "0.000600372, -0.0375383, -0.403588");
         }
       }
     }
@@ -173,38 +173,38 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         cell_rise ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0993373, 0.117294, 0.17757, 0.382445, 1.02666", \
-                    "0.111349, 0.12933, 0.189561, 0.394508, 1.03876", \
-                    "0.138415, 0.156321, 0.216352, 0.421363, 1.06591", \
-                    "0.197378, 0.216714, 0.278239, 0.484107, 1.12896", \
-                    "0.252207, 0.276975, 0.343912, 0.550258, 1.19623");
+          values ("0.0993409, 0.117298, 0.177574, 0.382449, 1.02666", \
+                    "0.111353, 0.129334, 0.189564, 0.394512, 1.03877", \
+                    "0.138419, 0.156326, 0.216356, 0.421367, 1.06591", \
+                    "0.197385, 0.216721, 0.278246, 0.484114, 1.12896", \
+                    "0.252214, 0.276982, 0.343919, 0.550264, 1.19624");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0337449, 0.0522906, 0.127544, 0.41205, 1.32234", \
-                    "0.0335948, 0.0524094, 0.127608, 0.41206, 1.32234", \
-                    "0.034261, 0.0528271, 0.127797, 0.412071, 1.32235", \
-                    "0.0399128, 0.057705, 0.130621, 0.413021, 1.32234", \
-                    "0.0570093, 0.0733254, 0.138579, 0.414687, 1.32376");
+          values ("0.0337452, 0.0522903, 0.127544, 0.41205, 1.32234", \
+                    "0.0335943, 0.0524093, 0.127607, 0.41206, 1.32234", \
+                    "0.0342603, 0.0528268, 0.127797, 0.412071, 1.32235", \
+                    "0.0399129, 0.0577049, 0.130621, 0.413021, 1.32234", \
+                    "0.0570088, 0.0733243, 0.138578, 0.414687, 1.32376");
         }
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.102688, 0.113462, 0.143285, 0.226156, 0.467215", \
-                    "0.119933, 0.130642, 0.160449, 0.243348, 0.485002", \
-                    "0.165523, 0.176125, 0.205867, 0.288875, 0.531601", \
-                    "0.298718, 0.311593, 0.344622, 0.430258, 0.674662", \
-                    "0.531787, 0.550435, 0.595072, 0.689533, 0.93675");
+          values ("0.10269, 0.113465, 0.143286, 0.226156, 0.467215", \
+                    "0.119935, 0.130644, 0.16045, 0.243348, 0.485002", \
+                    "0.165524, 0.176127, 0.205868, 0.288876, 0.531601", \
+                    "0.298719, 0.311595, 0.344622, 0.430258, 0.674662", \
+                    "0.531788, 0.550435, 0.595073, 0.689533, 0.93675");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.023473, 0.0307227, 0.0574027, 0.15519, 0.475178", \
-                    "0.0235298, 0.030643, 0.0573653, 0.155164, 0.475148", \
-                    "0.0232781, 0.0307253, 0.0574379, 0.155144, 0.475111", \
-                    "0.0325061, 0.0392693, 0.0636175, 0.158172, 0.475622", \
-                    "0.0531554, 0.0616767, 0.085161, 0.169229, 0.480693");
+          values ("0.0234727, 0.0307227, 0.0574027, 0.15519, 0.475178", \
+                    "0.0235299, 0.0306432, 0.0573652, 0.155164, 0.475148", \
+                    "0.023278, 0.0307252, 0.0574379, 0.155145, 0.475111", \
+                    "0.0325058, 0.039269, 0.0636173, 0.158172, 0.475622", \
+                    "0.0531553, 0.0616766, 0.0851609, 0.169229, 0.480693");
         }
       }
     }
@@ -275,34 +275,34 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00538443;
+      capacitance : 0.00537709;
       rise_capacitance : 0.00538156;
-      fall_capacitance : 0.0053873;
+      fall_capacitance : 0.00537262;
     }
     pin ("GATE") {
       direction : "input";
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00641047;
+      capacitance : 0.00640869;
       rise_capacitance : 0.00642078;
-      fall_capacitance : 0.00640017;
+      fall_capacitance : 0.00639661;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.110535, 0.153168, 0.577484", \
-                    "0.140747, 0.183044, 0.553986", \
-                    "0.414337, 0.451599, 1.23511");
+          values ("0.110422, 0.153054, 0.577329", \
+                    "0.140422, 0.182864, 0.55385", \
+                    "0.413998, 0.451429, 1.23492");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("0.0605164, 0.0997925, 0.477448", \
-                    "0.0524597, 0.0863647, 0.443542", \
-                    "0.140747, 0.185394, 0.514709");
+          values ("0.0603355, 0.0998277, 0.477406", \
+                    "0.052524, 0.0864162, 0.443331", \
+                    "0.140528, 0.185318, 0.514831");
         }
       }
       timing () {
@@ -311,16 +311,16 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0744324, -0.103973, -0.0542908", \
-                    "-0.0942383, -0.114716, -0.0492554", \
-                    "-0.263092, -0.290619, -0.27652");
+          values ("-0.0744026, -0.103901, -0.0543797", \
+                    "-0.0941551, -0.114623, -0.0494298", \
+                    "-0.263256, -0.290609, -0.276519");
         }
         fall_constraint ("constraint_template_3x3") {
           index_1 ("0.05, 0.15, 1.5");
           index_2 ("0.05, 0.15, 1.5");
-          values ("-0.0150146, -0.0297852, 0.130341", \
-                    "-0.0177002, -0.0465698, -0.00796509", \
-                    "-0.102631, -0.152313, -0.360107");
+          values ("-0.0149797, -0.0298921, 0.130233", \
+                    "-0.0177993, -0.0465087, -0.00830021", \
+                    "-0.102928, -0.152471, -0.360164");
         }
       }
     }
@@ -342,13 +342,13 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
           values ("0.086438, 0.103406, 0.160244, 0.354754, 0.970489", \
                     "0.100418, 0.117304, 0.174046, 0.368877, 0.984705", \
                     "0.133967, 0.150849, 0.207493, 0.402759, 1.01898", \
-                    "0.192416, 0.210843, 0.269121, 0.466104, 1.08253", \
+                    "0.192416, 0.210843, 0.26912, 0.466104, 1.08253", \
                     "0.240193, 0.264636, 0.328448, 0.52461, 1.14278");
         }
         rise_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0318853, 0.0496626, 0.122532, 0.39722, 1.27602", \
+          values ("0.0318853, 0.0496626, 0.122532, 0.39722, 1.27601", \
                     "0.0319037, 0.0496881, 0.122573, 0.397233, 1.27602", \
                     "0.0332374, 0.050595, 0.122734, 0.39724, 1.27602", \
                     "0.0402913, 0.0563746, 0.12605, 0.398915, 1.27599", \
@@ -359,8 +359,8 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ("0.0894254, 0.100121, 0.130076, 0.215451, 0.470985", \
                     "0.105724, 0.116314, 0.146248, 0.231669, 0.487716", \
-                    "0.150658, 0.161141, 0.191083, 0.276683, 0.53365", \
-                    "0.270706, 0.284079, 0.31853, 0.407663, 0.665873", \
+                    "0.150659, 0.161141, 0.191083, 0.276683, 0.53365", \
+                    "0.270706, 0.284079, 0.31853, 0.407664, 0.665873", \
                     "0.477863, 0.497044, 0.543918, 0.643355, 0.90383");
         }
         fall_transition ("delay_template_5x5") {
@@ -368,7 +368,7 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ("0.021453, 0.0291949, 0.0577293, 0.162169, 0.507254", \
                     "0.0214833, 0.0292657, 0.0577566, 0.162152, 0.507244", \
-                    "0.0216993, 0.0295066, 0.0578665, 0.162172, 0.507249", \
+                    "0.0216992, 0.0295066, 0.0578665, 0.162172, 0.507249", \
                     "0.0324921, 0.0400129, 0.065944, 0.166062, 0.507494", \
                     "0.052838, 0.0626361, 0.089178, 0.178677, 0.511768");
         }

@@ -17,7 +17,8 @@
 #               pulse goes into; after R-extraction any piece <node>.t<n>/.n<n> of it)
 #   -variants F a netlist of variants of the cell (bin_edges.tcl: one device one grid step
 #               off a model-bin edge), each a subckt with the cell's ports: the leakage of
-#               each in every parked state (CLK low), measured as the cell's ("vleak" lines)
+#               each in every parked state (CLK low), by the DC solution from the cell's
+#               walk of that state ("vleak" lines)
 #
 # What it measures (conditions stated here are the ones docs/compare.md quotes):
 #   delay    CLK->GCLK cell_rise/cell_fall (50%->50%) and GCLK rise/fall transition
@@ -35,8 +36,9 @@
 #            before) and stays above 90% until CLK falls; one that must gate it passes
 #            when GCLK stays below 10% VDD throughout. A trial starts from the DC state, its
 #            first ramp $cons_lead s in, and ends at its first failing time point. Each
-#            constraint: a passing and a failing offset found around 0 (first point) or
-#            around the point before, within [$xlo, $xhi] ns, then the bracket narrowed to
+#            constraint: a passing and a failing offset found around a guess (at the first
+#            point 0 for the setup rise, then what the constraints before it give; after it
+#            the point before), within [$xlo, $xhi] ns, then the bracket narrowed to
 #            $cons_tol ns by regula falsi on GCLK's level at the bound (a setup rise) or
 #            by splitting it $cons_split of the way from the failing end (the others).
 #            The reported value is the passing end of the bracket.
@@ -87,6 +89,7 @@ namespace eval bench {
     variable xlo        -1.5
     variable xhi        2.0
     variable cons_wide  0.25         ;# setup/hold: the first bracket at the first point (ns)
+    variable cons_guess 0.15         ;#   and around a guess from the constraints before (ns)
     variable cons_near  0.02         ;#   and around the point before (ns)
     variable cons_tol   2.5e-4       ;#   the final bracket (ns)
     variable cons_split 0.3          ;#   a verdict-only trial this far from the failing end
@@ -105,6 +108,7 @@ namespace eval bench {
     variable q_first    8e-15        ;# qcrit: the first charge tried (C)
     variable q_tol      0.005        ;#   and the final bracket, relative
     variable leak_walk  50e-9        ;# the transient that walks the cell into a leakage state (s)
+    variable walked_at  {}           ;#   and the latch voltage it leaves, per state
     variable chan       ""
     variable log        ""
 }
@@ -300,9 +304,12 @@ proc bench::leak_deck {file title includes temp vdd enables ports net latch inst
 # stay at the latched level from 5 ns on (the latch held). Then the DC solution from there:
 # the sources at their final levels, each latch node's .nodeset at its voltage at the end
 # of the walk, `op` with gmin = abstol = 1e-18; GCLK and the latch node must still be
-# where the walk left them.
-proc bench::leakage {vdd enables latch sfxs clks} {
-    variable leak_walk
+# where the walk left them. Each state's walked latch voltage (of the first instance) is
+# kept in walked_at. from: such a dict of another deck's walks (the cell's, for its
+# bin-edge variants in their parked states, where the latch is transparent): no walk, the
+# DC solution from those voltages, which the latch node must keep the same way.
+proc bench::leakage {vdd enables latch sfxs clks {from {}}} {
+    variable leak_walk; variable walked_at
     set res {}
     set n [llength $enables]
     foreach clk $clks {
@@ -318,19 +325,26 @@ proc bench::leakage {vdd enables latch sfxs clks} {
                     lappend params a_[string tolower $e]=$a f_[string tolower $e]=$f
                 }
                 foreach p $params { send "alterparam $p" }
-                send "reset"
-                send "destroy all"
-                send "tran [expr {$leak_walk / 500}] $leak_walk"
                 set want [expr {$clk && $q eq "1" ? $vdd : 0}]
                 set walked {}
-                foreach sfx $sfxs {
-                    set x x1$sfx
-                    set lo [must [meas "glo min v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
-                    set hi [must [meas "ghi max v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
-                    if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
-                        die "leakage: GCLK$sfx between [format %.3f $lo] and [format %.3f $hi] V in $what (latch did not hold)"
+                set key "$clk [join $final] $q"
+                if {[dict size $from]} {
+                    if {![dict exists $from $key]} { die "leakage: no walk of $what to start from" }
+                    foreach sfx $sfxs { dict set walked $sfx [dict get $from $key] }
+                } else {
+                    send "reset"
+                    send "destroy all"
+                    send "tran [expr {$leak_walk / 500}] $leak_walk"
+                    foreach sfx $sfxs {
+                        set x x1$sfx
+                        set lo [must [meas "glo min v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
+                        set hi [must [meas "ghi max v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
+                        if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
+                            die "leakage: GCLK$sfx between [format %.3f $lo] and [format %.3f $hi] V in $what (latch did not hold)"
+                        }
+                        dict set walked $sfx [must [meas "vl find v($x.$latch) at=$leak_walk"] "latch node at the end of the walk in $what"]
                     }
-                    dict set walked $sfx [must [meas "vl find v($x.$latch) at=$leak_walk"] "latch node at the end of the walk in $what"]
+                    dict set walked_at $key [dict get $walked [lindex $sfxs 0]]
                 }
                 send "alterparam ph=1"
                 foreach sfx $sfxs { send "alterparam nsv$sfx=[format %.6g [dict get $walked $sfx]]" }
@@ -371,7 +385,7 @@ proc bench::leakage {vdd enables latch sfxs clks} {
 # CLK pulse at slew s (ns) into load c (pF), GATE high: {rise fall rtr ftr v_before v_high v_after}.
 proc bench::delay_run {vdd slew load} {
     set r [ramp $slew]
-    set t0 0.3e-9
+    set t0 0.05e-9
     # after each CLK ramp GCLK gets 4 ns at loads from 0.05 pF, less below (1 ns at 0)
     set wait [expr {4e-9 * min(1.0, 0.25 + 15 * $load)}]
     set width [expr {$r + $wait}]
@@ -396,7 +410,7 @@ proc bench::delay_run {vdd slew load} {
 proc bench::pin_cap {vdd src} {
     variable cap_slew; variable cap_win
     set r [ramp $cap_slew]
-    set t1 0.5e-9
+    set t1 0.15e-9
     set t2 [expr {$t1 + $r + $cap_win * 1e-9}]
     set tstop [expr {$t2 + $r + $cap_win * 1e-9}]
     pwl $src [list 0 0 $t1 0 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}] 0 $tstop 0]
@@ -469,17 +483,15 @@ proc bench::cons_nominal {vdd pin src sc sp} {
 }
 
 # One constraint (ns) from the trial's verdicts (try: a command prefix called with x,
-# returning {verdict margin}). The bracket: around near (ns; the last point's result) by
-# $cons_near ns either side, or around 0 by $cons_wide ns; a side that is not what it
-# must be moves out four times as far, within [$xlo, $xhi] (a range end on the wrong side
-# is an error). Then the bracket narrows to $cons_tol ns: where the margin is smooth
+# returning {verdict margin}). The bracket: around c by w ns either side; a side that is
+# not what it must be moves out four times as far, within [$xlo, $xhi] (a range end on
+# the wrong side is an error). Then the bracket narrows to $cons_tol ns: where the margin is smooth
 # (smooth 1: GCLK's late rise) by regula falsi (Illinois), otherwise on the verdict alone,
 # each trial $cons_split of the way from the failing end (a failing trial ends early, so
 # one nearer the failing end costs less per halving on average). At most $cons_trials
 # trials. Returns the passing end.
-proc bench::cons_search {try near smooth what} {
-    variable xlo; variable xhi; variable cons_near; variable cons_wide; variable cons_tol
-    variable cons_split; variable cons_trials
+proc bench::cons_search {try c w smooth what} {
+    variable xlo; variable xhi; variable cons_tol; variable cons_split; variable cons_trials
     set n 0
     set t [list apply {{try x what} {
         upvar 1 n n
@@ -487,7 +499,6 @@ proc bench::cons_search {try near smooth what} {
         if {[incr n] > $cons_trials} { die "$what: no bracket of the tolerance in $cons_trials trials" }
         return [{*}$try $x]
     } ::bench} $try]
-    lassign [expr {$near eq "" ? [list 0.0 $cons_wide] : [list $near $cons_near]}] c w
     set up [expr {min($c + $w, $xhi)}]
     lassign [{*}$t $up $what] ok m
     if {$ok} {
@@ -542,9 +553,13 @@ proc bench::cons_search {try near smooth what} {
 }
 
 # Setup and hold of one enable at one point: dict {setup rise} ns ... near: the same
-# constraints at the point before (seconds), or "".
+# constraints at the point before (seconds), searched around by $cons_near ns; or "": the
+# setup rise around 0 by $cons_wide ns, then each around what the ones before give, by
+# $cons_guess ns (a latch's setup for one edge and its hold for the other edge about
+# cancel: setup fall near setup rise, hold rise near minus setup fall, hold fall near
+# minus setup rise).
 proc bench::constraints {vdd pin others sc sp near} {
-    variable cons_load
+    variable cons_load; variable cons_near; variable cons_wide; variable cons_guess
     set src v[string tolower $pin]
     foreach o $others { level v[string tolower $o] 0 }
     send "alter cl = [expr {$cons_load * 1e-12}]"
@@ -552,8 +567,15 @@ proc bench::constraints {vdd pin others sc sp near} {
     set res {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            set c [expr {$near eq "" ? "" : [dict get $near $kind $edge] * 1e9}]
-            set x [cons_search [list bench::cons_trial $vdd $src $kind $edge $sc $sp $bound] $c \
+            if {$near ne ""} {
+                lassign [list [expr {[dict get $near $kind $edge] * 1e9}] $cons_near] c w
+            } elseif {$kind eq "setup" && $edge eq "rise"} {
+                lassign [list 0.0 $cons_wide] c w
+            } else {
+                set c [dict get {setup {fall {setup rise 1}} hold {rise {setup fall -1} fall {setup rise -1}}} $kind $edge]
+                lassign [list [expr {[lindex $c 2] * [dict get $res {*}[lrange $c 0 1]] * 1e9}] $cons_guess] c w
+            }
+            set x [cons_search [list bench::cons_trial $vdd $src $kind $edge $sc $sp $bound] $c $w \
                        [expr {$kind eq "setup" && $edge eq "rise"}] "$pin $kind $edge at $sc/$sp"]
             dict set res $kind $edge [expr {$x * 1e-9}]
         }
@@ -883,7 +905,8 @@ proc bench::main {argv} {
     finish
 
     # -- variants (-variants F): their parked states, every variant in one deck with
-    # sources of its own, in a session of its own -------------------------------------
+    # sources of its own, in a session of its own; the DC solution from the cell's walk
+    # of the same state (parked, the latch is transparent) -----------------------------
     if {[llength $variants]} {
         set inst_v {}
         set k 0
@@ -892,7 +915,7 @@ proc bench::main {argv} {
         leak_deck [file join $run variants.sp] "bench variants deck: $cell $cname" [list {*}$inc ".include $vfile"] \
             $temp $vdd $enables $ports $net $latch $inst_v
         send "source [file join $run variants.sp]"
-        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0]
+        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0 $bench::walked_at]
         foreach {sfx v} $inst_v {
             foreach l [dict get $vres $sfx] { lappend R "vleak $v [join $l]" }
         }

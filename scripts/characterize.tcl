@@ -799,11 +799,9 @@ proc char::main {argv} {
         }
         for {set i 0} {$i < $n} {incr i} {
             set sc [lindex $cslews $i]
-            # the nominal delay does not depend on the enable's slew (it rose 2.5 ns before
-            # CLK): within 0.01 ps at tt
-            set t90 [nominal $vdd $src $sc [lindex $cslews 0]]
             for {set j 0} {$j < $n} {incr j} {
                 set sg [lindex $cslews $j]
+                set t90 [nominal $vdd $src $sc $sg]
                 foreach kind {setup hold} {
                     foreach edge {rise fall} {
                         set w [list $pin $kind $edge]

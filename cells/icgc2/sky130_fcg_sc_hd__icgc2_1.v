@@ -4,8 +4,8 @@
 // Delays: table entries at the middle index (ns):
 //   cell_rise  0.2164 at input slew 0.15 ns, load 0.008 pF
 //   cell_fall  0.2059 at input slew 0.15 ns, load 0.008 pF
-//   setup      0.1901 (setup_rising fall_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
-//   hold       -0.0721 (hold_rising rise_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
+//   setup      0.1900 (setup_rising fall_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
+//   hold       -0.0720 (hold_rising rise_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
 `timescale 1ns / 1ps
 `celldefine
 module sky130_fcg_sc_hd__icgc2_1 (
@@ -30,7 +30,7 @@ module sky130_fcg_sc_hd__icgc2_1 (
     buf (GCLK, gclk_i);
     specify
         (CLK => GCLK) = (0.2164, 0.2059);
-        $setuphold(posedge CLK, GATE, 0.1901, -0.0721, notifier);
+        $setuphold(posedge CLK, GATE, 0.1900, -0.0720, notifier);
     endspecify
 `endif
 endmodule

@@ -4,8 +4,8 @@
 // Delays: table entries at the middle index (ns):
 //   cell_rise  0.2075 at input slew 0.15 ns, load 0.008 pF
 //   cell_fall  0.1911 at input slew 0.15 ns, load 0.008 pF
-//   setup      0.1830 (setup_rising rise_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
-//   hold       -0.0466 (hold_rising fall_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
+//   setup      0.1829 (setup_rising rise_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
+//   hold       -0.0465 (hold_rising fall_constraint) at CLK slew 0.15 ns, GATE slew 0.15 ns
 `timescale 1ns / 1ps
 `celldefine
 module sky130_fcg_sc_hd__icgtg_1 (
@@ -30,7 +30,7 @@ module sky130_fcg_sc_hd__icgtg_1 (
     buf (GCLK, gclk_i);
     specify
         (CLK => GCLK) = (0.2075, 0.1911);
-        $setuphold(posedge CLK, GATE, 0.1830, -0.0466, notifier);
+        $setuphold(posedge CLK, GATE, 0.1829, -0.0465, notifier);
     endspecify
 `endif
 endmodule

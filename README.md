@@ -26,15 +26,15 @@ draws 440.3 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.40x; `sdlclkp_1
 (0.94x: there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is
 at most 1.053x the kit's (340.8 vs 323.7 ps at 0.2 ns / 20 fF, tt), its CLK pin 0.67x (3.13
 vs 4.65 fF, GATE high), its area 1.143x (20.02 um2, 16 sites). Its setup and hold are the
-kit's within 1.3 ps at tt except one hold 3.0 ps short (rise, 0.15/0.15 ns), and its setup
-for a falling GATE is 9.8 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology;
+kit's within 1.1 ps at tt except one hold 3.1 ps short (rise, 0.15/0.15 ns), and its setup
+for a falling GATE is 10.0 ps longer at ss ([UNMET.md](UNMET.md)). It is the kit's topology;
 what buys the leakage is sizing for the parked state (the kit's models leak 191.6 pA in a
 W 1.0 um, L 0.15 um HVT pFET off at ff and 65.7 pA at L 0.155 um).
 
 The transmission-gate gate `icgtg_1` leaks least at tt and ss (2.500 and 14.95 pW, 0.26x
 and 0.66x) but 576.3 pW at ff (0.53x, past the 0.5x limit), and is as fast (1.012x); it does
-not keep the hold margin: a falling GATE must stay 14.9 ps before CLK where the kit's allows
--150.8 ps (tt), its setup with 0.15 ns slews is 53.0 ps longer, and its CLK pin is 1.16x the
+not keep the hold margin: a falling GATE must stay 15.0 ps before CLK where the kit's allows
+-150.7 ps (tt), its setup with 0.15 ns slews is 53.1 ps longer, and its CLK pin is 1.16x the
 kit's. The timing misses are its topology's, not its sizing's ([UNMET.md](UNMET.md)).
 
 Every figure is ngspice in the kit's mode (`ngbehavior=hsa`, what the kit's own ngspice init
@@ -128,7 +128,7 @@ verdict and fails its step.
 | LEF | `magic_lef.tcl` | the committed LEF equals the one Magic writes now |
 | R+C extraction | `magic_extract.tcl` (MODE=rc), `rc_merge.tcl` | devices and resistors from `extresist`, every capacitor once from a capacitance-only extraction of the same layout, placed on its net's heaviest subnode (ours and the kit's gates alike); `tests/rc_merge.sh` checks each net's total against the capacitance-only extraction |
 | function | `function_test.tcl` | ngspice on the R+C extraction matches the Verilog model sample by sample at tt and ss; latch holds through a noise pulse; GCLK glitch-free |
-| Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | one ngspice session per corner on the R+C extraction; committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
+| Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | per cell and corner on the R+C extraction: one ngspice batch run for the leakage states, one ngspice session driven from Tcl for every transient (setup and hold by root searches seeded from the neighbouring table point); committed figures within 1 % (or 0.5 ps) of regenerated; OpenSTA reads both files without a warning; one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
@@ -137,8 +137,9 @@ verdict and fails its step.
 
 ### The bench (`scripts/bench.tcl`)
 
-One ngspice session per cell and corner, driven command by command from Tcl through a pipe
-(`ngspice -p`), one thread, 4 ps steps, counted bisections, on the Magic R+C extraction. Its
+ngspice sessions driven command by command from Tcl through a pipe (`ngspice -p`), one per
+deck (leakage, transients, bin-edge variants), one thread, 4 ps steps, searches limited by
+count, on the Magic R+C extraction. Its
 decks, waveforms (PWL ramps), measurements and port mapping (by port name) are its own; it
 shares only `tech/corners.tcl`, the kit's model path and ngspice's mode with `characterize.tcl`. It measures
 CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 fF and
@@ -199,10 +200,30 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   corners' characterisations one after the other; the kit is now checked once while make
   reads the Makefile (`$(error nokit: ...)`), and the corners run side by side.
 - At ss_100C_1v60 with 1.5 ns slews on CLK and GATE, a GATE rise 1.5 ns before CLK is
-  neither caught (setup is 1.70 ns there) nor a glitch: the hold bisection must start 3 ns
+  neither caught (setup is 1.70 ns there) nor a glitch: the hold search range must reach 3 ns
   before CLK, or its failing end passes.
-- Characterisation of icgtg_1 (16 devices, R+C): about 125 s (ss) and 145 s (tt) for one
-  ngspice session, 5x5 delay tables, 3x3 setup/hold by 14-step bisection, 6 leakage states.
+- Characterisation of icgtg_1 (16 devices, R+C) took about 125 s (ss) and 145 s (tt) with
+  3x3 setup/hold by 14-step bisection, 5x5 delay tables and 6 leakage states; with the root
+  searches below about 40 s at tt (`make bench-speed` measures it against the old scripts).
+- Setup/hold cost, where it goes: every transient runs at the 5 ps maximum step, so a trial
+  costs its simulated length. A trial now starts from the DC state with its first ramp 20
+  ps in (no settling before the edges: the results agreed with the old layout to 0.01 ps),
+  and stops at its first failing time point (`stop when`): a failing trial of a constraint
+  that must gate ends at the glitch. A constraint that is a latch decision (setup fall,
+  hold) is a step in its margin, so only bisection helps there; seeding the bracket from
+  the neighbouring table points (their plane inside the table, SCE's tables from GATE's)
+  takes it from 16 trials to 5-9 where the table is smooth. The push-out of GCLK's rise
+  (setup rise) is smooth: Brent's method needs 4-7 trials.
+- A second deck read into one ngspice session loads the models 3-4 times slower than the
+  first (3.4 s, then about 9-12 s; `remcirc` in between does not help): the bench now gives
+  each deck a session of its own.
+- ngspice's KLU solver (`.options klu`) runs these transients about 30% faster than its
+  Sparse default, with the same results to 1e-9. For the leakage states' DC solutions
+  (gmin 1e-18) it is not alike: it split `dlclkp_1`'s parked picoamperes differently between
+  VPWR and VPB (VPWR 0.141 against 0.125 pA, the total within 0.2%; `icgtg_1`'s totals moved
+  by up to 0.8%). The DC solution of a pA-leakage state is not unique to that level; the
+  leakage runs keep Sparse, and a solver is chosen when a deck is read, so they are decks of
+  their own.
 - Magic locks a `.mag` it loads; a second Magic of a parallel make then opens it read-only,
   and `lef write` on a read-only cell leaves out the LEF header (VERSION, DIVIDERCHAR,
   BUSBITCHARS). Every read-only script here starts with `locking disable`, so the LEF no

@@ -8,14 +8,13 @@ must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row 
 
 | figure | cell or step | where it stands | issue |
 |---|---|---|---|
-| GATE setup no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | fall at ss: +9.4 ps at 0.05/0.05 ns (287.0 against 277.6 ps), +9.8 ps at 0.15/0.15 ns (291.9 against 282.0 ps); rise: +1.3 ps at tt (131.0 against 129.7 ps, 0.05/0.05), +0.4 ps at ss. At tt the fall setups are within 0.7 ps of the kit's. It is the kit's latch clocked the same way, but its GATE-fall path (GATE pFET, L 0.155 um, then the CK pFET, onto a PI node made 0.69 um long to seat the CKB and GATE contacts clear of the CK jog) slows more from tt to ss than the kit's does: a search over the eight latch and clock devices that matter (CLK- and CK-inverter, GATE and clock devices, latch inverter) moved tt and ss together and left at best 8-9 ps at ss | 7 |
-| GATE hold no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | rise at tt, 0.15/0.15 ns: -72.1 against -75.1 ps (+3.0 ps); every other hold at or inside the kit's (fall by 1.5-14 ps). The rise window (setup+hold) at tt is the kit's width within 1 ps, and it sits 3 ps late at this point and 1.3 ps early-side at 0.05/0.05: no size of the input or CLK-inverter nFETs placed both inside, and a wider CLK-inverter nFET (faster CKB) is what the ss leakage limit (0.945x) has no room for | 7 |
-| GATE setup no larger than `dlclkp_1`'s | `icgtg_1` | setup (rise) at 0.15/0.15 ns: +53.0 ps at tt (182.9 against 129.9 ps), +111.1 ps at ss. The transmission gate hands GATE's own slope to the latch node and on to the NAND; with a 0.15 ns GATE slew that node rises as slowly as GATE, and GCLK misses the 1.1x delay bound unless GATE comes earlier. At 0.05/0.05 ns its setup is 19 ps shorter than the kit's | 7 |
-| GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.9 ps at tt (-14.9 against -150.8 ps), +217.3 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
+| GATE setup no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | fall at ss: +9.4 ps at 0.05/0.05 ns (287.0 against 277.6 ps), +10.0 ps at 0.15/0.15 ns (292.0 against 282.0 ps); rise: +1.1 ps at tt (130.8 against 129.7 ps, 0.05/0.05), +0.5 ps at ss. At tt the fall setups are within 0.7 ps of the kit's. It is the kit's latch clocked the same way, but its GATE-fall path (GATE pFET, L 0.155 um, then the CK pFET, onto a PI node made 0.69 um long to seat the CKB and GATE contacts clear of the CK jog) slows more from tt to ss than the kit's does: a search over the eight latch and clock devices that matter (CLK- and CK-inverter, GATE and clock devices, latch inverter) moved tt and ss together and left at best 8-9 ps at ss | 7 |
+| GATE hold no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icgc2_1` | rise at tt, 0.15/0.15 ns: -72.2 against -75.3 ps (+3.1 ps); every other hold within 0.1 ps of the kit's or inside it (fall by 1.5-14 ps). The rise window (setup+hold) at tt is the kit's width within 1 ps, and it sits 3 ps late at this point and 1.1 ps early-side at 0.05/0.05: no size of the input or CLK-inverter nFETs placed both inside, and a wider CLK-inverter nFET (faster CKB) is what the ss leakage limit (0.945x) has no room for | 7 |
+| GATE setup no larger than `dlclkp_1`'s | `icgtg_1` | setup (rise) at 0.15/0.15 ns: +53.1 ps at tt (182.9 against 129.8 ps), +110.9 ps at ss. The transmission gate hands GATE's own slope to the latch node and on to the NAND; with a 0.15 ns GATE slew that node rises as slowly as GATE, and GCLK misses the 1.1x delay bound unless GATE comes earlier. At 0.05/0.05 ns its setup is 19 ps shorter than the kit's | 7 |
+| GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.7 ps at tt (-15.0 against -150.7 ps), +217.2 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
 | parked leakage, worst state, at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | 0.5287x: 576.3 against 1090 pW, its worst parked state is GATE high (558.3 pW of it from VPWR). Measured with ngspice in the kit's mode (`ngbehavior=hsa`); before every deck ran in it the table said 0.45x (585.8 against 1301 pW), because ngspice's own mode put two of the kit gate's HVT pFETs (W exactly 1.0 um, on a model-bin edge) into the bin below, which leaks more at ff. The kit's figure itself sits on that edge: with either of those two devices one 5 nm grid step narrower `dlclkp_1` leaks 1192 pW (the ratio 0.48x), one step wider 1084 pW (0.53x) (`docs/compare.md`, "Devices on a model-bin edge"). Not tried yet: a longer output pFET (L 0.16 um, as in `icgc2_1`) | 16 |
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
-| CI within 45 minutes on 2 cores (a clean clone, `taskset -c 0,1`, an empty HOME) | `bash .ci/run` | 2699 s (45.0 min) on this machine, commit 4edabb7, 2026-12-17, green: comparison table 1533 s, Liberty and arcs 309 s, damage tests 245 s, Liberty vs bench 189 s, function limits 92 s, routed block 84 s, sign-off 59 s, DRC limits 58 s, the no-write test 38 s, arc limits 37 s, the ngspice-mode test 31 s (3b8965d: 2730 s; 503b849: 3078 s). The next run, b51ebc4 (only comments changed), took 3188 s on the same machine, every stage slower (comparison table 1709 s, damage tests 357 s): the time varies by some 15% from run to run here. The last landed run took 1540 s on CI's own machine. Characterising the kit's gates at three corners is most of it | 17 |
 | Not built: the stacked, long-channel rival (`icglc`: `pfet_01v8_hvt` pull-ups, `nfet_01v8` at L above 0.15 um), a central cell | no folder under `cells/` | not drawn; not on the bench, not in the routed block | 18 |
 | Not built: the scan rival with a test enable (`sicg`, judged against `sdlclkp_1`), a central cell | no folder under `cells/` | not drawn; `characterize.tcl` and the bench already take an SCE pin (the kit's `sdlclkp_1` runs through them) | 21 |
 | Not built: the plain negative-level latches in the style of `dlxtn`, at _1 and _2 | no folder under `cells/` | not drawn; the characteriser and the bench have no latch kind yet | 25, 20 |

@@ -46,22 +46,22 @@ state) and again after CLK rose.
 | CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 274.2 | 273.9 (0.9989x) | 275.6 (1.005x) | 261.3 (0.9530x) |
 | GCLK rise transition, 0.2 ns / 20 fF (ps) | 264.2 | 264.1 (0.9996x) | 282.3 (1.069x) | 272.0 (1.030x) |
 | GCLK fall transition, 0.2 ns / 20 fF (ps) | 112.0 | 112.1 (1.001x) | 110.4 (0.9857x) | 114.3 (1.021x) |
-| GATE setup (rise), 0.05/0.05 ns (ps) | 129.7 | 141.3 | 131.0 | 110.5 |
-| GATE setup (fall), 0.05/0.05 ns (ps) | 177.8 | 214.5 | 177.4 | 60.3 |
-| GATE hold (rise), 0.05/0.05 ns (ps) | -60.6 | -64.7 | -60.6 | -74.3 |
-| GATE hold (fall), 0.05/0.05 ns (ps) | -150.8 | -198.2 | -153.3 | -14.9 |
-| GATE setup (rise), 0.15/0.15 ns (ps) | 129.9 | 147.5 | 129.7 | 182.9 |
-| GATE setup (fall), 0.15/0.15 ns (ps) | 189.3 | 237.0 | 190.0 | 86.4 |
-| GATE hold (rise), 0.15/0.15 ns (ps) | -75.1 | -83.3 | -72.1 | -114.7 |
-| GATE hold (fall), 0.15/0.15 ns (ps) | -151.4 | -218.9 | -152.9 | -46.5 |
-| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 150.0 | n/a | n/a |
-| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 229.7 | n/a | n/a |
-| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -72.1 | n/a | n/a |
-| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -213.3 | n/a | n/a |
-| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 157.1 | n/a | n/a |
-| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 249.4 | n/a | n/a |
-| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -92.9 | n/a | n/a |
-| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -231.3 | n/a | n/a |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 129.7 | 141.0 | 130.8 | 110.4 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 177.9 | 214.6 | 177.5 | 60.3 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -60.6 | -64.6 | -60.7 | -74.5 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -150.7 | -198.4 | -153.2 | -15.0 |
+| GATE setup (rise), 0.15/0.15 ns (ps) | 129.8 | 147.3 | 129.7 | 182.9 |
+| GATE setup (fall), 0.15/0.15 ns (ps) | 189.3 | 237.0 | 190.0 | 86.3 |
+| GATE hold (rise), 0.15/0.15 ns (ps) | -75.3 | -83.3 | -72.2 | -114.7 |
+| GATE hold (fall), 0.15/0.15 ns (ps) | -151.3 | -218.9 | -152.8 | -46.6 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 149.9 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 229.5 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -72.2 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -213.4 | n/a | n/a |
+| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 156.9 | n/a | n/a |
+| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 249.3 | n/a | n/a |
+| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -92.8 | n/a | n/a |
+| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -231.4 | n/a | n/a |
 | CLK capacitance, GATE low (fF, mean of rise and fall) | 4.342 | 3.708 (0.8540x) | 2.958 (0.6813x) | 4.869 (1.121x) |
 | CLK capacitance, GATE high (fF, mean of rise and fall) | 4.652 | 4.057 (0.8721x) | 3.125 (0.6718x) | 5.385 (1.158x) |
 | GATE capacitance (fF, mean of rise and fall) | 1.868 | 2.132 (1.141x) | 1.773 (0.9491x) | 6.412 (3.433x) |
@@ -70,8 +70,8 @@ state) and again after CLK rose.
 | energy per cycle, GATE high, CLK driver (fJ) | 15.05 | 13.13 (0.8724x) | 10.11 (0.6718x) | 17.45 (1.159x) |
 | energy per cycle, GATE low, supply (fJ) | 25.87 | 27.63 (1.068x) | 29.63 (1.145x) | 8.114 (0.3136x) |
 | energy per cycle, GATE low, CLK driver (fJ) | 14.04 | 11.99 (0.8540x) | 9.563 (0.6811x) | 15.83 (1.127x) |
-| critical charge, GATE low latched (fC) | 8.568 | 8.659 (1.011x) | 8.293 (0.9679x) | 16.79 (1.960x) |
-| critical charge, GATE high latched (fC) | 16.47 | 16.00 (0.9715x) | 15.70 (0.9532x) | 12.04 (0.7310x) |
+| critical charge, GATE low latched (fC) | 8.594 | 8.688 (1.011x) | 8.313 (0.9673x) | 16.81 (1.956x) |
+| critical charge, GATE high latched (fC) | 16.50 | 16.00 (0.9697x) | 15.75 (0.9545x) | 12.06 (0.7309x) |
 | 5 fC through a 100 ns park, GATE low | held | held | held | held |
 | 5 fC through a 100 ns park, GATE high | held | held | held | held |
 | GCLK glitch-free, GATE toggling while CLK high | yes | yes | yes | yes |
@@ -120,22 +120,22 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 370.0 | 368.9 (0.9970x) | 369.0 (0.9973x) | 350.0 (0.9459x) |
 | GCLK rise transition, 0.2 ns / 20 fF (ps) | 355.7 | 355.7 (1.000x) | 388.9 (1.093x) | 371.0 (1.043x) |
 | GCLK fall transition, 0.2 ns / 20 fF (ps) | 166.8 | 167.1 (1.002x) | 164.4 (0.9856x) | 168.5 (1.010x) |
-| GATE setup (rise), 0.05/0.05 ns (ps) | 218.8 | 243.0 | 219.2 | 264.3 |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 218.6 | 242.9 | 219.1 | 264.2 |
 | GATE setup (fall), 0.05/0.05 ns (ps) | 277.6 | 368.1 | 287.0 | 116.9 |
-| GATE hold (rise), 0.05/0.05 ns (ps) | -108.9 | -121.7 | -110.0 | -184.3 |
-| GATE hold (fall), 0.05/0.05 ns (ps) | -235.4 | -332.8 | -249.9 | -18.1 |
-| GATE setup (rise), 0.15/0.15 ns (ps) | 212.6 | 243.6 | 213.9 | 323.7 |
-| GATE setup (fall), 0.15/0.15 ns (ps) | 282.0 | 370.1 | 291.9 | 129.3 |
-| GATE hold (rise), 0.15/0.15 ns (ps) | -117.4 | -139.2 | -117.9 | -256.9 |
-| GATE hold (fall), 0.15/0.15 ns (ps) | -234.3 | -333.0 | -246.5 | -49.1 |
-| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 256.0 | n/a | n/a |
-| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 389.9 | n/a | n/a |
-| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -133.2 | n/a | n/a |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -108.8 | -121.8 | -110.0 | -184.3 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -235.5 | -332.7 | -249.9 | -18.2 |
+| GATE setup (rise), 0.15/0.15 ns (ps) | 212.6 | 243.5 | 213.9 | 323.5 |
+| GATE setup (fall), 0.15/0.15 ns (ps) | 282.0 | 370.0 | 292.0 | 129.3 |
+| GATE hold (rise), 0.15/0.15 ns (ps) | -117.3 | -139.3 | -117.8 | -256.8 |
+| GATE hold (fall), 0.15/0.15 ns (ps) | -234.2 | -333.0 | -246.5 | -49.1 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 255.9 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 389.8 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -133.3 | n/a | n/a |
 | SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -354.6 | n/a | n/a |
-| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 257.3 | n/a | n/a |
+| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 257.2 | n/a | n/a |
 | SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 393.3 | n/a | n/a |
 | SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -152.0 | n/a | n/a |
-| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -356.3 | n/a | n/a |
+| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -356.2 | n/a | n/a |
 | CLK capacitance, GATE low (fF, mean of rise and fall) | 4.258 | 3.625 (0.8513x) | 2.872 (0.6745x) | 4.772 (1.121x) |
 | CLK capacitance, GATE high (fF, mean of rise and fall) | 4.563 | 3.968 (0.8696x) | 3.034 (0.6649x) | 5.253 (1.151x) |
 | GATE capacitance (fF, mean of rise and fall) | 1.821 | 2.088 (1.147x) | 1.726 (0.9478x) | 6.340 (3.482x) |
@@ -144,8 +144,8 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | energy per cycle, GATE high, CLK driver (fJ) | 11.66 | 10.14 (0.8696x) | 7.749 (0.6646x) | 13.45 (1.154x) |
 | energy per cycle, GATE low, supply (fJ) | 20.91 | 22.25 (1.064x) | 23.74 (1.135x) | 6.636 (0.3174x) |
 | energy per cycle, GATE low, CLK driver (fJ) | 10.88 | 9.265 (0.8516x) | 7.334 (0.6741x) | 12.26 (1.127x) |
-| critical charge, GATE low latched (fC) | 6.859 | 6.889 (1.004x) | 6.630 (0.9666x) | 11.06 (1.612x) |
-| critical charge, GATE high latched (fC) | 10.40 | 10.04 (0.9654x) | 10.77 (1.036x) | 9.338 (0.8979x) |
+| critical charge, GATE low latched (fC) | 6.875 | 6.906 (1.005x) | 6.656 (0.9681x) | 11.06 (1.609x) |
+| critical charge, GATE high latched (fC) | 10.41 | 10.06 (0.9664x) | 10.78 (1.036x) | 9.344 (0.8976x) |
 | 5 fC through a 100 ns park, GATE low | held | held | held | held |
 | 5 fC through a 100 ns park, GATE high | held | held | held | held |
 | GCLK glitch-free, GATE toggling while CLK high | yes | yes | yes | yes |
@@ -194,22 +194,22 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 209.4 | 209.6 (1.001x) | 212.3 (1.014x) | 199.2 (0.9513x) |
 | GCLK rise transition, 0.2 ns / 20 fF (ps) | 223.9 | 223.7 (0.9991x) | 217.3 (0.9705x) | 214.0 (0.9558x) |
 | GCLK fall transition, 0.2 ns / 20 fF (ps) | 100.1 | 100.2 (1.001x) | 98.7 (0.9860x) | 102.9 (1.028x) |
-| GATE setup (rise), 0.05/0.05 ns (ps) | 100.9 | 108.8 | 98.8 | 58.4 |
-| GATE setup (fall), 0.05/0.05 ns (ps) | 114.8 | 135.9 | 115.0 | 44.7 |
-| GATE hold (rise), 0.05/0.05 ns (ps) | -48.9 | -48.4 | -46.7 | -36.0 |
-| GATE hold (fall), 0.05/0.05 ns (ps) | -96.1 | -126.0 | -96.9 | -16.0 |
-| GATE setup (rise), 0.15/0.15 ns (ps) | 106.4 | 120.1 | 102.0 | 91.1 |
-| GATE setup (fall), 0.15/0.15 ns (ps) | 124.6 | 163.3 | 124.6 | 72.1 |
-| GATE hold (rise), 0.15/0.15 ns (ps) | -60.8 | -62.7 | -55.7 | -51.0 |
-| GATE hold (fall), 0.15/0.15 ns (ps) | -97.4 | -149.3 | -95.6 | -42.0 |
-| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 116.1 | n/a | n/a |
-| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 146.2 | n/a | n/a |
-| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -55.3 | n/a | n/a |
-| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -136.0 | n/a | n/a |
-| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 128.9 | n/a | n/a |
-| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 164.3 | n/a | n/a |
-| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -71.9 | n/a | n/a |
-| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -150.3 | n/a | n/a |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 100.7 | 108.6 | 98.7 | 58.3 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 114.9 | 136.0 | 114.9 | 44.6 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -48.9 | -48.4 | -46.8 | -36.1 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -96.1 | -125.9 | -96.9 | -15.9 |
+| GATE setup (rise), 0.15/0.15 ns (ps) | 106.4 | 120.1 | 101.9 | 90.9 |
+| GATE setup (fall), 0.15/0.15 ns (ps) | 124.6 | 163.4 | 124.6 | 72.1 |
+| GATE hold (rise), 0.15/0.15 ns (ps) | -60.9 | -62.6 | -55.7 | -51.0 |
+| GATE hold (fall), 0.15/0.15 ns (ps) | -97.5 | -149.4 | -95.8 | -41.9 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 116.0 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 146.0 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -55.2 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -136.1 | n/a | n/a |
+| SCE setup (rise), 0.15/0.15 ns (ps) | n/a | 128.8 | n/a | n/a |
+| SCE setup (fall), 0.15/0.15 ns (ps) | n/a | 164.4 | n/a | n/a |
+| SCE hold (rise), 0.15/0.15 ns (ps) | n/a | -72.1 | n/a | n/a |
+| SCE hold (fall), 0.15/0.15 ns (ps) | n/a | -150.4 | n/a | n/a |
 | CLK capacitance, GATE low (fF, mean of rise and fall) | 4.553 | 3.920 (0.8610x) | 3.147 (0.6912x) | 5.063 (1.112x) |
 | CLK capacitance, GATE high (fF, mean of rise and fall) | 4.875 | 4.280 (0.8779x) | 3.326 (0.6823x) | 5.634 (1.156x) |
 | GATE capacitance (fF, mean of rise and fall) | 1.992 | 2.240 (1.124x) | 1.905 (0.9563x) | 6.669 (3.348x) |
@@ -218,8 +218,8 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | energy per cycle, GATE high, CLK driver (fJ) | 18.52 | 16.26 (0.8780x) | 12.63 (0.6820x) | 21.42 (1.157x) |
 | energy per cycle, GATE low, supply (fJ) | 31.06 | 33.17 (1.068x) | 36.27 (1.168x) | 9.678 (0.3116x) |
 | energy per cycle, GATE low, CLK driver (fJ) | 17.29 | 14.88 (0.8606x) | 11.94 (0.6906x) | 19.33 (1.118x) |
-| critical charge, GATE low latched (fC) | 10.12 | 10.23 (1.011x) | 9.651 (0.9537x) | 19.45 (1.922x) |
-| critical charge, GATE high latched (fC) | 19.90 | 19.48 (0.9789x) | 18.40 (0.9246x) | 14.10 (0.7085x) |
+| critical charge, GATE low latched (fC) | 10.13 | 10.25 (1.012x) | 9.656 (0.9532x) | 19.50 (1.925x) |
+| critical charge, GATE high latched (fC) | 19.94 | 19.50 (0.9779x) | 18.44 (0.9248x) | 14.13 (0.7086x) |
 | 5 fC through a 100 ns park, GATE low | held | held | held | held |
 | 5 fC through a 100 ns park, GATE high | held | held | held | held |
 | GCLK glitch-free, GATE toggling while CLK high | yes | yes | yes | yes |
@@ -279,33 +279,33 @@ difference (ours - kit) and where it is.
 | limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met |
 |---|---|---|---|---|
 | CLK->GCLK delay, worst ratio (at most 1.10x) | 1.053x | 1.044x | 1.022x | yes |
-| GATE setup, worst difference (no larger) | GATE +1.3 ps (rise 0.05/0.05) | GATE +9.8 ps (fall 0.15/0.15) | GATE +0.2 ps (fall 0.05/0.05) | no |
-| GATE hold, worst difference (no larger) | GATE +3.0 ps (rise 0.15/0.15) | GATE -0.4 ps (rise 0.15/0.15) | GATE +5.1 ps (rise 0.15/0.15) | no |
+| GATE setup, worst difference (no larger) | GATE +1.1 ps (rise 0.05/0.05) | GATE +10.0 ps (fall 0.15/0.15) | GATE -0.0 ps (fall 0.05/0.05) | no |
+| GATE hold, worst difference (no larger) | GATE +3.1 ps (rise 0.15/0.15) | GATE -0.5 ps (rise 0.15/0.15) | GATE +5.2 ps (rise 0.15/0.15) | no |
 | CLK capacitance, worst of GATE low and high (no larger) | 2.958 fF (0.6813x) | 2.872 fF (0.6744x) | 3.147 fF (0.6912x) | yes |
 | area (at most 1.15x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | yes |
 | parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) | 21.24 pW (0.9435x) | 440.3 pW (0.4039x) | yes |
 | latch holds 5 fC through the 100 ns park | held | held | held | yes |
-| critical charge, GATE low/high latched (stated) | 8.293/15.7 fC (kit 8.568/16.47) | 6.63/10.77 fC (kit 6.859/10.4) | 9.651/18.4 fC (kit 10.12/19.9) | - |
+| critical charge, GATE low/high latched (stated) | 8.313/15.75 fC (kit 8.594/16.5) | 6.656/10.78 fC (kit 6.875/10.41) | 9.656/18.44 fC (kit 10.13/19.94) | - |
 
 ### `icgtg_1` against `dlclkp_1`
 
 | limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met |
 |---|---|---|---|---|
 | CLK->GCLK delay, worst ratio (at most 1.10x) | 1.012x | 0.9925x | 0.9648x | yes |
-| GATE setup, worst difference (no larger) | GATE +53.0 ps (rise 0.15/0.15) | GATE +111.1 ps (rise 0.15/0.15) | GATE -15.4 ps (rise 0.15/0.15) | no |
-| GATE hold, worst difference (no larger) | GATE +135.9 ps (fall 0.05/0.05) | GATE +217.3 ps (fall 0.05/0.05) | GATE +80.1 ps (fall 0.05/0.05) | no |
+| GATE setup, worst difference (no larger) | GATE +53.1 ps (rise 0.15/0.15) | GATE +110.9 ps (rise 0.15/0.15) | GATE -15.5 ps (rise 0.15/0.15) | no |
+| GATE hold, worst difference (no larger) | GATE +135.7 ps (fall 0.05/0.05) | GATE +217.2 ps (fall 0.05/0.05) | GATE +80.2 ps (fall 0.05/0.05) | no |
 | CLK capacitance, worst of GATE low and high (no larger) | 5.385 fF (1.158x) | 5.253 fF (1.151x) | 5.634 fF (1.156x) | no |
 | area (at most 1.15x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | yes |
 | parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 2.500 pW (0.2568x) | 14.95 pW (0.6643x) | 576.3 pW (0.5287x) | no |
 | latch holds 5 fC through the 100 ns park | held | held | held | yes |
-| critical charge, GATE low/high latched (stated) | 16.79/12.04 fC (kit 8.568/16.47) | 11.06/9.338 fC (kit 6.859/10.4) | 19.45/14.1 fC (kit 10.12/19.9) | - |
+| critical charge, GATE low/high latched (stated) | 16.81/12.06 fC (kit 8.594/16.5) | 11.06/9.344 fC (kit 6.875/10.41) | 19.5/14.13 fC (kit 10.13/19.94) | - |
 
 Limits missed (each is a row in UNMET.md):
 
-- `icgc2_1`: GATE setup (GATE +1.3 ps at tt_025C_1v80; GATE +9.8 ps at ss_100C_1v60)
-- `icgc2_1`: GATE hold (GATE +3.0 ps at tt_025C_1v80)
-- `icgtg_1`: GATE setup (GATE +53.0 ps at tt_025C_1v80; GATE +111.1 ps at ss_100C_1v60)
-- `icgtg_1`: GATE hold (GATE +135.9 ps at tt_025C_1v80; GATE +217.3 ps at ss_100C_1v60)
+- `icgc2_1`: GATE setup (GATE +1.1 ps at tt_025C_1v80; GATE +10.0 ps at ss_100C_1v60)
+- `icgc2_1`: GATE hold (GATE +3.1 ps at tt_025C_1v80)
+- `icgtg_1`: GATE setup (GATE +53.1 ps at tt_025C_1v80; GATE +110.9 ps at ss_100C_1v60)
+- `icgtg_1`: GATE hold (GATE +135.7 ps at tt_025C_1v80; GATE +217.2 ps at ss_100C_1v60)
 - `icgtg_1`: CLK capacitance (1.158x at tt_025C_1v80; 1.151x at ss_100C_1v60)
 - `icgtg_1`: parked leakage (0.5287x at ff_100C_1v95)
 

@@ -10,8 +10,11 @@ Magic and `netgen -batch` exit 0 after a Tcl error, so their exit status alone d
 nothing.
 
 Each damage case (`cases/damage/<case>/`) names the cell or cells it damages in its file
-`cell`; the harness applies the case to a copy per cell (`$CELL`, `$CELL_DIR`) and runs the
-named steps of that cell.
+`cell`; the harness (`damage_case.sh`) applies the case to a copy per cell (`$CELL`,
+`$CELL_DIR`) and runs the named steps of that cell. `damage.sh` runs every case and cell
+side by side under `make -j` (`damage.mk`), each in its own folder under `build/damage/`,
+and prints the results in case order; the main build's Liberty and bench results that some
+cases compare with are made once, by the first case that needs them (a lock).
 
 ## Each gate, its limit, and the cases on each side of it
 
@@ -33,7 +36,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | study table (`compare-check`) | every figure within 1% or 0.5 ps of the regenerated table; text equal | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned | 1.0099x, 0.4 ps off, unchanged | `limits.sh cases/compare_limits` |
 | verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
 | nothing written outside `build/` (`no_writes.sh`, the last stage of `run.sh`) | no file or folder added, removed, or changed in size or modification time in the repository outside `build/`, the kit's `libs.ref` and `libs.tech`, `../shared` or an empty HOME (and, for the whole run, the flow's folder) | in a scratch tree, alone each: a file added in cells, lib, docs, kit, shared, HOME; a folder added; a file removed; one byte more with the date put back; the date 1 s later; a scratch file made and removed (the folder's date); a garbled or empty listing. Planted in a copy of the scripts, on a copy of the cells and a kit of links: the LVS extraction writing our cell's `.ext` beside its `.mag`; the R+C extraction writing the kit gate's beside the kit's; xschem run with the user's HOME (`~/.xschem`); each found, and nothing else | a file written under `build/`, or in the system temp folder; the build of one cell and `dlclkp_1` (GDS, LEF, both extractions, LVS, Magic and KLayout DRC; every step must pass) | `no_writes.sh`, `tree_state.sh`, `cases/no_writes/` |
-| ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the characteriser's batch launcher, which the function test, arc check and bin-edge run also use; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (both kinds fail), the bench started without the kit's flags (the bench alone fails), the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
+| ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the batch launcher of `characterize.tcl`, which its leakage run, the function test, arc check and bin-edge run use; the characteriser's pipe session; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (all three kinds fail), the characteriser's session started without the kit's flags (that kind alone fails), the bench's likewise, the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`) | the parked leakage of each gate and of each bin-edge variant by `.op` (`bin_edges.tcl`) within 5% of the bench's settling transient; every variant in both, no other | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
 | worst parked leakage in the table (`compare_worst.sh`) | the table's worst parked state of a gate and of a bin-edge variant is the greatest of its parked states | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400), then in the other order: a table that reports 100 (300), the least, fails | the table reports 200 and 400 in both orders | `compare_worst.sh` |
 | the bench's leakage states (`bench.<corner>.txt`) | each state walked into by transient: GCLK within 10% of VDD of the latched level from 5 ns to the end of the walk; the DC solution after it (`op`, the latch node's `.nodeset` at its walked voltage) keeps GCLK and the latch node within 10% of VDD of where the walk left them | the walk turning the enables before CLK rises (the latch takes the final level: GCLK leaves the latched one); the DC solution without the `.nodeset` (it leaves the walked state) | every gate as drawn, at every corner | `damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset` |

@@ -34,10 +34,10 @@ Area 20.0192 um2: 7.36 x 2.72 um, 16 sites of 0.46 um.
 | CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 936.8 | 1265.2 |
 | CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1323.8 | 1812.2 |
 | CLK->GCLK fall_transition, ps (slew 1.5 ns, load 0.1 pF) | 480.7 | 720.7 |
-| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 129.7 | 213.9 |
-| GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 190.1 | 292.1 |
-| GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -72.1 | -117.7 |
-| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -152.6 | -246.3 |
+| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 129.6 | 213.6 |
+| GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 190.0 | 292.0 |
+| GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -72.0 | -117.7 |
+| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -152.8 | -246.6 |
 | leakage !CLK&!GATE (parked), pW | 6.667 | 19.763 |
 | leakage !CLK&GATE (parked), pW | 8.607 | 21.238 |
 | leakage CLK&!GATE&IQ, pW | 15.260 | 22.332 |

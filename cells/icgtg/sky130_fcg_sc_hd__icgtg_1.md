@@ -34,10 +34,10 @@ Area 16.2656 um2: 5.98 x 2.72 um, 13 sites of 0.46 um.
 | CLK->GCLK cell_fall, ps (slew 1.5 ns, load 0.1 pF) | 903.8 | 1229.0 |
 | CLK->GCLK rise_transition, ps (slew 1.5 ns, load 0.1 pF) | 1278.5 | 1731.2 |
 | CLK->GCLK fall_transition, ps (slew 1.5 ns, load 0.1 pF) | 511.8 | 755.7 |
-| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 183.0 | 323.7 |
-| GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 86.4 | 127.3 |
-| GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -114.7 | -257.7 |
-| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -46.6 | -48.9 |
+| GATE setup_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 182.9 | 323.5 |
+| GATE setup_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | 86.4 | 127.4 |
+| GATE hold_rising rise_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -114.6 | -257.7 |
+| GATE hold_rising fall_constraint, ps (CLK slew 0.15, GATE slew 0.15 ns) | -46.5 | -48.9 |
 | leakage !CLK&!GATE (parked), pW | 2.455 | 14.749 |
 | leakage !CLK&GATE (parked), pW | 2.500 | 14.955 |
 | leakage CLK&!GATE&!IQ, pW | 6.491 | 16.912 |
