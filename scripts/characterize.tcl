@@ -40,7 +40,8 @@
 #     both simulated (from the neighbouring table points' results outwards, or around 0 at
 #     the first point), then narrowed to a bracket of $char(xtol) ns (the old 14-step
 #     bisection's 0.34 ps): by Brent's method on the margin where it is smooth (GCLK's
-#     late rise: a setup rise), by bisection on the verdict where it is a latch decision.
+#     late rise: a setup rise), by bisection on the verdict where it is a latch decision
+#     (each trial $char(split) of the way from the failing end: failing trials stop early).
 #     The reported constraint is the bracket's passing end (conservative by < $char(xtol)).
 #     SCE's tables follow GATE's: GATE's result at the point, moved by the difference the
 #     two had at the point before.

@@ -147,8 +147,9 @@ CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 f
 0.15/0.15 ns; pin capacitances; the leakage of every input and latch state (VPWR, VPB and
 inputs apart): a 50 ns transient walks the cell into the state and must hold GCLK there, then
 `op` from there (the latch node's `.nodeset` at its walked voltage) must stay in it; the
-parked leakage of every bin-edge variant of the cell (`-variants`, from `bin_edges.tcl`), the
-same way in one deck; energy per CLK cycle with
+parked leakage of every bin-edge variant of the cell (`-variants`, from `bin_edges.tcl`), all
+in one deck, by `op` from the cell's walked latch voltage of the same state (parked, the
+latch is transparent); energy per CLK cycle with
 GATE high and low; the timing sense; glitch-free GCLK with GATE toggling while CLK is high;
 a 5 fC charge on the latch node through a 100 ns park, and the critical charge that flips
 GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad input (not a
