@@ -1,8 +1,8 @@
 # bench.tcl - the study's bench: one latch-based clock gate on its Magic R+C extraction,
 # measured in ngspice sessions that this script drives command by command through a pipe
-# (`ngspice -p`), one per deck (a second deck read in one session loads the models
-# several times slower than the first): the leakage deck, the transient deck and the
-# bin-edge variants' deck (-variants). It is
+# (`ngspice -p`), one per deck (a second deck read into one session loads the models
+# several times slower than the first): the transient deck (the KLU solver), then the
+# leakage deck (Sparse) and the bin-edge variants' deck (-variants; Sparse). It is
 # written apart from characterize.tcl: its decks, waveforms, measurements and port
 # mapping share no code with it (only tech/corners.tcl, and from scripts/kit.tcl the
 # kit's model path and ngspice's mode), so a characteriser error shows as a disagreement
@@ -42,12 +42,15 @@
 #            $cons_tol ns by regula falsi on GCLK's level at the bound (a setup rise) or
 #            by splitting it $cons_split of the way from the failing end (the others).
 #            The reported value is the passing end of the bracket.
-#   leak     every input and latch state: a transient walks the cell into it (CLK ramps
-#            to its level with the enables at the latching value, then the enables ramp to
-#            their final levels; GCLK must hold its level), then the DC solution from
-#            there (`op` with the latch node's .nodeset at its walked voltage, gmin =
-#            abstol = 1e-18; it must stay in the walked state). The walk, not a DC sweep:
-#            in the kit's mode (hsa) a DC sweep does not continue from its last point.
+#   leak     every input and latch state: a $leak_walk s transient walks the cell into
+#            it (CLK ramps to its level with the enables at the latching value, then the
+#            enables ramp to their final levels; GCLK must hold its level; gear, gmin
+#            1e-18, abstol 1e-15), then the DC solution from there in the leakage deck
+#            (`op` with the latch node's .nodeset at its walked voltage, gmin = abstol =
+#            1e-18; it must stay in the walked state). The walk, not a DC sweep: in the
+#            kit's mode (hsa) a DC sweep does not continue from its last point. Each
+#            variant in the parked states by the DC solution from the cell's walk, in a deck
+#            of its own.
 #            Power delivered by VPWR, by VPB, by the input sources (CLK, GATE,
 #            SCE), and their total, in W. States are named as Liberty `when`s, IQ being
 #            the latched GATE | SCE.
@@ -67,7 +70,7 @@
 #            the charge; each run ends at its first failing time point.
 #
 # Writes <out.txt> (one figure per line, SI units) only when every step succeeded; the
-# session logs go to <out.txt minus .txt>.run/ (leak.log, bench.log, variants.log).
+# session logs go to <out.txt minus .txt>.run/ (bench.log, leak.log, variants.log).
 # Exits 1 with a one-line message on a cell that is not a clock gate, an unknown corner,
 # a missing netlist, definition or variants netlist, variants whose ports are not the
 # cell's, or any measurement that fails; an existing <out.txt> is then left as it was.
@@ -108,7 +111,6 @@ namespace eval bench {
     variable q_first    8e-15        ;# qcrit: the first charge tried (C)
     variable q_tol      0.005        ;#   and the final bracket, relative
     variable leak_walk  50e-9        ;# the transient that walks the cell into a leakage state (s)
-    variable walked_at  {}           ;#   and the latch voltage it leaves, per state
     variable chan       ""
     variable log        ""
 }
@@ -271,112 +273,130 @@ proc bench::ramp {slew} { expr {$slew * 1e-9 / 0.6} }
 # ---- measurements --------------------------------------------------------------------
 
 # The leakage deck: one instance x1<sfx> per {sfx subckt} of <instances>, each with sources
-# of its own (names ending in sfx), all driven by the same
-# parameters: CLK ramps to vdd*c at 1-2 ns; each enable starts at a_<e> and ramps to f_<e>
-# at 3-4 ns; with ph=1 every source starts at its final level (the DC solution). The latch
-# node of each instance has a .nodeset at nsv<sfx>.
+# of its own (names ending in sfx), all at the levels of the same parameters (CLK vdd*c,
+# each enable vdd*f_<e>). The latch node of each instance has a .nodeset at nsv<sfx>.
 proc bench::leak_deck {file title includes temp vdd enables ports net latch instances} {
     set D [list "* $title" {*}$includes ".temp $temp"]
-    set P [list "vdd=$vdd" ph=0 c=0]
-    foreach e $enables { set l [string tolower $e]; lappend P a_$l=0 f_$l=0 }
+    set P [list "vdd=$vdd" c=0]
+    foreach e $enables { lappend P f_[string tolower $e]=0 }
     foreach {sfx sub} $instances { lappend P nsv$sfx=0 }
     lappend D ".param [join $P]"
     foreach {sfx sub} $instances {
         set x x1$sfx
         set vnet [dict map {p n} $net { expr {$n eq "0" ? 0 : "$n$sfx"} }]
-        lappend D "vpwr$sfx vpwr$sfx 0 $vdd" "vpb$sfx vpb$sfx 0 $vdd"
-        lappend D "vclk$sfx clk$sfx 0 pwl(0 {ph*vdd*c} 1n {ph*vdd*c} 2n {vdd*c} 1 {vdd*c})"
+        lappend D "vpwr$sfx vpwr$sfx 0 $vdd" "vpb$sfx vpb$sfx 0 $vdd" "vclk$sfx clk$sfx 0 {vdd*c}"
         foreach e $enables {
             set l [string tolower $e]
-            set v0 "{vdd*(ph*f_$l+(1-ph)*a_$l)}"
-            lappend D "v$l$sfx $l$sfx 0 pwl(0 $v0 3n $v0 4n {vdd*f_$l} 1 {vdd*f_$l})"
+            lappend D "v$l$sfx $l$sfx 0 {vdd*f_$l}"
         }
         lappend D "cl$sfx gclk$sfx 0 5f" "$x [lmap p $ports {dict get $vnet $p}] $sub" ".nodeset v($x.$latch)={nsv$sfx}"
     }
-    lappend D ".option method=gear gmin=1e-18 abstol=1e-15" ".end"
+    lappend D ".option gmin=1e-18 abstol=1e-18" ".end"
     set fh [open $file w]; puts $fh [join $D \n]; close $fh
 }
 
-# Every input and latch state of every instance of the leakage deck (sourced): returns a
-# dict sfx -> list of {when pvpwr pvpb pin ptotal}. clks: the CLK levels to measure.
-# Each state: a transient walks the instances into it ($leak_walk s: CLK ramps with the
-# enables at the latching value, then the enables ramp to their final levels); GCLK must
-# stay at the latched level from 5 ns on (the latch held). Then the DC solution from there:
-# the sources at their final levels, each latch node's .nodeset at its voltage at the end
-# of the walk, `op` with gmin = abstol = 1e-18; GCLK and the latch node must still be
-# where the walk left them. Each state's walked latch voltage (of the first instance) is
-# kept in walked_at. from: such a dict of another deck's walks (the cell's, for its
-# bin-edge variants in their parked states, where the latch is transparent): no walk, the
-# DC solution from those voltages, which the latch node must keep the same way.
-proc bench::leakage {vdd enables latch sfxs clks {from {}}} {
-    variable leak_walk; variable walked_at
-    set res {}
+# Every input and latch state: {clk final q} with final the enables' levels and q the
+# latched level (- with CLK low), CLK low first.
+proc bench::states {enables} {
+    set out {}
     set n [llength $enables]
-    foreach clk $clks {
+    foreach clk {0 1} {
         for {set code 0} {$code < (1 << $n)} {incr code} {
             set final {}
             for {set k 0} {$k < $n} {incr k} { lappend final [expr {($code >> ($n - 1 - $k)) & 1}] }
-            foreach q [expr {$clk ? {0 1} : {-}}] {
-                set what "state CLK=$clk $enables=$final latched=$q"
-                set params [list ph=0 c=$clk]
-                foreach e $enables f $final {
-                    # latching levels: GATE = q, SCE = 0 (CLK low: the final levels themselves)
-                    set a [expr {$q eq "-" ? $f : ($e eq "GATE" ? $q : 0)}]
-                    lappend params a_[string tolower $e]=$a f_[string tolower $e]=$f
-                }
-                foreach p $params { send "alterparam $p" }
-                set want [expr {$clk && $q eq "1" ? $vdd : 0}]
-                set walked {}
-                set key "$clk [join $final] $q"
-                if {[dict size $from]} {
-                    if {![dict exists $from $key]} { die "leakage: no walk of $what to start from" }
-                    foreach sfx $sfxs { dict set walked $sfx [dict get $from $key] }
-                } else {
-                    send "reset"
-                    send "destroy all"
-                    send "tran [expr {$leak_walk / 500}] $leak_walk"
-                    foreach sfx $sfxs {
-                        set x x1$sfx
-                        set lo [must [meas "glo min v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
-                        set hi [must [meas "ghi max v(gclk$sfx) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
-                        if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
-                            die "leakage: GCLK$sfx between [format %.3f $lo] and [format %.3f $hi] V in $what (latch did not hold)"
-                        }
-                        dict set walked $sfx [must [meas "vl find v($x.$latch) at=$leak_walk"] "latch node at the end of the walk in $what"]
-                    }
-                    dict set walked_at $key [dict get $walked [lindex $sfxs 0]]
-                }
-                send "alterparam ph=1"
-                foreach sfx $sfxs { send "alterparam nsv$sfx=[format %.6g [dict get $walked $sfx]]" }
-                send "reset"
-                send "option gmin=1e-18 abstol=1e-18"
-                send "destroy all"
-                send "op"
-                foreach sfx $sfxs {
-                    set x x1$sfx
-                    set got {}
-                    foreach vec [list v(gclk$sfx) v($x.$latch) i(vpwr$sfx) i(vpb$sfx) i(vclk$sfx) {*}[lmap e $enables {string cat "i(v" [string tolower $e] $sfx ")"}]] {
-                        set v [value [send "print $vec"] $vec]
-                        if {$v eq ""} { die "leakage: no $vec in $what" }
-                        dict set got $vec $v
-                    }
-                    set g [dict get $got v(gclk$sfx)]
-                    set l [dict get $got v($x.$latch)]
-                    if {abs($g - $want) > 0.1 * $vdd || abs($l - [dict get $walked $sfx]) > 0.1 * $vdd} {
-                        die "leakage: the DC solution left the walked state in $what (GCLK$sfx [format %.3f $g] V, latch node [format %.3f $l] V, walked to [format %.3f [dict get $walked $sfx]] V)"
-                    }
-                    set pvpwr [expr {-$vdd * [dict get $got i(vpwr$sfx)]}]
-                    set pvpb  [expr {-$vdd * [dict get $got i(vpb$sfx)]}]
-                    set pin   [expr {-$clk * $vdd * [dict get $got i(vclk$sfx)]}]
-                    foreach e $enables f $final {
-                        set pin [expr {$pin - $f * $vdd * [dict get $got i(v[string tolower $e]$sfx)]}]
-                    }
-                    set when [expr {$clk ? "CLK" : "!CLK"}]
-                    foreach e $enables f $final { append when & [expr {$f ? "" : "!"}] $e }
-                    if {$q ne "-"} { append when & [expr {$q ? "" : "!"}] IQ }
-                    dict lappend res $sfx [list $when $pvpwr $pvpb $pin [expr {$pvpwr + $pvpb + $pin}]]
-                }
+            foreach q [expr {$clk ? {0 1} : {-}}] { lappend out [list $clk $final $q] }
+        }
+    }
+    return $out
+}
+
+# The levels of a state: CLK's, and each enable's latching (a) and final (f) level: GATE
+# latches q and SCE 0 with CLK high; with CLK low the final levels themselves.
+proc bench::levels {enables final q} {
+    set out {}
+    foreach e $enables f $final {
+        lappend out $e [expr {$q eq "-" ? $f : ($e eq "GATE" ? $q : 0)}] $f
+    }
+    return $out
+}
+
+# The walk into every state (in the transient deck's session; the integration and
+# tolerances of the leakage deck): CLK ramps to its level at 1-2 ns with the enables at
+# their latching levels, then the enables ramp to their final levels at 3-4 ns, for
+# $leak_walk s; GCLK must stay at the latched level from 5 ns on (the latch held).
+# Returns a dict state -> the latch node's voltage at the end of the walk.
+proc bench::walks {vdd enables latch} {
+    variable leak_walk
+    set walked {}
+    send "option method=gear gmin=1e-18 abstol=1e-15"
+    foreach s [states $enables] {
+        lassign $s clk final q
+        set what "state CLK=$clk $enables=$final latched=$q"
+        set c [expr {$clk * $vdd}]
+        pwl vclk [list 0 0 1e-9 0 2e-9 $c 1 $c]
+        foreach {e a f} [levels $enables $final $q] {
+            set va [expr {$a * $vdd}]
+            set vf [expr {$f * $vdd}]
+            pwl v[string tolower $e] [list 0 $va 3e-9 $va 4e-9 $vf 1 $vf]
+        }
+        send "destroy all"
+        send "tran [expr {$leak_walk / 500}] $leak_walk"
+        set want [expr {$clk && $q eq "1" ? $vdd : 0}]
+        set lo [must [meas "glo min v(gclk) from=5e-9 to=$leak_walk"] "GCLK minimum in $what"]
+        set hi [must [meas "ghi max v(gclk) from=5e-9 to=$leak_walk"] "GCLK maximum in $what"]
+        if {abs($lo - $want) > 0.1 * $vdd || abs($hi - $want) > 0.1 * $vdd} {
+            die "leakage: GCLK between [format %.3f $lo] and [format %.3f $hi] V in $what (latch did not hold)"
+        }
+        dict set walked $s [must [meas "vl find v(x1.$latch) at=$leak_walk"] "latch node at the end of the walk in $what"]
+    }
+    send "option method=trap gmin=1e-12 abstol=1e-12"
+    return $walked
+}
+
+# The DC solution of the states with CLK at a level of clks, for the instances sfxs of a
+# leakage deck (sourced): the sources at their final levels, every latch node's .nodeset at
+# the cell's walked voltage of the state, `op` with gmin = abstol = 1e-18; GCLK and the
+# latch node must still be where the walk left them. Returns a dict sfx -> list of {when
+# pvpwr pvpb pin ptotal}.
+proc bench::leak_ops {vdd enables latch walked sfxs clks} {
+    set res {}
+    foreach s [states $enables] {
+        lassign $s clk final q
+        if {$clk ni $clks} continue
+        set what "state CLK=$clk $enables=$final latched=$q"
+        set params [list c=$clk]
+        foreach {e a f} [levels $enables $final $q] { lappend params f_[string tolower $e]=$f }
+        set w [dict get $walked $s]
+        foreach sfx $sfxs { lappend params nsv$sfx=[format %.6g $w] }
+        foreach p $params { send "alterparam $p" }
+        send "reset"
+        send "option gmin=1e-18 abstol=1e-18"
+        send "destroy all"
+        send "op"
+        set want [expr {$clk && $q eq "1" ? $vdd : 0}]
+        foreach sfx $sfxs {
+            set x x1$sfx
+            set got {}
+            foreach vec [list v(gclk$sfx) v($x.$latch) i(vpwr$sfx) i(vpb$sfx) i(vclk$sfx) {*}[lmap e $enables {string cat "i(v" [string tolower $e] $sfx ")"}]] {
+                set v [value [send "print $vec"] $vec]
+                if {$v eq ""} { die "leakage: no $vec in $what" }
+                dict set got $vec $v
             }
+            set g [dict get $got v(gclk$sfx)]
+            set l [dict get $got v($x.$latch)]
+            if {abs($g - $want) > 0.1 * $vdd || abs($l - $w) > 0.1 * $vdd} {
+                die "leakage: the DC solution left the walked state in $what (GCLK$sfx [format %.3f $g] V, latch node [format %.3f $l] V, walked to [format %.3f $w] V)"
+            }
+            set pvpwr [expr {-$vdd * [dict get $got i(vpwr$sfx)]}]
+            set pvpb  [expr {-$vdd * [dict get $got i(vpb$sfx)]}]
+            set pin   [expr {-$clk * $vdd * [dict get $got i(vclk$sfx)]}]
+            foreach e $enables f $final {
+                set pin [expr {$pin - $f * $vdd * [dict get $got i(v[string tolower $e]$sfx)]}]
+            }
+            set when [expr {$clk ? "CLK" : "!CLK"}]
+            foreach e $enables f $final { append when & [expr {$f ? "" : "!"}] $e }
+            if {$q ne "-"} { append when & [expr {$q ? "" : "!"}] IQ }
+            dict lappend res $sfx [list $when $pvpwr $pvpb $pin [expr {$pvpwr + $pvpb + $pin}]]
         }
     }
     return $res
@@ -796,21 +816,11 @@ proc bench::main {argv} {
     set t0 [clock milliseconds]
     set run [file normalize [file rootname $out].run]
     file delete -force $run
-    # -- leakage: a deck and a session of its own (gmin = 1e-18 so no conductance of the
-    # solver's adds to a pA leakage; the walk runs with gear and abstol 1e-15: with 1e-18
-    # its transient stopped on "Timestep too small", and the DC solution then sets abstol
-    # 1e-18). Each deck has its own session: a second deck read in one session loads the
-    # models several times slower than the first ------------------------------------------
-    start $run leak.log
-    set inc [list ".lib $models $section" ".include $spice"]
-    leak_deck [file join $run leak.sp] "bench leakage deck: $cell $cname" $inc $temp $vdd $enables $ports $net $latch [list "" $cell]
-    send "source [file join $run leak.sp]"
-    set leak [dict get [leakage $vdd $enables $latch {""} {0 1}] ""]
-    finish
-
     # -- transients: PWL drivers, the KLU solver (a third faster than Sparse here, alike to
-    # 1e-9; the leakage decks keep Sparse, whose DC solutions of a parked state split its
-    # picoamperes between VPWR and VPB differently) ----------------------------------------
+    # 1e-9; the leakage deck keeps Sparse, whose DC solutions of a parked state split its
+    # picoamperes between VPWR and VPB differently). First the walks into the leakage
+    # states (gear, gmin 1e-18, abstol 1e-15: with abstol 1e-18 the walk stopped on
+    # "Timestep too small") -----------------------------------------------------------------
     start $run
     set D [list "* bench transient deck: $cell $cname" ".lib $models $section" ".include $spice" ".temp $temp" ".options klu"]
     lappend D "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vclk clk 0 pwl(0 0 1 0)"
@@ -819,10 +829,10 @@ proc bench::main {argv} {
     set fh [open [file join $run tran.sp] w]; puts $fh [join $D \n]; close $fh
     send "source [file join $run tran.sp]"
     send "option noinit"
+    set walked [walks $vdd $enables $latch]
 
     set R {}
     lappend R "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch"
-    foreach l $leak { lappend R "leak [join $l]" }
 
     # delay points and the load sweep: GATE high, SCE low
     level vgate $vdd
@@ -904,9 +914,21 @@ proc bench::main {argv} {
 
     finish
 
+    # -- leakage: the DC solutions of the walked states in a deck and a session of their own
+    # (Sparse; gmin = 1e-18 so no conductance of the solver's adds to a pA leakage; a second
+    # deck read into one session loads the models several times slower than the first) ----
+    start $run leak.log
+    set inc [list ".lib $models $section" ".include $spice"]
+    leak_deck [file join $run leak.sp] "bench leakage deck: $cell $cname" $inc $temp $vdd $enables $ports $net $latch [list "" $cell]
+    send "source [file join $run leak.sp]"
+    set L [lmap l [dict get [leak_ops $vdd $enables $latch $walked {""} {0 1}] ""] { string cat "leak " [join $l] }]
+    finish
+
     # -- variants (-variants F): their parked states, every variant in one deck with
-    # sources of its own, in a session of its own; the DC solution from the cell's walk
-    # of the same state (parked, the latch is transparent) -----------------------------
+    # sources of its own, in a session of its own (beside the cell in its deck, the extra
+    # Newton iterations the variants take moved the cell's split between VPWR and VPB by
+    # up to 3%); the DC solution from the cell's walk of the same state (parked, the latch
+    # is transparent) ----------------------------------------------------------------------
     if {[llength $variants]} {
         set inst_v {}
         set k 0
@@ -915,12 +937,13 @@ proc bench::main {argv} {
         leak_deck [file join $run variants.sp] "bench variants deck: $cell $cname" [list {*}$inc ".include $vfile"] \
             $temp $vdd $enables $ports $net $latch $inst_v
         send "source [file join $run variants.sp]"
-        set vres [leakage $vdd $enables $latch [dict keys $inst_v] 0 $bench::walked_at]
+        set vres [leak_ops $vdd $enables $latch $walked [dict keys $inst_v] 0]
         foreach {sfx v} $inst_v {
-            foreach l [dict get $vres $sfx] { lappend R "vleak $v [join $l]" }
+            foreach l [dict get $vres $sfx] { lappend L "vleak $v [join $l]" }
         }
         finish
     }
+    set R [linsert $R 5 {*}$L]
 
     set tmp $out.tmp
     set fh [open $tmp w]

@@ -92,6 +92,41 @@ mode the kit's own ngspice init file sets, which `-n` would otherwise skip
 committed tree, `make compare` the study's table and plots into `docs/` (review the diff
 before committing).
 
+## What a run costs
+
+`bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
+HOME= bash .ci/run`, nothing else running) took 957 s here, green (commit 3f8b828,
+2026-12-17); every run prints each stage's time and the total. The stages: comparison
+table 350 s, damage tests 112 s, Liberty and arcs 88 s, routed block 73 s, function limits
+69 s, Liberty vs bench 65 s, sign-off 54 s, DRC limits 51 s, the no-write test 31 s, the
+ngspice-mode test 24 s, arc limits 24 s, the rest 16 s. The same run of commit 92a7c33,
+before the root searches, took 2542 s (2026-12-17, with other runs on the machine's other
+cores): comparison table 1464 s, Liberty and arcs 308 s, damage tests 243 s, Liberty vs
+bench 184 s.
+
+One cell at one corner, characterised and benched with the scripts of 92a7c33 and with
+this tree's, one after the other on one core: `make bench-speed SPEED_CELL=<cell>
+SPEED_CORNER=<corner>` (`scripts/speed_benchmark.sh`; core seconds are user + system time
+of every process, transients counted in the ngspice logs; it then checks the new figures
+against the old, the Liberty fragment by `liberty_check.tcl`, the bench's figures within
+1% or 0.5 ps). Commit c760036, 2026-12-17, six cell-corners at a time on six cores:
+
+SPEED_TABLE
+
+Where it came from: setup and hold were 90% of a characterisation, 9 table points x 4
+constraints x (2 + 14) fixed-step transients of several ns. Now each trial starts from the
+DC state with its first ramp 20 ps in and stops at its first failing time point, the
+search starts from the neighbouring table points' results (inside the table their plane;
+SCE's tables from GATE's at the same point), Brent's method finishes the smooth setup rise
+and a bisection that tries nearer the failing end (failing trials are short) the others,
+to the old bisection's 0.34 ps; the delay runs give GCLK less settling time at small
+loads; transients use ngspice's KLU solver. The bench does the same for its setup/hold and
+critical charge, walks into the leakage states in its transient session, and reads each
+deck in a session of its own (a second deck read into one session loaded the models three
+times slower); the bin-edge variants are solved from the cell's walked states. The figures that moved: setup/hold by at most 0.49 ps in the
+Liberty and 0.3 ps in the table, the critical charge by at most 0.4% (its search stops at
+0.5% now), pin capacitances by 0.3%; delays, transitions and leakage by under 0.01%.
+
 ## Layout of the repository
 
     cells/<base>/            one folder per cell, its views side by side:
@@ -138,8 +173,9 @@ verdict and fails its step.
 ### The bench (`scripts/bench.tcl`)
 
 ngspice sessions driven command by command from Tcl through a pipe (`ngspice -p`), one per
-deck (leakage, transients, bin-edge variants), one thread, 4 ps steps, searches limited by
-count, on the Magic R+C extraction. Its
+deck (the transients and the walks into the leakage states; the leakage states' DC
+solutions; the bin-edge variants'), one thread, 4 ps steps, searches limited by count, on
+the Magic R+C extraction. Its
 decks, waveforms (PWL ramps), measurements and port mapping (by port name) are its own; it
 shares only `tech/corners.tcl`, the kit's model path and ngspice's mode with `characterize.tcl`. It measures
 CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 fF and
@@ -148,8 +184,8 @@ CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 f
 inputs apart): a 50 ns transient walks the cell into the state and must hold GCLK there, then
 `op` from there (the latch node's `.nodeset` at its walked voltage) must stay in it; the
 parked leakage of every bin-edge variant of the cell (`-variants`, from `bin_edges.tcl`), all
-in one deck, by `op` from the cell's walked latch voltage of the same state (parked, the
-latch is transparent); energy per CLK cycle with
+in one deck of their own, by `op` from the cell's walked latch voltage of the same state
+(parked, the latch is transparent); energy per CLK cycle with
 GATE high and low; the timing sense; glitch-free GCLK with GATE toggling while CLK is high;
 a 5 fC charge on the latch node through a 100 ns park, and the critical charge that flips
 GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad input (not a
@@ -218,6 +254,12 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 - A second deck read into one ngspice session loads the models 3-4 times slower than the
   first (3.4 s, then about 9-12 s; `remcirc` in between does not help): the bench now gives
   each deck a session of its own.
+- The split of a parked state's picoamperes between VPWR and VPB (the table's "leakage of
+  each state split") follows anything that changes ngspice's Newton iterations: with the
+  bin-edge variants as more instances in the cell's leakage deck, `icgc2_1`'s VPWR share
+  of CLK&!GATE&!IQ moved from 0.221 to 0.227 pW (the state's total by 0.08%). The DC
+  solution of such a state is not unique to that level; each deck here holds what it
+  held before, so the split is the same as before.
 - ngspice's KLU solver (`.options klu`) runs these transients about 30% faster than its
   Sparse default, with the same results to 1e-9. For the leakage states' DC solutions
   (gmin 1e-18) it is not alike: it split `dlclkp_1`'s parked picoamperes differently between
