@@ -56,6 +56,8 @@ the kit drew its pFETs: against the kit's gate one step narrower `icgc2_1` is 0.
 The stacked long-channel and scan rivals are still to come on the same bench (rows of [UNMET.md](UNMET.md)).
 The table, with every state, edge and corner, and the limits: [docs/compare.md](docs/compare.md)
 (plots: [parked leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)).
+The figures of this section are that table's, written by `make compare` at commit d58bd16
+(2026-12-17); CI regenerates it on every run and requires each figure within 1% or 0.5 ps.
 
 ## Two commands on a fresh machine
 
@@ -96,7 +98,8 @@ before committing).
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
 HOME= bash .ci/run`, nothing else running) took 957 s here, green (commit 3f8b828,
-2026-12-17); every run prints each stage's time and the total. The stages: comparison
+2026-12-17; d58bd16, with benchmarks on the other six cores, 1018 s); every run prints each
+stage's time and the total. The stages: comparison
 table 350 s, damage tests 112 s, Liberty and arcs 88 s, routed block 73 s, function limits
 69 s, Liberty vs bench 65 s, sign-off 54 s, DRC limits 51 s, the no-write test 31 s, the
 ngspice-mode test 24 s, arc limits 24 s, the rest 16 s. The same run of commit 92a7c33,
@@ -109,9 +112,31 @@ this tree's, one after the other on one core: `make bench-speed SPEED_CELL=<cell
 SPEED_CORNER=<corner>` (`scripts/speed_benchmark.sh`; core seconds are user + system time
 of every process, transients counted in the ngspice logs; it then checks the new figures
 against the old, the Liberty fragment by `liberty_check.tcl`, the bench's figures within
-1% or 0.5 ps). Commit c760036, 2026-12-17, six cell-corners at a time on six cores:
+1% or 0.5 ps). Commit d58bd16, 2026-12-17, six cell-corners at a time on six cores:
 
-SPEED_TABLE
+| cell, corner | characterize.tcl core-s old -> new (ratio); transients | bench.tcl core-s old -> new (ratio); transients |
+|---|---|---|
+| `dlclkp_1` tt_025C_1v80 | 157.2 -> 40.1 (3.92x); 612 -> 348 | 87.0 -> 28.4 (3.06x); 193 -> 142 |
+| `dlclkp_1` ss_100C_1v60 | 156.2 -> 41.6 (3.75x); 612 -> 325 | 83.5 -> 28.8 (2.90x); 193 -> 135 |
+| `dlclkp_1` ff_100C_1v95 | 159.6 -> 40.7 (3.92x); 612 -> 348 | 87.6 -> 27.7 (3.16x); 193 -> 139 |
+| `sdlclkp_1` tt_025C_1v80 | 360.8 -> 68.8 (5.24x); 1198 -> 613 | 146.4 -> 45.1 (3.25x); 332 -> 258 |
+| `sdlclkp_1` ss_100C_1v60 | 358.2 -> 77.2 (4.64x); 1198 -> 605 | 146.2 -> 44.7 (3.27x); 332 -> 235 |
+| `sdlclkp_1` ff_100C_1v95 | 362.3 -> 67.6 (5.36x); 1198 -> 610 | 149.3 -> 42.7 (3.50x); 332 -> 247 |
+| `icgc2_1` tt_025C_1v80 | 189.6 -> 43.5 (4.36x); 612 -> 350 | 112.4 -> 30.8 (3.65x); 193 -> 148 |
+| `icgc2_1` ss_100C_1v60 | 188.9 -> 45.2 (4.18x); 612 -> 338 | 109.9 -> 33.0 (3.33x); 193 -> 131 |
+| `icgc2_1` ff_100C_1v95 | 187.4 -> 41.6 (4.50x); 612 -> 348 | 109.2 -> 31.6 (3.46x); 193 -> 153 |
+| `icgtg_1` tt_025C_1v80 (run alone) | 112.2 -> 35.1 (3.20x); 612 -> 417 | 65.4 -> 24.7 (2.65x); 193 -> 148 |
+| `icgtg_1` ss_100C_1v60 | 118.2 -> 39.7 (2.98x); 612 -> 410 | 69.3 -> 28.0 (2.47x); 193 -> 145 |
+| `icgtg_1` ff_100C_1v95 | 120.1 -> 33.8 (3.55x); 612 -> 399 | 69.8 -> 26.5 (2.63x); 193 -> 150 |
+
+(`icgtg_1` at tt was run again alone: in the six-at-once run a stray ngspice process
+shared its core.) In every run the new Liberty fragment matched the old within 1% or 0.5 ps
+and no bench figure moved by more than that. The times of one cell-corner vary by some 10% from run to
+run here (the old bench of `dlclkp_1` at tt took 85-95 core seconds in three runs). Not a
+third everywhere ([UNMET.md](UNMET.md)): the bench of `icgtg_1`, the smallest gate, at
+2.5-2.7x, and of `dlclkp_1` at ss 2.90x in this run; three ngspice model loads of about 3.4
+core seconds each are some 40% of `icgtg_1`'s bench now, and each deck needs its own (see
+below).
 
 Where it came from: setup and hold were 90% of a characterisation, 9 table points x 4
 constraints x (2 + 14) fixed-step transients of several ns. Now each trial starts from the
@@ -123,9 +148,10 @@ to the old bisection's 0.34 ps; the delay runs give GCLK less settling time at s
 loads; transients use ngspice's KLU solver. The bench does the same for its setup/hold and
 critical charge, walks into the leakage states in its transient session, and reads each
 deck in a session of its own (a second deck read into one session loaded the models three
-times slower); the bin-edge variants are solved from the cell's walked states. The figures that moved: setup/hold by at most 0.49 ps in the
-Liberty and 0.3 ps in the table, the critical charge by at most 0.4% (its search stops at
-0.5% now), pin capacitances by 0.3%; delays, transitions and leakage by under 0.01%.
+times slower); the bin-edge variants are solved from the cell's walked states. The figures that moved (the committed Liberty, models, datasheets and
+table are regenerated): setup/hold by at most 0.37 ps in the Liberty and 0.3 ps in the
+table, the critical charge by at most 0.4% (its search stops at 0.5% now), the Liberty's
+GATE fall capacitance by 0.3%; delays, transitions and leakage by under 0.01%.
 
 ## Layout of the repository
 

@@ -14,6 +14,7 @@ must be the "Limits missed" list of [docs/compare.md](docs/compare.md), one row 
 | GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.7 ps at tt (-15.0 against -150.7 ps), +217.2 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
 | parked leakage, worst state, at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | 0.5287x: 576.3 against 1090 pW, its worst parked state is GATE high (558.3 pW of it from VPWR). Measured with ngspice in the kit's mode (`ngbehavior=hsa`); before every deck ran in it the table said 0.45x (585.8 against 1301 pW), because ngspice's own mode put two of the kit gate's HVT pFETs (W exactly 1.0 um, on a model-bin edge) into the bin below, which leaks more at ff. The kit's figure itself sits on that edge: with either of those two devices one 5 nm grid step narrower `dlclkp_1` leaks 1192 pW (the ratio 0.48x), one step wider 1084 pW (0.53x) (`docs/compare.md`, "Devices on a model-bin edge"). Not tried yet: a longer output pFET (L 0.16 um, as in `icgc2_1`) | 16 |
+| Characterisation and bench each at most a third of the old core seconds per cell and corner, every figure within 1% (or 0.5 ps) of the old | `bench.tcl` (`icgtg_1` at every corner, `dlclkp_1` at ss), `characterize.tcl` (`icgtg_1` at ss) | `make bench-speed` (old: the scripts of 92a7c33), commit d58bd16, 2026-12-17, six cell-corners at a time on six cores: the bench 2.47x (`icgtg_1` ss), 2.65x (`icgtg_1` tt, run alone), 2.63x (`icgtg_1` ff), 2.90x (`dlclkp_1` ss), the other eight 3.06-3.65x; the characteriser 2.98x (`icgtg_1` ss), the others 3.20-5.36x; every figure of every run within the tolerance. Some 10 of the 25 core seconds of `icgtg_1`'s new bench are three loads of the kit's models, one per deck (transients with KLU; the leakage states; the bin-edge variants): with the variants as more instances in the cell's leakage deck, even with them unpowered, or the leakage states solved with KLU, the split of a parked state's picoamperes between VPWR and VPB moved by up to 3% (13% with KLU), so the decks stay apart. The old times vary by some 10% from run to run here | 17 |
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
 | Not built: the stacked, long-channel rival (`icglc`: `pfet_01v8_hvt` pull-ups, `nfet_01v8` at L above 0.15 um), a central cell | no folder under `cells/` | not drawn; not on the bench, not in the routed block | 18 |
 | Not built: the scan rival with a test enable (`sicg`, judged against `sdlclkp_1`), a central cell | no folder under `cells/` | not drawn; `characterize.tcl` and the bench already take an SCE pin (the kit's `sdlclkp_1` runs through them) | 21 |
