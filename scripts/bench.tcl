@@ -511,14 +511,8 @@ proc bench::cons_nominal {vdd pin src sc sp} {
 # one nearer the failing end costs less per halving on average). At most $cons_trials
 # trials. Returns the passing end.
 proc bench::cons_search {try c w smooth what} {
-    variable xlo; variable xhi; variable cons_tol; variable cons_split; variable cons_trials
-    set n 0
-    set t [list apply {{try x what} {
-        upvar 1 n n
-        variable cons_trials
-        if {[incr n] > $cons_trials} { die "$what: no bracket of the tolerance in $cons_trials trials" }
-        return [{*}$try $x]
-    } ::bench} $try]
+    variable xlo; variable xhi; variable cons_tol; variable cons_split; variable cons_count 0
+    set t [list bench::cons_counted $try]
     set up [expr {min($c + $w, $xhi)}]
     lassign [{*}$t $up $what] ok m
     if {$ok} {
@@ -568,8 +562,16 @@ proc bench::cons_search {try c w smooth what} {
         }
     }
     variable log
-    puts $log "# $what: [format %.6g $pass_end] ns after $n trials"
+    variable cons_count
+    puts $log "# $what: [format %.6g $pass_end] ns after $cons_count trials"
     return $pass_end
+}
+
+# One trial of a search, counted: more than $cons_trials is an error.
+proc bench::cons_counted {try x what} {
+    variable cons_count; variable cons_trials
+    if {[incr cons_count] > $cons_trials} { die "$what: no bracket of the tolerance in $cons_trials trials" }
+    return [{*}$try $x]
 }
 
 # Setup and hold of one enable at one point: dict {setup rise} ns ... near: the same
@@ -832,7 +834,6 @@ proc bench::main {argv} {
     set walked [walks $vdd $enables $latch]
 
     set R {}
-    lappend R "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch"
 
     # delay points and the load sweep: GATE high, SCE low
     level vgate $vdd
@@ -925,10 +926,9 @@ proc bench::main {argv} {
     finish
 
     # -- variants (-variants F): their parked states, every variant in one deck with
-    # sources of its own, in a session of its own (beside the cell in its deck, the extra
-    # Newton iterations the variants take moved the cell's split between VPWR and VPB by
-    # up to 3%); the DC solution from the cell's walk of the same state (parked, the latch
-    # is transparent) ----------------------------------------------------------------------
+    # sources of its own, in a session of its own (beside the cell in its deck, even
+    # unpowered, they moved the cell's split between VPWR and VPB by up to 3%); the DC
+    # solution from the cell's walk of the same state (parked, the latch is transparent) --
     if {[llength $variants]} {
         set inst_v {}
         set k 0
@@ -943,7 +943,7 @@ proc bench::main {argv} {
         }
         finish
     }
-    set R [linsert $R 5 {*}$L]
+    set R [list "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch" {*}$L {*}$R]
 
     set tmp $out.tmp
     set fh [open $tmp w]

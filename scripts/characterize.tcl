@@ -60,7 +60,7 @@
 #     ramp.
 #   - tran step 5 ps, max internal step 5 ps: against 1 ps, delays within 0.3 ps and setup
 #     within 2.5 ps on the kit dlclkp_1; a 20 ps max step put fast slews 15% off.
-#   - runtime (dlclkp_1 R+C, one core): about 45 s per corner, ~330 transients
+#   - runtime (dlclkp_1 R+C, one core): about 40 s per corner, 325-350 transients
 #     (make bench-speed compares it with the earlier fixed bisection).
 #
 # Exits non-zero with a one-line message on any failure (missing data, a range end on the
@@ -95,6 +95,7 @@ namespace eval char {
     variable maxtrials 40   ;# trials per constraint at most
     variable sim    ""      ;# the ngspice session's pipe
     variable simlog ""      ;# and its log
+    variable simpath ""     ;# (the log's path)
     variable trans  0       ;# transients run
 }
 
@@ -341,12 +342,13 @@ proc char::run_ngspice {dir name lines} {
 # ---------------------------------------------------------------------------
 
 proc char::sim_open {dir deck} {
-    variable sim; variable simlog; variable trans
+    variable sim; variable simlog; variable simpath; variable trans
     file mkdir $dir
     set fh [open [file join $dir char.sp] w]
     puts $fh [join $deck \n]
     close $fh
-    set simlog [open [file join $dir char.log] w]
+    set simpath [file normalize [file join $dir char.log]]
+    set simlog [open $simpath w]
     set cwd [pwd]
     cd $dir
     # HOME: the run folder (ngspice -p keeps its command history in HOME). -n: no
@@ -363,13 +365,13 @@ proc char::sim_open {dir deck} {
 # One command: returns ngspice's output lines. Dies when ngspice ends, reports an error
 # or a transient stops short.
 proc char::sim {command} {
-    variable sim; variable simlog
+    variable sim; variable simlog; variable simpath
     puts $simlog "> $command"
     puts $sim $command
     puts $sim "echo CHAR_DONE"
     set out {}
     while {1} {
-        if {[gets $sim line] < 0} { die "ngspice ended during '$command' (see [file normalize [file join [pwd] char.log]])" }
+        if {[gets $sim line] < 0} { die "ngspice ended during '$command' (see $simpath)" }
         if {$line eq "CHAR_DONE"} break
         puts $simlog $line
         lappend out $line
@@ -448,8 +450,8 @@ proc char::layout {trc tg trg} {
 proc char::settle {c} { expr {min(4e-9, 1e-9 + 70e-9 * $c)} }
 
 # The settled CLK(50%) -> GCLK(90%) time (s) at CLK slew sc, the enable src having risen
-# $xhi ns before CLK (the others low): 1.1 x this bounds GCLK's 90% crossing in a passing trial (the kit's 10%
-# degradation).
+# $xhi ns before CLK with slew sg (the others low): 1.1 x this bounds GCLK's 90% crossing
+# in a passing trial (the kit's 10% degradation).
 proc char::nominal {vdd src sc sg} {
     variable xhi
     set trc [ramp $sc]
@@ -495,10 +497,12 @@ proc char::pulses {kind edge} { expr {($kind eq "setup") == ($edge eq "rise")} }
 # Where to look for constraint w at table point (i, j) of the slews sl (ns), from the
 # results found so far and how far each was from where it was looked for (miss):
 # {seed step} (ns). Inside the table the neighbours' plane (the point before in the row,
-# the row above, and the one before both), the step half their misses; on the first row
-# or column the point before, moved on by half the change the two before it give per ns of
-# ramp (the constraint grows less than linearly with slew), or without two, 0.1 x the
-# change of ramp as the first step; at the first point 0 and 0.25 ns.
+# the row above, and the one before both), the step twice the larger miss of those
+# neighbours that are inside the table too, at least $xstep; on the first row or column
+# the point before, moved on by half the change the two before it give per ns of ramp (the
+# constraint grows less than linearly with slew), the step a quarter of that move, or
+# without two points before, the point before with 0.1 x the change of ramp as the step;
+# at the first point 0 and 0.25 ns.
 proc char::neighbours {found miss w sl i j} {
     variable xstep
     if {$i == 0 && $j == 0} { return {0.0 0.25} }
@@ -780,11 +784,10 @@ proc char::main {argv} {
 
     # -- setup / hold by root search ------------------------------------------
     # setup: the enable crosses 50% x ns before CLK's 50%; hold: x ns after. The pass side
-    # is the larger x. Each constraint is searched between a passing and a failing x, both
-    # simulated: from the whole range [$xlo, $xhi] at the first table point, from around
-    # the neighbouring points' results after that (bracket), then narrowed by Brent's
-    # method on the trial's margin (trial) to $xtol ns; the reported constraint is the
-    # passing end of the final bracket (conservative by less than $xtol).
+    # is the larger x. Each constraint: a passing and a failing x, both simulated, found
+    # from where the points before say to look (neighbours, follow), within [$xlo, $xhi];
+    # then narrowed to $xtol ns (search); the reported constraint is the passing end of
+    # the final bracket (conservative by less than $xtol).
     # xlo reaches 3 ns: at ss with 1.5 ns slews on both pins, a GATE rise 1.5 ns before CLK
     # is neither captured nor a glitch, so the hold bracket must start earlier.
     sim "alter cl = [expr {$cload * 1e-12}]"

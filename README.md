@@ -281,11 +281,11 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
   first (3.4 s, then about 9-12 s; `remcirc` in between does not help): the bench now gives
   each deck a session of its own.
 - The split of a parked state's picoamperes between VPWR and VPB (the table's "leakage of
-  each state split") follows anything that changes ngspice's Newton iterations: with the
-  bin-edge variants as more instances in the cell's leakage deck, `icgc2_1`'s VPWR share
-  of CLK&!GATE&!IQ moved from 0.221 to 0.227 pW (the state's total by 0.08%). The DC
-  solution of such a state is not unique to that level; each deck here holds what it
-  held before, so the split is the same as before.
+  each state split") follows what else the deck holds and the solver: with the bin-edge
+  variants as more instances in the cell's leakage deck, even with their supplies at 0 V,
+  `icgc2_1`'s VPWR share of CLK&!GATE&!IQ moved from 0.221 to 0.227 pW (the state's total
+  by 0.08%). The DC solution of such a state is not unique to that level; each deck here
+  holds what it held before, so the split is the same as before.
 - ngspice's KLU solver (`.options klu`) runs these transients about 30% faster than its
   Sparse default, with the same results to 1e-9. For the leakage states' DC solutions
   (gmin 1e-18) it is not alike: it split `dlclkp_1`'s parked picoamperes differently between
