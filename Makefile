@@ -26,6 +26,12 @@ TYPICAL := tt_025C_1v80
 # The study's comparison: the kit's gates and ours on one bench, at these corners.
 KIT_GATES       := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_1
 COMPARE_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
+# The kit's two model sets (tech/corners.tcl): every figure and Liberty file is the
+# primary set's; the study's bench runs every gate under the second set too.
+model_set = $(shell sed -n 's/^ *\([a-z0-9_]*\) *{$(1) .*/\1/p' tech/corners.tcl)
+MODELS1 := $(call model_set,primary)
+MODELS2 := $(call model_set,second)
+MODEL_SETS := $(MODELS1) $(MODELS2)
 B       := build
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PY      := $(or $(PYTHON_EXE),python3)
@@ -183,6 +189,11 @@ $(B)/%/bench.$(1).txt: $(B)/%/rc.spice $(B)/%/edges.$(1)/edges.txt $$$$(call def
 	@$$(call step,$$(@D)/bench.$(1).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) \
 	  -variants $$(@D)/edges.$(1)/variants.spice > $$(@D)/bench.$(1).log 2>&1,q)
 
+# bench.<corner>.<second set>.txt: the bench under the second model set (its fewer points)
+$(B)/%/bench.$(1).$(MODELS2).txt: $(B)/%/rc.spice $$$$(call defn,$$$$*) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
+	@$$(call step,$$(@D)/bench.$(1).$(MODELS2).log,tclsh $(S)/bench.tcl $$* $(1) $$< $$@ -def $$(call defn,$$*) \
+	  -models $(MODELS2) > $$(@D)/bench.$(1).$(MODELS2).log 2>&1,q)
+
 $(B)/%/edgecheck.$(1).ok: $(B)/%/edges.$(1)/edges.txt $(B)/%/bench.$(1).txt $(S)/edges_check.tcl
 	@$$(call step,$$(@D)/edgecheck.$(1).rpt,tclsh $(S)/edges_check.tcl $$< $$(word 2,$$^) > $$(@D)/edgecheck.$(1).rpt 2>&1)
 	@touch $$@
@@ -198,13 +209,37 @@ $(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt 
 endef
 $(foreach c,$(COMPARE_CORNERS),$(eval $(call bench_rules,$(c))))
 
+# devices/<corner>.<set>/: every transistor size of the compared gates off at full Vds,
+# and each gate parked with what each of its transistors dissipates (device_leak.tcl);
+# parkcheck: each gate's parked figures there under the second set against the bench
+# under it (under the primary set edgecheck compares bin_edges.tcl's with the bench).
+# $(call bench_of,<corner>,<set>): the bench file name of a cell under that set
+bench_of = bench.$(1)$(if $(filter $(2),$(MODELS1)),,.$(2)).txt
+define device_rules
+$(B)/devices/$(1).$(2)/devices.txt: $(foreach c,$(COMPARE_CELLS),$(B)/$(c)/rc.spice) $(S)/device_leak.tcl $(S)/characterize.tcl $(S)/kit.tcl tech/corners.tcl
+	@mkdir -p $$(@D)
+	@$$(call step,$$(@D)/device_leak.log,tclsh $(S)/device_leak.tcl $(1) $(2) $$(@D) \
+	  $(foreach c,$(COMPARE_CELLS),$(c)=$(B)/$(c)/rc.spice) > $$(@D)/device_leak.log 2>&1,q)
+$(B)/devices/$(1).$(2)/%.parked.txt: $(B)/devices/$(1).$(2)/devices.txt ;
+endef
+$(foreach c,$(COMPARE_CORNERS),$(foreach s,$(MODEL_SETS),$(eval $(call device_rules,$(c),$(s)))))
+define parkcheck_rule
+$(B)/%/parkcheck.$(1).ok: $(B)/devices/$(1).$(MODELS2)/%.parked.txt $(B)/%/bench.$(1).$(MODELS2).txt $(S)/edges_check.tcl $(S)/kit.tcl
+	@$$(call step,$$(@D)/parkcheck.$(1).rpt,tclsh $(S)/edges_check.tcl $$< $$(word 2,$$^) > $$(@D)/parkcheck.$(1).rpt 2>&1)
+	@touch $$@
+endef
+$(foreach c,$(COMPARE_CORNERS),$(eval $(call parkcheck_rule,$(c))))
+
 # The bench of our cells at the Liberty corners, and every committed Liberty entry type
 # against it.
 bench-results: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BENCH)/$(c)/bench.$(k).txt))
 libbench: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/benchcheck.$(k).ok))
 
-# The study's table (scripts/compare.tcl): kit gates first, dlclkp_1 the reference.
-COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/bench.$(k).txt))
+# The study's table (scripts/compare.tcl): kit gates first, dlclkp_1 the reference; both
+# model sets. The device table (scripts/device_table.tcl) beside it.
+COMPARE_BENCH = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(foreach s,$(MODEL_SETS),$(B)/$(c)/$(call bench_of,$(k),$(s)))))
+DEVICES   = $(foreach k,$(COMPARE_CORNERS),$(foreach s,$(MODEL_SETS),$(B)/devices/$(k).$(s)/devices.txt))
+PARKCHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/parkcheck.$(k).ok))
 # The kit's gates at every corner; ours where no committed Liberty is already checked
 # against the bench (libbench). The kit's scan gate characterises slowest: listed first,
 # so make -j starts it first.
@@ -214,15 +249,19 @@ CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlc
 EDGECHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/edgecheck.$(k).ok))
 $(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
-compare-table: $(B)/compare/compare.md
+$(B)/compare/devices.md: $(DEVICES) $(S)/device_table.tcl $(S)/kit.tcl tech/corners.tcl
+	tclsh $(S)/device_table.tcl $(B)/devices $(@D) "$(COMPARE_CORNERS)"
+compare-table: $(B)/compare/compare.md $(B)/compare/devices.md
 crosscheck: $(CROSSCHECK)
-compare: $(B)/compare/compare.md
+compare: $(B)/compare/compare.md $(B)/compare/devices.md
 	@mkdir -p docs
-	cp $(B)/compare/compare.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png docs/
-	@echo "the study's table: docs/compare.md"
-# CI: every figure backed twice (libbench and crosscheck), and the committed table regenerated
-compare-check: libbench $(CROSSCHECK) $(B)/compare/compare.md $(S)/compare_check.tcl
+	cp $(B)/compare/compare.md $(B)/compare/devices.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png docs/
+	@echo "the study's table: docs/compare.md (devices: docs/devices.md)"
+# CI: every figure backed twice (libbench and crosscheck; under the second model set the
+# parked figures by parkcheck), and the committed tables regenerated
+compare-check: libbench $(CROSSCHECK) $(PARKCHECK) $(B)/compare/compare.md $(B)/compare/devices.md $(S)/compare_check.tcl
 	@$(call step,$(B)/compare/compare_check.rpt,tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt)
+	@$(call step,$(B)/compare/devices_check.rpt,tclsh $(S)/compare_check.tcl docs/devices.md $(B)/compare/devices.md > $(B)/compare/devices_check.rpt)
 
 SIGNOFF = lvs.ok drc_magic.ok drc_klayout.ok xor.ok template.ok lef.ok $(foreach c,$(CORNERS),func.$(c).ok)
 CELL_OK = $(foreach c,$(CELLS),$(foreach s,$(SIGNOFF),$(B)/$(c)/$(s)))

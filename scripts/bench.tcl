@@ -10,6 +10,7 @@
 #
 # Usage:
 #   tclsh scripts/bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>
+#       ?-variants <variants.spice>? ?-models <set>?
 #
 #   <cell>      subckt name in <rc.spice>; ports by name: CLK GATE [SCE] GCLK VPWR VGND VPB VNB
 #   <corner>    a corner of tech/corners.tcl
@@ -19,6 +20,11 @@
 #               off a model-bin edge), each a subckt with the cell's ports: the leakage of
 #               each in every parked state (CLK low), by the DC solution from the cell's
 #               walk of that state ("vleak" lines)
+#   -models S   a model set of tech/corners.tcl (default: the primary set). Under the
+#               second set the bench measures what the study's table compares under both:
+#               leak, delay and transition at $second_pts, cap, and cons at
+#               $second_cons_pts; no load sweep, sense, energy, glitch, noise or variants.
+#               The result's "models" line names the set.
 #
 # What it measures (conditions stated here are the ones docs/compare.md quotes):
 #   delay    CLK->GCLK cell_rise/cell_fall (50%->50%) and GCLK rise/fall transition
@@ -88,6 +94,8 @@ namespace eval bench {
     variable cap_slew   0.05
     variable cap_win    3.0
     variable cons_pts   {{0.05 0.05} {0.15 0.15}}
+    variable second_pts {{0.05 0.005} {0.2 0.02}} ;# under the second model set: the table's two delay points
+    variable second_cons_pts {{0.05 0.05}}        ;#   and its first constraint point
     variable cons_load  0.008        ;# pF on GCLK in setup/hold trials: the Liberty's (characterize.tcl)
     variable xlo        -1.5
     variable xhi        2.0
@@ -129,9 +137,18 @@ proc bench::corner {name} {
     return $c
 }
 
-proc bench::model_lib {} {
-    if {[catch {kit::model_lib} f]} { die $f }
-    return $f
+# The model set of a role (primary, second).
+proc bench::model_set {role} {
+    if {[catch {kit::model_set $role} s]} { die $s }
+    return $s
+}
+
+# The model set the bench runs under (-models; "": the primary set) and its library:
+# {set library}.
+proc bench::models {mset} {
+    if {$mset eq ""} { set mset [model_set primary] }
+    if {[catch {kit::model_lib $mset} f]} { die $f }
+    return [list $mset $f]
 }
 
 # The subckt of <cell>: {ports nodes}, continuation lines joined.
@@ -771,21 +788,27 @@ proc bench::qcrit {vdd g sign enables} {
 
 proc bench::main {argv} {
     variable pts; variable mid_pt; variable sweep_slew; variable sweep_loads; variable cons_pts
+    variable second_pts; variable second_cons_pts
     variable park; variable qnoise; variable step
     set deffile ""
     set vfile ""
+    set mset ""
     set pos {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         switch -- [lindex $argv $i] {
             -def      { set deffile [lindex $argv [incr i]] }
             -variants { set vfile [lindex $argv [incr i]] }
+            -models   { set mset [lindex $argv [incr i]] }
             default   { lappend pos [lindex $argv $i] }
         }
     }
-    if {[llength $pos] != 4} { die "usage: tclsh bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl> ?-variants <variants.spice>?" }
+    if {[llength $pos] != 4} { die "usage: tclsh bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl> ?-variants <variants.spice>? ?-models <set>?" }
     lassign $pos cell cname spice out
     lassign [corner $cname] section temp vdd
-    set models [model_lib]
+    lassign [models $mset] mset models
+    # the whole bench under the primary set; the table's points of comparison under another
+    set full [expr {$mset eq [model_set primary]}]
+    if {!$full && $vfile ne ""} { die "-variants: the bin-edge variants are the primary model set's, not '$mset''s" }
     if {![file readable $spice]} { die "no netlist $spice" }
     lassign [read_subckt $spice $cell] ports nodes
     foreach need {CLK GATE GCLK} {
@@ -838,9 +861,12 @@ proc bench::main {argv} {
     # delay points and the load sweep: GATE high, SCE low
     level vgate $vdd
     if {"SCE" in $enables} { level vsce 0 }
-    set runs $pts
-    foreach c $sweep_loads {
-        if {[list $sweep_slew $c] ni $runs} { lappend runs [list $sweep_slew $c] }
+    set runs $second_pts
+    if {$full} {
+        set runs $pts
+        foreach c $sweep_loads {
+            if {[list $sweep_slew $c] ni $runs} { lappend runs [list $sweep_slew $c] }
+        }
     }
     foreach p $runs {
         lassign $p s c
@@ -881,7 +907,7 @@ proc bench::main {argv} {
     foreach e $enables {
         set others [lsearch -all -inline -not $enables $e]
         set res ""
-        foreach p $cons_pts {
+        foreach p [expr {$full ? $cons_pts : $second_cons_pts}] {
             lassign $p sc sp
             set res [constraints $vdd $e $others $sc $sp $res]
             foreach kind {setup hold} {
@@ -892,25 +918,27 @@ proc bench::main {argv} {
         }
     }
 
-    # energy per cycle
-    foreach g {1 0} name {enabled gated} {
-        lassign [energy $vdd $g $enables] es ec
-        lappend R "energy $name $es $ec"
-    }
+    if {$full} {
+        # energy per cycle
+        foreach g {1 0} name {enabled gated} {
+            lassign [energy $vdd $g $enables] es ec
+            lappend R "energy $name $es $ec"
+        }
 
-    # glitch-free GCLK
-    foreach q {0 1} {
-        lassign [glitch $vdd $q $enables] ok dev
-        lappend R "glitch $q [expr {$ok ? {pass} : {fail}}] $dev"
-    }
+        # glitch-free GCLK
+        foreach q {0 1} {
+            lassign [glitch $vdd $q $enables] ok dev
+            lappend R "glitch $q [expr {$ok ? {pass} : {fail}}] $dev"
+        }
 
-    # noise: the stated charge through a park, and the critical charge
-    foreach g {0 1} {
-        set sign [flip_sign $vdd $latch $g $enables]
-        lassign [noise_run $vdd $g $sign $enables $park $qnoise $qnoise 20e-12] ok dev
-        lappend R "noise $g $park $qnoise [expr {$ok ? {pass} : {fail}}] $dev"
-        lassign [qcrit $vdd $g $sign $enables] flips q
-        lappend R "qcrit $g [expr {$flips ? {} : {>}}]$q"
+        # noise: the stated charge through a park, and the critical charge
+        foreach g {0 1} {
+            set sign [flip_sign $vdd $latch $g $enables]
+            lassign [noise_run $vdd $g $sign $enables $park $qnoise $qnoise 20e-12] ok dev
+            lappend R "noise $g $park $qnoise [expr {$ok ? {pass} : {fail}}] $dev"
+            lassign [qcrit $vdd $g $sign $enables] flips q
+            lappend R "qcrit $g [expr {$flips ? {} : {>}}]$q"
+        }
     }
 
     finish
@@ -943,15 +971,15 @@ proc bench::main {argv} {
         }
         finish
     }
-    set R [list "cell $cell" "corner $cname" "vdd $vdd" "ports [join $ports]" "latch_node $latch" {*}$L {*}$R]
+    set R [list "cell $cell" "corner $cname" "models $mset" "vdd $vdd" "ports [join $ports]" "latch_node $latch" {*}$L {*}$R]
 
     set tmp $out.tmp
     set fh [open $tmp w]
-    puts $fh "# bench.tcl: $cell at $cname on [file tail $spice]; SI units (s, F, W, J, C, V)"
+    puts $fh "# bench.tcl: $cell at $cname under the $mset model set on [file tail $spice]; SI units (s, F, W, J, C, V)"
     puts $fh [join $R \n]
     close $fh
     file rename -force $tmp $out
-    puts "bench: PASS $cell $cname: [llength $R] figures in $out ([expr {([clock milliseconds] - $t0) / 1000}] s)"
+    puts "bench: PASS $cell $cname ($mset models): [llength $R] figures in $out ([expr {([clock milliseconds] - $t0) / 1000}] s)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,7 +18,8 @@
 #   variants.spice  one subckt <cell>__e<n>m / <cell>__e<n>p per edge device <n>: the cell
 #                   with that device's W (or L) one 5 nm grid step below / above the edge
 #                   (only the channel changes; its junction areas stay as drawn)
-#   edges.txt       "edge <n> <instance> <device> <w|l> <value> d=<net> g=<net> s=<net>" per
+#   edges.txt       "models <set>" (the primary set of tech/corners.tcl, whose cards these are),
+#                   "edge <n> <instance> <device> <w|l> <value> d=<net> g=<net> s=<net>" per
 #                   edge device, "variant <subckt> <n> <-|+> <new value>" per variant, and
 #                   "parked <subckt> <when> <W>" for the cell and every variant in every
 #                   parked state (CLK low, each enable level): the power VPWR, VPB and the
@@ -36,6 +37,14 @@ namespace eval edges {
 }
 
 proc edges::die {msg} { puts "bin_edges: FAIL $msg"; exit 1 }
+
+# The model set whose cards and figures these are (the primary set) and its library:
+# {set library}.
+proc edges::models {} {
+    if {[catch {kit::model_set primary} mset]} { die $mset }
+    if {[catch {kit::model_lib $mset} lib]} { die $lib }
+    return [list $mset $lib]
+}
 
 # The model cards of every device subckt in the section: dict name -> list of
 # {wmin wmax lmin lmax} in um.
@@ -109,7 +118,7 @@ proc edges::main {argv} {
     lassign $argv cell cname spice outdir
     if {[catch {kit::corner $cname} c]} { die $c }
     lassign $c section temp vdd
-    if {[catch {kit::model_lib} models]} { die $models }
+    lassign [models] mset models
     if {![file readable $spice]} { die "no netlist $spice" }
     set cards [cards $models $section]
 
@@ -237,6 +246,7 @@ proc edges::main {argv} {
     file rename -force $vfile [file join $outdir variants.spice]
     set fh [open [file join $outdir edges.txt.tmp] w]
     puts $fh "# bin_edges.tcl: $cell at $cname on [file tail $spice]; $devices devices, $n on a model-bin edge; W in um, power in W"
+    puts $fh "models $mset"
     puts $fh [join $lines \n]
     close $fh
     file rename -force [file join $outdir edges.txt.tmp] [file join $outdir edges.txt]

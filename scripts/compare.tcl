@@ -3,16 +3,20 @@
 # Usage:
 #   tclsh scripts/compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...
 #
-# Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl) and the list of its devices
-# on a model-bin edge <build>/<cell>/edges.<corner>/edges.txt (scripts/bin_edges.tcl) for
-# every cell and corner, the area of each cell from the first LEF that holds its MACRO, and
-# writes into <outdir>:
+# Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl under the primary model set),
+# <build>/<cell>/bench.<corner>.<set>.txt (under the second set of tech/corners.tcl) and the
+# list of its devices on a model-bin edge <build>/<cell>/edges.<corner>/edges.txt
+# (scripts/bin_edges.tcl) for every cell and corner, the area of each cell from the first
+# LEF that holds its MACRO, and writes into <outdir>:
 #   compare.md            a section per corner: a column per cell, each figure, every
 #                         cell's ratio to the first cell (the kit's dlclkp_1); the leakage
 #                         of every state split into VPWR, VPB and the inputs; and for each
 #                         of this library's gates which of the user's criteria it meets
 #                         against the kit gate of its kind (dlclkp_1, or sdlclkp_1 for a
-#                         gate with SCE); and a section with each gate's worst parked
+#                         gate with SCE); a section with the figures both model sets give
+#                         and the user's limits judged under each (a limit met under one
+#                         set and missed under the other is listed: UNMET.md must hold
+#                         it); and a section with each gate's worst parked
 #                         leakage with each device on a model-bin edge one grid step
 #                         either side (the bench's -variants figures)
 #   parked_leakage.png    worst parked leakage per corner and cell (bars, log scale)
@@ -20,7 +24,8 @@
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
 # (scripts/compare_check.tcl compares them with those limits).
-# Exits 1 with a one-line message when a bench file, a bin-edge list or an area is missing.
+# Exits 1 with a one-line message when a bench file (or a figure the table needs in it), a
+# bin-edge list or an area is missing, or a bench file is of another model set.
 
 proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
 
@@ -34,6 +39,10 @@ source [file join [file dirname [file normalize [info script]]] kit.tcl]
 foreach k $corners {
     if {[catch {kit::corner $k} c]} { cmp_die $c }
     dict set corner_table $k $c
+}
+foreach role {primary second} {
+    if {[catch {kit::model_set $role} s]} { cmp_die $s }
+    set mset($role) $s
 }
 
 # ---- read ----------------------------------------------------------------------------
@@ -81,12 +90,38 @@ proc read_edges {f} {
     return [list $dev $var]
 }
 
+# The figures of a bench file the table reads: the model set it names, the leakage of
+# every state (the parked ones at least), CLK->GCLK at both judged points, the pin
+# capacitances, setup and hold of each enable at the constraint points pts; and with full
+# on, the energy, glitch, noise and critical-charge verdicts and the timing sense.
+proc need {d f set pts full} {
+    if {![dict exists $d models] || [dict get $d models] ne $set} { cmp_die "$f is not a bench under the $set model set" }
+    if {![dict exists $d leak] || ![llength [dict keys [dict get $d leak] !CLK*]]} { cmp_die "$f holds no parked leakage" }
+    set keys {}
+    foreach p {{0.05 0.005} {0.2 0.02}} { lappend keys [list delay $p] }
+    lappend keys {cap CLK GATE0} {cap CLK GATE1} {cap GATE -}
+    set enables [expr {[dict exists $d cap SCE] ? {GATE SCE} : {GATE}}]
+    foreach e $enables {
+        foreach p $pts { foreach kind {setup hold} { foreach edge {rise fall} { lappend keys [list cons $e $kind $edge $p] } } }
+    }
+    if {$full} { lappend keys {energy enabled} {energy gated} {glitch 0} {glitch 1} {noise 0} {noise 1} {qcrit 0} {qcrit 1} sense }
+    foreach k $keys {
+        if {![dict exists $d {*}$k]} { cmp_die "$f has no figure '[join $k]'" }
+    }
+}
+
 set data {}
+set data2 {}
 foreach c $cells {
     if {[catch {kit::lef_area $lefs $c} a]} { cmp_die $a }
     dict set area $c $a
     foreach k $corners {
-        dict set data $c $k [read_bench [file join $build $c bench.$k.txt]]
+        set f [file join $build $c bench.$k.txt]
+        dict set data $c $k [read_bench $f]
+        need [dict get $data $c $k] $f $mset(primary) {{0.05 0.05} {0.15 0.15}} 1
+        set f [file join $build $c bench.$k.$mset(second).txt]
+        dict set data2 $c $k [read_bench $f]
+        need [dict get $data2 $c $k] $f $mset(second) {{0.05 0.05}} 0
         dict set edges $c $k [read_edges [file join $build $c edges.$k edges.txt]]
     }
 }
@@ -132,6 +167,24 @@ proc row {label vals {ratio_on 1}} {
     }
     return $out
 }
+# A row of figures under both model sets: each value "first / second", and every value
+# but the first, with ratio on, its ratio to the first under each set.
+proc row2 {label vals1 vals2 {ratio_on 1}} {
+    set r1 [lindex $vals1 0]; set r2 [lindex $vals2 0]
+    set out "| $label |"
+    set first 1
+    foreach a $vals1 b $vals2 {
+        if {$a eq "" || $b eq ""} {
+            append out " n/a |"
+        } elseif {$first || !$ratio_on || ![string is double -strict $r1] || ![string is double -strict $r2]} {
+            append out " $a / $b |"
+        } else {
+            append out " $a / $b ([sig [expr {double($a) / $r1}]]x / [sig [expr {double($b) / $r2}]]x) |"
+        }
+        set first 0
+    }
+    return $out
+}
 proc leak_of {d r} {
     foreach {w v} [dict get $d leak] { if {[rowname $w] eq $r} { return $v } }
     return ""
@@ -172,10 +225,11 @@ lappend M "charge the CLK source delivers; critical charge: the least charge (12
 lappend M "latch node, with CLK high and GATE turned against the latched value, that flips GCLK;"
 lappend M "the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC"
 lappend M "state) and again after CLK rose."
+lappend M "" "Run: [kit::run_name {make compare}]"
 
 foreach k $corners {
     lassign [dict get $corner_table $k] sect temp vdd
-    lappend M "" "## $k ($sect models, $temp C, $vdd V)" ""
+    lappend M "" "## $k ($sect models of the $mset(primary) set, $temp C, $vdd V)" ""
     set head "| figure |"
     set rule "|---|"
     foreach c $cells { append head " `[short $c]` |"; append rule "---|" }
@@ -292,6 +346,83 @@ foreach k $corners {
     }
 }
 
+
+# ---- both model sets: the figures the second set's bench measures, beside the first's --
+lappend M "" "## Under both of the kit's model sets" ""
+lappend M "The kit ships two transistor model sets for ngspice: \`$mset(primary)\` (the continuous models, which the"
+lappend M "kit's xschem set-up selects; every figure above and every Liberty file is theirs) and"
+lappend M "\`$mset(second)\` (the original micro-binned models, which the kit's own note on its combined"
+lappend M "models, \"Combined SkyWater s8 (original) and sky130 (continuous) models\", second paragraph,"
+lappend M "calls accurate at the sizes they were characterised at and able to diverge considerably"
+lappend M "elsewhere). The bench runs every gate under the second set too, with the same decks, at"
+lappend M "fewer points: the leakage of every state, CLK->GCLK at the two judged points, the pin"
+lappend M "capacitances, setup and hold at 0.05/0.05 ns. Each figure is $mset(primary) / $mset(second); the"
+lappend M "ratios in brackets are to \`[short $ref]\` under each set. Off currents device by device, and"
+lappend M "which devices set each gate's parked figure under each set: \[devices.md\](devices.md)."
+foreach k $corners {
+    lassign [dict get $corner_table $k] sect temp vdd
+    lappend M "" "### $k ($sect models, $temp C, $vdd V): $mset(primary) / $mset(second)" ""
+    set head "| figure |"
+    set rule "|---|"
+    foreach c $cells { append head " `[short $c]` |"; append rule "---|" }
+    lappend M $head $rule
+    set states {}
+    foreach c $cells {
+        foreach w [dict keys [dict get $data2 $c $k leak]] {
+            set r [rowname $w]
+            if {$r ni $states} { lappend states $r }
+        }
+    }
+    set parked [lsearch -all -inline -glob $states !CLK*]
+    set high [lsearch -all -inline -glob $states CLK*]
+    set v1 [lmap c $cells {sig [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]
+    set v2 [lmap c $cells {sig [expr {[worst_parked [dict get $data2 $c $k]] * 1e12}]}]
+    lappend M [row2 "parked leakage, worst state (pW)" $v1 $v2]
+    foreach r [concat $parked $high] {
+        set v1 {}; set v2 {}
+        foreach c $cells {
+            foreach dd [list $data $data2] var {v1 v2} {
+                set v [leak_of [dict get $dd $c $k] $r]
+                lappend $var [if {$v eq ""} { list } else { sig [expr {[lindex $v 3] * 1e12}] }]
+            }
+        }
+        set label [expr {[string match !CLK* $r] ? "parked leakage $r (pW)" : "leakage $r (pW)"}]
+        lappend M [row2 $label $v1 $v2]
+    }
+    foreach p {{0.05 0.005} {0.2 0.02}} {
+        lassign $p sl cl
+        foreach j {0 1 2 3} label {"CLK->GCLK rise" "CLK->GCLK fall" "GCLK rise transition" "GCLK fall transition"} {
+            set v1 [lmap c $cells {ps [lindex [dict get $data $c $k delay $p] $j]}]
+            set v2 [lmap c $cells {ps [lindex [dict get $data2 $c $k delay $p] $j]}]
+            lappend M [row2 "$label, $sl ns / [expr {round($cl * 1000)}] fF (ps)" $v1 $v2]
+        }
+    }
+    foreach pin {GATE SCE} {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set key [list cons $pin $kind $edge {0.05 0.05}]
+                set v1 [lmap c $cells {if {[dict exists $data $c $k {*}$key]} { ps [dict get $data $c $k {*}$key] } else { list }}]
+                set v2 [lmap c $cells {if {[dict exists $data2 $c $k {*}$key]} { ps [dict get $data2 $c $k {*}$key] } else { list }}]
+                if {[join $v1 ""] eq ""} continue
+                lappend M [row2 "$pin $kind ($edge), 0.05/0.05 ns (ps)" $v1 $v2 0]
+            }
+        }
+    }
+    foreach {pin cond label} {CLK GATE0 "CLK capacitance, GATE low" CLK GATE1 "CLK capacitance, GATE high" GATE - "GATE capacitance" SCE - "SCE capacitance"} {
+        set v1 {}; set v2 {}
+        foreach c $cells {
+            foreach dd [list $data $data2] var {v1 v2} {
+                if {[dict exists $dd $c $k cap $pin $cond]} {
+                    lassign [dict get $dd $c $k cap $pin $cond] cr cf
+                    lappend $var [sig [expr {($cr + $cf) / 2 * 1e15}]]
+                } else { lappend $var "" }
+            }
+        }
+        if {[join $v1 ""] eq ""} continue
+        lappend M [row2 "$label (fF, mean of rise and fall)" $v1 $v2]
+    }
+}
+
 # ---- model-bin edges ----------------------------------------------------------------------
 lappend M "" "## Devices on a model-bin edge" ""
 lappend M "The kit's transistor models are binned in W and L, and a figure can jump where two bins"
@@ -332,17 +463,17 @@ foreach c $cells {
 # Each rival against the kit gate of its kind (dlclkp_1; sdlclkp_1 for a gate with SCE).
 # A limit is judged at the corners it names; the other corners are shown for information.
 # The list of limits missed that closes the section is what UNMET.md must hold
-# (scripts/unmet_check.tcl).
+# (scripts/unmet_check.tcl); so is the list, in the section after it, of the limits met
+# under one model set and missed under the other.
 set lim_delay 1.10      ;# CLK->GCLK rise and fall, at most this ratio (tt, ss)
 set lim_area  1.15      ;# area, at most this ratio
 set lim_ffleak 0.5      ;# worst parked leakage at ff_100C_1v95, at most this ratio (lower at the others)
 set judged {tt_025C_1v80 ss_100C_1v60}
 set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
-set misses {}
-proc worst_cons {d r pin kind} {
-    # largest (ours - kit) over rise/fall and both constraint points: {diff label}
+proc worst_cons {d r pin kind pts} {
+    # largest (ours - kit) over rise/fall and the constraint points: {diff label}
     set w ""; set wl ""
-    foreach p {{0.05 0.05} {0.15 0.15}} {
+    foreach p $pts {
         foreach edge {rise fall} {
             set key [list cons $pin $kind $edge $p]
             if {![dict exists $d {*}$key] || ![dict exists $r {*}$key]} continue
@@ -353,6 +484,106 @@ proc worst_cons {d r pin kind} {
     return [list $w $wl]
 }
 proc signed_ps {x} { return "[expr {$x >= 0 ? {+} : {}}][ps $x] ps" }
+proc kit_of {cl} {
+    global data cells corners kit_scan ref
+    expr {[has_sce [dict get $data $cl [lindex $corners 0]]] && $kit_scan in $cells ? $kit_scan : $ref}
+}
+
+# The user's limits for rival cl against kit gate kref on the bench figures D (cell ->
+# corner -> figures), setup and hold over the constraint points pts; with full on, the
+# noise verdict and the critical charge too. A list of {label values-per-corner ok why}
+# (ok: 1 met, 0 missed, - stated only).
+proc limit_rows {D cl kref pts full} {
+    global corners judged area lim_delay lim_area lim_ffleak
+    set rows {}
+    # delay
+    set cellsv {}; set ok 1; set worstj ""
+    foreach k $corners {
+        set d [dict get $D $cl $k]; set r [dict get $D $kref $k]
+        set worst 0
+        foreach p {{0.05 0.005} {0.2 0.02}} {
+            foreach j {0 1} {
+                set worst [expr {max($worst, [lindex [dict get $d delay $p] $j] / [lindex [dict get $r delay $p] $j])}]
+            }
+        }
+        lappend cellsv "[sig $worst]x"
+        if {$k in $judged && $worst > $lim_delay} { set ok 0; lappend worstj "[sig $worst]x at $k" }
+    }
+    lappend rows [list "CLK->GCLK delay, worst ratio (at most ${lim_delay}x)" $cellsv $ok $worstj]
+    # setup and hold
+    foreach kind {setup hold} {
+        set cellsv {}; set ok 1; set worstj ""
+        foreach k $corners {
+            set d [dict get $D $cl $k]; set r [dict get $D $kref $k]
+            set all {}
+            foreach pin {GATE SCE} {
+                lassign [worst_cons $d $r $pin $kind $pts] w wl
+                if {$w eq ""} continue
+                lappend all "$pin [signed_ps $w] ($wl)"
+                if {$k in $judged && $w > 0} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }
+            }
+            lappend cellsv [join $all {, }]
+        }
+        lappend rows [list "GATE $kind, worst difference (no larger)" $cellsv $ok $worstj]
+    }
+    # CLK capacitance
+    set cellsv {}; set ok 1; set worstj ""
+    foreach k $corners {
+        set d [dict get $D $cl $k]; set r [dict get $D $kref $k]
+        set wr 0; set wc 0
+        foreach cond {GATE0 GATE1} {
+            lassign [dict get $d cap CLK $cond] cr cf
+            lassign [dict get $r cap CLK $cond] rr rf
+            set x [expr {($cr + $cf) / ($rr + $rf)}]
+            if {$x > $wr} { set wr $x; set wc [expr {($cr + $cf) / 2 * 1e15}] }
+        }
+        lappend cellsv "[sig $wc] fF ([sig $wr]x)"
+        if {$k in $judged && $wr > 1} { set ok 0; lappend worstj "[sig $wr]x at $k" }
+    }
+    lappend rows [list "CLK capacitance, worst of GATE low and high (no larger)" $cellsv $ok $worstj]
+    # area
+    set ar [expr {[dict get $area $cl] / [dict get $area $kref]}]
+    set ok [expr {$ar <= $lim_area}]
+    lappend rows [list "area (at most ${lim_area}x)" [lrepeat [llength $corners] "[sig [dict get $area $cl]] um2 ([sig $ar]x)"] $ok \
+        [expr {$ok ? "" : "[sig $ar]x"}]]
+    # parked leakage
+    set cellsv {}; set ok 1; set worstj ""
+    foreach k $corners {
+        set x [expr {[worst_parked [dict get $D $cl $k]] / [worst_parked [dict get $D $kref $k]]}]
+        set lim [expr {$k eq "ff_100C_1v95" ? $lim_ffleak : 1.0}]
+        lappend cellsv "[sig [expr {[worst_parked [dict get $D $cl $k]] * 1e12}]] pW ([sig $x]x)"
+        if {$k eq "ff_100C_1v95" ? $x > $lim : $x >= $lim} { set ok 0; lappend worstj "[sig $x]x at $k" }
+    }
+    lappend rows [list "parked leakage, worst state (at most ${lim_ffleak}x at ff, lower elsewhere)" $cellsv $ok $worstj]
+    if {!$full} { return $rows }
+    # holding through the park and the noise pulse
+    set cellsv {}; set ok 1; set worstj ""
+    foreach k $corners {
+        set held [expr {[lindex [dict get $D $cl $k noise 0] 2] eq "pass" && [lindex [dict get $D $cl $k noise 1] 2] eq "pass"}]
+        lappend cellsv [expr {$held ? "held" : "FLIPPED"}]
+        if {!$held} { set ok 0; lappend worstj "flipped at $k" }
+    }
+    lappend rows [list "latch holds 5 fC through the 100 ns park" $cellsv $ok $worstj]
+    # critical charge, stated beside the kit's
+    set cellsv {}
+    foreach k $corners {
+        set q {}
+        foreach c [list $cl $kref] {
+            set v {}
+            foreach g {0 1} {
+                set x [dict get $D $c $k qcrit $g]
+                lappend v [expr {[string index $x 0] eq ">" ? "> [sig [expr {[string range $x 1 end] * 1e15}]]" : [sig [expr {$x * 1e15}]]}]
+            }
+            lappend q [join $v /]
+        }
+        lappend cellsv "[lindex $q 0] fC (kit [lindex $q 1])"
+    }
+    lappend rows [list "critical charge, GATE low/high latched (stated)" $cellsv "-" ""]
+    return $rows
+}
+# a limit's name: its label up to the first comma or bracket
+proc limit_name {label} { string trim [lindex [split $label ,(] 0] }
+
 if {[llength $rivals]} {
     lappend M "" "## The user's limits" ""
     lappend M "Each rival against the kit gate of its kind on the bench above: CLK->GCLK rise and fall at"
@@ -361,107 +592,59 @@ if {[llength $rivals]} {
     lappend M "${lim_area}x; worst parked leakage at most ${lim_ffleak}x at ff_100C_1v95 and lower at the other corners; the"
     lappend M "latch holds through the park and the noise pulse. Timing and capacitance are judged at"
     lappend M "[join $judged { and }]; the ff column is shown for information. Setup and hold give the largest"
-    lappend M "difference (ours - kit) and where it is."
+    lappend M "difference (ours - kit) and where it is. Figures of the $mset(primary) model set."
+    set misses {}
     foreach cl $rivals {
-        set kref [expr {[has_sce [dict get $data $cl [lindex $corners 0]]] && $kit_scan in $cells ? $kit_scan : $ref}]
+        set kref [kit_of $cl]
         lappend M "" "### `[short $cl]` against `[short $kref]`" ""
         set head "| limit |"; set rule "|---|"
         foreach k $corners { append head " $k |"; append rule "---|" }
         append head " met |"; append rule "---|"
         lappend M $head $rule
-        set rows {}
-        # delay
-        set cellsv {}; set ok 1; set worstj ""
-        foreach k $corners {
-            set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
-            set worst 0
-            foreach p {{0.05 0.005} {0.2 0.02}} {
-                foreach j {0 1} {
-                    set worst [expr {max($worst, [lindex [dict get $d delay $p] $j] / [lindex [dict get $r delay $p] $j])}]
-                }
-            }
-            lappend cellsv "[sig $worst]x"
-            if {$k in $judged && $worst > $lim_delay} { set ok 0; lappend worstj "[sig $worst]x at $k" }
-        }
-        lappend rows [list "CLK->GCLK delay, worst ratio (at most ${lim_delay}x)" $cellsv $ok $worstj]
-        # setup and hold
-        foreach kind {setup hold} {
-            set cellsv {}; set ok 1; set worstj ""
-            foreach k $corners {
-                set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
-                set all {}
-                foreach pin {GATE SCE} {
-                    lassign [worst_cons $d $r $pin $kind] w wl
-                    if {$w eq ""} continue
-                    lappend all "$pin [signed_ps $w] ($wl)"
-                    if {$k in $judged && $w > 0} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }
-                }
-                lappend cellsv [join $all {, }]
-            }
-            lappend rows [list "GATE $kind, worst difference (no larger)" $cellsv $ok $worstj]
-        }
-        # CLK capacitance
-        set cellsv {}; set ok 1; set worstj ""
-        foreach k $corners {
-            set d [dict get $data $cl $k]; set r [dict get $data $kref $k]
-            set wr 0; set wc 0
-            foreach cond {GATE0 GATE1} {
-                lassign [dict get $d cap CLK $cond] cr cf
-                lassign [dict get $r cap CLK $cond] rr rf
-                set x [expr {($cr + $cf) / ($rr + $rf)}]
-                if {$x > $wr} { set wr $x; set wc [expr {($cr + $cf) / 2 * 1e15}] }
-            }
-            lappend cellsv "[sig $wc] fF ([sig $wr]x)"
-            if {$k in $judged && $wr > 1} { set ok 0; lappend worstj "[sig $wr]x at $k" }
-        }
-        lappend rows [list "CLK capacitance, worst of GATE low and high (no larger)" $cellsv $ok $worstj]
-        # area
-        set ar [expr {[dict get $area $cl] / [dict get $area $kref]}]
-        set ok [expr {$ar <= $lim_area}]
-        lappend rows [list "area (at most ${lim_area}x)" [lrepeat [llength $corners] "[sig [dict get $area $cl]] um2 ([sig $ar]x)"] $ok \
-            [expr {$ok ? "" : "[sig $ar]x"}]]
-        # parked leakage
-        set cellsv {}; set ok 1; set worstj ""
-        foreach k $corners {
-            set x [expr {[worst_parked [dict get $data $cl $k]] / [worst_parked [dict get $data $kref $k]]}]
-            set lim [expr {$k eq "ff_100C_1v95" ? $lim_ffleak : 1.0}]
-            lappend cellsv "[sig [expr {[worst_parked [dict get $data $cl $k]] * 1e12}]] pW ([sig $x]x)"
-            if {$k eq "ff_100C_1v95" ? $x > $lim : $x >= $lim} { set ok 0; lappend worstj "[sig $x]x at $k" }
-        }
-        lappend rows [list "parked leakage, worst state (at most ${lim_ffleak}x at ff, lower elsewhere)" $cellsv $ok $worstj]
-        # holding through the park and the noise pulse
-        set cellsv {}; set ok 1; set worstj ""
-        foreach k $corners {
-            set held [expr {[lindex [dict get $data $cl $k noise 0] 2] eq "pass" && [lindex [dict get $data $cl $k noise 1] 2] eq "pass"}]
-            lappend cellsv [expr {$held ? "held" : "FLIPPED"}]
-            if {!$held} { set ok 0; lappend worstj "flipped at $k" }
-        }
-        lappend rows [list "latch holds 5 fC through the 100 ns park" $cellsv $ok $worstj]
-        # critical charge, stated beside the kit's
-        set cellsv {}
-        foreach k $corners {
-            set q {}
-            foreach c [list $cl $kref] {
-                set v {}
-                foreach g {0 1} {
-                    set x [dict get $data $c $k qcrit $g]
-                    lappend v [expr {[string index $x 0] eq ">" ? "> [sig [expr {[string range $x 1 end] * 1e15}]]" : [sig [expr {$x * 1e15}]]}]
-                }
-                lappend q [join $v /]
-            }
-            lappend cellsv "[lindex $q 0] fC (kit [lindex $q 1])"
-        }
-        lappend rows [list "critical charge, GATE low/high latched (stated)" $cellsv "-" ""]
-        foreach rw $rows {
+        foreach rw [limit_rows $data $cl $kref {{0.05 0.05} {0.15 0.15}} 1] {
             lassign $rw label vals ok why
             set met [expr {$ok eq "-" ? "-" : ($ok ? "yes" : "no")}]
             lappend M "| $label | [join $vals { | }] | $met |"
-            if {$ok eq "0"} { lappend misses "`[short $cl]`: [lindex [split $label ,(] 0] ([join $why {; }])" }
+            if {$ok eq "0"} { lappend misses "`[short $cl]`: [limit_name $label] ([join $why {; }])" }
         }
     }
     lappend M "" "Limits missed (each is a row in UNMET.md):" ""
     if {[llength $misses]} {
         foreach m $misses { lappend M "- $m" }
+    } else {
+        lappend M "- none"
+    }
+
+    # the same limits under each model set, on the figures both sets have
+    lappend M "" "## The user's limits under both model sets" ""
+    lappend M "The limits above, judged under each model set on the figures both sets give (setup and hold"
+    lappend M "at 0.05/0.05 ns only; the noise run is the $mset(primary) set's alone): each figure"
+    lappend M "$mset(primary) / $mset(second), and the verdict under each. A limit met under one set and missed"
+    lappend M "under the other holds under one model set only: the models', not the layout's, verdict."
+    set split {}
+    foreach cl $rivals {
+        set kref [kit_of $cl]
+        lappend M "" "### `[short $cl]` against `[short $kref]`, $mset(primary) / $mset(second)" ""
+        set head "| limit |"; set rule "|---|"
+        foreach k $corners { append head " $k |"; append rule "---|" }
+        append head " met, $mset(primary) | met, $mset(second) |"; append rule "---|---|"
+        lappend M $head $rule
+        foreach r1 [limit_rows $data $cl $kref {{0.05 0.05}} 0] r2 [limit_rows $data2 $cl $kref {{0.05 0.05}} 0] {
+            lassign $r1 label vals1 ok1 why1
+            lassign $r2 - vals2 ok2 why2
+            set vals {}
+            foreach a $vals1 b $vals2 { lappend vals [if {$a eq $b} { set a } else { string cat $a " / " $b }] }
+            lappend M "| $label | [join $vals { | }] | [expr {$ok1 ? {yes} : {no}}] | [expr {$ok2 ? {yes} : {no}}] |"
+            if {$ok1 != $ok2} {
+                set metset [expr {$ok1 ? $mset(primary) : $mset(second)}]
+                set why [expr {$ok1 ? $why2 : $why1}]
+                lappend split "`[short $cl]`: [limit_name $label] (met under $metset only; missed under the other: [join $why {; }])"
+            }
+        }
+    }
+    lappend M "" "Limits that hold under one model set only (each is a row in UNMET.md):" ""
+    if {[llength $split]} {
+        foreach m $split { lappend M "- $m" }
     } else {
         lappend M "- none"
     }

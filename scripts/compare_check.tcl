@@ -5,8 +5,10 @@
 #
 # The two files must have the same lines with the same words; every number may move by
 # 1% of the regenerated figure, or by 0.5 when it is a time in ps (a number followed by
-# "ps", or any number in a row whose label says "(ps)"). One line per differing figure,
-# then "compare_check: PASS ..." or "compare_check: FAIL ..."; exit status 0 only on PASS.
+# "ps", or any number in a row whose label says "(ps)"). The line that names the run that
+# made a table ("Run: ...": its commit and date) must be in both at the same place; what it
+# says is not compared. One line per differing figure, then "compare_check: PASS ..." or
+# "compare_check: FAIL ..."; exit status 0 only on PASS.
 
 proc cc_fail {msg} { puts "compare_check: FAIL $msg"; exit 1 }
 if {[llength $argv] != 2} { cc_fail "usage: tclsh compare_check.tcl <committed.md> <regenerated.md>" }
@@ -16,6 +18,7 @@ proc lines {f} { set h [open $f]; set t [read $h]; close $h; return [split [stri
 set la [lines $fa]
 set lb [lines $fb]
 if {[llength $la] != [llength $lb]} { cc_fail "[llength $la] lines committed, [llength $lb] regenerated" }
+if {![llength [lsearch -all -glob $la "Run: *"]]} { cc_fail "$fa names no run (no 'Run: ' line)" }
 
 set num {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
 set n 0
@@ -23,6 +26,7 @@ set bad 0
 for {set i 0} {$i < [llength $la]} {incr i} {
     set a [lindex $la $i]
     set b [lindex $lb $i]
+    if {[string match "Run: *" $a] && [string match "Run: *" $b]} continue
     # the words around the numbers must agree
     regsub -all -- $num $a {#} sa
     regsub -all -- $num $b {#} sb

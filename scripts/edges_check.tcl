@@ -1,14 +1,16 @@
 # edges_check.tcl - the parked leakage of a cell and of its bin-edge variants, as
 # bin_edges.tcl simulates it (one .op per state), against the bench (bench.tcl -variants:
-# a settling transient per state): each figure within 5%.
+# a settling transient per state): each figure within 5%. Also a cell alone as
+# device_leak.tcl simulates it under a model set, against the bench under that set.
 #
 # Usage:
 #   tclsh scripts/edges_check.tcl <edges.txt> <bench.txt>
 #
 # Every "parked <subckt> <when> <W>" line of edges.txt is compared with the bench's total
 # of that state: "leak <when> ..." for the cell itself, "vleak <subckt> <when> ..." for a
-# variant. The bench must hold every variant edges.txt names and no other. One line per
-# comparison, then "edges_check: PASS ..." or "edges_check: FAIL ..."; exit 0 only with PASS.
+# variant. The bench must hold every variant edges.txt names and no other, and both files
+# must name the same model set ("models <set>"). One line per comparison, then
+# "edges_check: PASS ..." or "edges_check: FAIL ..."; exit 0 only with PASS.
 
 proc ec_die {msg} { puts "edges_check: FAIL $msg"; exit 1 }
 
@@ -23,9 +25,11 @@ set fh [open $efile]; set elines [split [read $fh] \n]; close $fh
 set cell ""
 set want {}
 set variants {}
+set emodels ""
 foreach line $elines {
     if {[regexp {^\s*(#|$)} $line]} continue
     switch -- [lindex $line 0] {
+        models  { if {[llength $line] != 2} { ec_die "$efile: bad line '$line'" }; set emodels [lindex $line 1] }
         edge    { if {[llength $line] != 9} { ec_die "$efile: bad line '$line'" } }
         variant { if {[llength $line] != 5} { ec_die "$efile: bad line '$line'" }; lappend variants [lindex $line 1] }
         parked  {
@@ -42,10 +46,12 @@ if {$cell eq ""} { ec_die "$efile holds no parked figure" }
 set fh [open $bfile]; set blines [split [read $fh] \n]; close $fh
 set got {}
 set bcell ""
+set bmodels ""
 foreach line $blines {
     if {[regexp {^\s*(#|$)} $line]} continue
     switch -- [lindex $line 0] {
         cell  { set bcell [lindex $line 1] }
+        models { set bmodels [lindex $line 1] }
         leak  {
             if {[llength $line] != 6 || ![string is double -strict [lindex $line 5]]} { ec_die "$bfile: bad line '$line'" }
             dict set got "" [lindex $line 1] [lindex $line 5]
@@ -57,6 +63,8 @@ foreach line $blines {
     }
 }
 if {$bcell ne $cell} { ec_die "$bfile is the bench of '$bcell', $efile of '$cell'" }
+if {$emodels eq "" || $bmodels eq ""} { ec_die "[expr {$emodels eq {} ? $efile : $bfile}] names no model set" }
+if {$emodels ne $bmodels} { ec_die "$efile is under the $emodels model set, the bench $bfile under $bmodels" }
 
 set n 0
 set bad 0
@@ -75,7 +83,7 @@ foreach sub [dict keys $want] {
         set worst [expr {max($worst, $d)}]
         set ok [expr {$d <= $tol}]
         if {!$ok} { incr bad }
-        puts [format "%-4s %s %s: bin_edges %.6g W  bench %.6g W  (%.2f%%, limit %.0f%%)" \
+        puts [format "%-4s %s %s: op %.6g W  bench %.6g W  (%.2f%%, limit %.0f%%)" \
             [expr {$ok ? "ok" : "FAIL"}] $sub $when $p $b [expr {100 * $d}] [expr {100 * $tol}]]
     }
 }

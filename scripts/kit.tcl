@@ -1,28 +1,48 @@
 # kit.tcl - what the characteriser, the bench and their checks may share: the corner
-# table (tech/corners.tcl), the kit's model library, the mode ngspice runs the kit's models
-# in, and a cell's area in a LEF. Each proc returns an error whose message is one line;
-# the caller prefixes its own name and exits.
+# table and the model sets (tech/corners.tcl), the kit's model libraries, the mode ngspice
+# runs the kit's models in, and a cell's area in a LEF. Each proc returns an error whose
+# message is one line; the caller prefixes its own name and exits.
 
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# The spec tech/corners.tcl: the value of its variable <var>.
+proc kit::spec {var} {
+    variable root
+    return [apply {{f var} { source $f; return [set $var] }} [file join $root tech corners.tcl] $var]
+}
+
 # Corner name -> {model-section temperature-C supply-V}.
 proc kit::corner {name} {
-    variable root
-    set corners [apply {{f} { set corners {}; source $f; return $corners }} [file join $root tech corners.tcl]]
+    set corners [spec corners]
     if {![dict exists $corners $name]} {
         return -code error "unknown corner '$name' (tech/corners.tcl has [dict keys $corners])"
     }
     return [dict get $corners $name]
 }
 
-# The kit's combined model library (loads several times faster than libs.tech/ngspice).
-proc kit::model_lib {} {
+# The name of the model set of a role (primary or second) in tech/corners.tcl.
+proc kit::model_set {role} {
+    set names [dict keys [dict filter [spec model_sets] script {n d} {expr {[lindex $d 0] eq $role}}]]
+    if {[llength $names] != 1} {
+        return -code error "tech/corners.tcl names [llength $names] model sets of role '$role', not one"
+    }
+    return [lindex $names 0]
+}
+
+# The kit's model library of a model set of tech/corners.tcl (the primary set when none
+# is named).
+proc kit::model_lib {{set ""}} {
     foreach v {PDK_ROOT PDK} {
         if {![info exists ::env($v)] || $::env($v) eq ""} { return -code error "nokit: $v is not set" }
     }
-    set f [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+    set sets [spec model_sets]
+    if {$set eq ""} { set set [model_set primary] }
+    if {![dict exists $sets $set]} {
+        return -code error "unknown model set '$set' (tech/corners.tcl has [dict keys $sets])"
+    }
+    set f [file join $::env(PDK_ROOT) $::env(PDK) [lindex [dict get $sets $set] 1]]
     if {![file readable $f]} { return -code error "nokit: no model library $f" }
     return $f
 }
@@ -51,4 +71,16 @@ proc kit::lef_area {lefs cell} {
         }
     }
     return -code error "no SIZE of MACRO $cell in [join $lefs {, }]"
+}
+
+# The run that makes a generated table, as its "Run:" line gives it: the command, the
+# commit of the tree (said when the sources differ from it) and the date.
+proc kit::run_name {command} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        set commit "no commit (not a git tree)"
+    } elseif {![catch {exec git -C $root status --porcelain -- scripts tech cells kitcells Makefile} st] && $st ne ""} {
+        append commit " with uncommitted changes to its sources"
+    }
+    return "`$command` at commit $commit, [clock format [clock seconds] -format %Y-%m-%d]"
 }

@@ -6,7 +6,8 @@ if [ -z "$PDK_ROOT" ]; then echo "nokit: PDK_ROOT is not set"; exit 2; fi
 if [ "$pdk" != sky130A ]; then echo "nokit: unknown kit '$pdk' (this library is drawn for sky130A only)"; exit 2; fi
 for f in libs.tech/magic/sky130A.magicrc libs.tech/magic/sky130A.tech \
          libs.tech/netgen/sky130A_setup.tcl libs.tech/klayout/drc/sky130A_mr.drc \
-         libs.tech/combined/sky130.lib.spice libs.tech/xschem/xschemrc \
+         libs.tech/combined/sky130.lib.spice libs.tech/ngspice/sky130.lib.spice \
+         libs.tech/xschem/xschemrc \
          libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
          libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
          libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__tapvpwrvgnd_1.mag; do

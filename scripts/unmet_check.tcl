@@ -1,15 +1,18 @@
 # unmet_check.tcl - every limit the study's table says a rival misses is a row of UNMET.md,
-# and UNMET.md holds no row for a rival limit the table says is met.
+# and so is every limit it says holds under one model set only; UNMET.md holds no row for a
+# rival limit the table says is met (under both sets).
 #
 # Usage:
 #   tclsh scripts/unmet_check.tcl <compare.md> <UNMET.md>
 #
 # compare.md (scripts/compare.tcl) closes its limits section with "Limits missed", one line
-# per miss: "- `<rival>`: <limit> (<figures>)". A row of UNMET.md answers a miss when its
-# first column starts with the limit's name and its second column names the rival in
-# backquotes. A row whose second column names a rival of the table and whose first column
-# starts with a limit's name, without such a miss, is stale. One "FAIL" line per miss or
-# stale row, then the verdict; exit status 0 only on PASS.
+# per miss: "- `<rival>`: <limit> (<figures>)", and the section on both model sets with
+# "Limits that hold under one model set only", lines of the same form. A row of UNMET.md
+# answers a miss when its first column starts with the limit's name, and a limit of one set
+# only when it starts with "Holds under one model set only: " and the limit's name; its
+# second column names the rival in backquotes. A row of either kind whose second column
+# names a rival of the table, without such an entry in the table, is stale. One "FAIL" line
+# per entry without a row or stale row, then the verdict; exit status 0 only on PASS.
 
 proc uc_fail {msg} { puts "unmet_check: FAIL $msg"; exit 1 }
 if {[llength $argv] != 2} { uc_fail "usage: tclsh unmet_check.tcl <compare.md> <UNMET.md>" }
@@ -19,21 +22,27 @@ proc lines {f} { set h [open $f]; set t [read $h]; close $h; return [split $t \n
 
 # the limits the table judges, and its misses
 set limits {{CLK->GCLK delay} {GATE setup} {GATE hold} {CLK capacitance} area {parked leakage} {latch holds}}
-set misses {}
+set oneset "Holds under one model set only: "
+# the two lists: kind -> list of {rival limit figures}
+set entries [dict create miss {} split {}]
+set seen {}
 set rivals {}
-set in 0
+set in ""
 foreach line [lines $fc] {
-    if {[regexp {^### `([^`]+)` against} $line -> r]} { lappend rivals $r }
-    if {[string match "Limits missed*" $line]} { set in 1; continue }
-    if {!$in} continue
+    if {[regexp {^### `([^`]+)` against} $line -> r] && $r ni $rivals} { lappend rivals $r }
+    if {[string match "Limits missed*" $line]} { set in miss; lappend seen miss; continue }
+    if {[string match "Limits that hold under one model set only*" $line]} { set in split; lappend seen split; continue }
+    if {[string match "#*" $line]} { set in "" }
+    if {$in eq ""} continue
     if {[regexp {^- `([^`]+)`: (.+)$} $line -> r rest]} {
         set lim ""
         foreach l $limits { if {[string match "$l*" $rest]} { set lim $l } }
-        if {$lim eq ""} { uc_fail "$fc: a miss of no known limit: $line" }
-        lappend misses [list $r $lim $rest]
+        if {$lim eq ""} { uc_fail "$fc: an entry of no known limit: $line" }
+        dict lappend entries $in [list $r $lim $rest]
     }
 }
-if {!$in} { uc_fail "$fc has no 'Limits missed' list (regenerate it with make compare)" }
+if {"miss" ni $seen} { uc_fail "$fc has no 'Limits missed' list (regenerate it with make compare)" }
+if {"split" ni $seen} { uc_fail "$fc has no 'Limits that hold under one model set only' list (regenerate it with make compare)" }
 if {![llength $rivals]} { uc_fail "$fc judges no rival" }
 
 # the rows of UNMET.md: | figure | cell or step | where it stands | issue |
@@ -44,26 +53,40 @@ foreach line [lines $fu] {
     if {[llength $cols] < 2 || [string match -* [lindex $cols 0]] || [lindex $cols 0] eq "figure"} continue
     lappend rows $cols
 }
+# a row's kind and limit by its first column: {miss <limit>}, {split <limit>} or {}
+proc row_limit {first} {
+    global limits oneset
+    set kind miss
+    if {[string match "$oneset*" $first]} { set kind split; set first [string range $first [string length $oneset] end] }
+    foreach l $limits { if {[string match "$l*" $first]} { return [list $kind $l] } }
+    return {}
+}
 set bad 0
-foreach m $misses {
-    lassign $m r lim rest
-    set found 0
-    foreach cols $rows {
-        if {[string match "$lim*" [lindex $cols 0]] && [string first "`$r`" [lindex $cols 1]] >= 0} { set found 1 }
+set what {miss "missed in the table" split "holds under one model set only in the table"}
+dict for {kind list} $entries {
+    foreach m $list {
+        lassign $m r lim rest
+        set found 0
+        foreach cols $rows {
+            if {[row_limit [lindex $cols 0]] eq [list $kind $lim] && [string first "`$r`" [lindex $cols 1]] >= 0} { set found 1 }
+        }
+        if {!$found} { puts "FAIL `$r` $lim: [dict get $what $kind] ($rest) but no row in UNMET.md"; incr bad }
     }
-    if {!$found} { puts "FAIL `$r` $lim: missed in the table ($rest) but no row in UNMET.md"; incr bad }
 }
 foreach cols $rows {
-    set lim ""
-    foreach l $limits { if {[string match "$l*" [lindex $cols 0]]} { set lim $l } }
-    if {$lim eq ""} continue
+    set kl [row_limit [lindex $cols 0]]
+    if {$kl eq ""} continue
+    lassign $kl kind lim
     foreach r $rivals {
         if {[string first "`$r`" [lindex $cols 1]] < 0} continue
-        if {[lsearch -index 0 -all -inline $misses $r] eq "" ||
-            ![llength [lsearch -all -inline -exact [lmap m [lsearch -index 0 -all -inline $misses $r] {lindex $m 1}] $lim]]} {
-            puts "FAIL `$r` $lim: a row in UNMET.md, but the table says the limit is met"; incr bad
+        set has [lsearch -all -inline -exact [lmap m [lsearch -index 0 -all -inline [dict get $entries $kind] $r] {lindex $m 1}] $lim]
+        if {![llength $has]} {
+            puts "FAIL `$r` $lim: a row in UNMET.md, but the table says [expr {$kind eq {miss} ? {the limit is met} : {it holds under both model sets or neither}}]"
+            incr bad
         }
     }
 }
-if {$bad} { uc_fail "$bad of [llength $misses] misses and [llength $rows] rows disagree" }
-puts "unmet_check: PASS the [llength $misses] limits the table says are missed are the rows of UNMET.md about them"
+set nm [llength [dict get $entries miss]]
+set ns [llength [dict get $entries split]]
+if {$bad} { uc_fail "$bad of $nm misses, $ns limits of one model set and [llength $rows] rows disagree" }
+puts "unmet_check: PASS the $nm limits the table says are missed and the $ns it says hold under one model set only are the rows of UNMET.md about them"

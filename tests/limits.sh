@@ -1,6 +1,7 @@
 #!/bin/bash
 # Limit cases of a check: each line of <case>/cases.txt replaces one text, which must occur
-# exactly once among the files <case>/check names for editing (paths from the case folder),
+# exactly once among the files <case>/check names for editing (paths from the case folder;
+# "\n" in a text is a line break),
 # in copies of them, runs the check on the copies and wants its verdict: "pass" must end in
 # PASS; "fail" must end in FAIL with one FAIL report line (or, for a check that stops at its
 # first miss, the verdict line) that holds the entry named.
@@ -26,7 +27,8 @@ for dir in "$@"; do
     mkdir -p "$copy"
     for f in $edits; do cp "$dir/$f" "$copy/"; done
     if [ "$old" != - ]; then
-      count=$(cat "$copy"/* | grep -o -F -- "$old" | wc -l)
+      old=${old//\\n/$'\n'}; new=${new//\\n/$'\n'}
+      count=$(OLD=$old perl -0ne '$c += () = /\Q$ENV{OLD}\E/g; END { print $c + 0 }' "$copy"/*)
       [ "$count" -eq 1 ] || { echo "limits: $name case $n: '$old' occurs $count times"; bad=$((bad + 1)); continue; }
       OLD=$old NEW=$new perl -0pi -e 's/\Q$ENV{OLD}\E/$ENV{NEW}/' "$copy"/*
     fi

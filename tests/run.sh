@@ -2,9 +2,10 @@
 # The project's tests (`make test`; .ci/run calls exactly that), in the mission's order:
 # the kit, the loop's own tests, the central cells' sign-off and the routed block first,
 # then the Liberty arcs, every Liberty entry against the bench, the study's table (kit
-# gates and ours, each figure simulated twice), then the damage tests.  Every stage runs; the exit status is 1 if
-# any failed.  A missing or unknown kit stops everything with a nokit message.  The last
-# stage requires that nothing was written outside build/ (and the system temp folder).
+# gates and ours under both model sets, each figure simulated twice), then the damage
+# tests.  Every stage runs; the exit status is 1 if any failed.  A missing or unknown kit
+# stops everything with a nokit message.  The last stage requires that nothing was written
+# outside build/ (and the system temp folder).
 set -u
 cd "$(dirname "$0")/.."
 jobs=$(nproc 2>/dev/null || echo 2)
@@ -38,6 +39,7 @@ stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/c
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "spiceinit"               tests/spiceinit.sh
 stage "ngspice in the kit's mode"  tests/ngspice_mode.sh
+stage "each deck under its model set" tests/model_sets.sh
 stage "DRC limits"              tests/drc_limits.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
@@ -50,7 +52,7 @@ stage "arc limits"              tests/arc_limits.sh
 stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
 stage "comparison table"        make --no-print-directory -k -j"$jobs" compare-check
-stage "worst parked leakage both ways" tests/compare_worst.sh
+stage "worst and greatest values both ways" tests/compare_worst.sh
 stage "damage tests"            tests/damage.sh
 written_outside() {
   tests/tree_state.sh "${watched[@]}" > build/tests/run_state_after.txt \

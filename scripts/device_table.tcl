@@ -1,0 +1,196 @@
+# device_table.tcl - the kit's two model sets device by device: the page devices.md beside
+# the study's table.
+#
+# Usage:
+#   tclsh scripts/device_table.tcl <devdir> <outdir> "<corners>"
+#
+# Reads <devdir>/<corner>.<set>/devices.txt (scripts/device_leak.tcl) for every corner and
+# both model sets of tech/corners.tcl (primary first) and writes <outdir>/devices.md:
+#   - the off current of every transistor size in the gates' extractions under each set,
+#     with the ratio second / primary, and per corner the size where the two sets part
+#     most (the greatest ratio, either way);
+#   - per gate and corner, under each set: its worst parked state (the greatest of its
+#     parked figures there), and the transistors that dissipate at least $share of it, with
+#     their share, in netlist order.
+# Figures with 4 significant digits, shares with one decimal (scripts/compare_check.tcl
+# compares a regenerated page with the committed one). Exits 1 with a one-line message on a
+# missing or garbled devices.txt, or when the two sets' runs do not hold the same sizes
+# and gates.
+
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
+namespace eval devtab {
+    variable share 0.10   ;# a transistor is named when it dissipates this much of the figure
+}
+
+proc devtab::die {msg} { puts stderr "device_table: $msg"; exit 1 }
+
+proc devtab::sig {x} {
+    if {$x == 0} { return 0 }
+    set e [expr {int(floor(log10(abs($x))))}]
+    return [format "%.[expr {max(0, 3 - $e)}]f" $x]
+}
+proc devtab::short {name} { regsub {^sky130_f[a-z]+_(sc_hd|pr)__} $name {} s; return $s }
+
+# One devices.txt: dict with corner, models, vdd, device (key "model w l" -> {amps cells}),
+# parked (cell -> when -> W), dev (cell -> when -> list of {inst model w l d g s W}).
+proc devtab::read_run {f corner set} {
+    if {![file readable $f]} { die "no device run $f (run scripts/device_leak.tcl)" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set d [dict create device {} parked {} dev {}]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set w [regexp -all -inline {\S+} $line]
+        switch -- [lindex $w 0] {
+            corner - models - vdd {
+                if {[llength $w] != 2} { die "$f: bad line '$line'" }
+                dict set d [lindex $w 0] [lindex $w 1]
+            }
+            device {
+                if {[llength $w] < 6 || ![string is double -strict [lindex $w 4]]} { die "$f: bad line '$line'" }
+                dict set d device [lrange $w 1 3] [list [lindex $w 4] [lrange $w 5 end]]
+            }
+            parked {
+                if {[llength $w] != 4 || ![string is double -strict [lindex $w 3]]} { die "$f: bad line '$line'" }
+                dict set d parked [lindex $w 1] [lindex $w 2] [lindex $w 3]
+            }
+            dev {
+                if {[llength $w] != 11 || ![string is double -strict [lindex $w 10]]} { die "$f: bad line '$line'" }
+                dict set d dev [lindex $w 1] [lindex $w 2] [lindex $w 3] [lrange $w 4 10]
+            }
+            default { die "$f: unknown line '$line'" }
+        }
+    }
+    foreach k {corner models vdd} {
+        if {![dict exists $d $k]} { die "$f has no '$k' line" }
+    }
+    if {[dict get $d corner] ne $corner || [dict get $d models] ne $set} {
+        die "$f is a run at [dict get $d corner] under [dict get $d models], not at $corner under $set"
+    }
+    if {![dict size [dict get $d device]] || ![dict size [dict get $d parked]]} { die "$f holds no device or no parked gate" }
+    return $d
+}
+
+# The parked state of greatest power of a gate in a run: {when W}.
+proc devtab::worst {run cell} {
+    set wmax ""; set pmax ""
+    dict for {when p} [dict get $run parked $cell] {
+        if {$pmax eq "" || $p > $pmax} { set wmax $when; set pmax $p }
+    }
+    return [list $wmax $pmax]
+}
+
+# The size of a run pair (primary, second) whose off currents part most: {key ratio}.
+proc devtab::parts_most {r1 r2} {
+    set best ""; set bx 0
+    dict for {key v} [dict get $r1 device] {
+        set x [expr {[lindex [dict get $r2 device $key] 0] / [lindex $v 0]}]
+        set m [expr {max($x, 1.0 / $x)}]
+        if {$m > $bx} { set best $key; set bx $m; set br $x }
+    }
+    return [list $best $br]
+}
+
+# What sets a gate's worst parked figure in a run: "<when> <pW> pW: <inst> ... <share>%; ...".
+proc devtab::setters {run cell} {
+    variable share
+    lassign [worst $run $cell] when p
+    if {![dict exists $run dev $cell $when]} { die "no transistor figures of $cell in state $when" }
+    set named {}
+    dict for {inst d} [dict get $run dev $cell $when] {
+        lassign $d model w l dn gn sn pd
+        if {$pd < $share * $p} continue
+        lappend named [list $inst "$inst `[short $model]` $w/$l (g [string range $gn 2 end], d/s [string range $dn 2 end]/[string range $sn 2 end]) [format %.1f [expr {100.0 * $pd / $p}]]%"]
+    }
+    set named [lsort -dictionary -index 0 $named]
+    return "$when [sig [expr {$p * 1e12}]] pW: [join [lmap n $named {lindex $n 1}] {; }]"
+}
+
+proc devtab::main {argv} {
+    variable share
+    if {[llength $argv] != 3} { die {usage: tclsh device_table.tcl <devdir> <outdir> "<corners>"} }
+    lassign $argv devdir outdir corners
+    foreach role {primary second} {
+        if {[catch {kit::model_set $role} s]} { die $s }
+        lappend sets $s
+    }
+    lassign $sets s1 s2
+    set runs {}
+    foreach k $corners {
+        if {[catch {kit::corner $k} c]} { die $c }
+        foreach s $sets {
+            dict set runs $k $s [read_run [file join $devdir $k.$s devices.txt] $k $s]
+        }
+        foreach part {device parked} {
+            if {[lsort [dict keys [dict get $runs $k $s1 $part]]] ne [lsort [dict keys [dict get $runs $k $s2 $part]]]} {
+                die "the $s1 and $s2 runs at $k hold different [expr {$part eq {device} ? {transistor sizes} : {gates}}]"
+            }
+        }
+    }
+    set k0 [lindex $corners 0]
+    set keys [lsort -command {apply {{a b} {
+        foreach i {0 1 2} {
+            set x [lindex $a $i]; set y [lindex $b $i]
+            set c [expr {$i ? ($x < $y ? -1 : ($x > $y)) : [string compare $x $y]}]
+            if {$c} { return $c }
+        }
+        return 0
+    }}} [dict keys [dict get $runs $k0 $s1 device]]]
+    set cells [dict keys [dict get $runs $k0 $s1 parked]]
+
+    set M {}
+    lappend M "# The kit's two model sets, device by device" ""
+    lappend M "Written by \`make compare\` (scripts/device_table.tcl) from scripts/device_leak.tcl runs on the"
+    lappend M "Magic R+C extractions of the gates of the study's table: one deck per corner and model set"
+    lappend M "(\`$s1\`, the primary set, and \`$s2\`; tech/corners.tcl), ngspice in the kit's mode"
+    lappend M "(ngbehavior=hsa), gmin = abstol = 1e-18."
+    lappend M "" "Run: [kit::run_name {make compare}]"
+    lappend M "" "## Off current at full Vds of every transistor size in the gates" ""
+    lappend M "Each size alone, off: gate, source and body at the rail its channel conducts to, drain at"
+    lappend M "the other; the current its drain source delivers (channel, GIDL and drain junction alike),"
+    lappend M "in pA, $s1 / $s2 ($s2 over $s1 in brackets)."
+    lappend M ""
+    set head "| device | W (um) | L (um) | in |"; set rule "|---|---|---|---|"
+    foreach k $corners { append head " $k |"; append rule "---|" }
+    lappend M $head $rule
+    foreach key $keys {
+        lassign $key model w l
+        lassign [dict get $runs $k0 $s1 device $key] - in
+        set out "| `[short $model]` | $w | $l | [join [lmap c $in {string cat ` [short $c] `}] {, }] |"
+        foreach k $corners {
+            set a [lindex [dict get $runs $k $s1 device $key] 0]
+            set b [lindex [dict get $runs $k $s2 device $key] 0]
+            append out " [sig [expr {$a * 1e12}]] / [sig [expr {$b * 1e12}]] ([sig [expr {$b / $a}]]x) |"
+        }
+        lappend M $out
+    }
+    lappend M "" "Where the two sets part most (the greatest ratio either way):" ""
+    foreach k $corners {
+        lassign [parts_most [dict get $runs $k $s1] [dict get $runs $k $s2]] key x
+        lassign $key model w l
+        lappend M "- $k: `[short $model]` W $w L $l, $s2 [sig $x]x $s1's"
+    }
+
+    lappend M "" "## The transistors that set each gate's parked figure" ""
+    lappend M "Each gate parked (CLK low) at every level of its enables, by \`op\`; in its worst state under"
+    lappend M "each set, the transistors that dissipate at least [expr {round($share * 100)}]% of the power the gate draws"
+    lappend M "(|id vds| + |ibd vbd| + |ibs vbs| + |(igidl + isub) vdb| + |igisl vsb|, from ngspice's \`show\`;"
+    lappend M "over all transistors it is the gate's figure within 5%), in netlist order: instance, device,"
+    lappend M "W/L (um), its gate net and its drain/source nets, its share."
+    lappend M ""
+    lappend M "| gate | corner | $s1 | $s2 |" "|---|---|---|---|"
+    foreach c $cells {
+        foreach k $corners {
+            lappend M "| `[short $c]` | $k | [setters [dict get $runs $k $s1] $c] | [setters [dict get $runs $k $s2] $c] |"
+        }
+    }
+    file mkdir $outdir
+    set fh [open [file join $outdir devices.md] w]
+    puts $fh [join $M \n]
+    close $fh
+    puts "device_table: wrote [file join $outdir devices.md]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    devtab::main $argv
+}

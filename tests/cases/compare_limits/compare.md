@@ -1,5 +1,7 @@
 # A made-up study table for the limit cases of scripts/compare_check.tcl
 
+Run: `make compare` at commit 1234567, 2026-12-18
+
 | figure | `a_1` | `b_1` |
 |---|---|---|
 | parked leakage, worst state (pW) | 8.083 | 2.875 (0.3557x) |

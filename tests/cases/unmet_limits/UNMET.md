@@ -5,3 +5,4 @@
 | GATE setup no worse than `dlclkp_1` | `icgx_1` | +47.9 ps at tt | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgx_1` | 1.41x | 7 |
 | routed block at the fast corner | block | not timed yet | 10 |
+| Holds under one model set only: parked leakage lower than `dlclkp_1`'s | `icgx_1` | 0.26x under combined, 1.09x under original at tt | 33 |
