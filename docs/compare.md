@@ -20,7 +20,9 @@ latch node, with CLK high and GATE turned against the latched value, that flips 
 the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC
 state) and again after CLK rose.
 
-## tt_025C_1v80 (tt models, 25 C, 1.80 V)
+Run: `make compare` at commit 3abfc6d, 2026-12-18
+
+## tt_025C_1v80 (tt models of the combined set, 25 C, 1.80 V)
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
@@ -94,7 +96,7 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | CLK&GATE&SCE&!IQ | n/a | 0.256 / 14.590 / 0.000 | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 0.486 / 18.526 / 0.000 | n/a | n/a |
 
-## ss_100C_1v60 (ss models, 100 C, 1.60 V)
+## ss_100C_1v60 (ss models of the combined set, 100 C, 1.60 V)
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
@@ -168,7 +170,7 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | CLK&GATE&SCE&!IQ | n/a | 9.663 / 12.283 / 0.000 | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 16.848 / 11.849 / 0.000 | n/a | n/a |
 
-## ff_100C_1v95 (ff models, 100 C, 1.95 V)
+## ff_100C_1v95 (ff models of the combined set, 100 C, 1.95 V)
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
 |---|---|---|---|---|
@@ -242,6 +244,133 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | CLK&GATE&SCE&!IQ | n/a | 1447.577 / 54.849 / 0.001 | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 966.898 / 59.070 / 0.001 | n/a | n/a |
 
+## Under both of the kit's model sets
+
+The kit ships two transistor model sets for ngspice: `combined` (the continuous models, which the
+kit's xschem set-up selects; every figure above and every Liberty file is theirs) and
+`original` (the original micro-binned models, which the kit's own note on its combined
+models, "Combined SkyWater s8 (original) and sky130 (continuous) models", second paragraph,
+calls accurate at the sizes they were characterised at and able to diverge considerably
+elsewhere). The bench runs every gate under the second set too, with the same decks, at
+fewer points: the leakage of every state, CLK->GCLK at the two judged points, the pin
+capacitances, setup and hold at 0.05/0.05 ns. Each figure is combined / original; the
+ratios in brackets are to `dlclkp_1` under each set. Off currents device by device, and
+which devices set each gate's parked figure under each set: [devices.md](devices.md).
+
+### tt_025C_1v80 (tt models, 25 C, 1.80 V): combined / original
+
+| figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
+|---|---|---|---|---|
+| parked leakage, worst state (pW) | 9.737 / 8.273 | 12.22 / 9.975 (1.255x / 1.206x) | 8.607 / 7.337 (0.8839x / 0.8869x) | 2.500 / 1.480 (0.2568x / 0.1789x) |
+| parked leakage !CLK&!GATE (pW) | 8.096 / 4.879 | 8.176 / 4.959 (1.010x / 1.016x) | 6.667 / 3.806 (0.8235x / 0.7801x) | 2.455 / 1.429 (0.3032x / 0.2929x) |
+| parked leakage !CLK&GATE (pW) | 9.737 / 8.273 | 12.22 / 9.975 (1.255x / 1.206x) | 8.607 / 7.337 (0.8839x / 0.8869x) | 2.500 / 1.480 (0.2568x / 0.1789x) |
+| parked leakage !CLK&!GATE&SCE (pW) | n/a | 9.781 / 8.305 | n/a | n/a |
+| parked leakage !CLK&GATE&SCE (pW) | n/a | 12.20 / 9.925 | n/a | n/a |
+| leakage CLK&!GATE&!IQ (pW) | 8.160 / 4.944 | 8.252 / 5.036 (1.011x / 1.019x) | 8.489 / 7.275 (1.040x / 1.471x) | 6.491 / 6.023 (0.7955x / 1.218x) |
+| leakage CLK&!GATE&IQ (pW) | 12.42 / 10.67 | 12.60 / 10.84 (1.014x / 1.016x) | 15.26 / 16.26 (1.229x / 1.524x) | 9.602 / 8.587 (0.7731x / 0.8048x) |
+| leakage CLK&GATE&!IQ (pW) | 8.212 / 4.995 | 14.87 / 11.41 (1.811x / 2.284x) | 8.541 / 7.319 (1.040x / 1.465x) | 6.581 / 6.113 (0.8014x / 1.224x) |
+| leakage CLK&GATE&IQ (pW) | 12.41 / 10.65 | 19.04 / 17.04 (1.534x / 1.600x) | 15.25 / 16.24 (1.229x / 1.525x) | 9.513 / 8.504 (0.7666x / 0.7985x) |
+| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 12.43 / 9.769 | n/a | n/a |
+| leakage CLK&!GATE&SCE&IQ (pW) | n/a | 16.59 / 15.37 | n/a | n/a |
+| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 14.85 / 11.36 | n/a | n/a |
+| leakage CLK&GATE&SCE&IQ (pW) | n/a | 19.01 / 16.99 | n/a | n/a |
+| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 156.8 / 147.9 | 157.8 / 149.0 (1.006x / 1.007x) | 160.4 / 155.5 (1.023x / 1.051x) | 146.6 / 141.7 (0.9349x / 0.9581x) |
+| CLK->GCLK fall, 0.05 ns / 5 fF (ps) | 144.9 / 134.1 | 144.3 / 133.4 (0.9959x / 0.9948x) | 146.9 / 137.4 (1.014x / 1.025x) | 132.5 / 123.7 (0.9144x / 0.9224x) |
+| GCLK rise transition, 0.05 ns / 5 fF (ps) | 84.9 / 77.2 | 85.4 / 77.7 (1.006x / 1.006x) | 89.6 / 86.2 (1.055x / 1.117x) | 85.8 / 80.9 (1.011x / 1.048x) |
+| GCLK fall transition, 0.05 ns / 5 fF (ps) | 45.2 / 40.3 | 45.5 / 40.5 (1.007x / 1.005x) | 44.1 / 39.4 (0.9757x / 0.9777x) | 43.6 / 38.8 (0.9646x / 0.9628x) |
+| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 323.7 / 306.5 | 324.6 / 307.4 (1.003x / 1.003x) | 340.8 / 338.1 (1.053x / 1.103x) | 327.6 / 319.0 (1.012x / 1.041x) |
+| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 274.2 / 258.7 | 273.9 / 258.3 (0.9989x / 0.9985x) | 275.6 / 261.2 (1.005x / 1.010x) | 261.3 / 247.6 (0.9530x / 0.9571x) |
+| GCLK rise transition, 0.2 ns / 20 fF (ps) | 264.2 / 240.3 | 264.1 / 240.3 (0.9996x / 1.000x) | 282.3 / 273.6 (1.069x / 1.139x) | 272.0 / 257.5 (1.030x / 1.072x) |
+| GCLK fall transition, 0.2 ns / 20 fF (ps) | 112.0 / 98.9 | 112.1 / 98.9 (1.001x / 1.000x) | 110.4 / 97.4 (0.9857x / 0.9848x) | 114.3 / 101.1 (1.021x / 1.022x) |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 129.7 / 122.5 | 141.0 / 136.0 | 130.8 / 124.2 | 110.4 / 114.8 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 177.9 / 163.1 | 214.6 / 196.1 | 177.5 / 166.2 | 60.3 / 60.6 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -60.6 / -57.7 | -64.6 / -63.2 | -60.7 / -59.5 | -74.5 / -76.2 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -150.7 / -136.7 | -198.4 / -181.2 | -153.2 / -139.9 | -15.0 / -14.8 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 149.9 / 144.9 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 229.5 / 211.3 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -72.2 / -70.6 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -213.4 / -196.4 | n/a | n/a |
+| CLK capacitance, GATE low (fF, mean of rise and fall) | 4.342 / 4.488 | 3.708 / 3.855 (0.8540x / 0.8590x) | 2.958 / 3.075 (0.6813x / 0.6852x) | 4.869 / 4.985 (1.121x / 1.111x) |
+| CLK capacitance, GATE high (fF, mean of rise and fall) | 4.652 / 4.798 | 4.057 / 4.203 (0.8721x / 0.8760x) | 3.125 / 3.243 (0.6718x / 0.6759x) | 5.385 / 5.501 (1.158x / 1.147x) |
+| GATE capacitance (fF, mean of rise and fall) | 1.868 / 1.941 | 2.132 / 2.205 (1.141x / 1.136x) | 1.773 / 1.855 (0.9491x / 0.9557x) | 6.412 / 6.485 (3.433x / 3.341x) |
+| SCE capacitance (fF, mean of rise and fall) | n/a | 1.941 / 2.013 | n/a | n/a |
+
+### ss_100C_1v60 (ss models, 100 C, 1.60 V): combined / original
+
+| figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
+|---|---|---|---|---|
+| parked leakage, worst state (pW) | 22.51 / 19.00 | 23.81 / 19.08 (1.058x / 1.004x) | 21.24 / 19.62 (0.9436x / 1.033x) | 14.95 / 15.03 (0.6641x / 0.7911x) |
+| parked leakage !CLK&!GATE (pW) | 19.76 / 19.00 | 19.32 / 18.81 (0.9777x / 0.9900x) | 19.76 / 18.77 (1.000x / 0.9879x) | 14.75 / 14.77 (0.7465x / 0.7774x) |
+| parked leakage !CLK&GATE (pW) | 22.51 / 17.68 | 23.69 / 18.45 (1.052x / 1.044x) | 21.24 / 19.62 (0.9436x / 1.110x) | 14.95 / 15.03 (0.6641x / 0.8501x) |
+| parked leakage !CLK&!GATE&SCE (pW) | n/a | 23.81 / 19.08 | n/a | n/a |
+| parked leakage !CLK&GATE&SCE (pW) | n/a | 23.42 / 18.43 | n/a | n/a |
+| leakage CLK&!GATE&!IQ (pW) | 18.49 / 17.93 | 21.00 / 20.74 (1.136x / 1.157x) | 18.44 / 17.35 (0.9973x / 0.9677x) | 16.91 / 16.43 (0.9145x / 0.9163x) |
+| leakage CLK&!GATE&IQ (pW) | 26.23 / 16.56 | 29.03 / 19.88 (1.107x / 1.200x) | 22.33 / 16.49 (0.8513x / 0.9958x) | 21.62 / 16.03 (0.8242x / 0.9680x) |
+| leakage CLK&GATE&!IQ (pW) | 18.49 / 17.98 | 22.20 / 20.31 (1.201x / 1.130x) | 18.45 / 17.39 (0.9978x / 0.9672x) | 17.49 / 17.01 (0.9459x / 0.9461x) |
+| leakage CLK&GATE&IQ (pW) | 26.22 / 16.56 | 28.97 / 18.34 (1.105x / 1.107x) | 22.33 / 16.48 (0.8516x / 0.9952x) | 20.69 / 15.10 (0.7891x / 0.9118x) |
+| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 22.34 / 20.97 | n/a | n/a |
+| leakage CLK&!GATE&SCE&IQ (pW) | n/a | 29.11 / 19.01 | n/a | n/a |
+| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 21.95 / 20.31 | n/a | n/a |
+| leakage CLK&GATE&SCE&IQ (pW) | n/a | 28.70 / 18.34 | n/a | n/a |
+| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 250.5 / 277.4 | 252.3 / 279.7 (1.007x / 1.008x) | 249.3 / 286.2 (0.9952x / 1.032x) | 226.8 / 256.2 (0.9054x / 0.9236x) |
+| CLK->GCLK fall, 0.05 ns / 5 fF (ps) | 209.2 / 245.0 | 208.0 / 243.6 (0.9943x / 0.9943x) | 209.2 / 244.6 (1.000x / 0.9984x) | 189.7 / 223.0 (0.9068x / 0.9102x) |
+| GCLK rise transition, 0.05 ns / 5 fF (ps) | 118.5 / 127.0 | 119.1 / 127.6 (1.005x / 1.005x) | 126.6 / 140.7 (1.068x / 1.108x) | 120.9 / 132.5 (1.020x / 1.043x) |
+| GCLK fall transition, 0.05 ns / 5 fF (ps) | 66.4 / 73.8 | 66.6 / 74.2 (1.003x / 1.005x) | 64.5 / 71.6 (0.9714x / 0.9702x) | 63.9 / 71.1 (0.9623x / 0.9634x) |
+| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 477.5 / 522.9 | 479.5 / 525.6 (1.004x / 1.005x) | 498.8 / 566.3 (1.045x / 1.083x) | 473.9 / 530.0 (0.9925x / 1.014x) |
+| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 370.0 / 416.1 | 368.9 / 414.9 (0.9970x / 0.9971x) | 369.0 / 414.5 (0.9973x / 0.9962x) | 350.0 / 393.6 (0.9459x / 0.9459x) |
+| GCLK rise transition, 0.2 ns / 20 fF (ps) | 355.7 / 379.9 | 355.7 / 380.0 (1.000x / 1.000x) | 388.9 / 432.5 (1.093x / 1.138x) | 371.0 / 406.9 (1.043x / 1.071x) |
+| GCLK fall transition, 0.2 ns / 20 fF (ps) | 166.8 / 182.4 | 167.1 / 182.8 (1.002x / 1.002x) | 164.4 / 179.9 (0.9856x / 0.9863x) | 168.5 / 184.3 (1.010x / 1.010x) |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 218.6 / 250.8 | 242.9 / 270.8 | 219.1 / 251.4 | 264.2 / 273.6 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 277.6 / 348.1 | 368.1 / 462.9 | 287.0 / 348.8 | 116.9 / 115.5 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -108.8 / -120.8 | -121.8 / -128.7 | -110.0 / -124.3 | -184.3 / -186.2 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -235.5 / -299.1 | -332.7 / -419.9 | -249.9 / -307.3 | -18.2 / -13.8 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 255.9 / 285.0 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 389.8 / 488.1 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -133.3 / -141.0 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -354.6 / -445.3 | n/a | n/a |
+| CLK capacitance, GATE low (fF, mean of rise and fall) | 4.258 / 4.443 | 3.625 / 3.810 (0.8513x / 0.8575x) | 2.872 / 2.999 (0.6745x / 0.6750x) | 4.772 / 4.903 (1.121x / 1.104x) |
+| CLK capacitance, GATE high (fF, mean of rise and fall) | 4.563 / 4.748 | 3.968 / 4.153 (0.8696x / 0.8747x) | 3.034 / 3.161 (0.6649x / 0.6658x) | 5.253 / 5.377 (1.151x / 1.132x) |
+| GATE capacitance (fF, mean of rise and fall) | 1.821 / 1.912 | 2.088 / 2.180 (1.147x / 1.140x) | 1.726 / 1.828 (0.9478x / 0.9561x) | 6.340 / 6.433 (3.482x / 3.365x) |
+| SCE capacitance (fF, mean of rise and fall) | n/a | 1.897 / 1.985 | n/a | n/a |
+
+### ff_100C_1v95 (ff models, 100 C, 1.95 V): combined / original
+
+| figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icgtg_1` |
+|---|---|---|---|---|
+| parked leakage, worst state (pW) | 1090 / 6052 | 1151 / 6762 (1.056x / 1.117x) | 440.3 / 2142 (0.4039x / 0.3539x) | 576.3 / 831.9 (0.5287x / 0.1375x) |
+| parked leakage !CLK&!GATE (pW) | 1090 / 5577 | 1151 / 5693 (1.056x / 1.021x) | 422.1 / 970.0 (0.3872x / 0.1739x) | 530.7 / 745.7 (0.4869x / 0.1337x) |
+| parked leakage !CLK&GATE (pW) | 969.6 / 6052 | 1041 / 6762 (1.074x / 1.117x) | 440.3 / 2142 (0.4541x / 0.3539x) | 576.3 / 831.9 (0.5944x / 0.1375x) |
+| parked leakage !CLK&!GATE&SCE (pW) | n/a | 974.9 / 6072 | n/a | n/a |
+| parked leakage !CLK&GATE&SCE (pW) | n/a | 837.6 / 4718 | n/a | n/a |
+| leakage CLK&!GATE&!IQ (pW) | 1137 / 5667 | 1233 / 5846 (1.084x / 1.032x) | 424.6 / 2224 (0.3734x / 0.3924x) | 607.3 / 2060 (0.5341x / 0.3635x) |
+| leakage CLK&!GATE&IQ (pW) | 1069 / 9823 | 1422 / 10261 (1.330x / 1.045x) | 749.8 / 7955 (0.7014x / 0.8098x) | 1317 / 6855 (1.232x / 0.6979x) |
+| leakage CLK&GATE&!IQ (pW) | 1180 / 5751 | 1705 / 9529 (1.445x / 1.657x) | 468.0 / 2308 (0.3966x / 0.4013x) | 944.0 / 2396 (0.8000x / 0.4166x) |
+| leakage CLK&GATE&IQ (pW) | 1006 / 8713 | 1229 / 10795 (1.222x / 1.239x) | 682.5 / 6764 (0.6784x / 0.7763x) | 980.0 / 6518 (0.9742x / 0.7481x) |
+| leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 1640 / 8839 | n/a | n/a |
+| leakage CLK&!GATE&SCE&IQ (pW) | n/a | 1163 / 10105 | n/a | n/a |
+| leakage CLK&GATE&SCE&!IQ (pW) | n/a | 1502 / 7485 | n/a | n/a |
+| leakage CLK&GATE&SCE&IQ (pW) | n/a | 1026 / 8750 | n/a | n/a |
+| CLK->GCLK rise, 0.05 ns / 5 fF (ps) | 121.7 / 101.0 | 122.0 / 101.2 (1.002x / 1.002x) | 119.3 / 106.5 (0.9803x / 1.054x) | 112.0 / 98.6 (0.9203x / 0.9762x) |
+| CLK->GCLK fall, 0.05 ns / 5 fF (ps) | 107.7 / 91.4 | 107.6 / 91.2 (0.9991x / 0.9978x) | 110.1 / 94.8 (1.022x / 1.037x) | 100.3 / 86.1 (0.9313x / 0.9420x) |
+| GCLK rise transition, 0.05 ns / 5 fF (ps) | 72.1 / 54.4 | 72.3 / 54.5 (1.003x / 1.002x) | 70.0 / 61.2 (0.9709x / 1.125x) | 68.2 / 57.2 (0.9459x / 1.051x) |
+| GCLK fall transition, 0.05 ns / 5 fF (ps) | 39.4 / 33.8 | 39.6 / 33.9 (1.005x / 1.003x) | 38.9 / 33.6 (0.9873x / 0.9941x) | 37.9 / 32.3 (0.9619x / 0.9556x) |
+| CLK->GCLK rise, 0.2 ns / 20 fF (ps) | 252.0 / 198.6 | 252.1 / 198.7 (1.000x / 1.001x) | 244.8 / 222.3 (0.9714x / 1.119x) | 243.1 / 209.8 (0.9647x / 1.056x) |
+| CLK->GCLK fall, 0.2 ns / 20 fF (ps) | 209.4 / 185.3 | 209.6 / 185.4 (1.001x / 1.001x) | 212.3 / 189.8 (1.014x / 1.024x) | 199.2 / 176.7 (0.9513x / 0.9536x) |
+| GCLK rise transition, 0.2 ns / 20 fF (ps) | 223.9 / 165.8 | 223.7 / 165.6 (0.9991x / 0.9988x) | 217.3 / 192.2 (0.9705x / 1.159x) | 214.0 / 179.6 (0.9558x / 1.083x) |
+| GCLK fall transition, 0.2 ns / 20 fF (ps) | 100.1 / 86.3 | 100.2 / 86.4 (1.001x / 1.001x) | 98.7 / 85.2 (0.9860x / 0.9873x) | 102.9 / 88.4 (1.028x / 1.024x) |
+| GATE setup (rise), 0.05/0.05 ns (ps) | 100.7 / 84.1 | 108.6 / 93.7 | 98.7 / 84.3 | 58.3 / 63.2 |
+| GATE setup (fall), 0.05/0.05 ns (ps) | 114.9 / 90.4 | 136.0 / 108.5 | 114.9 / 94.0 | 44.6 / 45.5 |
+| GATE hold (rise), 0.05/0.05 ns (ps) | -48.9 / -44.7 | -48.4 / -46.2 | -46.8 / -45.3 | -36.1 / -38.6 |
+| GATE hold (fall), 0.05/0.05 ns (ps) | -96.1 / -71.5 | -125.9 / -99.2 | -96.9 / -74.9 | -15.9 / -16.4 |
+| SCE setup (rise), 0.05/0.05 ns (ps) | n/a | 116.0 / 101.0 | n/a | n/a |
+| SCE setup (fall), 0.05/0.05 ns (ps) | n/a | 146.0 / 117.4 | n/a | n/a |
+| SCE hold (rise), 0.05/0.05 ns (ps) | n/a | -55.2 / -52.9 | n/a | n/a |
+| SCE hold (fall), 0.05/0.05 ns (ps) | n/a | -136.1 / -108.0 | n/a | n/a |
+| CLK capacitance, GATE low (fF, mean of rise and fall) | 4.553 / 4.645 | 3.920 / 4.012 (0.8610x / 0.8637x) | 3.147 / 3.241 (0.6912x / 0.6977x) | 5.063 / 5.143 (1.112x / 1.107x) |
+| CLK capacitance, GATE high (fF, mean of rise and fall) | 4.875 / 4.968 | 4.280 / 4.374 (0.8779x / 0.8804x) | 3.326 / 3.422 (0.6823x / 0.6888x) | 5.634 / 5.730 (1.156x / 1.153x) |
+| GATE capacitance (fF, mean of rise and fall) | 1.992 / 2.040 | 2.240 / 2.287 (1.124x / 1.121x) | 1.905 / 1.952 (0.9563x / 0.9569x) | 6.669 / 6.713 (3.348x / 3.291x) |
+| SCE capacitance (fF, mean of rise and fall) | n/a | 2.055 / 2.103 | n/a | n/a |
+
 ## Devices on a model-bin edge
 
 The kit's transistor models are binned in W and L, and a figure can jump where two bins
@@ -272,7 +401,7 @@ constraint points) no larger; CLK capacitance (GATE low and high) no larger; are
 1.15x; worst parked leakage at most 0.5x at ff_100C_1v95 and lower at the other corners; the
 latch holds through the park and the noise pulse. Timing and capacitance are judged at
 tt_025C_1v80 and ss_100C_1v60; the ff column is shown for information. Setup and hold give the largest
-difference (ours - kit) and where it is.
+difference (ours - kit) and where it is. Figures of the combined model set.
 
 ### `icgc2_1` against `dlclkp_1`
 
@@ -308,5 +437,40 @@ Limits missed (each is a row in UNMET.md):
 - `icgtg_1`: GATE hold (GATE +135.7 ps at tt_025C_1v80; GATE +217.2 ps at ss_100C_1v60)
 - `icgtg_1`: CLK capacitance (1.158x at tt_025C_1v80; 1.151x at ss_100C_1v60)
 - `icgtg_1`: parked leakage (0.5287x at ff_100C_1v95)
+
+## The user's limits under both model sets
+
+The limits above, judged under each model set on the figures both sets give (setup and hold
+at 0.05/0.05 ns only; the noise run is the combined set's alone): each figure
+combined / original, and the verdict under each. A limit met under one set and missed
+under the other holds under one model set only: the models', not the layout's, verdict.
+
+### `icgc2_1` against `dlclkp_1`, combined / original
+
+| limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met, combined | met, original |
+|---|---|---|---|---|---|
+| CLK->GCLK delay, worst ratio (at most 1.10x) | 1.053x / 1.103x | 1.044x / 1.083x | 1.022x / 1.119x | yes | no |
+| GATE setup, worst difference (no larger) | GATE +1.1 ps (rise 0.05/0.05) / GATE +3.1 ps (fall 0.05/0.05) | GATE +9.4 ps (fall 0.05/0.05) / GATE +0.7 ps (fall 0.05/0.05) | GATE -0.0 ps (fall 0.05/0.05) / GATE +3.7 ps (fall 0.05/0.05) | no | no |
+| GATE hold, worst difference (no larger) | GATE -0.1 ps (rise 0.05/0.05) / GATE -1.8 ps (rise 0.05/0.05) | GATE -1.2 ps (rise 0.05/0.05) / GATE -3.6 ps (rise 0.05/0.05) | GATE +2.2 ps (rise 0.05/0.05) / GATE -0.6 ps (rise 0.05/0.05) | yes | yes |
+| CLK capacitance, worst of GATE low and high (no larger) | 2.958 fF (0.6813x) / 3.075 fF (0.6850x) | 2.872 fF (0.6744x) / 2.999 fF (0.6749x) | 3.147 fF (0.6912x) / 3.241 fF (0.6978x) | yes | yes |
+| area (at most 1.15x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | yes | yes |
+| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) / 7.337 pW (0.8869x) | 21.24 pW (0.9435x) / 19.62 pW (1.032x) | 440.3 pW (0.4039x) / 2142 pW (0.3539x) | yes | no |
+
+### `icgtg_1` against `dlclkp_1`, combined / original
+
+| limit | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 | met, combined | met, original |
+|---|---|---|---|---|---|
+| CLK->GCLK delay, worst ratio (at most 1.10x) | 1.012x / 1.041x | 0.9925x / 1.014x | 0.9648x / 1.057x | yes | yes |
+| GATE setup, worst difference (no larger) | GATE -19.2 ps (rise 0.05/0.05) / GATE -7.7 ps (rise 0.05/0.05) | GATE +45.6 ps (rise 0.05/0.05) / GATE +22.7 ps (rise 0.05/0.05) | GATE -42.4 ps (rise 0.05/0.05) / GATE -20.9 ps (rise 0.05/0.05) | no | no |
+| GATE hold, worst difference (no larger) | GATE +135.7 ps (fall 0.05/0.05) / GATE +121.8 ps (fall 0.05/0.05) | GATE +217.2 ps (fall 0.05/0.05) / GATE +285.3 ps (fall 0.05/0.05) | GATE +80.2 ps (fall 0.05/0.05) / GATE +55.1 ps (fall 0.05/0.05) | no | no |
+| CLK capacitance, worst of GATE low and high (no larger) | 5.385 fF (1.158x) / 5.501 fF (1.147x) | 5.253 fF (1.151x) / 5.377 fF (1.133x) | 5.634 fF (1.156x) / 5.730 fF (1.153x) | no | no |
+| area (at most 1.15x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | 16.27 um2 (0.9286x) | yes | yes |
+| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 2.500 pW (0.2568x) / 1.480 pW (0.1789x) | 14.95 pW (0.6643x) / 15.03 pW (0.7912x) | 576.3 pW (0.5287x) / 831.9 pW (0.1375x) | no | yes |
+
+Limits that hold under one model set only (each is a row in UNMET.md):
+
+- `icgc2_1`: CLK->GCLK delay (met under combined only; missed under the other: 1.103x at tt_025C_1v80)
+- `icgc2_1`: parked leakage (met under combined only; missed under the other: 1.032x at ss_100C_1v60)
+- `icgtg_1`: parked leakage (met under original only; missed under the other: 0.5287x at ff_100C_1v95)
 
 Plots: parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).
