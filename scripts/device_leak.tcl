@@ -106,8 +106,13 @@ proc devleak::dissipation {p} {
     }
 }
 
-proc devleak::main {argv} {
+# Do the transistors' dissipations (sum, W) account for the gate's parked power p (W)?
+proc devleak::balanced {sum p} {
     variable balance
+    expr {abs($sum - $p) <= $balance * $p}
+}
+
+proc devleak::main {argv} {
     if {[llength $argv] < 4} { die "usage: tclsh device_leak.tcl <corner> <set> <outdir> <cell>=<rc.spice>..." }
     set argv [lassign $argv cname mset outdir]
     if {[catch {kit::corner $cname} c]} { die $c }
@@ -227,7 +232,7 @@ proc devleak::main {argv} {
                 set sum [expr {$sum + $pd}]
                 lappend lines "dev $cell $when $inst $model $w $l d=$dn g=$gn s=$sn [format %.6g $pd]"
             }
-            if {abs($sum - $p) > $balance * $p} {
+            if {![balanced $sum $p]} {
                 die "$cell in state $when: its transistors dissipate [format %.4g $sum] W of the [format %.4g $p] W it draws"
             }
         }

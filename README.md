@@ -19,6 +19,18 @@ kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
 
 ## The answer so far
 
+Every verdict here, every Liberty figure and every limit of [UNMET.md](UNMET.md) is under the
+kit's continuous transistor models (`libs.tech/combined`, the set `combined` of
+`tech/corners.tcl`): the set the kit's own xschem set-up selects, and the one its note on the
+combined models ("Combined SkyWater s8 (original) and sky130 (continuous) models", second
+paragraph) trusts away from the characterised sizes: the original micro-binned models "are
+accurate for devices with width and length equal to the devices that were characterized, and
+can diverge considerably for other device sizes", and sizing for the parked state puts our
+devices between those sizes (L 0.155 and 0.16 um; W 0.45, 0.5 and 0.7 um). The kit ships the
+original set too (`libs.tech/ngspice`, `original`), and the ranking at ff flips between the
+two, so the bench runs every gate under it as well (below, and
+[docs/compare.md](docs/compare.md), "Under both of the kit's model sets").
+
 Of the two rivals drawn, the C2MOS gate `icgc2_1` comes closest to keeping the kit's timing
 and leaks well under half of it where leakage matters: parked with CLK low its worst state
 draws 440.3 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.40x; `sdlclkp_1` 1151 pW),
@@ -53,11 +65,49 @@ each by under 1%, and at tt and ss every step by under 0.3%. So the ff ratios le
 the kit drew its pFETs: against the kit's gate one step narrower `icgc2_1` is 0.37x and
 `icgtg_1` 0.48x; the table's section "Devices on a model-bin edge" has every figure.
 
-The stacked long-channel and scan rivals are still to come on the same bench (rows of [UNMET.md](UNMET.md)).
-The table, with every state, edge and corner, and the limits: [docs/compare.md](docs/compare.md)
-(plots: [parked leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)).
-The figures of this section are that table's, written by `make compare` at commit d58bd16
-(2026-12-17); CI regenerates it on every run and requires each figure within 1% or 0.5 ps.
+Under the original models, the answer in one sentence per corner (worst parked state, ratio
+to `dlclkp_1` under the same set):
+- tt_025C_1v80: the same order as under the continuous models: `icgtg_1` leaks least (1.480
+  against 8.273 pW, 0.18x), `icgc2_1` 0.89x (7.337 pW).
+- ss_100C_1v60: `icgtg_1` still leads (15.03 against 19.00 pW, 0.79x), but `icgc2_1` leaks
+  more than the kit's gate (19.62 pW, 1.03x), where it leaks less under the continuous models.
+- ff_100C_1v95: `icgtg_1` leaks least and keeps the 0.5x limit with room (831.9 against 6052
+  pW, 0.14x), `icgc2_1` 0.35x (2142 pW): the order of the two rivals is the other way round.
+Under the original models `icgc2_1`'s CLK->GCLK rise at 0.2 ns / 20 fF is also 1.103x the
+kit's at tt, past the 1.10x limit it keeps under the continuous ones. These three verdicts
+hold under one model set only (rows of [UNMET.md](UNMET.md)); every other limit judged on the
+points both sets run has the same verdict under both.
+
+Why, device by device ([docs/devices.md](docs/devices.md): every transistor size of the four
+gates off at full Vds, at each corner under both sets, and the transistors that dissipate 10%
+or more of each gate's parked figure). The two sets part most at ff on the HVT pFETs of
+L 0.15 um and the kit's narrow widths: W 0.42 um leaks 14.75x more under the original models,
+W 0.64 9.83x, W 1.0 4.20x; our W 0.7 um at L 0.155 11.66x, our W 1.0 at L 0.155 and 0.16
+2.38x and 2.15x; `nfet_01v8` W 0.5 7.31x. At tt and ss the original set leaks less for most
+sizes (down to 0.17x: our `pfet_01v8_hvt` W 0.7 L 0.155 at tt, the kit's `nfet_01v8` W 0.65
+at ss). The special devices of W 0.36-0.39 um are one model in both sets (1.000x). At ff:
+- `dlclkp_1`: under the continuous models its output pFET and its latch-output inverter's
+  pFET (W 1.0 um) take 34% each and its clock inverter's pFET (W 0.64) 22%; under the
+  original models that W 0.64 pFET takes 38%, the output pFET 26% and the GATE pFET (W 0.64)
+  21%.
+- `icgc2_1`: continuous, its CK inverter's pFET (W 1.0, L 0.155) 29%, its GATE pFET (W 0.7,
+  L 0.155) 17%, its output pFET (W 1.0, L 0.16) 14%, its CLK inverter's nFET 11%; original,
+  the GATE pFET 39% (that size parts 11.7x), the CK inverter's pFET 14%, the latch inverter's
+  nFET (W 0.5) 13%.
+- `icgtg_1`: continuous, the special nFET of its feedback (W 0.36) 44%, its output pFET
+  (W 1.0, L 0.155) 22%, its special pFET 15%; original, the output pFET 36%, the feedback
+  nFET 30%, its two CLK nFETs 11% each, the special pFET 10%. Its largest share is a device
+  the two sets model alike, while the kit gate's are the pFETs that part most: so its ratio
+  to the kit moves from 0.53x to 0.14x.
+
+The stacked long-channel and scan rivals are still to come on the same bench, and will be
+judged under both model sets (rows of [UNMET.md](UNMET.md)). The table, with every state,
+edge and corner, and the limits: [docs/compare.md](docs/compare.md) (plots: [parked
+leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)). The figures
+of this section are that table's and [docs/devices.md](docs/devices.md)'s, written by `make
+compare` at commit 3abfc6d (2026-12-18; the continuous models' figures are those of commit
+d58bd16, 2026-12-17, unchanged); CI regenerates both on every run and requires each figure
+within 1% or 0.5 ps.
 
 ## Two commands on a fresh machine
 
@@ -164,9 +214,12 @@ GATE fall capacitance by 0.3%; delays, transitions and leakage by under 0.01%.
       <lib>__<base>_<n>.md   one-page datasheet
     lib/                     Liberty per corner, from our own ngspice runs
     kitcells/<base>/         definition.tcl of a kit gate we compare with (ports, latch node)
-    docs/                    the study's table compare.md and its plots (make compare)
+    docs/                    the study's table compare.md with its plots, and devices.md: the
+                             two model sets device by device (make compare)
     tech/template.tcl        the kit's cell template, measured once (re-measured in CI)
-    tech/corners.tcl         corners (tt, ss for the Liberty; ff too for the comparison)
+    tech/corners.tcl         corners (tt, ss for the Liberty; ff too for the comparison) and
+                             the kit's two model sets (the primary for every figure, the
+                             second for the study's table beside it)
     scripts/                 one script per sign-off step; the cell comes from make
     block/                   the routed clock-gated register bank (OpenROAD, sky130hd)
     tests/                   tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere
@@ -193,7 +246,7 @@ verdict and fails its step.
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)
@@ -214,9 +267,13 @@ in one deck of their own, by `op` from the cell's walked latch voltage of the sa
 (parked, the latch is transparent); energy per CLK cycle with
 GATE high and low; the timing sense; glitch-free GCLK with GATE toggling while CLK is high;
 a 5 fC charge on the latch node through a 100 ns park, and the critical charge that flips
-GCLK. The conditions are in the script's header and in `docs/compare.md`. Bad input (not a
-clock gate, unknown corner, missing netlist or definition, no kit) stops it with one line;
-it writes its result only when every step succeeded.
+GCLK. The conditions are in the script's header and in `docs/compare.md`. With `-models
+original` (the second model set of `tech/corners.tcl`) the same decks load the original
+models and it measures only what the table compares under both sets: the leakage of every
+state, delay and transition at 0.05 ns / 5 fF and 0.2 ns / 20 fF, the pin capacitances and
+setup and hold at 0.05/0.05 ns; its result names the set (`models`). Bad input (not a clock
+gate, unknown corner or model set, missing netlist or definition, no kit) stops it with one
+line; it writes its result only when every step succeeded.
 
 The tests (`tests/README.md` has the table of every gate, its limit and its cases on each
 side): the damage tests (`tests/damage.sh`, cases in `tests/cases/damage/`) break a copy of
@@ -225,8 +282,16 @@ the cells, the Liberty or a sign-off script on purpose and require the named ste
 figure just past its limit on each side, which must fail, and just inside, which must pass.
 `tests/ngspice_mode.sh` runs an HVT pFET of W exactly 1.0 um through each kind of deck and
 requires the kit's bin for it (and catches decks planted without the mode);
-`tests/compare_worst.sh` requires the table's worst parked leakage to be the greatest state
-in both orders. `tests/no_writes.sh` builds one of our cells and the kit's `dlclkp_1` (both extractions, LVS,
+`tests/model_sets.sh` runs an HVT pFET of W 0.42 um off at ff, where the two model sets part
+14.7x, through each kind of deck with the library its script picks, and requires the
+primary set's current in the primary set's decks and the second set's in the second set's
+(references from the spec beside the tests, run by ngspice directly); planted copies with
+the sets swapped in the spec, the bench ignoring `-models`, `device_leak.tcl` ignoring its
+set and the characteriser naming the second set must each fail in exactly the kinds they
+touch (both through `tests/deck_kinds.sh`);
+`tests/compare_worst.sh` requires the table's worst parked leakage (under both sets, and of
+each bin-edge variant) to be the greatest state in both orders, and the device table's
+size where the sets part most, worst parked state and named transistors the greatest too. `tests/no_writes.sh` builds one of our cells and the kit's `dlclkp_1` (both extractions, LVS,
 Magic and KLayout DRC, LEF, GDS) in a fresh build folder with an empty HOME, and fails on any
 file added, changed (size or modification time) or removed in the repository outside
 `build/`, in the kit's `libs.ref` and `libs.tech`, in `../shared` or in that HOME; planted
@@ -242,6 +307,21 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry here ($PYTHON_EXE has KLayout's module; `install_tools.sh` would pip-install `klayout==0.30.8` where it is missing); gnuplot-nox comes from Debian.
 
 ## What we learned (adds to ../shared/NOTES.md)
+
+- The kit's original model set (`libs.tech/ngspice/sky130.lib.spice`) loads in about 15 s
+  here against 4-5 s for the combined one; a second-set bench of one gate at one corner
+  (two decks) takes about 32 s. Its special devices (`special_nfet_01v8`,
+  `special_pfet_01v8_hvt`, W 0.36-0.39 um) give the same currents to every digit as the
+  combined set's: one model in both.
+- ngspice's `show m : id ibd ibs igidl igisl isub vgs vds vbs` after an `op` lists every
+  MOSFET's channel, junction, GIDL, GISL and impact-ionisation currents and voltages,
+  three devices a block, their names cut to 20 characters (`m.xg1.x10.msky130_fd`): the
+  instance path stays readable for instances of up to five characters. With
+  |id vds| + |ibd vbd| + |ibs vbs| + |(igidl + isub) vdb| + |igisl vsb| summed over a parked
+  gate's transistors, every gate here came within 5% of the power its supplies and inputs
+  deliver, under both sets and at every corner: the power each transistor takes is where
+  the leakage goes. (An "on" transistor carries its stack's current at almost no Vds and
+  takes almost none.)
 
 - The sky130hd platform's OpenRCX rules (`rcx_patterns.rules`) hold a single RC model, which
   the flow extracts into `6_final.spef`: both Liberty corners of the block are timed with that
