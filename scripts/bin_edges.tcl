@@ -123,18 +123,7 @@ proc edges::main {argv} {
     set cards [cards $models $section]
 
     # the cell's subckt, continuation lines joined
-    set body {}; set ports {}; set inside 0
-    foreach line [char::spice_lines $spice] {
-        set w [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq ".subckt"} {
-            set inside [expr {[lindex $w 1] eq $cell}]
-            if {$inside} { set ports [lsearch -all -inline -not [lrange $w 2 end] *=*] }
-            continue
-        }
-        if {$head eq ".ends"} { set inside 0; continue }
-        if {$inside} { lappend body $line }
-    }
+    lassign [char::subckt_body $spice $cell] ports body
     if {![llength $ports]} { die "no .subckt $cell in $spice" }
     foreach p {CLK GATE GCLK VPWR VGND VPB VNB} {
         if {$p ni $ports} { die "$cell has no $p port: not a clock gate (ports: $ports)" }

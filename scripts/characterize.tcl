@@ -142,6 +142,24 @@ proc char::subckt_ports {spice cell} {
     die "no .subckt $cell in $spice"
 }
 
+# The subckt of <cell>: {ports body}, its lines with continuation lines joined (no ports
+# when the file holds no such subckt).
+proc char::subckt_body {spice cell} {
+    set body {}; set ports {}; set inside 0
+    foreach line [spice_lines $spice] {
+        set w [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $w 1] eq $cell}]
+            if {$inside} { set ports [lsearch -all -inline -not [lrange $w 2 end] *=*] }
+            continue
+        }
+        if {$head eq ".ends"} { set inside 0; continue }
+        if {$inside} { lappend body $line }
+    }
+    return [list $ports $body]
+}
+
 # All node names used inside the subckt body of <cell>.
 proc char::subckt_nodes {spice cell} {
     set in 0

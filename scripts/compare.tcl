@@ -185,6 +185,18 @@ proc row2 {label vals1 vals2 {ratio_on 1}} {
     }
     return $out
 }
+# The leakage rows of a corner: the union of every cell's states in D, parked first.
+proc leak_rows {D k} {
+    global cells
+    set states {}
+    foreach c $cells {
+        foreach w [dict keys [dict get $D $c $k leak]] {
+            set r [rowname $w]
+            if {$r ni $states} { lappend states $r }
+        }
+    }
+    concat [lsearch -all -inline -glob $states !CLK*] [lsearch -all -inline -glob $states CLK*]
+}
 proc leak_of {d r} {
     foreach {w v} [dict get $d leak] { if {[rowname $w] eq $r} { return $v } }
     return ""
@@ -239,18 +251,9 @@ foreach k $corners {
     lappend M [row "area (um2)" $vals]
 
     # leakage rows: the union of the states, parked first
-    set states {}
-    foreach c $cells {
-        foreach w [dict keys [dict get $data $c $k leak]] {
-            set r [rowname $w]
-            if {$r ni $states} { lappend states $r }
-        }
-    }
-    set parked [lsearch -all -inline -glob $states !CLK*]
-    set high [lsearch -all -inline -glob $states CLK*]
     set vals [lmap c $cells {sig [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]
     lappend M [row "parked leakage, worst state (pW)" $vals]
-    foreach r [concat $parked $high] {
+    foreach r [leak_rows $data $k] {
         set vals {}
         foreach c $cells {
             set v [leak_of [dict get $data $c $k] $r]
@@ -334,7 +337,7 @@ foreach k $corners {
     # leakage split
     lappend M "" "Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):" ""
     lappend M $head $rule
-    foreach r [concat $parked $high] {
+    foreach r [leak_rows $data $k] {
         set out "| $r |"
         foreach cl $cells {
             set v ""
@@ -366,19 +369,10 @@ foreach k $corners {
     set rule "|---|"
     foreach c $cells { append head " `[short $c]` |"; append rule "---|" }
     lappend M $head $rule
-    set states {}
-    foreach c $cells {
-        foreach w [dict keys [dict get $data2 $c $k leak]] {
-            set r [rowname $w]
-            if {$r ni $states} { lappend states $r }
-        }
-    }
-    set parked [lsearch -all -inline -glob $states !CLK*]
-    set high [lsearch -all -inline -glob $states CLK*]
     set v1 [lmap c $cells {sig [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]
     set v2 [lmap c $cells {sig [expr {[worst_parked [dict get $data2 $c $k]] * 1e12}]}]
     lappend M [row2 "parked leakage, worst state (pW)" $v1 $v2]
-    foreach r [concat $parked $high] {
+    foreach r [leak_rows $data2 $k] {
         set v1 {}; set v2 {}
         foreach c $cells {
             foreach dd [list $data $data2] var {v1 v2} {

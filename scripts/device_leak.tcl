@@ -48,24 +48,15 @@ proc devleak::models {mset} {
 # without their R-extraction piece suffix.
 proc devleak::read_gate {spice cell} {
     if {![file readable $spice]} { die "no netlist $spice" }
-    set ports {}; set xs {}; set devs {}; set inside 0
-    foreach line [char::spice_lines $spice] {
-        set w [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq ".subckt"} {
-            set inside [expr {[lindex $w 1] eq $cell}]
-            if {$inside} { set ports [lsearch -all -inline -not [lrange $w 2 end] *=*] }
-            continue
-        }
-        if {$head eq ".ends"} { set inside 0; continue }
-        if {!$inside || ![string match x* $head] || [llength $w] < 6} continue
-        if {[string match sky130_fd_pr__*fet* [lindex $w 5]]} { lappend xs $w }
-    }
+    lassign [char::subckt_body $spice $cell] ports body
     if {![llength $ports]} { die "no .subckt $cell in $spice" }
     foreach p {CLK GATE GCLK VPWR VGND VPB VNB} {
         if {$p ni $ports} { die "$cell has no $p port: not a clock gate (ports: $ports)" }
     }
-    foreach w $xs {
+    set devs {}
+    foreach line $body {
+        set w [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $w 0]] || ![string match sky130_fd_pr__*fet* [lindex $w 5]]} continue
         set par {}
         foreach t [lrange $w 6 end] {
             if {[regexp {^([A-Za-z]+)=(\S+)$} $t -> k v]} { dict set par [string tolower $k] $v }
