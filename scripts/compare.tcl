@@ -19,7 +19,8 @@
 #                         it); and a section with each gate's worst parked
 #                         leakage with each device on a model-bin edge one grid step
 #                         either side (the bench's -variants figures)
-#   parked_leakage.png    worst parked leakage per corner and cell (bars, log scale)
+#   parked_leakage.png    worst parked leakage per corner and cell under each model set
+#                         (bars, log scale)
 #   delay_vs_load.png     CLK->GCLK delay against GCLK load at 0.05 ns CLK slew
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
@@ -643,7 +644,7 @@ if {[llength $rivals]} {
         lappend M "- none"
     }
 }
-lappend M "" "Plots: [string map {\n { }} {parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).}]"
+lappend M "" "Plots: [string map {\n { }} {parked_leakage.png (worst parked leakage per corner and cell, under each model set), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).}]"
 
 file mkdir $outdir
 set fh [open [file join $outdir compare.md] w]
@@ -652,22 +653,32 @@ close $fh
 
 # ---- plots (gnuplot) -------------------------------------------------------------------
 if {[catch {exec which gnuplot}]} { cmp_die "gnuplot is not installed (Debian package gnuplot-nox)" }
-set fh [open [file join $outdir parked_leakage.dat] w]
-puts $fh "corner [join [lmap c $cells {short $c}]]"
-foreach k $corners {
-    puts $fh "$k [join [lmap c $cells {format %.6g [expr {[worst_parked [dict get $data $c $k]] * 1e12}]}]]"
-}
-close $fh
+# one panel per model set
 set G {}
-lappend G "set terminal pngcairo size 800,480 font ',10' noenhanced" "set output 'parked_leakage.png'"
-lappend G "set title 'Worst parked leakage (CLK low), R+C extracted cells'" "set ylabel 'pW'" "set logscale y"
+lappend G "set terminal pngcairo size 1200,480 font ',10' noenhanced" "set output 'parked_leakage.png'"
+lappend G "set multiplot layout 1,2 title 'Worst parked leakage (CLK low), R+C extracted cells, under each of the two model sets of the kit'"
+# one y range for both panels: the decades that hold every figure
+set all {}
+foreach D [list $data $data2] { foreach c $cells { foreach k $corners { lappend all [expr {[worst_parked [dict get $D $c $k]] * 1e12}] } } }
+set ylo [expr {10 ** floor(log10([tcl::mathfunc::min {*}$all]))}]
+set yhi [expr {10 ** ceil(log10([tcl::mathfunc::max {*}$all]))}]
+lappend G "set ylabel 'pW'" "set logscale y" "set yrange \[$ylo:$yhi\]"
 lappend G "set style data histograms" "set style histogram clustered gap 1" "set style fill solid 0.8 border -1"
 lappend G "set key top left" "set grid ytics"
-set parts {}
-for {set i 0} {$i < [llength $cells]} {incr i} {
-    lappend parts "'parked_leakage.dat' using [expr {$i + 2}]:xtic(1) title columnhead"
+foreach role {primary second} D [list $data $data2] {
+    set fh [open [file join $outdir parked_leakage.$mset($role).dat] w]
+    puts $fh "corner [join [lmap c $cells {short $c}]]"
+    foreach k $corners {
+        puts $fh "$k [join [lmap c $cells {format %.6g [expr {[worst_parked [dict get $D $c $k]] * 1e12}]}]]"
+    }
+    close $fh
+    set parts {}
+    for {set i 0} {$i < [llength $cells]} {incr i} {
+        lappend parts "'parked_leakage.$mset($role).dat' using [expr {$i + 2}]:xtic(1) title columnhead"
+    }
+    lappend G "set title '$mset($role) models ($role set)'" "plot [join $parts {, }]"
 }
-lappend G "plot [join $parts {, }]"
+lappend G "unset multiplot"
 set fh [open [file join $outdir parked_leakage.gp] w]; puts $fh [join $G \n]; close $fh
 
 set G {}
