@@ -105,7 +105,7 @@ judged under both model sets (rows of [UNMET.md](UNMET.md)). The table, with eve
 edge and corner, and the limits: [docs/compare.md](docs/compare.md) (plots: [parked
 leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)). The figures
 of this section are that table's and [docs/devices.md](docs/devices.md)'s, written by `make
-compare` at commit 3abfc6d (2026-12-18; the continuous models' figures are those of commit
+compare` at commit 8c207da (2026-12-18; the continuous models' figures are those of commit
 d58bd16, 2026-12-17, unchanged); CI regenerates both on every run and requires each figure
 within 1% or 0.5 ps.
 

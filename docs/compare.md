@@ -20,7 +20,7 @@ latch node, with CLK high and GATE turned against the latched value, that flips 
 the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC
 state) and again after CLK rose.
 
-Run: `make compare` at commit 3abfc6d, 2026-12-18
+Run: `make compare` at commit 8c207da, 2026-12-18
 
 ## tt_025C_1v80 (tt models of the combined set, 25 C, 1.80 V)
 
@@ -473,4 +473,4 @@ Limits that hold under one model set only (each is a row in UNMET.md):
 - `icgc2_1`: parked leakage (met under combined only; missed under the other: 1.032x at ss_100C_1v60)
 - `icgtg_1`: parked leakage (met under original only; missed under the other: 0.5287x at ff_100C_1v95)
 
-Plots: parked_leakage.png (worst parked leakage per corner and cell), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).
+Plots: parked_leakage.png (worst parked leakage per corner and cell, under each model set), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).
