@@ -21,10 +21,10 @@
 # and the bench's own verdicts, which no Liberty entry carries: GCLK glitch-free with GATE
 # toggling while CLK is high (both latched values), and the latch holding through the
 # stated noise charge in a park (GATE low and high).
-# The limits are of |liberty - bench| against the bench figure. Every bench state must
-# have its `when`, every enable its setup and hold groups. One line per comparison, then
-# a last line "bench_check: PASS ..." or "bench_check: FAIL ..."; the exit status is 0
-# only with PASS.
+# The bench must be under the primary model set, the Liberty's. The limits are of
+# |liberty - bench| against the bench figure. Every bench state must have its `when`,
+# every enable its setup and hold groups. One line per comparison, then a last line
+# "bench_check: PASS ..." or "bench_check: FAIL ..."; the exit status is 0 only with PASS.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_check.tcl]
@@ -130,8 +130,15 @@ proc bc::main {argv} {
     }
     close $fh
     set bcell ""
-    foreach l $B { if {[lindex $l 0] eq "cell"} { set bcell [lindex $l 1] } }
+    set bmodels ""
+    foreach l $B {
+        if {[lindex $l 0] eq "cell"} { set bcell [lindex $l 1] }
+        if {[lindex $l 0] eq "models"} { set bmodels [lindex $l 1] }
+    }
     if {$bcell ne $cell} { die "$benchfile is a bench of '$bcell', not of $cell" }
+    # the Liberty is the primary model set's
+    if {[catch {kit::model_set primary} primary]} { die $primary }
+    if {$bmodels ne $primary} { die "$benchfile is a bench under the model set '$bmodels', not the primary set $primary the Liberty is made under" }
 
     # -- the Liberty -----------------------------------------------------------------
     set fh [open $libfile]; set text [read $fh]; close $fh

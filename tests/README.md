@@ -31,7 +31,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines | GCLK's high level at 0.895 VDD; low level at 0.105 VDD; CLK and GATE swapped, feedback cut (each cell, at tt and ss) | high level at 0.905 VDD; low level at 0.095 VDD; each cell as drawn | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut_*` |
 | arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | `arc_limits.sh` |
 | Liberty regression (`libcheck`: `liberty_check.tcl`) | every figure within 1%; times also within 0.5 ps | delay, transition, constraint, capacitance, leakage and area each at 1.012x and 0.988x; a 20 ps delay 0.6 ps off either way; a delay table halved | the same at 1.008x and 0.992x; the 20 ps delay 0.4 ps off either way; unchanged | `limits.sh cases/liberty_limits`, `damage/liberty_delay_halved` |
-| Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; whole tables halved, rise and fall swapped, setup doubled, worst leakage written as the best | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
+| Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise; the bench under the primary model set, the Liberty's | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; a bench under the second model set; whole tables halved, rise and fall swapped, setup doubled, worst leakage written as the best | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
 | limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival, and every limit it lists as holding under one model set only a row "Holds under one model set only: <limit>" naming the rival; no such row for a limit met (under both sets) | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row; a limit of one set only without a row, or with its row named otherwise; a row of one set only for a limit that holds under both (`area`), or that the table does not list; a table without either list | unchanged; a row about something else removed; a row's figure changed (of either kind) | `limits.sh cases/unmet_limits`, CI stage on the committed table |
 | study table (`compare-check`) | every figure of `docs/compare.md` and `docs/devices.md` within 1% or 0.5 ps of the regenerated page; text equal; the page names its run ("Run: ...", whose commit and date are not compared) | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned; a regenerated page that names no run | 1.0099x, 0.4 ps off, unchanged; the run named with another commit and date | `limits.sh cases/compare_limits` |
 | verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
