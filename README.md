@@ -147,15 +147,22 @@ before committing).
 ## What a run costs
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
-HOME= bash .ci/run`, nothing else running) took 957 s here, green (commit 3f8b828,
-2026-12-17; d58bd16, with benchmarks on the other six cores, 1018 s); every run prints each
-stage's time and the total. The stages: comparison
-table 350 s, damage tests 112 s, Liberty and arcs 88 s, routed block 73 s, function limits
-69 s, Liberty vs bench 65 s, sign-off 54 s, DRC limits 51 s, the no-write test 31 s, the
-ngspice-mode test 24 s, arc limits 24 s, the rest 16 s. The same run of commit 92a7c33,
-before the root searches, took 2542 s (2026-12-17, with other runs on the machine's other
-cores): comparison table 1464 s, Liberty and arcs 308 s, damage tests 243 s, Liberty vs
-bench 184 s.
+HOME= bash .ci/run`) took 1486 s here, green (commit ff4e630, 2026-12-18; for most of the
+run another clone's CI ran on two other cores and `make bench-speed` on a fifth); every run
+prints each stage's time and the total. The stages: comparison table 592 s, the model-set
+test 179 s, damage tests 135 s, Liberty and arcs 94 s, routed block 89 s, function limits
+83 s, Liberty vs bench 68 s, sign-off 62 s, DRC limits 54 s, the no-write test 41 s, the
+ngspice-mode test 34 s, arc limits 33 s, the rest 22 s. The kit's second model set added
+about 420 s of it: the model-set test (179 s; the original models load in about 15 s, and
+it loads them in 14 of its 36 decks) and some 240 s of the comparison table (the second
+set's twelve benches, about 32 core seconds each, and six device runs). Before it,
+commit 3f8b828 took 957 s with nothing else running (2026-12-17): comparison table 350 s,
+damage tests 112 s, Liberty and arcs 88 s, routed block 73 s. The same run of commit
+92a7c33, before the root searches, took 2542 s (2026-12-17, with other runs on the
+machine's other cores). This machine's `make bench-speed` (its default, `dlclkp_1` at
+tt_025C_1v80, one core, commit d42c3d2 with this change's scripts, 2026-12-18): the old
+characteriser 161.4 core seconds, the new 38.6 (4.18x); the old bench 86.4, the new 28.9
+(2.99x).
 
 One cell at one corner, characterised and benched with the scripts of 92a7c33 and with
 this tree's, one after the other on one core: `make bench-speed SPEED_CELL=<cell>
