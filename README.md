@@ -154,7 +154,7 @@ test 179 s, damage tests 135 s, Liberty and arcs 94 s, routed block 89 s, functi
 83 s, Liberty vs bench 68 s, sign-off 62 s, DRC limits 54 s, the no-write test 41 s, the
 ngspice-mode test 34 s, arc limits 33 s, the rest 22 s. The kit's second model set added
 about 420 s of it: the model-set test (179 s; the original models load in about 15 s, and
-it loads them in 14 of its 36 decks) and some 240 s of the comparison table (the second
+it loads them in 14 of its 37 decks) and some 240 s of the comparison table (the second
 set's twelve benches, about 32 core seconds each, and six device runs). Before it,
 commit 3f8b828 took 957 s with nothing else running (2026-12-17): comparison table 350 s,
 damage tests 112 s, Liberty and arcs 88 s, routed block 73 s. The same run of commit
