@@ -218,6 +218,172 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
       table : "L L : - : L, L H : - : H, H - : - : N";
     }
   }
+  /* sky130_fcg_sc_hd__icglc_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
+  cell ("sky130_fcg_sc_hd__icglc_1") {
+    area : 20.0192;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 0.0200698;
+    leakage_power () {
+      when : "!CLK&!GATE";
+      value : 0.0189879;
+    }
+    leakage_power () {
+      when : "!CLK&GATE";
+      value : 0.020359;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&IQ";
+      value : 0.0223347;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!IQ";
+      value : 0.0181991;
+    }
+    leakage_power () {
+      when : "CLK&GATE&IQ";
+      value : 0.0223305;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.0182076;
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      voltage_name : "VNB";
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      voltage_name : "VPB";
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00303035;
+      rise_capacitance : 0.00304272;
+      fall_capacitance : 0.00301798;
+    }
+    pin ("GATE") {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00173859;
+      rise_capacitance : 0.00175126;
+      fall_capacitance : 0.00172592;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.216324, 0.251945, 0.578292", \
+                    "0.175638, 0.211093, 0.538441", \
+                    "0.0267681, 0.0613887, 0.36207");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.287367, 0.330063, 0.762478", \
+                    "0.250959, 0.293355, 0.72622", \
+                    "-0.0193527, 0.0247434, 0.464511");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.109685, -0.145153, -0.455243", \
+                    "-0.0804229, -0.117248, -0.421208", \
+                    "0.0277802, -0.00566564, -0.2861");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.242865, -0.285131, -0.725143", \
+                    "-0.197304, -0.23987, -0.683184", \
+                    "0.112149, 0.0669866, -0.373887");
+        }
+      }
+    }
+    pin ("GCLK") {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.16851, 0.195596, 0.285596, 0.590356, 1.54892", \
+                    "0.184639, 0.21174, 0.30175, 0.606631, 1.5652", \
+                    "0.219593, 0.246711, 0.336519, 0.64138, 1.60015", \
+                    "0.328755, 0.356939, 0.448006, 0.752857, 1.71212", \
+                    "0.521163, 0.554126, 0.650509, 0.95735, 1.91754");
+        }
+        rise_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0541298, 0.0812024, 0.19028, 0.605921, 1.93856", \
+                    "0.0542036, 0.0812026, 0.190331, 0.605918, 1.93856", \
+                    "0.0541452, 0.0814038, 0.190466, 0.605935, 1.93856", \
+                    "0.0586657, 0.0853793, 0.192606, 0.606029, 1.93856", \
+                    "0.0760204, 0.100595, 0.20138, 0.609366, 1.93933");
+        }
+        cell_fall ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.155257, 0.17054, 0.213672, 0.335942, 0.661372", \
+                    "0.17358, 0.188844, 0.232012, 0.354321, 0.685661", \
+                    "0.221118, 0.236267, 0.279373, 0.401782, 0.744467", \
+                    "0.383598, 0.399603, 0.444055, 0.567198, 0.926792", \
+                    "0.693512, 0.715999, 0.771637, 0.903457, 1.27183");
+        }
+        fall_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0331232, 0.0441848, 0.0845633, 0.232545, 0.716683", \
+                    "0.0331294, 0.0441978, 0.0845681, 0.232536, 0.716536", \
+                    "0.0331363, 0.0441374, 0.0845794, 0.232541, 0.716291", \
+                    "0.0376401, 0.0482198, 0.0869514, 0.233041, 0.716098", \
+                    "0.0611836, 0.0719217, 0.107451, 0.243547, 0.720721");
+        }
+      }
+    }
+    pin ("IQ") {
+      direction : internal;
+      internal_node : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+  }
   /* sky130_fcg_sc_hd__icgtg_1 at ss_100C_1v60, characterised by scripts/characterize.tcl
      from rc.spice (R+C extraction); ngspice, one session.
      cell_leakage_power is the mean of the leakage_power states. */

@@ -218,6 +218,172 @@ library ("sky130_fcg_sc_hd__tt_025C_1v80") {
       table : "L L : - : L, L H : - : H, H - : - : N";
     }
   }
+  /* sky130_fcg_sc_hd__icglc_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
+     from rc.spice (R+C extraction); ngspice, one session.
+     cell_leakage_power is the mean of the leakage_power states. */
+  cell ("sky130_fcg_sc_hd__icglc_1") {
+    area : 20.0192;
+    clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 0.00921728;
+    leakage_power () {
+      when : "!CLK&!GATE";
+      value : 0.00393681;
+    }
+    leakage_power () {
+      when : "!CLK&GATE";
+      value : 0.00586978;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&IQ";
+      value : 0.0152539;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!IQ";
+      value : 0.00746867;
+    }
+    leakage_power () {
+      when : "CLK&GATE&IQ";
+      value : 0.0152547;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!IQ";
+      value : 0.00751978;
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      voltage_name : "VNB";
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      voltage_name : "VPB";
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+    }
+    pin ("CLK") {
+      direction : "input";
+      clock : true;
+      clock_gate_clock_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00312171;
+      rise_capacitance : 0.00313204;
+      fall_capacitance : 0.00311138;
+    }
+    pin ("GATE") {
+      direction : "input";
+      clock_gate_enable_pin : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00178716;
+      rise_capacitance : 0.00179808;
+      fall_capacitance : 0.00177624;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.129436, 0.15645, 0.297062", \
+                    "0.100814, 0.128128, 0.267501", \
+                    "0.128407, 0.152721, 0.273358");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("0.176835, 0.214004, 0.580485", \
+                    "0.153339, 0.190207, 0.557689", \
+                    "0.0604717, 0.0990398, 0.476209");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.0602608, -0.0874353, -0.211215", \
+                    "-0.0445262, -0.0715457, -0.186978", \
+                    "-0.0600161, -0.0817256, -0.178705");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.05, 0.15, 1.5");
+          index_2 ("0.05, 0.15, 1.5");
+          values ("-0.148938, -0.186131, -0.562248", \
+                    "-0.11228, -0.149022, -0.529622", \
+                    "0.0132993, -0.0260388, -0.404576");
+        }
+      }
+    }
+    pin ("GCLK") {
+      direction : "output";
+      clock_gate_out_pin : true;
+      state_function : "CLK & IQ";
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.103098, 0.121921, 0.185211, 0.400409, 1.07701", \
+                    "0.115127, 0.133982, 0.197229, 0.412494, 1.08913", \
+                    "0.14234, 0.161091, 0.224114, 0.439446, 1.11639", \
+                    "0.202501, 0.222634, 0.287121, 0.50332, 1.18061", \
+                    "0.260525, 0.285863, 0.355342, 0.571961, 1.25056");
+        }
+        rise_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0348441, 0.05428, 0.132547, 0.427821, 1.37227", \
+                    "0.0348414, 0.0543661, 0.132611, 0.427833, 1.37227", \
+                    "0.035353, 0.0547533, 0.1328, 0.427847, 1.37227", \
+                    "0.0406774, 0.0594285, 0.135525, 0.428762, 1.37227", \
+                    "0.0572117, 0.0741122, 0.142801, 0.430396, 1.37371");
+        }
+        cell_fall ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.104697, 0.115553, 0.145494, 0.228546, 0.4689", \
+                    "0.121929, 0.132724, 0.162671, 0.245754, 0.486859", \
+                    "0.167534, 0.178181, 0.208058, 0.291249, 0.533694", \
+                    "0.301745, 0.314614, 0.347725, 0.433509, 0.677953", \
+                    "0.536865, 0.555627, 0.600375, 0.695034, 0.94242");
+        }
+        fall_transition ("delay_template_5x5") {
+          index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ("0.0233941, 0.0307201, 0.0575765, 0.155357, 0.475292", \
+                    "0.0234397, 0.0308225, 0.0575873, 0.155363, 0.475258", \
+                    "0.0234563, 0.0306562, 0.0575901, 0.155343, 0.475225", \
+                    "0.0323817, 0.0391951, 0.0636966, 0.158299, 0.475709", \
+                    "0.0531664, 0.0616492, 0.0851601, 0.169377, 0.480824");
+        }
+      }
+    }
+    pin ("IQ") {
+      direction : internal;
+      internal_node : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+  }
   /* sky130_fcg_sc_hd__icgtg_1 at tt_025C_1v80, characterised by scripts/characterize.tcl
      from rc.spice (R+C extraction); ngspice, one session.
      cell_leakage_power is the mean of the leakage_power states. */

@@ -1,0 +1,115 @@
+# resize.tcl - a cell's R+C extraction with some of its transistors given another W or L,
+# every resistor and capacitor kept: the sizings of a price list, benched on the parasitics
+# of the drawn layout. Each transistor of the schematic is found in the extraction by its
+# model and its gate, drain and source nets (drain and source either way round); a net the
+# layout does not label is bound to the schematic's net by the first transistor that can
+# only be that one, until every transistor is bound.
+#
+# Usage:
+#   tclsh scripts/resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> ?<device> <W> <L> ...?
+#
+#   <device>  a transistor of the schematic (its name without the X: MP1), W and L in um
+#
+# Writes <out.spice>: <rc.spice> with those transistors' w= and l= replaced (their junction
+# areas and perimeters as drawn). Exits 1 with a one-line message on a missing file, a
+# transistor not in the schematic, one the extraction does not hold or holds ambiguously.
+
+proc die {msg} { puts stderr "resize.tcl: $msg"; exit 1 }
+
+proc read_text {f} {
+    if {![file readable $f]} { die "no netlist $f" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    # SPICE continuation lines joined
+    return [regsub -all {\n\+} $t { }]
+}
+
+# The transistors of subckt <cell> in a netlist: a dict name -> {d g s b model w l line#}.
+proc devices {text cell strip} {
+    set out {}
+    set in 0
+    set n -1
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> c]} { set in [expr {$c eq $cell}]; continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^\s*X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> name d g s b model rest]} { continue }
+        if {![regexp -nocase {(?:^|\s)w=([0-9.e+-]+)} $rest -> w] || ![regexp -nocase {(?:^|\s)l=([0-9.e+-]+)} $rest -> l]} {
+            die "transistor X$name of $cell has no w= or l="
+        }
+        set nets {}
+        foreach x [list $d $g $s $b] {
+            # an R-extracted net's pieces (<net>.t<n>, <net>.n<n>) are one net
+            if {$strip} { regsub {\.[tn][0-9]+$} $x {} x }
+            lappend nets $x
+        }
+        dict set out $name [list {*}$nets $model $w $l $n]
+    }
+    if {![dict size $out]} { die "no transistor of subckt $cell" }
+    return $out
+}
+
+lassign $argv cell schf rcf outf
+if {[llength $argv] < 4 || [llength $argv] % 3 != 1} {
+    die "usage: tclsh resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> ?<device> <W> <L> ...?"
+}
+set sch [devices [read_text $schf] $cell 0]
+set rctext [read_text $rcf]
+set ext [devices $rctext $cell 1]
+set ports {}
+regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $rctext -> ports
+if {[llength $sch] / 2 != [dict size $ext]} {
+    die "the schematic has [dict size $sch] transistors, the extraction [dict size $ext]"
+}
+
+# A net name the layout gave (a port or a label) is the schematic's; Magic's own names
+# (a_<x>_<y>) are bound as transistors are matched.
+set labelled {}
+dict for {k v} $ext { foreach x [lrange $v 0 2] { if {![string match a_* $x]} { dict set labelled $x 1 } } }
+set bind {}     ;# schematic net -> extracted net
+set taken {}    ;# extracted nets bound
+proc fits {sn en} {
+    global bind taken labelled
+    if {[dict exists $bind $sn]} { return [expr {[dict get $bind $sn] eq $en}] }
+    if {[dict exists $labelled $en]} { return [expr {$en eq $sn}] }
+    return [expr {![dict exists $taken $en]}]
+}
+set match {}    ;# schematic device -> extracted device
+set left [dict keys $sch]
+while {[llength $left]} {
+    set progress 0
+    foreach s $left {
+        lassign [dict get $sch $s] sd sg ss - smodel sw sl
+        set cands {}
+        dict for {e v} $ext {
+            if {[lsearch -exact [dict values $match] $e] >= 0} { continue }
+            lassign $v ed eg es - emodel ew el
+            if {$emodel ne $smodel || abs($ew - $sw) > 1e-6 || abs($el - $sl) > 1e-6 || ![fits $sg $eg]} { continue }
+            if {([fits $sd $ed] && [fits $ss $es]) || ([fits $sd $es] && [fits $ss $ed])} { lappend cands $e }
+        }
+        if {[llength $cands] == 0} { die "transistor $s of the schematic ($smodel W $sw L $sl, gate $sg) has no match in the extraction" }
+        if {[llength $cands] > 1} { continue }
+        set e [lindex $cands 0]
+        dict set match $s $e
+        lassign [dict get $ext $e] ed eg es
+        if {![fits $sd $ed] || ![fits $ss $es]} { lassign [list $ed $es] es ed }
+        foreach {sn en} [list $sg $eg $sd $ed $ss $es] { dict set bind $sn $en; dict set taken $en 1 }
+        set left [lsearch -all -inline -not -exact $left $s]
+        set progress 1
+    }
+    if {!$progress} { die "transistors [join $left {, }] match more than one of the extraction's" }
+}
+
+set lines [split $rctext \n]
+foreach {dev w l} [lrange $argv 4 end] {
+    if {![dict exists $match $dev]} { die "no transistor $dev in the schematic of $cell" }
+    if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} { die "$dev: W and L must be numbers above 0 (got '$w' '$l')" }
+    set n [lindex [dict get $ext [dict get $match $dev]] 7]
+    set line [lindex $lines $n]
+    regsub -nocase {(^|\s)w=[0-9.e+-]+} $line "\\1w=$w" line
+    regsub -nocase {(^|\s)l=[0-9.e+-]+} $line "\\1l=$l" line
+    lset lines $n $line
+}
+set fh [open $outf w]
+puts $fh "* $cell resized by scripts/resize.tcl from [file tail $rcf]: [lrange $argv 4 end]"
+puts -nonewline $fh [join $lines \n]
+close $fh
