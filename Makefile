@@ -65,7 +65,7 @@ COMPARE_CELLS = $(KIT_GATES) $(GATES)
 BENCH  ?= $(B)
 
 .PHONY: all test update kit clean list-cells summary signoff libcheck libs template-kit block \
-        bench-results libbench compare compare-table compare-check crosscheck bench-speed
+        bench-results libbench compare compare-table compare-check crosscheck bench-speed pricecheck
 all: summary compare-table
 	@echo "the study's table: $(B)/compare/compare.md (committed copy: docs/compare.md; make compare updates it)"
 
@@ -230,6 +230,38 @@ $(B)/%/parkcheck.$(1).ok: $(B)/devices/$(1).$(MODELS2)/%.parked.txt $(B)/%/bench
 endef
 $(foreach c,$(COMPARE_CORNERS),$(eval $(call parkcheck_rule,$(c))))
 
+# The price list of a gate with cells/<base>/price_list.tcl: each point a sizing of its
+# transistors written into its extraction (resize.tcl), benched at every corner of the
+# study's table (build/<cell>/price/<point>/price.<corner>.txt); a point with no sizes is
+# the cell as drawn (its own bench). pricecheck: a point that another cell draws against
+# that cell's bench (price_check.tcl).
+price_list = $(call cdir,$(1))/price_list.tcl
+PRICED     = $(foreach c,$(GATES),$(if $(wildcard $(call price_list,$(c))),$(c)))
+points_of  = $(shell sed -n 's/^point \([a-z0-9_]*\) {[^}][^}]*}.*/\1/p' $(call price_list,$(1)))
+drawn_of   = $(shell sed -n 's/^point $(2) .* drawn \([a-z0-9_]*\).*/\1/p' $(call price_list,$(1)))
+drawn_points_of = $(shell sed -n 's/^point \([a-z0-9_]*\) .* drawn [a-z0-9_]*.*/\1/p' $(call price_list,$(1)))
+pcell      = $(firstword $(subst /, ,$(1)))
+$(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/sch.spice $$(call price_list,$$(call pcell,$$*)) $(S)/resize.tcl
+	@mkdir -p $(@D)
+	tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
+define price_rule
+$(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*)) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
+	@$$(call step,$$(@D)/price.$(1).log,tclsh $(S)/bench.tcl $$(call pcell,$$*) $(1) $$< $$@ -def $$(call defn,$$(call pcell,$$*)) \
+	  > $$(@D)/price.$(1).log 2>&1,q)
+endef
+$(foreach c,$(COMPARE_CORNERS),$(eval $(call price_rule,$(c))))
+PRICE_BENCH = $(foreach c,$(PRICED),$(foreach p,$(call points_of,$(c)),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/price/$(p)/price.$(k).txt)))
+$(B)/%/pricecheck.ok: $$(foreach k,$(COMPARE_CORNERS),$(B)/%/price.$$(k).txt $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/bench.$$(k).txt) \
+                      $(B)/$$(call pcell,$$*)/sch.spice $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/sch.spice \
+                      $$(call price_list,$$(call pcell,$$*)) $(S)/price_check.tcl $(S)/kit.tcl tech/price.tcl
+	@$(call step,$(@D)/pricecheck.rpt,tclsh $(S)/price_check.tcl $(call pcell,$*) $(notdir $*) $(call price_list,$(call pcell,$*)) \
+	  $(B)/$(call pcell,$*)/sch.spice $(B)/$(call drawn_of,$(call pcell,$*),$(notdir $*))/sch.spice \
+	  $(foreach k,$(COMPARE_CORNERS),$(k) $(@D)/price.$(k).txt $(B)/$(call drawn_of,$(call pcell,$*),$(notdir $*))/bench.$(k).txt) \
+	  > $(@D)/pricecheck.rpt 2>&1)
+	@touch $@
+PRICECHECK = $(foreach c,$(PRICED),$(foreach p,$(call drawn_points_of,$(c)),$(B)/$(c)/price/$(p)/pricecheck.ok))
+pricecheck: $(PRICECHECK)
+
 # The bench of our cells at the Liberty corners, and every committed Liberty entry type
 # against it.
 bench-results: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BENCH)/$(c)/bench.$(k).txt))
@@ -247,19 +279,22 @@ CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlc
                   $(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/crosscheck.$(k).ok)) \
                 $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
 EDGECHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/edgecheck.$(k).ok))
-$(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/kit.tcl tech/corners.tcl
-	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF)
+$(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(PRICE_BENCH) $(foreach c,$(PRICED),$(call price_list,$(c))) \
+                         $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/price_section.tcl $(S)/kit.tcl tech/corners.tcl
+	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF) \
+	  $(foreach c,$(PRICED),-price $(c)=$(call price_list,$(c)))
 $(B)/compare/devices.md: $(DEVICES) $(S)/device_table.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/device_table.tcl $(B)/devices $(@D) "$(COMPARE_CORNERS)"
 compare-table: $(B)/compare/compare.md $(B)/compare/devices.md
 crosscheck: $(CROSSCHECK)
 compare: $(B)/compare/compare.md $(B)/compare/devices.md
 	@mkdir -p docs
-	cp $(B)/compare/compare.md $(B)/compare/devices.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png docs/
+	cp $(B)/compare/compare.md $(B)/compare/devices.md $(B)/compare/parked_leakage.png $(B)/compare/delay_vs_load.png \
+	  $(foreach c,$(PRICED),$(B)/compare/price_$(patsubst $(LIB)__%,%,$(c)).png) docs/
 	@echo "the study's table: docs/compare.md (devices: docs/devices.md)"
 # CI: every figure backed twice (libbench and crosscheck; under the second model set the
 # parked figures by parkcheck), and the committed tables regenerated
-compare-check: libbench $(CROSSCHECK) $(PARKCHECK) $(B)/compare/compare.md $(B)/compare/devices.md $(S)/compare_check.tcl
+compare-check: libbench $(CROSSCHECK) $(PARKCHECK) $(PRICECHECK) $(B)/compare/compare.md $(B)/compare/devices.md $(S)/compare_check.tcl
 	@$(call step,$(B)/compare/compare_check.rpt,tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt)
 	@$(call step,$(B)/compare/devices_check.rpt,tclsh $(S)/compare_check.tcl docs/devices.md $(B)/compare/devices.md > $(B)/compare/devices_check.rpt)
 

@@ -98,8 +98,13 @@ proc with_env {pairs args} {
 # 1. DRC near the m2.2 rule (met2 spacing 0.14 um): two met2 bars 0.135 um apart must fail
 # both DRC tools with that rule alone; 0.140 um apart must pass both. Once in the top cell,
 # once inside the first gate cell's definition (every placed copy carries it). Only the bars
-# differ from the routed GDS.
-set gcell [lindex $env(GATE_CELLS) 0]
+# differ from the routed GDS. The gate cell is the first of GATE_CELLS with a met2 spot free
+# in every placed copy (the router may cover every spot of a cell).
+set gcell ""
+foreach c $env(GATE_CELLS) {
+  if {![catch {exec $py $here/damage_gds.py incell 0.135 $env(BANK_GDS) $out/drc_probe.gds $top $c} m]} { set gcell $c; break }
+}
+if {$gcell eq ""} { fail "in_cell copy: no cell of GATE_CELLS has a met2 spot free in all its copies" }
 foreach {where mode cellargs} [list top bars [list $top] in_cell incell [list $top $gcell]] {
   foreach gap {0.135 0.140} {
     set g $out/drc_${where}_$gap

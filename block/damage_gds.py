@@ -5,7 +5,8 @@
                                                   own definition (every placed copy has them)
   python damage_gds.py cutvia IN OUT TOP          remove the lowest-left met1-met2 via of TOP
 m2.2 wants 0.14 um: GAP 0.135 is just past the rule, 0.140 just inside. The bars (0.3 x 1.0 um)
-go where no met2, via1 or via2 comes within 1 um (0.5 um inside a cell, in every placed copy),
+go where no met2, via1 or via2 comes within 1 um (0.3 um inside a cell, in every placed copy:
+more than twice the 0.14 um m2.2 spacing, and a cell under the router's met2 has little room),
 so that the gap is the only thing that differs from the routed GDS.
 Exits non-zero with a one-line message if the damage cannot be made.
 """
@@ -98,7 +99,7 @@ def main():
         if box.empty():
             box = cell.bbox()
         spot = find_spot(local.merged(), um, (box.left * ly.dbu, box.right * ly.dbu),
-                         (box.bottom * ly.dbu, box.top * ly.dbu), width, 0.5)
+                         (box.bottom * ly.dbu, box.top * ly.dbu), width, 0.3)
         if spot is None:
             die("no met2 spot free in all %d copies of %s" % (n, name))
         add_bars(cell, m2, um, spot[0], spot[1], gap)

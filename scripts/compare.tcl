@@ -1,7 +1,7 @@
 # compare.tcl - the study's table: every gate on the one bench, side by side.
 #
 # Usage:
-#   tclsh scripts/compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...
+#   tclsh scripts/compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>... ?-price <cell>=<price_list.tcl>...?
 #
 # Reads <build>/<cell>/bench.<corner>.txt (scripts/bench.tcl under the primary model set),
 # <build>/<cell>/bench.<corner>.<set>.txt (under the second set of tech/corners.tcl) and the
@@ -22,6 +22,9 @@
 #   parked_leakage.png    worst parked leakage per corner and cell under each model set
 #                         (bars, log scale)
 #   delay_vs_load.png     CLK->GCLK delay against GCLK load at 0.05 ns CLK slew
+#   price_<cell>.png      with -price: the section "The price list" of that gate (its
+#                         points' benches <build>/<cell>/price/<point>/price.<corner>.txt;
+#                         scripts/price_section.tcl) and its plot
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
 # (scripts/compare_check.tcl compares them with those limits).
@@ -30,9 +33,21 @@
 
 proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
 
-if {[llength $argv] < 5} { cmp_die {usage: tclsh compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>...} }
-lassign $argv build outdir cells corners
-set lefs [lrange $argv 4 end]
+# -price <cell>=<price_list.tcl>: that gate's price list (section "The price list")
+set priced {}
+set args {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "-price"} {
+        set v [lindex $argv [incr i]]
+        if {![regexp {^([^=]+)=(.+)$} $v -> pc pf]} { cmp_die "-price wants <cell>=<price_list.tcl>, not '$v'" }
+        lappend priced $pc $pf
+    } else {
+        lappend args [lindex $argv $i]
+    }
+}
+if {[llength $args] < 5} { cmp_die {usage: tclsh compare.tcl <build> <outdir> "<cells>" "<corners>" <lef>... ?-price <cell>=<price_list.tcl>...?} }
+lassign $args build outdir cells corners
+set lefs [lrange $args 4 end]
 set ref [lindex $cells 0]
 set kit_scan sky130_fd_sc_hd__sdlclkp_1
 set kitcells [lsearch -all -inline -glob $cells sky130_fd_sc_hd__*]
@@ -643,6 +658,15 @@ if {[llength $rivals]} {
     } else {
         lappend M "- none"
     }
+}
+# the price lists
+source [file join [file dirname [file normalize [info script]]] price_section.tcl]
+file mkdir $outdir
+foreach {pc pf} $priced {
+    if {$pc ni $rivals} { cmp_die "-price: $pc is not one of this table's gates" }
+    set points [price::read_list $pf]
+    price::add_points data $build $pc $points $corners $mset(primary)
+    lappend M {*}[price::section $data $pc [kit_of $pc] $points $corners $judged $outdir]
 }
 lappend M "" "Plots: [string map {\n { }} {parked_leakage.png (worst parked leakage per corner and cell, under each model set), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).}]"
 

@@ -7,8 +7,10 @@
 #
 # Usage:
 #   tclsh scripts/resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> ?<device> <W> <L> ...?
+#   tclsh scripts/resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> -point <price_list.tcl> <name>
 #
 #   <device>  a transistor of the schematic (its name without the X: MP1), W and L in um
+#   -point    the sizes of point <name> of a cell's price list (cells/<base>/price_list.tcl)
 #
 # Writes <out.spice>: <rc.spice> with those transistors' w= and l= replaced (their junction
 # areas and perimeters as drawn). Exits 1 with a one-line message on a missing file, a
@@ -48,10 +50,28 @@ proc devices {text cell strip} {
     return $out
 }
 
-lassign $argv cell schf rcf outf
-if {[llength $argv] < 4 || [llength $argv] % 3 != 1} {
-    die "usage: tclsh resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> ?<device> <W> <L> ...?"
+# The sizes of point <name> of a price list: {<device> <W> <L> ...}.
+proc point_sizes {file name} {
+    if {![file readable $file]} { die "no price list $file" }
+    set i [interp create -safe]
+    $i eval {set points {}; proc point {name sizes what args} { global points; lappend points $name $sizes }}
+    set fh [open $file]; set txt [read $fh]; close $fh
+    if {[catch {$i eval $txt} err]} { interp delete $i; die "$file: $err" }
+    set points [$i eval {set points}]
+    interp delete $i
+    if {![dict exists $points $name]} { die "no point '$name' in $file (it has [dict keys $points])" }
+    return [dict get $points $name]
 }
+
+lassign $argv cell schf rcf outf
+set usage "usage: tclsh resize.tcl <cell> <sch.spice> <rc.spice> <out.spice> ?<device> <W> <L> ...? | -point <price_list.tcl> <name>"
+if {[llength $argv] < 4} { die $usage }
+set sizes [lrange $argv 4 end]
+if {[lindex $sizes 0] eq "-point"} {
+    if {[llength $sizes] != 3} { die $usage }
+    set sizes [point_sizes [lindex $sizes 1] [lindex $sizes 2]]
+}
+if {[llength $sizes] % 3 != 0} { die "sizes must be <device> <W> <L> triples (got '$sizes')" }
 set sch [devices [read_text $schf] $cell 0]
 set rctext [read_text $rcf]
 set ext [devices $rctext $cell 1]
@@ -70,7 +90,7 @@ set taken {}    ;# extracted nets bound
 proc fits {sn en} {
     global bind taken labelled
     if {[dict exists $bind $sn]} { return [expr {[dict get $bind $sn] eq $en}] }
-    if {[dict exists $labelled $en]} { return [expr {$en eq $sn}] }
+    if {[dict exists $labelled $en] || [dict exists $labelled $sn]} { return [expr {$en eq $sn}] }
     return [expr {![dict exists $taken $en]}]
 }
 set match {}    ;# schematic device -> extracted device
@@ -100,7 +120,7 @@ while {[llength $left]} {
 }
 
 set lines [split $rctext \n]
-foreach {dev w l} [lrange $argv 4 end] {
+foreach {dev w l} $sizes {
     if {![dict exists $match $dev]} { die "no transistor $dev in the schematic of $cell" }
     if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} { die "$dev: W and L must be numbers above 0 (got '$w' '$l')" }
     set n [lindex [dict get $ext [dict get $match $dev]] 7]
@@ -110,6 +130,6 @@ foreach {dev w l} [lrange $argv 4 end] {
     lset lines $n $line
 }
 set fh [open $outf w]
-puts $fh "* $cell resized by scripts/resize.tcl from [file tail $rcf]: [lrange $argv 4 end]"
+puts $fh "* $cell resized by scripts/resize.tcl from [file tail $rcf]: $sizes"
 puts -nonewline $fh [join $lines \n]
 close $fh

@@ -35,7 +35,8 @@ stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/no_writes.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
-stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits
+stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits tests/cases/price_limits
+stage "price list: sizes rewritten" tests/resize.sh
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "device dissipation limits" tclsh tests/device_leak_limits.tcl
 stage "spiceinit"               tests/spiceinit.sh
@@ -54,6 +55,7 @@ stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
 stage "comparison table"        make --no-print-directory -k -j"$jobs" compare-check
 stage "worst and greatest values both ways" tests/compare_worst.sh
+stage "price list worst values both ways" tests/price_worst.sh
 stage "damage tests"            tests/damage.sh
 written_outside() {
   tests/tree_state.sh "${watched[@]}" > build/tests/run_state_after.txt \
