@@ -47,7 +47,9 @@
 #            the point before), within [$xlo, $xhi] ns, then the bracket narrowed to
 #            $cons_tol ns by regula falsi on GCLK's level at the bound (a setup rise) or
 #            by splitting it $cons_split of the way from the failing end (the others).
-#            The reported value is the passing end of the bracket.
+#            The reported value is the passing end of the bracket, so it lies within
+#            $cons_tol ns of the constraint; the line "resolution cons <s>" before the
+#            cons lines states that bracket in seconds (under either model set).
 #   leak     every input and latch state: a $leak_walk s transient walks the cell into
 #            it (CLK ramps to its level with the enables at the latching value, then the
 #            enables ramp to their final levels; GCLK must hold its level; gear, gmin
@@ -788,7 +790,7 @@ proc bench::qcrit {vdd g sign enables} {
 
 proc bench::main {argv} {
     variable pts; variable mid_pt; variable sweep_slew; variable sweep_loads; variable cons_pts
-    variable second_pts; variable second_cons_pts
+    variable second_pts; variable second_cons_pts; variable cons_tol
     variable park; variable qnoise; variable step
     set deffile ""
     set vfile ""
@@ -903,7 +905,9 @@ proc bench::main {argv} {
         lappend R "cap $e - $cr $cf"
     }
 
-    # setup and hold
+    # setup and hold, after the bracket they are resolved to (s): a reader can tell a
+    # difference of two benches from the search's own step
+    lappend R "resolution cons [format %g [expr {$cons_tol * 1e-9}]]"
     foreach e $enables {
         set others [lsearch -all -inline -not $enables $e]
         set res ""

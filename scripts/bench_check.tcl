@@ -21,6 +21,8 @@
 # and the bench's own verdicts, which no Liberty entry carries: GCLK glitch-free with GATE
 # toggling while CLK is high (both latched values), and the latch holding through the
 # stated noise charge in a park (GATE low and high).
+# The bench's other lines (energy, critical charge, variants, "resolution cons": the bracket
+# its setup and hold are searched to) are not read.
 # The bench must be under the primary model set, the Liberty's. The limits are of
 # |liberty - bench| against the bench figure. Every bench state must have its `when`,
 # every enable its setup and hold groups. One line per comparison, then a last line

@@ -9,7 +9,8 @@
 # Every "parked <subckt> <when> <W>" line of edges.txt is compared with the bench's total
 # of that state: "leak <when> ..." for the cell itself, "vleak <subckt> <when> ..." for a
 # variant. The bench must hold every variant edges.txt names and no other, and both files
-# must name the same model set ("models <set>"). One line per comparison, then
+# must name the same model set ("models <set>"); the bench's other lines (delays,
+# constraints and their resolution, ...) are not read. One line per comparison, then
 # "edges_check: PASS ..." or "edges_check: FAIL ..."; exit 0 only with PASS.
 
 proc ec_die {msg} { puts "edges_check: FAIL $msg"; exit 1 }

@@ -83,6 +83,8 @@ awk '
   function num(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
   FNR == 1 { f++ }
   /^#/ { next }
+  # the constraint resolution is a setting of the search, not a figure (older benches lack it)
+  $1 == "resolution" { next }
   { key = ""; for (i = 1; i <= NF; i++) if (!num($i) || $1 == "delay" && i <= 3 || $1 == "cons" && i <= 6) key = key " " $i
     n = 0; for (i = 1; i <= NF; i++) if (num($i) && !($1 == "delay" && i <= 3) && !($1 == "cons" && i <= 6)) v[f, key, ++n] = $i
     cnt[f, key] = n; keys[key] = 1 }
