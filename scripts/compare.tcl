@@ -13,10 +13,12 @@
 #                         of every state split into VPWR, VPB and the inputs; and for each
 #                         of this library's gates which of the user's criteria it meets
 #                         against the kit gate of its kind (dlclkp_1, or sdlclkp_1 for a
-#                         gate with SCE); a section with the figures both model sets give
-#                         and the user's limits judged under each (a limit met under one
-#                         set and missed under the other is listed: UNMET.md must hold
-#                         it); and a section with each gate's worst parked
+#                         gate with SCE), setup and hold to the benches' resolution (a
+#                         difference within it is a tie: the limit is undecided); a
+#                         section with the figures both model sets give and the user's
+#                         limits judged under each (a limit met under one set and missed
+#                         under the other is listed, and so is one undecided under a set:
+#                         UNMET.md must hold them); and a section with each gate's worst parked
 #                         leakage with each device on a model-bin edge one grid step
 #                         either side (the bench's -variants figures)
 #   parked_leakage.png    worst parked leakage per corner and cell under each model set
@@ -25,8 +27,9 @@
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
 # (scripts/compare_check.tcl compares them with those limits).
-# Exits 1 with a one-line message when a bench file (or a figure the table needs in it), a
-# bin-edge list or an area is missing, or a bench file is of another model set.
+# Exits 1 with a one-line message when a bench file (or a figure the table needs in it, or
+# its "resolution cons" line), a bin-edge list or an area is missing, a bench file is of
+# another model set, or its resolution line is garbled.
 
 proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
 
@@ -64,6 +67,15 @@ proc read_bench {f} {
             noise  { dict set d noise [lindex $line 1] [lrange $line 2 4] }
             qcrit  { dict set d qcrit [lindex $line 1] [lindex $line 2] }
             vleak  { dict set d vleak [lindex $line 1] [lindex $line 2] [lrange $line 3 6] }
+            resolution {
+                # the bracket setup and hold are searched to: a difference within it is a tie
+                lassign $line - kind r
+                if {[llength $line] != 3 || $kind ne "cons" || ![string is double -strict $r] || !($r > 0 && $r < Inf)} {
+                    cmp_die "$f: a garbled resolution line '$line' (not 'resolution cons <seconds>')"
+                }
+                if {[dict exists $d resolution cons]} { cmp_die "$f states its constraint resolution twice" }
+                dict set d resolution cons $r
+            }
             default { dict set d $k [lrange $line 1 end] }
         }
     }
@@ -93,10 +105,12 @@ proc read_edges {f} {
 
 # The figures of a bench file the table reads: the model set it names, the leakage of
 # every state (the parked ones at least), CLK->GCLK at both judged points, the pin
-# capacitances, setup and hold of each enable at the constraint points pts; and with full
-# on, the energy, glitch, noise and critical-charge verdicts and the timing sense.
+# capacitances, setup and hold of each enable at the constraint points pts and the
+# resolution they are searched to; and with full on, the energy, glitch, noise and
+# critical-charge verdicts and the timing sense.
 proc need {d f set pts full} {
     if {![dict exists $d models] || [dict get $d models] ne $set} { cmp_die "$f is not a bench under the $set model set" }
+    if {![dict exists $d resolution cons]} { cmp_die "$f states no constraint resolution (no 'resolution cons <seconds>' line: rerun the bench)" }
     if {![dict exists $d leak] || ![llength [dict keys [dict get $d leak] !CLK*]]} { cmp_die "$f holds no parked leakage" }
     set keys {}
     foreach p {{0.05 0.005} {0.2 0.02}} { lappend keys [list delay $p] }
@@ -457,28 +471,43 @@ foreach c $cells {
 # ---- the user's limits (the section "The user's limits" of the table), for our gates --
 # Each rival against the kit gate of its kind (dlclkp_1; sdlclkp_1 for a gate with SCE).
 # A limit is judged at the corners it names; the other corners are shown for information.
-# The list of limits missed that closes the section is what UNMET.md must hold
-# (scripts/unmet_check.tcl); so is the list, in the section after it, of the limits met
-# under one model set and missed under the other.
+# The lists of limits missed and undecided that close the section are what UNMET.md must
+# hold (scripts/unmet_check.tcl); so are the lists, in the section after it, of the limits
+# met under one model set and missed under the other, and of those undecided under a set.
 set lim_delay 1.10      ;# CLK->GCLK rise and fall, at most this ratio (tt, ss)
 set lim_area  1.15      ;# area, at most this ratio
 set lim_ffleak 0.5      ;# worst parked leakage at ff_100C_1v95, at most this ratio (lower at the others)
 set judged {tt_025C_1v80 ss_100C_1v60}
 set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
 proc worst_cons {d r pin kind pts} {
-    # largest (ours - kit) over rise/fall and the constraint points: {diff label}
-    set w ""; set wl ""
+    # largest (ours - kit) over rise/fall and the constraint points: {diff label items},
+    # items: every difference, {diff "<pin> <kind> <edge> <point>"}
+    set w ""; set wl ""; set items {}
     foreach p $pts {
         foreach edge {rise fall} {
             set key [list cons $pin $kind $edge $p]
             if {![dict exists $d {*}$key] || ![dict exists $r {*}$key]} continue
             set x [expr {[dict get $d {*}$key] - [dict get $r {*}$key]}]
+            lappend items [list $x "$pin $kind $edge [join $p /]"]
             if {$w eq "" || $x > $w} { set w $x; set wl "$edge [join $p /]" }
         }
     }
-    return [list $w $wl]
+    return [list $w $wl $items]
 }
 proc signed_ps {x} { return "[expr {$x >= 0 ? {+} : {}}][ps $x] ps" }
+# a resolution in ps as the bench states it (0.25, not ps's 0.2)
+proc res_ps {x} { format %g [expr {$x * 1e12}] }
+# the resolution setup and hold are stated to on the bench figures of each dict in Ds
+proc res_text {Ds} {
+    global cells corners
+    set all {}
+    foreach D $Ds { foreach c $cells { foreach k $corners { lappend all [dict get $D $c $k resolution cons] } } }
+    set all [lsort -unique -real $all]
+    if {[llength $all] == 1} { return "[res_ps [lindex $all 0]] ps (the bench's bracket)" }
+    return "[res_ps [lindex $all 0]] to [res_ps [lindex $all end]] ps (the benches' brackets; each difference to the coarser of its two benches)"
+}
+# a verdict of limit_rows as the table words it
+proc verdict_word {ok} { dict get {1 yes 0 no u undecided - -} $ok }
 proc kit_of {cl} {
     global data cells corners kit_scan ref
     expr {[has_sce [dict get $data $cl [lindex $corners 0]]] && $kit_scan in $cells ? $kit_scan : $ref}
@@ -486,8 +515,9 @@ proc kit_of {cl} {
 
 # The user's limits for rival cl against kit gate kref on the bench figures D (cell ->
 # corner -> figures), setup and hold over the constraint points pts; with full on, the
-# noise verdict and the critical charge too. A list of {label values-per-corner ok why}
-# (ok: 1 met, 0 missed, - stated only).
+# noise verdict and the critical charge too. A list of {label values-per-corner ok why
+# res} (ok: 1 met, 0 missed, u undecided, - stated only; why: the misses, or for u the
+# ties; res: the coarsest resolution of a tie).
 proc limit_rows {D cl kref pts full} {
     global corners judged area lim_delay lim_area lim_ffleak
     set rows {}
@@ -505,21 +535,34 @@ proc limit_rows {D cl kref pts full} {
         if {$k in $judged && $worst > $lim_delay} { set ok 0; lappend worstj "[sig $worst]x at $k" }
     }
     lappend rows [list "CLK->GCLK delay, worst ratio (at most ${lim_delay}x)" $cellsv $ok $worstj]
-    # setup and hold
+    # setup and hold: each difference d (ours - kit) against the resolution res of the
+    # coarser of the two benches (each figure is the passing end of a bracket that wide):
+    # d >= res missed, |d| < res a tie the bench cannot tell from 0, d <= -res met. Any
+    # miss: missed; else any tie: undecided
     foreach kind {setup hold} {
-        set cellsv {}; set ok 1; set worstj ""
+        set cellsv {}; set ok 1; set worstj ""; set ties {}; set tres 0
         foreach k $corners {
             set d [dict get $D $cl $k]; set r [dict get $D $kref $k]
+            set res [expr {max([dict get $d resolution cons], [dict get $r resolution cons])}]
             set all {}
             foreach pin {GATE SCE} {
-                lassign [worst_cons $d $r $pin $kind $pts] w wl
+                lassign [worst_cons $d $r $pin $kind $pts] w wl items
                 if {$w eq ""} continue
                 lappend all "$pin [signed_ps $w] ($wl)"
-                if {$k in $judged && $w > 0} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }
+                if {$k ni $judged} continue
+                if {$w >= $res} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }
+                foreach it $items {
+                    lassign $it x name
+                    if {abs($x) < $res} {
+                        lappend ties "$name differs by [signed_ps $x] at $k"
+                        set tres [expr {max($tres, $res)}]
+                    }
+                }
             }
             lappend cellsv [join $all {, }]
         }
-        lappend rows [list "GATE $kind, worst difference (no larger)" $cellsv $ok $worstj]
+        if {$ok && [llength $ties]} { set ok u; set worstj $ties }
+        lappend rows [list "GATE $kind, worst difference (no larger)" $cellsv $ok $worstj $tres]
     }
     # CLK capacitance
     set cellsv {}; set ok 1; set worstj ""
@@ -588,7 +631,10 @@ if {[llength $rivals]} {
     lappend M "latch holds through the park and the noise pulse. Timing and capacitance are judged at"
     lappend M "[join $judged { and }]; the ff column is shown for information. Setup and hold give the largest"
     lappend M "difference (ours - kit) and where it is. Figures of the $mset(primary) model set."
+    lappend M "Setup and hold are resolved to [res_text [list $data]]; a difference smaller"
+    lappend M "than that is a tie, and a limit whose verdict rests on a tie is undecided, not met."
     set misses {}
+    set undecided {}
     foreach cl $rivals {
         set kref [kit_of $cl]
         lappend M "" "### `[short $cl]` against `[short $kref]`" ""
@@ -597,15 +643,21 @@ if {[llength $rivals]} {
         append head " met |"; append rule "---|"
         lappend M $head $rule
         foreach rw [limit_rows $data $cl $kref {{0.05 0.05} {0.15 0.15}} 1] {
-            lassign $rw label vals ok why
-            set met [expr {$ok eq "-" ? "-" : ($ok ? "yes" : "no")}]
-            lappend M "| $label | [join $vals { | }] | $met |"
+            lassign $rw label vals ok why res
+            lappend M "| $label | [join $vals { | }] | [verdict_word $ok] |"
             if {$ok eq "0"} { lappend misses "`[short $cl]`: [limit_name $label] ([join $why {; }])" }
+            if {$ok eq "u"} { lappend undecided "`[short $cl]`: [limit_name $label] ([join $why {; }], within the [res_ps $res] ps resolution)" }
         }
     }
     lappend M "" "Limits missed (each is a row in UNMET.md):" ""
     if {[llength $misses]} {
         foreach m $misses { lappend M "- $m" }
+    } else {
+        lappend M "- none"
+    }
+    lappend M "" "Limits undecided (each is a row in UNMET.md):" ""
+    if {[llength $undecided]} {
+        foreach m $undecided { lappend M "- $m" }
     } else {
         lappend M "- none"
     }
@@ -616,7 +668,10 @@ if {[llength $rivals]} {
     lappend M "at 0.05/0.05 ns only; the noise run is the $mset(primary) set's alone): each figure"
     lappend M "$mset(primary) / $mset(second), and the verdict under each. A limit met under one set and missed"
     lappend M "under the other holds under one model set only: the models', not the layout's, verdict."
+    lappend M "Setup and hold are resolved to [res_text [list $data $data2]]; a limit undecided"
+    lappend M "under a set (its verdict rests on a tie) is listed apart, not as holding under one set only."
     set split {}
+    set undecided2 {}
     foreach cl $rivals {
         set kref [kit_of $cl]
         lappend M "" "### `[short $cl]` against `[short $kref]`, $mset(primary) / $mset(second)" ""
@@ -625,12 +680,16 @@ if {[llength $rivals]} {
         append head " met, $mset(primary) | met, $mset(second) |"; append rule "---|---|"
         lappend M $head $rule
         foreach r1 [limit_rows $data $cl $kref {{0.05 0.05}} 0] r2 [limit_rows $data2 $cl $kref {{0.05 0.05}} 0] {
-            lassign $r1 label vals1 ok1 why1
-            lassign $r2 - vals2 ok2 why2
+            lassign $r1 label vals1 ok1 why1 res1
+            lassign $r2 - vals2 ok2 why2 res2
             set vals {}
             foreach a $vals1 b $vals2 { lappend vals [if {$a eq $b} { set a } else { string cat $a " / " $b }] }
-            lappend M "| $label | [join $vals { | }] | [expr {$ok1 ? {yes} : {no}}] | [expr {$ok2 ? {yes} : {no}}] |"
-            if {$ok1 != $ok2} {
+            lappend M "| $label | [join $vals { | }] | [verdict_word $ok1] | [verdict_word $ok2] |"
+            foreach ok [list $ok1 $ok2] why [list $why1 $why2] res [list $res1 $res2] role {primary second} {
+                if {$ok eq "u"} { lappend undecided2 "`[short $cl]`: [limit_name $label] (under $mset($role): [join $why {; }], within the [res_ps $res] ps resolution)" }
+            }
+            # met under one set and missed under the other (undecided is neither)
+            if {[lsort [list $ok1 $ok2]] eq {0 1}} {
                 set metset [expr {$ok1 ? $mset(primary) : $mset(second)}]
                 set why [expr {$ok1 ? $why2 : $why1}]
                 lappend split "`[short $cl]`: [limit_name $label] (met under $metset only; missed under the other: [join $why {; }])"
@@ -640,6 +699,12 @@ if {[llength $rivals]} {
     lappend M "" "Limits that hold under one model set only (each is a row in UNMET.md):" ""
     if {[llength $split]} {
         foreach m $split { lappend M "- $m" }
+    } else {
+        lappend M "- none"
+    }
+    lappend M "" "Limits undecided under either model set (each is a row in UNMET.md):" ""
+    if {[llength $undecided2]} {
+        foreach m $undecided2 { lappend M "- $m" }
     } else {
         lappend M "- none"
     }

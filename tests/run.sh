@@ -35,7 +35,7 @@ stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/no_writes.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
-stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits
+stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/compare_ties tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "device dissipation limits" tclsh tests/device_leak_limits.tcl
 stage "spiceinit"               tests/spiceinit.sh
