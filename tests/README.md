@@ -32,7 +32,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | `arc_limits.sh` |
 | Liberty regression (`libcheck`: `liberty_check.tcl`) | every figure within 1%; times also within 0.5 ps | delay, transition, constraint, capacitance, leakage and area each at 1.012x and 0.988x; a 20 ps delay 0.6 ps off either way; a delay table halved | the same at 1.008x and 0.992x; the 20 ps delay 0.4 ps off either way; unchanged | `limits.sh cases/liberty_limits`, `damage/liberty_delay_halved` |
 | Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise; the bench under the primary model set, the Liberty's | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; a bench under the second model set; whole tables halved, rise and fall swapped, setup doubled, worst leakage written as the best | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
-| limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival, and every limit it lists as holding under one model set only a row "Holds under one model set only: <limit>" naming the rival; no such row for a limit met (under both sets) | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row; a limit of one set only without a row, or with its row named otherwise; a row of one set only for a limit that holds under both (`area`), or that the table does not list; a table without either list | unchanged; a row about something else removed; a row's figure changed (of either kind) | `limits.sh cases/unmet_limits`, CI stage on the committed table |
+| limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival, every limit it lists as holding under one model set only a row "Holds under one model set only: <limit>", and every limit it lists as undecided (either section's list) a row "Undecided: <limit>", each naming the rival; no such row for a limit met (under both sets), or decided | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row; a limit of one set only without a row, or with its row named otherwise; a row of one set only for a limit that holds under both (`area`), or that the table does not list; an undecided limit (in both lists, or in the second alone) without a row, with its row named otherwise or naming another cell; a miss whose only row is its "Undecided:" one, and the reverse; an "Undecided:" row for a limit missed, met, or no longer listed; a table without any of the four lists | unchanged; a row about something else removed; a row's figure changed (of each kind); a limit undecided in the second list alone keeps its row | `limits.sh cases/unmet_limits`, CI stage on the committed table |
 | setup and hold ties (`compare.tcl`) | a difference d (ours - kit) within the resolution the benches state ("resolution cons", the coarser of the two; 0.25 ps) is a tie: d >= resolution missed, \|d\| < resolution undecided (listed as undecided, not met), d <= -resolution met; met under one set and undecided under the other is not "holds under one set only"; a bench without the resolution line, with a garbled one or with two stops the table | hold and setup +0.26 ps (missed), +0.24 and -0.24 ps (undecided); one tie among met items (undecided); a miss beside a tie (missed, not listed as undecided); a tie at 0.05/0.05 under the primary set (undecided in both sections), under the second set alone (undecided under a set, not of one set only), a miss there (of one set only); +0.4 ps with either bench resolved to 0.5 ps (undecided); the line missing (under either set), garbled (a unit, no kind, 0), twice | -0.26 ps (met, in both sections); unchanged (-1 ps) | `limits.sh cases/compare_ties` (`compare_ties.tcl`) |
 | study table (`compare-check`) | every figure of `docs/compare.md` and `docs/devices.md` within 1% or 0.5 ps of the regenerated page; text equal; the page names its run ("Run: ...", whose commit and date are not compared) | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned; a regenerated page that names no run | 1.0099x, 0.4 ps off, unchanged; the run named with another commit and date | `limits.sh cases/compare_limits` |
 | verdict from the report | the report's last line says PASS | Magic's DRC script stopped by a Tcl error half-way; netgen's LVS script stopped after netgen wrote its report; KLayout's context script exiting 0 half-way; the function test exiting 0 right after ngspice; OpenSTA's Liberty read script exiting half-way | every step as written | `damage/script_dies_*` |
