@@ -3,9 +3,11 @@
 The one list of what the project has not yet met: figures missed, checks not run, and the
 cells, corners and views of the mission not yet built. CI prints it on every run; nothing
 else is skipped, and no release is cut while a row stands here. The rows about the user's
-limits must be the "Limits missed" list of [docs/compare.md](docs/compare.md) and its list
-of "Limits that hold under one model set only" (rows "Holds under one model set only: ..."),
-one row each (`scripts/unmet_check.tcl` checks it both ways in CI).
+limits must be the "Limits missed" list of [docs/compare.md](docs/compare.md), its list
+of "Limits that hold under one model set only" (rows "Holds under one model set only: ...")
+and its two lists of limits undecided (rows "Undecided: ...": a setup or hold difference
+within the bench's resolution, which the bench cannot tell from none), one row each
+(`scripts/unmet_check.tcl` checks it both ways in CI).
 
 | figure | cell or step | where it stands | issue |
 |---|---|---|---|
@@ -15,10 +17,16 @@ one row each (`scripts/unmet_check.tcl` checks it both ways in CI).
 | GATE hold no larger than `dlclkp_1`'s | `icgtg_1` | hold (fall) at 0.05/0.05 ns: +135.7 ps at tt (-15.0 against -150.7 ps), +217.2 ps at ss. The kit's clocked-inverter input pulls its latch node up slowly and is closed by the twice-inverted clock, so a falling GATE reaches its NAND some 150 ps late; the transmission gate passes it at once. Topology-bound: it takes a slow input stage in front of the gate, which is the C2MOS rival (`icgc2_1`), not a resize | 7 |
 | CLK capacitance no larger than `dlclkp_1`'s | `icgtg_1` | 1.158x at tt (5.385 against 4.652 fF), 1.151x at ss. CLK drives six gates (the latch's transmission-gate pFET and feedback nFET, the CLK inverter, the NAND); the kit's gate buffers its clock, so CLK drives four. Its devices are already the smallest the kit's bins allow (0.36 um special devices in the latch); topology-bound | 7 |
 | parked leakage, worst state, at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | 0.5287x: 576.3 against 1090 pW, its worst parked state is GATE high (558.3 pW of it from VPWR). Measured with ngspice in the kit's mode (`ngbehavior=hsa`); before every deck ran in it the table said 0.45x (585.8 against 1301 pW), because ngspice's own mode put two of the kit gate's HVT pFETs (W exactly 1.0 um, on a model-bin edge) into the bin below, which leaks more at ff. The kit's figure itself sits on that edge: with either of those two devices one 5 nm grid step narrower `dlclkp_1` leaks 1192 pW (the ratio 0.48x), one step wider 1084 pW (0.53x) (`docs/compare.md`, "Devices on a model-bin edge"). Not tried yet: a longer output pFET (L 0.16 um, as in `icgc2_1`) | 16 |
+| GATE setup no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icglc_1` | fall at 0.15/0.15 ns: +0.9 ps at tt (190.3 against 189.3 ps), +11.3 ps at ss (293.3 against 282.0 ps); fall at 0.05/0.05 ns at ss: +9.8 ps (287.4 against 277.6 ps). As `icgc2_1`'s (+10.0 ps at ss), whose latch and layout it shares with longer pull-ups | 18 |
+| GATE hold no larger than `dlclkp_1`'s (rise and fall, both constraint points, tt and ss) | `icglc_1` | rise at tt, 0.15/0.15 ns: +3.8 ps (-71.5 against -75.3 ps); fall at tt, 0.05/0.05 ns: +1.9 ps (-148.8 against -150.7 ps); at ss the rise at 0.15/0.15 ns is +0.1 ps (-117.2 against -117.3 ps), a tie within the bench's 0.25 ps resolution | 18 |
 | Characterisation and bench each at most a third of the old core seconds per cell and corner, every figure within 1% (or 0.5 ps) of the old | `bench.tcl` (`icgtg_1` at every corner, `dlclkp_1` at ss), `characterize.tcl` (`icgtg_1` at ss) | `make bench-speed` (old: the scripts of 92a7c33), commit d58bd16, 2026-12-17, six cell-corners at a time on six cores: the bench 2.47x (`icgtg_1` ss), 2.65x (`icgtg_1` tt, run alone), 2.63x (`icgtg_1` ff), 2.90x (`dlclkp_1` ss), the other eight 3.06-3.65x; the characteriser 2.98x (`icgtg_1` ss), the others 3.20-5.36x; every figure of every run within the tolerance. Some 10 of the 25 core seconds of `icgtg_1`'s new bench are three loads of the kit's models, one per deck (transients with KLU; the leakage states; the bin-edge variants): with the variants as more instances in the cell's leakage deck, even with them unpowered, or the leakage states solved with KLU, the split of a parked state's picoamperes between VPWR and VPB moved by up to 3% (13% with KLU), so the decks stay apart. The old times vary by some 10% from run to run here | 17 |
 | Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icgc2_1` | met under the primary set `combined` (worst 1.053x at tt, 1.044x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.103x at tt_025C_1v80 (338.1 against 306.5 ps, rise at 0.2 ns / 20 fF), 1.083x at ss (`docs/compare.md`, "Under both of the kit's model sets"). Which of its devices moves the rise under `original` is not yet isolated | 33 |
 | Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icgc2_1` | met under `combined` (0.9436x: 21.24 against 22.51 pW), missed under `original` (1.032x: 19.62 against 19.00 pW). At ss five to six of its devices each take 10-17% of its figure under either set (`docs/devices.md`); under `original` the kit gate's worst state drops from 22.51 to 19.00 pW and ours only from 21.24 to 19.62 | 33 |
 | Holds under one model set only: parked leakage at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | missed under `combined` (0.5287x: 576.3 against 1090 pW), met under `original` (0.1375x: 831.9 against 6052 pW). The kit gate's parked figure is its HVT pFETs of L 0.15 um (W 0.64 and 1.0), which leak 4.2-9.8x more under `original` at ff; 44% of `icgtg_1`'s is its feedback special nFET (W 0.36 um), the same model in both sets (`docs/devices.md`) | 33 |
+| Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icglc_1` | met under `combined` (worst 1.095x at tt, 1.091x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.168x at tt (358.1 against 306.5 ps), 1.161x at ss (607.2 against 522.9 ps), the same rise | 33 |
+| Holds under one model set only: GATE hold no larger than `dlclkp_1`'s (0.05/0.05 ns, the point both sets measure) | `icglc_1` | missed under `combined`: +1.9 ps at tt, the fall (-148.8 against -150.7 ps); met under `original` (worst -1.9 ps at tt, the rise; -3.5 ps at ss) | 33 |
+| Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icglc_1` | met under `combined` (0.9044x: 20.36 against 22.51 pW), missed under `original` (1.015x: 19.30 against 19.00 pW), as `icgc2_1`'s (1.032x) | 33 |
+| Undecided: GATE hold no larger than `dlclkp_1`'s, under `combined` at 0.05/0.05 ns | `icgc2_1` | the rise at tt differs by -0.1 ps (-60.7 against -60.6 ps), within the bench's 0.25 ps resolution: the bench cannot tell it from equal. The other holds at 0.05/0.05 ns are 1.2 ps or more inside the kit's at tt and ss, and under `original` 1.8 ps or more. Deciding it takes a finer bracket for both gates (`cons_tol` in `scripts/bench.tcl`) or a hold rise 0.25 ps shorter | 7 |
 | Under the second model set: the bench's other figures, and the timing figures simulated twice | `bench.tcl -models original`, `make compare-check` | under `original` the bench measures the leakage of every state, CLK->GCLK delay and transition at 0.05 ns / 5 fF and 0.2 ns / 20 fF, the pin capacitances and setup/hold at 0.05/0.05 ns only: setup/hold at 0.15/0.15 ns, the load sweep, the timing sense, energy, the glitch check, the noise run and the critical charge are not run (CI's time: the original models load in about 15 s against 5 s), so "latch holds" is judged under `combined` alone. Its parked figures are simulated twice (device_leak.tcl's `op`, `parkcheck`); its delays, transitions, capacitances, setups and holds once, by the bench alone (characterize.tcl runs under the primary set only) | 33 |
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
 | Not built: the stacked, long-channel rival (`icglc`: `pfet_01v8_hvt` pull-ups, `nfet_01v8` at L above 0.15 um), a central cell | no folder under `cells/` | not drawn; not on the bench, not in the routed block (once drawn, the study's table judges it under both model sets, as every gate in it) | 18 |
