@@ -102,7 +102,12 @@ proc price::section {D cl kref points corners judged outdir} {
             append line " [sig $w]x |"
         }
         set missed {}
-        foreach r $rows { if {[lindex $r 2] ne "1" && [lindex $r 2] ne "-"} { lappend missed [limit_name [lindex $r 0]] } }
+        foreach r $rows {
+            switch -- [lindex $r 2] {
+                0 { lappend missed [limit_name [lindex $r 0]] }
+                u { lappend missed "[limit_name [lindex $r 0]] (undecided)" }
+            }
+        }
         append line " [expr {[llength $missed] ? [join $missed {, }] : {none}}] |"
         lappend S $line
         if {"ff_100C_1v95" in $corners} {
