@@ -4,8 +4,8 @@
 # layout of icgc2 with the three HVT pull-ups that are off while CLK is parked and carry
 # most of its parked current at ff made longer (the CK inverter's L 0.18 um, the output's
 # L 0.175, the GATE input's L 0.16): the longest that keep CLK->GCLK within its limit. Its
-# nFETs stay at L 0.15 um: longer ones leak more at ss_100C_1v60 under the kit's models
-# (price_list.tcl in this folder: the sizings benched on this layout's extraction).
+# nFETs stay at L 0.15 um; price_list.tcl in this folder holds the sizings benched on this
+# layout's extraction that show what longer devices buy and cost.
 # The one port definition of the cell: the Verilog model, the LEF pin uses and the
 # characterisation all read it.
 set def(base)        icglc
