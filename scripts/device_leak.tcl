@@ -19,16 +19,29 @@
 #                latch is transparent, so the state has one DC solution): the power VPWR,
 #                VPB and the enables deliver, in W, as bin_edges.tcl writes it
 #   dissipation  in the same solution, per transistor, the power its channel, its two
-#                junctions, GIDL, GISL and impact ionisation take (ngspice `show`: |id vds|
-#                + |ibd vbd| + |ibs vbs| + |(igidl + isub) vdb| + |igisl vsb|), in W. The
-#                power the gate draws is what its devices dissipate (its resistors take
-#                none at these currents): the sum must come within $balance of the parked
-#                power, or the attribution is not trusted and the run fails.
-# Writes into <outdir>: devices.txt ("corner", "models", "vdd"; "device <model> <w> <l>
-# <A> <cell>..." per size; "parked <cell> <when> <W>"; "dev <cell> <when> <instance>
-# <model> <w> <l> d=<net> g=<net> s=<net> <W>") and <cell>.parked.txt ("models <set>" and
-# that gate's parked lines, which edges_check.tcl compares with the bench under the set). Exits 1 with a
-# one-line message on bad input or a failed run; nothing is written then.
+#                junctions, GIDL, GISL and impact ionisation take (ngspice `show`), in W, in
+#                three terms and their sum:
+#                  channel   |id vds|
+#                  junction  |ibd vbd| + |ibs vbs|
+#                  GIDL      |(igidl + isub) vdb| + |igisl vsb| (impact ionisation, isub,
+#                            flows drain to body as GIDL does, so it is counted with it)
+#                  total     channel + junction + GIDL
+#                The power the gate draws is what its devices dissipate (its resistors take
+#                none at these currents): the sum of the totals must come within $balance of
+#                the parked power, or the attribution is not trusted and the run fails.
+#   GIDL off     the probe's |igidl| + |igisl| in the off-current state, in A: off at full
+#                Vds is where GIDL is greatest, so 0 there means that size's model card at
+#                the corner has no GIDL term (the kit's nFET cards set agidl = 0). `show`
+#                prints igidl and igisl for every BSIM4 device; a device without them is an
+#                error, never a zero.
+# `show` writes into a file of its own per state (show.<gate level><sce level>.txt): in the
+# log ngspice's notes on stderr land mid-line, as stdout is block-buffered.
+# Writes into <outdir>: devices.txt (its first line names the columns; "corner", "models",
+# "vdd"; "device <model> <w> <l> <off A> <GIDL off A> <cell>..." per size; "parked <cell>
+# <when> <W>"; "dev <cell> <when> <instance> <model> <w> <l> d=<net> g=<net> s=<net>
+# <channel W> <junction W> <GIDL W> <total W>") and <cell>.parked.txt ("models <set>" and
+# that gate's parked lines, which edges_check.tcl compares with the bench under the set).
+# Exits 1 with a one-line message on bad input or a failed run; nothing is written then.
 
 source [file join [file dirname [file normalize [info script]]] characterize.tcl]
 
@@ -86,15 +99,28 @@ proc devleak::parse_show {lines} {
     return $res
 }
 
-# The power a transistor dissipates, from its `show` parameters (W).
-proc devleak::dissipation {p} {
+# The power a transistor dissipates, from its `show` parameters (W): {channel junction GIDL}.
+proc devleak::terms {p} {
     foreach k {id ibd ibs igidl igisl isub vgs vds vbs} {
         if {![dict exists $p $k]} { return -code error "no $k" }
     }
     dict with p {
         set vdb [expr {$vds - $vbs}]
-        return [expr {abs($id * $vds) + abs($ibd * $vdb) + abs($ibs * $vbs) + abs(($igidl + $isub) * $vdb) + abs($igisl * $vbs)}]
+        return [list [expr {abs($id * $vds)}] [expr {abs($ibd * $vdb) + abs($ibs * $vbs)}] \
+            [expr {abs(($igidl + $isub) * $vdb) + abs($igisl * $vbs)}]]
     }
+}
+# ... and their sum (W).
+proc devleak::dissipation {p} {
+    lassign [terms $p] c j g
+    return [expr {$c + $j + $g}]
+}
+# A probe's GIDL and GISL current (A).
+proc devleak::gidl_current {p} {
+    foreach k {igidl igisl} {
+        if {![dict exists $p $k]} { return -code error "no $k" }
+    }
+    return [expr {abs([dict get $p igidl]) + abs([dict get $p igisl])}]
 }
 
 # Do the transistors' dissipations (sum, W) account for the gate's parked power p (W)?
@@ -161,21 +187,26 @@ proc devleak::main {argv} {
             incr j
             lappend D "print v(gclk$j) i(vpwr$j) i(vpb$j) i(vgate$j) i(vsce$j)"
         }
-        lappend D "show m : id ibd ibs igidl igisl isub vgs vds vbs" "echo END_STATE"
+        lappend D "show m : id ibd ibs igidl igisl isub vgs vds vbs > show.$g$s.txt" "echo END_STATE"
     }
     lappend D "echo DEVICES_DONE" ".endc" ".end"
+    foreach {g s} $states { file delete [file join $outdir show.$g$s.txt] }
     set out [split [char::run_ngspice $outdir devices $D] \n]
     if {[lsearch -exact $out DEVICES_DONE] < 0} { die "ngspice did not finish (see [file join $outdir devices.log])" }
 
     set lines [list "corner $cname" "models $mset" "vdd $vdd"]
     set val {}
     set st ""
-    set block {}
     foreach line $out {
-        if {[regexp {^STATE (\S+) (\S+)} $line -> g s]} { set st "$g $s"; set block {}; continue }
-        if {$line eq "END_STATE"} { dict set val $st show [parse_show $block]; set st ""; continue }
+        if {[regexp {^STATE (\S+) (\S+)} $line -> g s]} { set st "$g $s"; continue }
+        if {$line eq "END_STATE"} {
+            set f [file join $outdir show.[join $st {}].txt]
+            if {![file readable $f]} { die "ngspice wrote no $f" }
+            set fh [open $f]; dict set val $st show [parse_show [split [read $fh] \n]]; close $fh
+            set st ""
+            continue
+        }
         if {$st eq ""} continue
-        lappend block $line
         if {[regexp {^\s*([vi]\([a-z0-9]+\))\s*=\s*(\S+)} $line -> vec v]} { dict set val $st $vec $v }
     }
     # off currents
@@ -187,7 +218,11 @@ proc devleak::main {argv} {
         }
         set i [expr {abs([dict get $val {0 0} i(vd$k)])}]
         if {$i <= 0} { die "the probe [join $key] draws no current" }
-        lappend lines "device [join $key] [format %.6g $i] [join [dict get $sizes $key]]"
+        set show [dict get $val {0 0} show]
+        set name [lsearch -inline -glob [dict keys $show] "m.xp$k.*"]
+        if {$name eq ""} { die "ngspice showed no probe [join $key] (see [file join $outdir show.00.txt])" }
+        if {[catch {gidl_current [dict get $show $name]} ig]} { die "the probe [join $key]: $ig" }
+        lappend lines "device [join $key] [format %.6g $i] [format %.6g $ig] [join [dict get $sizes $key]]"
     }
     # each gate, parked
     set j 0
@@ -218,10 +253,12 @@ proc devleak::main {argv} {
             foreach d $devs {
                 lassign $d inst model w l dn gn sn
                 set name [lsearch -inline -glob [dict keys $show] "m.xg$j.[string tolower $inst].*"]
-                if {$name eq ""} { die "$cell: ngspice showed no transistor $inst in state $when (see [file join $outdir devices.log])" }
-                if {[catch {dissipation [dict get $show $name]} pd]} { die "$cell $inst in state $when: $pd" }
+                if {$name eq ""} { die "$cell: ngspice showed no transistor $inst in state $when (see [file join $outdir show.$g$s.txt])" }
+                if {[catch {terms [dict get $show $name]} tm] || [catch {dissipation [dict get $show $name]} pd]} {
+                    die "$cell $inst in state $when: $tm"
+                }
                 set sum [expr {$sum + $pd}]
-                lappend lines "dev $cell $when $inst $model $w $l d=$dn g=$gn s=$sn [format %.6g $pd]"
+                lappend lines "dev $cell $when $inst $model $w $l d=$dn g=$gn s=$sn [join [lmap x $tm {format %.6g $x}]] [format %.6g $pd]"
             }
             if {![balanced $sum $p]} {
                 die "$cell in state $when: its transistors dissipate [format %.4g $sum] W of the [format %.4g $p] W it draws"
@@ -237,7 +274,7 @@ proc devleak::main {argv} {
         close $fh
     }
     set fh [open [file join $outdir devices.txt.tmp] w]
-    puts $fh "# device_leak.tcl: [dict size $sizes] transistor sizes and [dict size $gates] gates at $cname under the $mset model set; W, L in um, A, W"
+    puts $fh "# device_leak.tcl: [dict size $sizes] transistor sizes and [dict size $gates] gates at $cname under the $mset model set; W, L in um, A, W. Columns: device <model> <w> <l> <off A> <GIDL off A> <cell>...; parked <cell> <when> <W>; dev <cell> <when> <instance> <model> <w> <l> d=<net> g=<net> s=<net> <channel W> <junction W> <GIDL W> <total W>"
     puts $fh [join $lines \n]
     close $fh
     foreach cell [dict keys $parked] { file rename -force [file join $outdir $cell.parked.txt.tmp] [file join $outdir $cell.parked.txt] }

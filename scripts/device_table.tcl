@@ -14,13 +14,16 @@
 #     their share, in netlist order.
 # Figures with 4 significant digits, shares with one decimal (scripts/compare_check.tcl
 # compares a regenerated page with the committed one). Exits 1 with a one-line message on a
-# missing or garbled devices.txt, or when the two sets' runs do not hold the same sizes
-# and gates.
+# missing or garbled devices.txt (a line short of a field, a field not a number, a
+# transistor's terms that do not add up to its total within the rounding of six digits, a
+# transistor of a size the run did not probe), or when the two sets' runs do not hold the
+# same sizes and gates.
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval devtab {
     variable share 0.10   ;# a transistor is named when it dissipates this much of the figure
+    variable digits 1e-5  ;# the terms and the total, six digits each, agree within this of the total
 }
 
 proc devtab::die {msg} { puts stderr "device_table: $msg"; exit 1 }
@@ -32,9 +35,13 @@ proc devtab::sig {x} {
 }
 proc devtab::short {name} { regsub {^sky130_f[a-z]+_(sc_hd|pr)__} $name {} s; return $s }
 
-# One devices.txt: dict with corner, models, vdd, device (key "model w l" -> {amps cells}),
-# parked (cell -> when -> W), dev (cell -> when -> list of {inst model w l d g s W}).
+proc devtab::num {x} { expr {[string is double -strict $x] && $x >= 0} }
+
+# One devices.txt: dict with corner, models, vdd, device (key "model w l" -> {amps cells
+# gidl-amps}), parked (cell -> when -> W), dev (cell -> when -> inst -> {model w l d g s
+# channel junction gidl total}, W).
 proc devtab::read_run {f corner set} {
+    variable digits
     if {![file readable $f]} { die "no device run $f (run scripts/device_leak.tcl)" }
     set fh [open $f]; set text [read $fh]; close $fh
     set d [dict create device {} parked {} dev {}]
@@ -47,16 +54,25 @@ proc devtab::read_run {f corner set} {
                 dict set d [lindex $w 0] [lindex $w 1]
             }
             device {
-                if {[llength $w] < 6 || ![string is double -strict [lindex $w 4]]} { die "$f: bad line '$line'" }
-                dict set d device [lrange $w 1 3] [list [lindex $w 4] [lrange $w 5 end]]
+                if {[llength $w] < 7 || ![num [lindex $w 4]] || ![num [lindex $w 5]]} { die "$f: bad line '$line'" }
+                dict set d device [lrange $w 1 3] [list [lindex $w 4] [lrange $w 6 end] [lindex $w 5]]
             }
             parked {
                 if {[llength $w] != 4 || ![string is double -strict [lindex $w 3]]} { die "$f: bad line '$line'" }
                 dict set d parked [lindex $w 1] [lindex $w 2] [lindex $w 3]
             }
             dev {
-                if {[llength $w] != 11 || ![string is double -strict [lindex $w 10]]} { die "$f: bad line '$line'" }
-                dict set d dev [lindex $w 1] [lindex $w 2] [lindex $w 3] [lrange $w 4 10]
+                if {[llength $w] != 14 || ![regexp {^d=\S+ g=\S+ s=\S+$} [join [lrange $w 7 9]]]} { die "$f: bad line '$line'" }
+                foreach x [lrange $w 10 13] {
+                    if {![num $x]} { die "$f: bad line '$line'" }
+                }
+                lassign [lrange $w 10 13] c j g t
+                # the total is the terms' sum: they must agree but for their rounding
+                if {abs($c + $j + $g - $t) > $digits * $t} {
+                    die "$f: the channel, junction and GIDL terms of '$line' add up to [format %.6g [expr {$c + $j + $g}]] W, not its total $t W"
+                }
+                if {[dict exists $d dev {*}[lrange $w 1 3]]} { die "$f: [join [lrange $w 1 3]] twice" }
+                dict set d dev {*}[lrange $w 1 3] [lrange $w 4 13]
             }
             default { die "$f: unknown line '$line'" }
         }
@@ -68,6 +84,13 @@ proc devtab::read_run {f corner set} {
         die "$f is a run at [dict get $d corner] under [dict get $d models], not at $corner under $set"
     }
     if {![dict size [dict get $d device]] || ![dict size [dict get $d parked]]} { die "$f holds no device or no parked gate" }
+    dict for {cell states} [dict get $d dev] {
+        dict for {when devs} $states {
+            dict for {inst v} $devs {
+                if {![dict exists $d device [lrange $v 0 2]]} { die "$f: $cell $inst is of a size the run did not probe ([join [lrange $v 0 2]])" }
+            }
+        }
+    }
     return $d
 }
 
@@ -98,7 +121,7 @@ proc devtab::setters {run cell} {
     if {![dict exists $run dev $cell $when]} { die "no transistor figures of $cell in state $when" }
     set named {}
     dict for {inst d} [dict get $run dev $cell $when] {
-        lassign $d model w l dn gn sn pd
+        lassign $d model w l dn gn sn - - - pd
         if {$pd < $share * $p} continue
         lappend named [list $inst "$inst `[short $model]` $w/$l (g [string range $gn 2 end], d/s [string range $dn 2 end]/[string range $sn 2 end]) [format %.1f [expr {100.0 * $pd / $p}]]%"]
     }

@@ -2,8 +2,12 @@
 # scripts/bench.tcl, bin_edges.tcl, edges_check.tcl, device_leak.tcl and device_table.tcl on
 # bad input: a cell that is not a clock gate, an unknown corner or model set, a missing
 # netlist, definition or variants netlist, variants with other ports or under the second
-# model set, no kit, a missing or garbled list. Each must stop with one line that says why
-# and a non-zero exit, and leave a result already written where it was.
+# model set, no kit, a missing or garbled list; device_table.tcl on a device run whose
+# transistor line lacks the channel, junction and GIDL terms, holds a term that is not a
+# number, whose terms miss the total by more than their rounding (1.1e-5 of it), whose size
+# line lacks its GIDL figure, or that names a transistor of a size not probed. Each must stop
+# with one line that says why and a non-zero exit, and leave a result already written where
+# it was. The terms missing the total by 0.9e-5 of it (six digits' rounding) are accepted.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 run=$root/build/tests/bench_badinput
@@ -85,4 +89,44 @@ expect "device_table: missing run" "no device run .*tt_025C_1v80.combined/device
 printf 'corner tt_025C_1v80\nmodels combined\nvdd 1.80\ndevice sky130_fd_pr__nfet_01v8 0.42 0.15 4e-14\n' > "$run/runs/tt_025C_1v80.combined/devices.txt"
 expect "device_table: garbled line" "bad line 'device sky130_fd_pr__nfet_01v8 0.42 0.15 4e-14'" "${table[@]}" "$run/runs" "$tout" tt_025C_1v80
 expect "device_table: unknown corner" "unknown corner 'xx_000C_0v00'" "${table[@]}" "$run/runs" "$tout" xx_000C_0v00
+# one line of the made-up runs of compare_worst.sh changed (the primary set's run); $1 the
+# case, $2 the line's start, $3 what replaces it
+dcase() {
+  local d=$run/dt/$1
+  mkdir -p "$d"; cp -r "$root"/tests/cases/device_table/*.*/ "$d/"
+  local f=$d/tt_025C_1v80.combined/devices.txt
+  awk -v a="$2" -v b="$3" 'index($0, a) == 1 { $0 = b; n++ } { print } END { exit n != 1 }' "$f" > "$f.new" && mv "$f.new" "$f" \
+    || { echo "bench_badinput: $1: no single line starting '$2'" >&2; return 1; }
+  echo "$d"
+}
+x2='dev sky130_fcg_sc_hd__gate_1 !CLK&GATE X2 sky130_fd_pr__pfet_01v8_hvt 1 0.15 d=C g=D s=VPWR'
+d=$(dcase old_format "$x2" "$x2 2e-10") || fail=1
+expect "device_table: a transistor without its three terms" "bad line '$x2 2e-10'" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase not_a_number "$x2" "$x2 5e-11 3e-11 n/a 2e-10") || fail=1
+expect "device_table: a term not a number" "bad line '$x2 5e-11 3e-11 n/a 2e-10'" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase negative "$x2" "$x2 5e-11 3e-11 -1.2e-10 2e-10") || fail=1
+expect "device_table: a term below 0" "bad line '$x2 5e-11 3e-11 -1.2e-10 2e-10'" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase missing_total "$x2" "$x2 5e-11 3e-11 1.2e-10") || fail=1
+expect "device_table: a transistor without its total" "bad line '$x2 5e-11 3e-11 1.2e-10'" "${table[@]}" "$d" "$tout" tt_025C_1v80
+# 2e-10 and 1.1e-5 of it off: 2.2e-15 (GIDL 1.200022e-10)
+d=$(dcase no_sum "$x2" "$x2 5e-11 3e-11 1.200022e-10 2e-10") || fail=1
+expect "device_table: terms 1.1e-5 off their total" "terms of '$x2 5e-11 3e-11 1.200022e-10 2e-10' add up to 2.00002e-10 W, not its total 2e-10 W" \
+  "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase no_sum_below "$x2" "$x2 5e-11 3e-11 1.199978e-10 2e-10") || fail=1
+expect "device_table: terms 1.1e-5 below their total" "add up to 1.99998e-10 W, not its total 2e-10 W" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase no_gidl_figure "device sky130_fd_pr__pfet_01v8_hvt 1 0.15" "device sky130_fd_pr__pfet_01v8_hvt 1 0.15 1e-12 sky130_fcg_sc_hd__gate_1") || fail=1
+expect "device_table: a size without its GIDL figure" "bad line 'device sky130_fd_pr__pfet_01v8_hvt 1 0.15 1e-12 sky130_fcg_sc_hd__gate_1'" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase unprobed "$x2" "dev sky130_fcg_sc_hd__gate_1 !CLK&GATE X2 sky130_fd_pr__pfet_01v8_hvt 2 0.15 d=C g=D s=VPWR 5e-11 3e-11 1.2e-10 2e-10") || fail=1
+expect "device_table: a transistor of a size not probed" "X2 is of a size the run did not probe" "${table[@]}" "$d" "$tout" tt_025C_1v80
+d=$(dcase twice "dev sky130_fcg_sc_hd__gate_1 !CLK&GATE X3" "$x2 5e-11 3e-11 1.2e-10 2e-10") || fail=1
+expect "device_table: a transistor twice" "sky130_fcg_sc_hd__gate_1 !CLK&GATE X2 twice" "${table[@]}" "$d" "$tout" tt_025C_1v80
+# the pass side: 0.9e-5 of the total off either way (GIDL 1.200018e-10, 1.199982e-10)
+for g in 1.200018e-10 1.199982e-10; do
+  d=$(dcase "in_sum_$g" "$x2" "$x2 5e-11 3e-11 $g 2e-10") || fail=1
+  if text=$("${table[@]}" "$d" "$run/dt/out_$g" tt_025C_1v80 2>&1); then
+    echo "bench_badinput: device_table: terms 0.9e-5 off their total accepted ($g)"
+  else
+    echo "bench_badinput: device_table: terms 0.9e-5 off their total ($g) refused: $text"; fail=1
+  fi
+done
 exit $fail

@@ -2,7 +2,8 @@
 # - the transistors' dissipation must come within 5% of the gate's parked power: 5.1% above
 #   and below fails, 4.9% above and below passes (and equal);
 # - a transistor's dissipation from ngspice's `show` parameters, against a figure worked by
-#   hand; a parameter missing is an error, not a zero;
+#   hand, in its three terms (channel, junction, GIDL) and their sum; a parameter missing is
+#   an error, not a zero; a probe's GIDL current likewise;
 # - `show` output read into every device's parameters (three devices a block), a line with
 #   a value missing left out.
 # Last line "device_leak_limits: PASS ..." or "device_leak_limits: FAIL ..."; exit 0 only on PASS.
@@ -25,6 +26,19 @@ set par {id 1e-10 ibd -2e-12 ibs 1e-13 igidl 3e-12 igisl 4e-13 isub 0 vgs 0 vds 
 # vdb = vds - vbs = 1.3: 1.8e-10 + 2.6e-12 + 5e-14 + 3.9e-12 + 2e-13
 want "dissipation worked by hand" [format %.6g [devleak::dissipation $par]] [format %.6g [expr {1.8e-10 + 2e-12 * 1.3 + 1e-13 * 0.5 + 3e-12 * 1.3 + 4e-13 * 0.5}]]
 want "dissipation with a parameter missing" [catch {devleak::dissipation [dict remove $par igidl]}] 1
+lassign [devleak::terms $par] tc tj tg
+want "channel term worked by hand" [format %.6g $tc] [format %.6g 1.8e-10]
+want "junction term worked by hand" [format %.6g $tj] [format %.6g [expr {2e-12 * 1.3 + 1e-13 * 0.5}]]
+want "GIDL term worked by hand" [format %.6g $tg] [format %.6g [expr {3e-12 * 1.3 + 4e-13 * 0.5}]]
+want "the terms add up to the dissipation" [expr {$tc + $tj + $tg == [devleak::dissipation $par]}] 1
+# isub is counted with GIDL: it flows from drain to body as GIDL does
+want "GIDL term with isub" [format %.6g [lindex [devleak::terms [dict replace $par isub 1e-12]] 2]] [format %.6g [expr {4e-12 * 1.3 + 4e-13 * 0.5}]]
+foreach k {id ibd igisl vbs} {
+    want "terms with $k missing" [catch {devleak::terms [dict remove $par $k]}] 1
+}
+want "a probe's GIDL current" [format %.6g [devleak::gidl_current {igidl -3e-12 igisl 4e-13}]] 3.4e-12
+want "a probe's GIDL current, none in the model" [format %.6g [devleak::gidl_current {igidl 0 igisl 0}]] 0
+want "a probe's GIDL current with igisl missing" [catch {devleak::gidl_current {igidl 3e-12}}] 1
 set show {
  BSIM4: Berkeley Short Channel IGFET Model-4
      device m.xg1.x10.msky130_fd m.xg1.x9.msky130_fd_ m.xg2.x1.msky130_fd_
@@ -39,4 +53,4 @@ want "show: id of the second device" [dict get $d m.xg1.x9.msky130_fd_ id] 1.164
 want "show: vds of the third device" [dict get $d m.xg2.x1.msky130_fd_ vds] -3.41369e-06
 want "show: a line short of a value left out" [dict exists $d m.xg1.x10.msky130_fd ibd] 0
 if {$bad} { puts "device_leak_limits: FAIL $bad of $n cases"; exit 1 }
-puts "device_leak_limits: PASS $n cases (balance 5.1% out fails, 4.9% in passes, both sides)"
+puts "device_leak_limits: PASS $n cases (balance 5.1% out fails, 4.9% in passes, both sides; the three terms worked by hand)"

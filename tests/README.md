@@ -40,7 +40,8 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`); the second model set's parked leakage (`parkcheck.<corner>.ok`: the same script on `device_leak.tcl`'s figures) | the parked leakage of each gate and of each bin-edge variant by `.op` within 5% of the bench's; every variant in both, no other; both files of the same model set | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing; the bench under another model set; the `.op` file naming no set | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
 | worst and greatest values (`compare_worst.sh`) | the table's worst parked state of a gate (under both model sets) and of a bin-edge variant is the greatest of its parked states; the device table's size where the sets part most is the greatest ratio either way, its worst parked state the greatest, and it names the transistors of 10% or more | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400, under the second set 500 and 600), then in the other order; made-up device runs with two sizes parting 2x and 10x and two states of 100 and 300 pW, then exchanged: a table that reports the least fails | the greater in both orders | `compare_worst.sh`, `cases/device_table/` |
 | model set of every deck (`model_sets.sh`, `model_sets.tcl`, `deck_kinds.sh`) | the primary set's decks (the characteriser's batch launcher and pipe session, the bench, `bin_edges.tcl`, `device_leak.tcl`) give an HVT pFET of W 0.42 um, off at ff_100C_1v95, the primary set's current within 1%, the second set's decks (the bench and `device_leak.tcl` under it) the second set's; the two references, from the spec beside the tests and run by ngspice directly, more than 2x apart | planted in copies of the scripts: the two sets' roles swapped in the spec (every kind fails); the bench ignoring `-models` (the bench under the second set fails alone); `device_leak.tcl` ignoring its set (its second-set deck alone); the characteriser naming the second set (its batch and pipe decks alone) | every kind as committed | `model_sets.sh`, `cases/model_sets/` |
-| transistor dissipation (`device_leak.tcl`) | the power a gate's transistors dissipate (channel, junctions, GIDL, GISL, impact ionisation) within 5% of what its supplies and inputs deliver, every gate and parked state | 5.1% above and below | 4.9% above and below; equal; a dissipation worked by hand; a `show` parameter missing is an error | `device_leak_limits.tcl` |
+| transistor dissipation (`device_leak.tcl`) | the power a gate's transistors dissipate (channel, junctions, GIDL, GISL, impact ionisation) within 5% of what its supplies and inputs deliver, every gate and parked state | 5.1% above and below | 4.9% above and below; equal; a dissipation worked by hand, and its channel, junction and GIDL terms apart; a `show` parameter missing is an error (the terms' and a probe's GIDL current's too) | `device_leak_limits.tcl` |
+| the device run read by `device_table.tcl` | every transistor line holds its channel, junction and GIDL terms and their total, numbers of 0 or more, the terms within 1e-5 of the total (six digits each); every size line its GIDL figure; every transistor of a probed size, once | a transistor line without the terms (the old format), without its total, with a term `n/a` or below 0; the terms 1.1e-5 of the total above and below it; a size line without its GIDL figure; a transistor of a size not probed; a transistor twice | the terms 0.9e-5 above and below the total; the made-up runs as committed | `bench_badinput.sh`, `cases/device_table/` |
 | the bench's leakage states (`bench.<corner>.txt`) | each state walked into by transient: GCLK within 10% of VDD of the latched level from 5 ns to the end of the walk; the DC solution after it (`op`, the latch node's `.nodeset` at its walked voltage) keeps GCLK and the latch node within 10% of VDD of where the walk left them | the walk turning the enables before CLK rises (the latch takes the final level: GCLK leaves the latched one); the DC solution without the `.nodeset` (it leaves the walked state) | every gate as drawn, at every corner | `damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset` |
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | `spiceinit.sh`, `cases/spiceinit/` |
 | block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | `block/damage.tcl` |
@@ -62,4 +63,5 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 - `bench_badinput.sh`: bad inputs to the bench, `bin_edges.tcl`, `edges_check.tcl`,
   `device_leak.tcl` and `device_table.tcl` (not a clock gate, an unknown corner or model set,
   a missing netlist, definition or run, variants under the second set, no kit, a garbled
-  line) each stop it with one line, and the earlier result is kept.
+  line, a device run's transistor line short of its terms or off its total) each stop it
+  with one line, and the earlier result is kept.
