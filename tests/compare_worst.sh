@@ -6,7 +6,8 @@
 #   corner, copied from the build, with the gate's two parked states set to unequal
 #   figures in one order and then in the other;
 # - device_table.tcl: the size where the two model sets part most, a gate's worst parked
-#   state and the transistors named as setting it, on made-up device runs
+#   state and the transistors named as setting it, the transistor that dissipates most (sets
+#   the floor) and the term of the split that takes most, on made-up device runs
 #   (tests/cases/device_table/) with the figures exchanged.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -73,33 +74,52 @@ cases=tests/cases/device_table
 table() {  # $1 order; the runs are in $run/$1/runs
   tclsh scripts/device_table.tcl "$run/$1/runs" "$run/$1" "$corner" > "$run/$1/table.log" 2>&1 \
     || { echo "compare_worst: FAIL device_table.tcl on the $1 order: $(tail -1 "$run/$1/table.log")"; return 1; }
-  local parts setter
+  local parts setter goes
   parts=$(grep "^- $corner:" "$run/$1/devices.md")
-  setter=$(grep '^| `gate_1` |' "$run/$1/devices.md")
-  echo "$parts|$setter"
+  setter=$(grep '^| `gate_1` |' "$run/$1/devices.md" | grep 'pW:')
+  goes=$(grep '^| `gate_1` |' "$run/$1/devices.md" | grep -v 'pW:' | head -1)
+  printf '%s\n' "$parts" "$setter" "$goes"
 }
 for o in ab ba; do
   mkdir -p "$run/$o/runs"
   cp -r "$cases"/*.*/ "$run/$o/runs/"
 done
-# ba: the two sizes' currents and the two states' figures exchanged, in both runs
+# ba: the two sizes' currents and the two states' figures exchanged, in both runs; in the
+# worst state X1's and X2's figures exchanged (device, size, nets and terms: the greater
+# now first in the file and in netlist order), and every transistor's channel and junction
 for f in "$run"/ba/runs/*/devices.txt; do
   awk '$1=="device" && $3=="0.42" {k=$5} $1=="device" && $3=="1" {m=$5} {l[NR]=$0} END {
          for (i = 1; i <= NR; i++) { $0 = l[i]
            if ($1=="device" && $3=="0.42") $5=m; else if ($1=="device" && $3=="1") $5=k
            if ($1=="parked" && $3=="!CLK&!GATE") $3="!CLK&GATE"; else if ($1=="parked" && $3=="!CLK&GATE") $3="!CLK&!GATE"
            if ($1=="dev" && $3=="!CLK&!GATE") $3="!CLK&GATE"; else if ($1=="dev" && $3=="!CLK&GATE") $3="!CLK&!GATE"
-           print } }' "$f" > "$f.new" && mv "$f.new" "$f"
+           if ($1=="dev" && $3=="!CLK&!GATE") { t=$11; $11=$12; $12=t; if ($4=="X1") a=i; if ($4=="X2") b=i }
+           l[i]=$0 }
+         split(l[a], x); split(l[b], y)
+         for (j = 5; j <= 14; j++) { t=x[j]; x[j]=y[j]; y[j]=t }
+         s=x[1]; for (j = 2; j <= 14; j++) s=s " " x[j]; l[a]=s
+         s=y[1]; for (j = 2; j <= 14; j++) s=s " " y[j]; l[b]=s
+         for (i = 1; i <= NR; i++) print l[i] }' "$f" > "$f.new" && mv "$f.new" "$f"
 done
-tab=$(table ab) && tba=$(table ba) || { echo "$tab $tba"; exit 1; }
-IFS='|' read -r pab sab <<<"$tab"
-IFS='|' read -r pba sba <<<"$tba"
+tab=$(table ab) || { echo "$tab"; exit 1; }
+tba=$(table ba) || { echo "$tba"; exit 1; }
+{ read -r pab; read -r sab; read -r gab; } <<<"$tab"
+{ read -r pba; read -r sba; read -r gba; } <<<"$tba"
 # ab: W 1 parts 10x (W 0.42 2x); ba: W 0.42 parts 10x
 [[ $pab == *"W 1 L 0.15"*"10.00x"* ]] || { echo "compare_worst: ab: the sets part most at '$pab', not W 1 (10x)"; fail=1; }
 [[ $pba == *"W 0.42 L 0.15"*"10.00x"* ]] || { echo "compare_worst: ba: the sets part most at '$pba', not W 0.42 (10x)"; fail=1; }
-# ab: worst state !CLK&GATE (300 pW, X2 66.7%, X1 33.3%, X3 under 10%); ba: !CLK&!GATE the same
-[[ $sab == *"!CLK&GATE 300.0 pW: X1 "*"33.3%; X2 "*"66.7% |"* ]] || { echo "compare_worst: ab: the worst parked state reads '$sab'"; fail=1; }
-[[ $sba == *"!CLK&!GATE 300.0 pW: X1 "*"33.3%; X2 "*"66.7% |"* ]] || { echo "compare_worst: ba: the worst parked state reads '$sba'"; fail=1; }
-[ $fail -eq 0 ] && echo "compare_worst: PASS the greater figure is reported in both orders (gate 200 pW of 100/200, variant 400 of 300/400, second set 600 of 500/600; the sets part most at the 10x size of 2x/10x; the worst parked state 300 of 100/300 pW with the transistors of 10% or more)" \
+# ab: worst state !CLK&GATE (300 pW, X2 66.7%, X1 33.3%, X3 under 10%), each with its own
+# split; ba: !CLK&!GATE, X1 66.7% and X2 33.3%, channel and junction exchanged
+[[ $sab == *'!CLK&GATE 300.0 pW: X1 `nfet_01v8` '*'33.3% [ch 90.0, jn 10.0, isub 0.0]; X2 `pfet_01v8_hvt` '*'66.7% [ch 25.0, jn 15.0, GIDL 60.0] |'* ]] \
+  || { echo "compare_worst: ab: the worst parked state reads '$sab'"; fail=1; }
+[[ $sba == *'!CLK&!GATE 300.0 pW: X1 `pfet_01v8_hvt` '*'66.7% [ch 15.0, jn 25.0, GIDL 60.0]; X2 `nfet_01v8` '*'33.3% [ch 10.0, jn 90.0, isub 0.0] |'* ]] \
+  || { echo "compare_worst: ba: the worst parked state reads '$sba'"; fail=1; }
+# where the power goes (primary set): the floor is the transistor of 200 pW, not the one of
+# 100; the term that takes most is channel (169 of 329 pW) in ab, junction in ba
+want='| `gate_1` | tt_025C_1v80 | !CLK&GATE 300.0 pW | 51.4 / 12.2 / 36.5 | channel | X2 `pfet_01v8_hvt` 1/0.15 (g D, d/s C/VPWR) 66.7% [ch 25.0, jn 15.0, GIDL 60.0] |'
+[ "$gab" == "$want" ] || { echo "compare_worst: ab: where the power goes reads '$gab', not '$want'"; fail=1; }
+want='| `gate_1` | tt_025C_1v80 | !CLK&!GATE 300.0 pW | 12.2 / 51.4 / 36.5 | junction | X1 `pfet_01v8_hvt` 1/0.15 (g D, d/s C/VPWR) 66.7% [ch 15.0, jn 25.0, GIDL 60.0] |'
+[ "$gba" == "$want" ] || { echo "compare_worst: ba: where the power goes reads '$gba', not '$want'"; fail=1; }
+[ $fail -eq 0 ] && echo "compare_worst: PASS the greater figure is reported in both orders (gate 200 pW of 100/200, variant 400 of 300/400, second set 600 of 500/600; the sets part most at the 10x size of 2x/10x; the worst parked state 300 of 100/300 pW with the transistors of 10% or more; the floor the transistor of 200 of 100/200 pW; the term that takes most 169 of 40/169 pW)" \
   || echo "compare_worst: FAIL (above)"
 exit $fail
