@@ -20,7 +20,7 @@ latch node, with CLK high and GATE turned against the latched value, that flips 
 the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC
 state) and again after CLK rose.
 
-Run: `make compare` at commit a5de904, 2026-12-18
+Run: `make compare` at commit 39891a3, 2026-12-18
 
 ## tt_025C_1v80 (tt models of the combined set, 25 C, 1.80 V)
 
@@ -517,5 +517,26 @@ Limits that hold under one model set only (each is a row in UNMET.md):
 Limits undecided under either model set (each is a row in UNMET.md):
 
 - `icgc2_1`: GATE hold (under combined: GATE hold rise 0.05/0.05 differs by -0.1 ps at tt_025C_1v80, within the 0.25 ps resolution)
+
+## The price list: `icglc_1`
+
+What each picosecond of setup buys in parked leakage: sizings of `icglc_1`'s transistors
+(schematic names), each benched on the R+C extraction of its layout with only those transistors'
+W and L rewritten (scripts/resize.tcl; every resistor and capacitor as drawn; junction areas as
+drawn), against `dlclkp_1` on the bench above, judged by the same code as the user's limits.
+Leakage: the worst parked state (ratio to `dlclkp_1`); setup and hold: the largest difference
+(ours - kit) over both edges, both constraint points and tt_025C_1v80 and ss_100C_1v60; CLK->GCLK: the worst
+ratio at 0.05 ns / 5 fF and 0.2 ns / 20 fF there; CLK capacitance: the worst ratio there.
+A point that another cell draws is checked against that cell's own bench (scripts/price_check.tcl).
+
+| point | sizing | parked, tt_025C_1v80 | parked, ss_100C_1v60 | parked, ff_100C_1v95 | setup, worst | hold, worst | CLK->GCLK, worst | CLK capacitance, worst | limits missed |
+|---|---|---|---|---|---|---|---|---|---|
+| icgc2 | icgc2_1's sizing: every pull-up at L 0.155-0.16 um (drawn: `icgc2_1`) | 8.607 pW (0.8839x) | 21.22 pW (0.9427x) | 440.3 pW (0.4039x) | +9.8 ps (fall 0.15/0.15, ss) | +3.2 ps (rise 0.15/0.15, tt) | 1.052x | 0.6813x | GATE setup, GATE hold |
+| cell | the cell: CK-inverter, output and GATE pull-ups at L 0.18, 0.175, 0.16 um | 5.870 pW (0.6028x) | 20.36 pW (0.9044x) | 267.9 pW (0.2457x) | +11.3 ps (fall 0.15/0.15, ss) | +3.8 ps (rise 0.15/0.15, tt) | 1.095x | 0.6813x | GATE setup, GATE hold |
+| latch | and the GATE and latch-inverter pull-ups at L 0.17 and 0.18 um | 5.863 pW (0.6021x) | 20.25 pW (0.8997x) | 217.1 pW (0.1992x) | +29.2 ps (fall 0.15/0.15, ss) | -0.4 ps (rise 0.15/0.15, tt) | 1.095x | 0.6813x | GATE setup |
+| pfets | every pull-up that is off while parked at L 0.25 um | 4.391 pW (0.4510x) | 19.42 pW (0.8629x) | 170.3 pW (0.1563x) | +101.6 ps (fall 0.15/0.15, ss) | -11.1 ps (rise 0.15/0.15, tt) | 1.439x | 0.6813x | CLK->GCLK delay, GATE setup |
+| all | and every nFET that is off while parked at L 0.17 um | 4.317 pW (0.4434x) | 18.49 pW (0.8215x) | 158.0 pW (0.1449x) | +100.7 ps (fall 0.15/0.15, ss) | -13.6 ps (rise 0.15/0.15, tt) | 1.466x | 0.7071x | CLK->GCLK delay, GATE setup |
+
+Plot: price_icglc_1.png (worst parked leakage at ff_100C_1v95 as a ratio to `dlclkp_1`, against the worst setup difference).
 
 Plots: parked_leakage.png (worst parked leakage per corner and cell, under each model set), delay_vs_load.png (CLK->GCLK delay against GCLK load, 0.05 ns CLK slew).

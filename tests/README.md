@@ -25,7 +25,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 |---|---|---|---|---|
 | Magic DRC (`drc_magic.ok`) | no `drc(full)` error, flat, in every row context | li1 gap 0.165 um (li.3 0.17), met1 0.135 (m1.2 0.14), poly 0.205 (poly.2 0.21), diff 0.265 (difftap.3 0.27); each fails on that rule alone. Far: a li1 stub 0.04 um from a contact (`damage/spacing_cut`) | the same shapes at 0.170, 0.140, 0.210, 0.270 um; the empty template frame; every cell | `drc_limits.sh`, `cases/drc_limits/` |
 | KLayout DRC (`drc_klayout.ok`) | no hit of the kit's `sky130A_mr.drc` (feol, beol, offgrid) in any context | the same four cells 5 nm under the rule, each failing on li.3, m1.2, poly.2, difftap.3 alone; `damage/spacing_cut` | the same four at the rule; the frame; every cell | `drc_limits.sh` |
-| LVS (`lvs.ok`) | unique match; no property error (kit setup: W and L within 1%) | a W one grid step off (MN0 0.42 -> 0.425 um, 1.2%): property error; an L one grid step off (`icgtg_1`'s MP7 0.155 -> 0.16 um, 3.2%): property error; one device more (17 vs 16); CLK and GATE swapped (each cell); a contact removed; the latch feedback cut (each cell) | every cell as drawn | `damage/lvs_*`, `damage/clk_gate_swapped`, `damage/contact_removed`, `damage/feedback_cut_*` |
+| LVS (`lvs.ok`) | unique match; no property error (kit setup: W and L within 1%) | a W one grid step off (MN0 0.42 -> 0.425 um, 1.2%): property error; an L one grid step off (`icgtg_1`'s MP7 0.155 -> 0.16 um, 3.2%; `icglc_1`'s long output pFET MP9 0.175 -> 0.18 um, 2.9%): property error; `icglc_1`'s MN1 0.42 -> 0.425 um: property error; one device more (17 vs 16); CLK and GATE swapped (each cell); a contact removed; the latch feedback cut (each cell) | every cell as drawn | `damage/lvs_*`, `damage/clk_gate_swapped`, `damage/contact_removed`, `damage/feedback_cut_*` |
 | LEF (`lef.ok`) | the committed LEF is the one Magic writes | GATE's port moved by one 5 nm step | every cell | `damage/lef_pin_moved` |
 | not a kit cell (`xor.ok`) | diff+poly+met1 XOR, over 8 orientations and two corner alignments, at least 0.10 of the cell's area against every kit cell within one site | the kit's `dlclkp_1` renamed, shifted 5 nm, mirrored, with one li1 rectangle more: XOR 0.000 each; `dlclkp_1` with a met1 rectangle that makes the XOR 0.095 | `dlclkp_1` with a met1 rectangle that makes it 0.105; `icgtg_1`: 0.585 (closest `dlxtn_2`); `icgc2_1`: 0.608 | `damage/xor_kit_*`, `xor_limits.py` |
 | function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines | GCLK's high level at 0.895 VDD; low level at 0.105 VDD; CLK and GATE swapped, feedback cut (each cell, at tt and ss) | high level at 0.905 VDD; low level at 0.095 VDD; each cell as drawn | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut_*` |
@@ -39,6 +39,9 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | nothing written outside `build/` (`no_writes.sh`, the last stage of `run.sh`) | no file or folder added, removed, or changed in size or modification time in the repository outside `build/`, the kit's `libs.ref` and `libs.tech`, `../shared` or an empty HOME (and, for the whole run, the flow's folder) | in a scratch tree, alone each: a file added in cells, lib, docs, kit, shared, HOME; a folder added; a file removed; one byte more with the date put back; the date 1 s later; a scratch file made and removed (the folder's date); a garbled or empty listing. Planted in a copy of the scripts, on a copy of the cells and a kit of links: the LVS extraction writing our cell's `.ext` beside its `.mag`; the R+C extraction writing the kit gate's beside the kit's; xschem run with the user's HOME (`~/.xschem`); each found, and nothing else | a file written under `build/`, or in the system temp folder; the build of one cell and `dlclkp_1` (GDS, LEF, both extractions, LVS, Magic and KLayout DRC; every step must pass) | `no_writes.sh`, `tree_state.sh`, `cases/no_writes/` |
 | ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the batch launcher of `characterize.tcl`, which its leakage run, the function test, arc check and bin-edge run use; the characteriser's pipe session; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (all three kinds fail), the characteriser's session started without the kit's flags (that kind alone fails), the bench's likewise, the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`); the second model set's parked leakage (`parkcheck.<corner>.ok`: the same script on `device_leak.tcl`'s figures) | the parked leakage of each gate and of each bin-edge variant by `.op` within 5% of the bench's; every variant in both, no other; both files of the same model set | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing; the bench under another model set; the `.op` file naming no set | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
+| the price list's drawn point (`pricecheck.ok`: `price_check.tcl`) | a point of a price list that a drawn cell has (`drawn`) predicts that cell on the bench: every leakage state within 5% of the drawn cell's, every CLK->GCLK delay and transition and every setup and hold within 2 ps, at each corner (`tech/price.tcl`); the drawn cell's schematic is the point's sizing, transistor by transistor (nets, model, W, L), with none more | leakage 5.05% above and below (ff, and the other state at tt); a delay 2.01 ps later and earlier (tt), a transition 2.01 ps longer and shorter (ss); a setup 2.01 ps larger and smaller (ss), a negative hold 2.01 ps larger and smaller (ff), each at one corner while the others pass; the drawn schematic's MP9 one 5 nm step longer, MP1 wider, a transistor on another net, one transistor more; a bench under the second set, of another corner, a state missing, a garbled figure, a delay line cut short; the point missing, naming no drawn cell, sizing a transistor the cell lacks | 4.95% above and below; 1.99 ps either side of each; unchanged (every figure 0.5% or 0.5 ps off) | `limits.sh cases/price_limits` |
+| rewritten sizes (`resize.tcl`) | each schematic transistor found in the extraction by its model and nets (an unlabelled net bound through a stack), only the named ones rewritten | an unknown transistor, a missing netlist, a W that is not a number, sizes not in threes, an unknown point, an unknown cell, an extraction a transistor short, parallel nFETs where the schematic stacks them: one line each, nothing written | the stack's lower nFET and the pFET rewritten, and only their lines; `-point` gives the point's sizes | `resize.sh`, `cases/resize/` |
+| the price list's worst values (`price_section.tcl`) | the table's worst setup difference, CLK->GCLK ratio and CLK capacitance ratio of a point are the greatest over the judged corners | the greater value at ss in one order and at tt in the other: each must read the greater; a point's ff leakage follows its point | - | `price_worst.sh` |
 | worst and greatest values (`compare_worst.sh`) | the table's worst parked state of a gate (under both model sets) and of a bin-edge variant is the greatest of its parked states; the device table's size where the sets part most is the greatest ratio either way, its worst parked state the greatest, and it names the transistors of 10% or more, each with its own split; the transistor that sets the floor is the one that dissipates most, and the term of the split named as taking most is the greatest | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400, under the second set 500 and 600), then in the other order; made-up device runs with two sizes parting 2x and 10x, two states of 100 and 300 pW, two transistors of 100 and 200 pW and a channel term of 169 pW against a junction one of 40, then exchanged (the greater transistor first in the file and in netlist order, channel and junction swapped): a table that reports the least fails | the greater in both orders | `compare_worst.sh`, `cases/device_table/` |
 | model set of every deck (`model_sets.sh`, `model_sets.tcl`, `deck_kinds.sh`) | the primary set's decks (the characteriser's batch launcher and pipe session, the bench, `bin_edges.tcl`, `device_leak.tcl`) give an HVT pFET of W 0.42 um, off at ff_100C_1v95, the primary set's current within 1%, the second set's decks (the bench and `device_leak.tcl` under it) the second set's; the two references, from the spec beside the tests and run by ngspice directly, more than 2x apart | planted in copies of the scripts: the two sets' roles swapped in the spec (every kind fails); the bench ignoring `-models` (the bench under the second set fails alone); `device_leak.tcl` ignoring its set (its second-set deck alone); the characteriser naming the second set (its batch and pipe decks alone) | every kind as committed | `model_sets.sh`, `cases/model_sets/` |
 | transistor dissipation (`device_leak.tcl`) | the power a gate's transistors dissipate (channel, junctions, GIDL, GISL, impact ionisation) within 5% of what its supplies and inputs deliver, every gate and parked state | 5.1% above and below | 4.9% above and below; equal; a dissipation worked by hand, and its channel, junction and GIDL terms apart; a `show` parameter missing is an error (the terms' and a probe's GIDL current's too) | `device_leak_limits.tcl` |
