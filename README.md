@@ -11,9 +11,10 @@ Cells drawn so far (one folder each under `cells/`; a new cell is a new folder):
 | cell | what it is |
 |---|---|
 | `sky130_fcg_sc_hd__icgc2_1` | clocked-inverter (C2MOS) negative-level latch, inverter, NAND2 with CLK, inverter; the devices that are off with CLK parked are nFETs of W 0.42-0.50 um or HVT pFETs at L 0.155-0.16 um; 16 sites |
+| `sky130_fcg_sc_hd__icglc_1` | the long-channel HVT gate: `icgc2_1`'s latch and layout with the three HVT pull-ups that are off while CLK is parked and carry most of its parked current at ff made longer (the CK inverter's L 0.18 um, the output's 0.175, the GATE input's 0.16); its nFETs at L 0.15; 16 sites |
 | `sky130_fcg_sc_hd__icgtg_1` | transmission-gate negative-level latch, NAND2 with CLK, inverter (output pFET at L 0.155 um); 13 sites |
 
-Both give GCLK = CLK & GATE latched while CLK is low. Compared with them on one bench
+All three give GCLK = CLK & GATE latched while CLK is low. Compared with them on one bench
 (nothing of theirs is in this tree; `kitcells/` only names their ports and latch node): the
 kit's `sky130_fd_sc_hd__dlclkp_1` and `sdlclkp_1`.
 
@@ -31,8 +32,65 @@ original set too (`libs.tech/ngspice`, `original`), and the ranking at ff flips 
 two, so the bench runs every gate under it as well (below, and
 [docs/compare.md](docs/compare.md), "Under both of the kit's model sets").
 
-Of the two rivals drawn, the C2MOS gate `icgc2_1` comes closest to keeping the kit's timing
-and leaks well under half of it where leakage matters: parked with CLK low its worst state
+Of the three rivals drawn, the long-channel gate `icglc_1` leaks least where leakage matters
+most and keeps the kit's timing as closely as any: parked with CLK low its worst state draws
+267.9 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.246x, inside the 0.25x the study
+aimed at), 5.870 against 9.737 pW at tt_025C_1v80 (0.603x) and 20.36 against 22.51 pW at
+ss_100C_1v60 (0.904x). Its CLK->GCLK delay is at most 1.095x the kit's (354.4 vs 323.7 ps at
+0.2 ns / 20 fF, tt; the limit is 1.10x), its CLK pin 0.67x (3.125 vs 4.652 fF, GATE high),
+its area 1.143x (20.02 um2, 16 sites). It misses two limits by a few picoseconds, as
+`icgc2_1` does ([UNMET.md](UNMET.md)): its setup for a falling GATE is 11.3 ps longer than the
+kit's at ss (0.15/0.15 ns; `icgc2_1` 10.0), and its hold 3.8 ps short at tt (rise, 0.15/0.15
+ns; `icgc2_1` 3.1) and 1.9 ps (fall, 0.05/0.05 ns). It is `icgc2_1` with three HVT pull-ups
+made longer: off at ff a W 1.0 um HVT pFET leaks 64 pA at L 0.155 um and 6.6 pA at L 0.18,
+while its drive drops by some 10%, so the CK inverter's pull-up (the largest share of
+`icgc2_1`'s ff figure) goes to L 0.18, the output's to 0.175 (as long as the 1.10x delay limit
+allows) and the GATE input's to 0.16; its nFETs stay at L 0.15 um, where the timing limits
+leave no room (the price list below shows what the rest would buy). Nothing is stacked: the
+latch's only series pair that is off while parked (the feedback pull-ups) already is, and
+a stack elsewhere would need another transistor on a clock or GATE path.
+
+What each picosecond of setup buys ([docs/compare.md](docs/compare.md), "The price list:
+`icglc_1`", and its [plot](docs/price_icglc_1.png)): five sizings of `icglc_1`'s layout, each
+benched on its R+C extraction with only the named transistors' W and L rewritten
+(`scripts/resize.tcl`; `cells/icglc/price_list.tcl`), judged by the same code as the limits.
+Worst parked leakage (ratio to `dlclkp_1`) and the worst differences over tt and ss:
+
+| point | sizing | ff | tt | ss | setup | hold | CLK->GCLK |
+|---|---|---|---|---|---|---|---|
+| icgc2 | `icgc2_1`'s: pull-ups at L 0.155-0.16 um | 0.404x | 0.884x | 0.943x | +9.8 ps | +3.2 ps | 1.052x |
+| cell | `icglc_1` as drawn | 0.246x | 0.603x | 0.904x | +11.3 ps | +3.8 ps | 1.095x |
+| latch | and the GATE and latch-inverter pull-ups at L 0.17, 0.18 | 0.199x | 0.602x | 0.900x | +29.2 ps | -0.4 ps | 1.095x |
+| pfets | every pull-up off while parked at L 0.25 | 0.156x | 0.451x | 0.863x | +101.6 ps | -11.1 ps | 1.439x |
+| all | and every nFET off while parked at L 0.17 | 0.145x | 0.443x | 0.822x | +100.7 ps | -13.6 ps | 1.466x |
+
+No sizing found keeps every limit: `icgc2_1`'s, the closest, misses setup and hold by the
+picoseconds above (a search over its latch and clock devices left at best 8-9 ps at ss). Past
+the cell, the next 0.047x at ff costs 18 ps of setup, and the 0.043x after it 72 ps more and
+the delay limit (1.44x). The nFETs go no longer than L 0.17 um: the kit's `nfet_01v8` model steps at
+L 0.18 and in the bin above it its off current grows with L (W 0.42 um at ss_100C_1v60: 0.105
+pA at L 0.15, 0.018 at 0.17, 0.065 at 0.18, 4.2 at 0.25; at ff 25.6, 13.4, 3.8 and 35.3 pA), so
+a figure there would be the model's; W 0.5 um (the latch inverter's nFET) leaks more at ff at
+L 0.17 than at 0.15 (27.3 against 19.2 pA) even below the step. No point puts an HVT pFET of
+W 0.42 um at L 0.4-0.5. The rewriting is checked against a drawn layout: `icglc_1`'s layout is
+`icgc2_1`'s with three gates longer, so `icgc2_1` is the point `icgc2` drawn, and on the bench
+that point predicts `icgc2_1` within 0.08% in every leakage state and 1.46 ps in every delay,
+transition, setup and hold at the three corners (`scripts/price_check.tcl`, `make
+pricecheck`; limits 5% and 2 ps in `tech/price.tcl`).
+
+Which device sets the floor ([docs/devices.md](docs/devices.md), "Where each gate's parked
+power goes": each transistor's dissipation in the worst parked state, split into channel,
+junction and GIDL). For `icglc_1` under the continuous models: at tt GIDL is 96% of the
+figure and one device 69% of it, the feedback clocked pull-up (MP6, HVT, W 0.42 um, L 0.15,
+gate CKB, all GIDL); at ss the junctions are 77% and no device takes more than 16% (the
+output pull-up MP9, W 1.0, L 0.175, 87% junction); at ff the channels are 87% and the latch
+inverter's pull-up (MP4, W 1.0, L 0.155, with GATE low) takes 48%, then the CLK inverter's nFET
+(18%) and the GATE nFET (13%). The kit's `dlclkp_1` has the same pattern: at tt a W 0.42 um HVT
+pFET's GIDL (42%), at ss an nFET of W 0.65 um (29%, mostly channel) among junctions, at ff its
+two W 1.0 um, L 0.15 pull-ups (34% each, channel).
+
+Of the other two, the C2MOS gate `icgc2_1` (the kit's topology, sized for the parked state)
+leaks 0.40x the kit's at ff: parked with CLK low its worst state
 draws 440.3 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.40x; `sdlclkp_1` 1151 pW),
 8.607 against 9.737 pW at tt_025C_1v80 (0.88x) and 21.24 against 22.51 pW at ss_100C_1v60
 (0.94x: there the pFET junctions, not the channels, set the figure). Its CLK->GCLK delay is
@@ -55,15 +113,20 @@ kit gates' two HVT pFETs of W exactly 1.0 um into the model bin below that edge:
 said 1301 pW for `dlclkp_1` at ff (now 1090), 0.35x for `icgc2_1` and 0.45x for `icgtg_1`;
 at tt and ss the table's figures moved by at most 0.5%, the committed Liberty's by at most
 0.8% (9 ps at the slowest ss point). Devices on a model-bin edge (W exactly 1.0 um for the HVT
-pFET, 0.39 um for the special nFET; none of ours or the kit's is on an L edge): `icgc2_1`
-has three HVT pFETs of W 1.0 um (the CK inverter's, the latch inverter's and the output's),
-`icgtg_1` one (the output's), `dlclkp_1` two and a special nFET of W 0.39 um, `sdlclkp_1`
-two. One 5 nm grid step narrower raises `icgc2_1`'s worst parked leakage at ff by at most
-2.1% (449.7 pW, the CK inverter's pFET) and `icgtg_1`'s by 1.6% (585.7 pW), but the kit's
-`dlclkp_1`'s by 9.4% (1192 pW) and `sdlclkp_1`'s by 8.9% (1253 pW); one step wider moves
-each by under 1%, and at tt and ss every step by under 0.3%. So the ff ratios lean on where
-the kit drew its pFETs: against the kit's gate one step narrower `icgc2_1` is 0.37x and
-`icgtg_1` 0.48x; the table's section "Devices on a model-bin edge" has every figure.
+pFET, 0.39 um for the special nFET; L exactly 0.18 um for the HVT pFET): `icgc2_1` and
+`icglc_1` have three HVT pFETs of W 1.0 um (the CK inverter's, the latch inverter's and the
+output's), `icgtg_1` one (the output's), `dlclkp_1` two and a special nFET of W 0.39 um,
+`sdlclkp_1` two; `icglc_1`'s CK-inverter pull-up is also at L 0.18 um, the one device of the
+study on an L edge. One 5 nm grid step narrower raises `icgc2_1`'s worst parked leakage at ff
+by at most 2.1% (449.7 pW, the CK inverter's pFET), `icglc_1`'s by 3.5% (277.3 pW, the latch
+inverter's pFET, which sets its ff floor: 0.254x, past the 0.25x aim) and `icgtg_1`'s by 1.6%
+(585.7 pW), but the kit's `dlclkp_1`'s by 9.4% (1192 pW) and `sdlclkp_1`'s by 8.9% (1253 pW);
+one step wider moves each by under 1%, and at tt and ss every W step by under 0.3%.
+`icglc_1`'s L edge is continuous in the model: one step shorter gives 271.1 pW at ff (+1.2%),
+6.177 pW at tt (+5.2%) and 20.49 pW at ss (+0.6%), one step longer 265.0, 5.746 and 20.31
+pW; every verdict stands either side. So the ff ratios lean on where the kit drew its pFETs:
+against the kit's gate one step narrower `icgc2_1` is 0.37x, `icglc_1` 0.22x and `icgtg_1`
+0.48x; the table's section "Devices on a model-bin edge" has every figure.
 
 Under the original models, the answer in one sentence per corner (worst parked state, ratio
 to `dlclkp_1` under the same set):
@@ -72,13 +135,20 @@ to `dlclkp_1` under the same set):
 - ss_100C_1v60: `icgtg_1` still leads (15.03 against 19.00 pW, 0.79x), but `icgc2_1` leaks
   more than the kit's gate (19.62 pW, 1.03x), where it leaks less under the continuous models.
 - ff_100C_1v95: `icgtg_1` leaks least and keeps the 0.5x limit with room (831.9 against 6052
-  pW, 0.14x), `icgc2_1` 0.35x (2142 pW): the order of the two rivals is the other way round.
+  pW, 0.14x), `icglc_1` 0.256x (1550 pW), `icgc2_1` 0.35x (2142 pW): the transmission-gate
+  gate goes from last to first.
+- `icglc_1` at tt leaks 0.757x the kit's (6.266 pW) and at ss 1.015x (19.30 pW), more than the
+  kit's gate, as `icgc2_1` (1.03x). Its long pull-ups buy less under the original models: an
+  HVT pFET of W 1.0 um off at ff leaks 51.5 pA there at L 0.18 um against 20.8 pA at L 0.175
+  (L 0.18 is a bin edge of that set too), where the continuous models give 6.6 and 8.3 pA.
 Under the original models `icgc2_1`'s CLK->GCLK rise at 0.2 ns / 20 fF is also 1.103x the
-kit's at tt, past the 1.10x limit it keeps under the continuous ones. These three verdicts
-hold under one model set only (rows of [UNMET.md](UNMET.md)); every other limit judged on the
+kit's at tt, past the 1.10x limit it keeps under the continuous ones, and `icglc_1`'s 1.168x
+(its longer CK-inverter and output pull-ups); `icglc_1`'s holds at 0.05/0.05 ns, 1.9 ps short
+of the kit's under the continuous models, are inside it under the original ones. These six
+verdicts hold under one model set only (rows of [UNMET.md](UNMET.md)); every other limit judged on the
 points both sets run has the same verdict under both.
 
-Why, device by device ([docs/devices.md](docs/devices.md): every transistor size of the four
+Why, device by device ([docs/devices.md](docs/devices.md): every transistor size of the five
 gates off at full Vds, at each corner under both sets, and the transistors that dissipate 10%
 or more of each gate's parked figure). The two sets part most at ff on the HVT pFETs of
 L 0.15 um and the kit's narrow widths: W 0.42 um leaks 14.75x more under the original models,
@@ -100,14 +170,16 @@ at ss). The special devices of W 0.36-0.39 um are one model in both sets (1.000x
   the two sets model alike, while the kit gate's are the pFETs that part most: so its ratio
   to the kit moves from 0.53x to 0.14x.
 
-The stacked long-channel and scan rivals are still to come on the same bench, and will be
-judged under both model sets (rows of [UNMET.md](UNMET.md)). The table, with every state,
-edge and corner, and the limits: [docs/compare.md](docs/compare.md) (plots: [parked
-leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png)). The figures
-of this section are that table's and [docs/devices.md](docs/devices.md)'s, written by `make
-compare` at commit 8c207da (2026-12-18; the continuous models' figures are those of commit
-d58bd16, 2026-12-17, unchanged); CI regenerates both on every run and requires each figure
-within 1% or 0.5 ps.
+The scan rival is still to come on the same bench, and will be judged under both model sets
+(rows of [UNMET.md](UNMET.md)). The table, with every state, edge and corner, the limits and
+the price list: [docs/compare.md](docs/compare.md) (plots: [parked
+leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png), [the price
+list](docs/price_icglc_1.png)). The figures of this section are that table's and
+[docs/devices.md](docs/devices.md)'s, written by `make compare` at commit 39891a3
+(2026-12-18), except the `nfet_01v8` currents at L 0.17-0.25 um quoted for the price list,
+which `tests/nfet_bin.sh` prints (and requires to behave so) on every test run (commit
+5092e82, 2026-12-18, `bash tests/nfet_bin.sh`); CI regenerates both tables on every run and
+requires each figure within 1% or 0.5 ps.
 
 ## Two commands on a fresh machine
 
@@ -219,6 +291,8 @@ GATE fall capacitance by 0.3%; delays, transitions and leakage by under 0.01%.
       <lib>__<base>_<n>.lef  LEF written by Magic from the .mag (committed, re-checked)
       <lib>__<base>_<n>.v    Verilog model; its specify delays come from the Liberty file
       <lib>__<base>_<n>.md   one-page datasheet
+      price_list.tcl         (a gate that has one) sizings of its transistors benched on its
+                             extraction: the study's price list
     lib/                     Liberty per corner, from our own ngspice runs
     kitcells/<base>/         definition.tcl of a kit gate we compare with (ports, latch node)
     docs/                    the study's table compare.md with its plots, and devices.md: the
@@ -227,6 +301,7 @@ GATE fall capacitance by 0.3%; delays, transitions and leakage by under 0.01%.
     tech/corners.tcl         corners (tt, ss for the Liberty; ff too for the comparison) and
                              the kit's two model sets (the primary for every figure, the
                              second for the study's table beside it)
+    tech/price.tcl           how closely a price-list point must predict a drawn layout
     scripts/                 one script per sign-off step; the cell comes from make
     block/                   the routed clock-gated register bank (OpenROAD, sky130hd)
     tests/                   tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere
@@ -253,7 +328,7 @@ verdict and fails its step.
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl`, `resize.tcl`, `price_section.tcl`, `price_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` A gate with a price list (`cells/<base>/price_list.tcl`): each point's sizes written into its extraction (`resize.tcl`, every resistor and capacitor kept) and benched at every corner; the section "The price list" judges each point by the limits' own code; a point a drawn cell has must predict that cell's own bench within 5% of leakage and 2 ps (`price_check.tcl`, `make pricecheck`, limits in `tech/price.tcl`) |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)
