@@ -243,7 +243,7 @@ drawn_points_of = $(shell sed -n 's/^point \([a-z0-9_]*\) .* drawn [a-z0-9_]*.*/
 pcell      = $(firstword $(subst /, ,$(1)))
 $(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/sch.spice $$(call price_list,$$(call pcell,$$*)) $(S)/resize.tcl
 	@mkdir -p $(@D)
-	tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
+	@tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
 define price_rule
 $(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*)) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
 	@$$(call step,$$(@D)/price.$(1).log,tclsh $(S)/bench.tcl $$(call pcell,$$*) $(1) $$< $$@ -def $$(call defn,$$(call pcell,$$*)) \

@@ -65,6 +65,14 @@ foreach role {primary second} {
 }
 
 # ---- read ----------------------------------------------------------------------------
+# The figures of a bench line from field <from> on: <count> numbers, or the bench file is
+# garbled (a figure that is not a number would otherwise stop the table half-way).
+proc figures {f line from count} {
+    set v [lrange $line $from end]
+    if {[llength $v] != $count} { cmp_die "$f: '$line' has [llength $v] figures, not $count" }
+    foreach x $v { if {![string is double -strict $x]} { cmp_die "$f: '$line': '$x' is not a number" } }
+    return $v
+}
 proc read_bench {f} {
     if {![file readable $f]} { cmp_die "no bench results $f (run the bench)" }
     set fh [open $f]
@@ -72,6 +80,10 @@ proc read_bench {f} {
     foreach line [split [read $fh] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
         set k [lindex $line 0]
+        switch -- $k {
+            leak - delay - cons - vleak { figures $f $line [dict get {leak 2 delay 3 cons 6 vleak 3} $k] [dict get {leak 4 delay 4 cons 1 vleak 4} $k] }
+            cap - energy { figures $f $line [dict get {cap 3 energy 2} $k] 2 }
+        }
         switch -- $k {
             leak   { dict set d leak [lindex $line 1] [lrange $line 2 5] }
             delay  { dict set d delay [lrange $line 1 2] [lrange $line 3 6] }

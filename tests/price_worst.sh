@@ -72,5 +72,24 @@ check ba "$ba" tt
 # the ff leakage of the plot follows its point, not the order of the list
 pa=$(tail -1 <<<"$ab" | tr ' ' '\n' | sed -n 's/^a=//p'); pb=$(tail -1 <<<"$ba" | tr ' ' '\n' | sed -n 's/^a=//p')
 awk -v x="$pa" -v y="$pb" 'BEGIN { exit !(x > y * 2.9) }' || { echo "price_worst: point a's ff ratio reads $pa then $pb, not 3x apart as given"; fail=1; }
-[ $fail -eq 0 ] && echo "price_worst: the greatest values in both orders"
+# the section's input removed or garbled: the table must stop with one line
+d=$run/ab
+lefs=("cells/icglc/$gate.lef" "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+bad() {  # $1 what, $2 the message wanted, $3 the price list
+  local out
+  if out=$(tclsh scripts/compare.tcl "$d" "$d/bad" "$kit $gate" "$corners" "${lefs[@]}" -price "$gate=$3" 2>&1); then
+    echo "price_worst: FAIL $1: the table was written"; fail=1
+  elif [ "$(grep -c . <<<"$out")" -ne 1 ] || ! grep -q -- "$2" <<<"$out"; then
+    echo "price_worst: FAIL $1: not the one line '$2': $out"; fail=1
+  else echo "price_worst: refused: $1 ($out)"; fi
+}
+mv "$d/$gate/price/b/price.ss_100C_1v60.txt" "$d/b.ss.txt"
+bad "a point's bench missing" "no bench results" "$d/price_list.tcl"
+mv "$d/b.ss.txt" "$d/$gate/price/b/price.ss_100C_1v60.txt"
+printf '%s\n' 'point a {MP1 1} "a"' > "$d/bad_sizes.tcl"
+bad "a point's sizes not in threes" "not <device> <W> <L> triples" "$d/bad_sizes.tcl"
+bad "no price list" "no price list" "$d/none.tcl"
+sed 's/^cons GATE setup fall 0.15 0.15 .*/cons GATE setup fall 0.15 0.15 x/' "$d/$gate/price/a/price.tt_025C_1v80.txt" > "$d/a.tt" && mv "$d/a.tt" "$d/$gate/price/a/price.tt_025C_1v80.txt"
+bad "a garbled setup figure" "unparsed\\|not a number\\|expected" "$d/price_list.tcl"
+[ $fail -eq 0 ] && echo "price_worst: the greatest values in both orders; bad input refused"
 exit $fail
