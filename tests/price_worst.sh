@@ -91,5 +91,24 @@ bad "a point's sizes not in threes" "not <device> <W> <L> triples" "$d/bad_sizes
 bad "no price list" "no price list" "$d/none.tcl"
 sed 's/^cons GATE setup fall 0.15 0.15 .*/cons GATE setup fall 0.15 0.15 x/' "$d/$gate/price/a/price.tt_025C_1v80.txt" > "$d/a.tt" && mv "$d/a.tt" "$d/$gate/price/a/price.tt_025C_1v80.txt"
 bad "a garbled setup figure" "unparsed\\|not a number\\|expected" "$d/price_list.tcl"
-[ $fail -eq 0 ] && echo "price_worst: the greatest values in both orders; bad input refused"
+# price_check.tcl's report of the worst leakage and time difference per corner: the greater
+# of two unequal ones, in both orders (on the price_limits case files)
+pc=tests/cases/price_limits
+for order in ab ba; do
+  o=$run/check_$order; mkdir -p "$o"; cp $pc/* "$o/"
+  # !CLK&!GATE 3% and !CLK&GATE 1% off at ff (ab), the other way round (ba); the setup rise
+  # 1.5 ps and the setup fall 0.7 ps off at tt (ab), the other way round (ba)
+  if [ $order = ab ]; then a=1.03; b=1.01; sr=1.5; sf=0.7; else a=1.01; b=1.03; sr=0.7; sf=1.5; fi
+  awk -v a=$a -v b=$b '$1=="leak" && $2=="!CLK&!GATE" {$6=3.9e-10*a} $1=="leak" && $2=="!CLK&GATE" {$6=4.4e-10*b} {print}' $pc/drawn.ff.txt > "$o/point.ff.txt"
+  awk -v r=$sr -v f=$sf '$1=="cons" && $3=="setup" && $4=="rise" {$7=1.3e-10+r*1e-12} $1=="cons" && $3=="setup" && $4=="fall" {$7=1.781e-10+f*1e-12} {print}' \
+    $pc/drawn.tt.txt > "$o/point.tt.txt"
+  out=$(tclsh scripts/price_check.tcl sky130_fcg_sc_hd__plim_1 near "$o/price_list.tcl" "$o/cell.sch.spice" "$o/drawn.sch.spice" \
+    tt_025C_1v80 "$o/point.tt.txt" "$o/drawn.tt.txt" ss_100C_1v60 "$o/point.ss.txt" "$o/drawn.ss.txt" ff_100C_1v95 "$o/point.ff.txt" "$o/drawn.ff.txt" 2>&1)
+  state=$([ $order = ab ] && echo '!CLK&!GATE' || echo '!CLK&GATE')
+  grep -qF "leak ff_100C_1v95: worst 3.00% ($state)" <<<"$out" \
+    || { echo "price_worst: FAIL price_check's worst leakage at ff ($order) is not the greater 3%: $(grep '^leak ff' <<<"$out")"; fail=1; }
+  grep -q "^times tt_025C_1v80: worst 1.50 ps (cons GATE setup $([ $order = ab ] && echo rise || echo fall) 0.05 0.05)$" <<<"$out" \
+    || { echo "price_worst: FAIL price_check's worst time at tt ($order) is not the greater 1.50 ps: $(grep '^times tt' <<<"$out")"; fail=1; }
+done
+[ $fail -eq 0 ] && echo "price_worst: the greatest values in both orders (the table's and price_check's); bad input refused"
 exit $fail

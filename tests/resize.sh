@@ -40,4 +40,9 @@ sed '/^X2 /d' $d/rc.spice > $run/short.spice
 expect_fail "a transistor missing" "3 transistors, the extraction 2" $C $d/sch.spice $run/short.spice $run/out.spice MN1 0.42 0.2
 sed 's/^X0 VGND.t0 A.t1 a_110_47.t1/X0 VGND.t0 A.t1 Y.t3/; s/^X2 a_110_47.t0 A.t0 Y.t0/X2 VGND.t1 A.t0 Y.t0/' $d/rc.spice > $run/par.spice
 expect_fail "parallel nFETs where the schematic stacks them" "has no match" $C $d/sch.spice $run/par.spice $run/out.spice MN1 0.42 0.2
+# two transistors alike on the same nets in both netlists: either match would do, but a
+# rewrite must name one device, so the script refuses
+sed 's/^XMN1 X A VGND VNB/XMN1 Y A X VNB/' $d/sch.spice > $run/twin.sch.spice
+sed 's/^X0 VGND.t0 A.t1 a_110_47.t1 VNB.t0/X0 Y.t2 A.t1 a_110_47.t1 VNB.t0/' $d/rc.spice > $run/twin.spice
+expect_fail "two transistors on the same nets" "match more than one" $C $run/twin.sch.spice $run/twin.spice $run/out.spice MN1 0.42 0.2
 exit $fail

@@ -40,8 +40,8 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the batch launcher of `characterize.tcl`, which its leakage run, the function test, arc check and bin-edge run use; the characteriser's pipe session; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (all three kinds fail), the characteriser's session started without the kit's flags (that kind alone fails), the bench's likewise, the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`); the second model set's parked leakage (`parkcheck.<corner>.ok`: the same script on `device_leak.tcl`'s figures) | the parked leakage of each gate and of each bin-edge variant by `.op` within 5% of the bench's; every variant in both, no other; both files of the same model set | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing; the bench under another model set; the `.op` file naming no set | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
 | the price list's drawn point (`pricecheck.ok`: `price_check.tcl`) | a point of a price list that a drawn cell has (`drawn`) predicts that cell on the bench: every leakage state within 5% of the drawn cell's, every CLK->GCLK delay and transition and every setup and hold within 2 ps, at each corner (`tech/price.tcl`); the drawn cell's schematic is the point's sizing, transistor by transistor (nets, model, W, L), with none more | leakage 5.05% above and below (ff, and the other state at tt); a delay 2.01 ps later and earlier (tt), a transition 2.01 ps longer and shorter (ss); a setup 2.01 ps larger and smaller (ss), a negative hold 2.01 ps larger and smaller (ff), each at one corner while the others pass; the drawn schematic's MP9 one 5 nm step longer, MP1 wider, a transistor on another net, one transistor more; a bench under the second set, of another corner, a state missing, a garbled figure, a delay line cut short; the point missing, naming no drawn cell, sizing a transistor the cell lacks | 4.95% above and below; 1.99 ps either side of each; unchanged (every figure 0.5% or 0.5 ps off) | `limits.sh cases/price_limits` |
-| rewritten sizes (`resize.tcl`) | each schematic transistor found in the extraction by its model and nets (an unlabelled net bound through a stack), only the named ones rewritten | an unknown transistor, a missing netlist, a W that is not a number, sizes not in threes, an unknown point, an unknown cell, an extraction a transistor short, parallel nFETs where the schematic stacks them: one line each, nothing written | the stack's lower nFET and the pFET rewritten, and only their lines; `-point` gives the point's sizes | `resize.sh`, `cases/resize/` |
-| the price list's worst values (`price_section.tcl`) | the table's worst setup difference, CLK->GCLK ratio and CLK capacitance ratio of a point are the greatest over the judged corners | the greater value at ss in one order and at tt in the other: each must read the greater; a point's ff leakage follows its point | - | `price_worst.sh` |
+| rewritten sizes (`resize.tcl`) | each schematic transistor found in the extraction by its model and nets (an unlabelled net bound through a stack), only the named ones rewritten | an unknown transistor, a missing netlist, a W that is not a number, sizes not in threes, an unknown point, an unknown cell, an extraction a transistor short, parallel nFETs where the schematic stacks them, two transistors alike on the same nets: one line each, nothing written | the stack's lower nFET and the pFET rewritten, and only their lines; `-point` gives the point's sizes | `resize.sh`, `cases/resize/` |
+| the price list's worst values (`price_section.tcl`, `price_check.tcl`) | the table's worst setup difference, CLK->GCLK ratio and CLK capacitance ratio of a point are the greatest over the judged corners; `price_check.tcl`'s reported worst leakage and time difference per corner the greatest over states and figures; the section's input missing or garbled stops the table with one line | the greater value at ss in one order and at tt in the other: each must read the greater; a point's ff leakage follows its point; two parked states 3% and 1% off, two setups 1.5 and 0.7 ps off, in both orders: the report must name the greater; a point's bench missing, sizes not in threes, no price list, a setup figure that is not a number | - | `price_worst.sh` |
 | the kit's `nfet_01v8` bin above L 0.18 um (`nfet_bin.sh`) | what the price list's nFET lengths rest on: off at full Vds, W 0.42 um leaks over 10x more at L 0.25 than at 0.15 at ss and less at 0.17; at ff it steps down over 2x from L 0.17 to 0.18 and grows again to 0.25; W 0.5 um leaks more at L 0.17 than at 0.15 at ff | a current that cannot be read; any of the five no longer so | the kit's models as installed | `nfet_bin.sh` |
 | worst and greatest values (`compare_worst.sh`) | the table's worst parked state of a gate (under both model sets) and of a bin-edge variant is the greatest of its parked states; the device table's size where the sets part most is the greatest ratio either way, its worst parked state the greatest, and it names the transistors of 10% or more, each with its own split; the transistor that sets the floor is the one that dissipates most, and the term of the split named as taking most is the greatest | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400, under the second set 500 and 600), then in the other order; made-up device runs with two sizes parting 2x and 10x, two states of 100 and 300 pW, two transistors of 100 and 200 pW and a channel term of 169 pW against a junction one of 40, then exchanged (the greater transistor first in the file and in netlist order, channel and junction swapped): a table that reports the least fails | the greater in both orders | `compare_worst.sh`, `cases/device_table/` |
 | model set of every deck (`model_sets.sh`, `model_sets.tcl`, `deck_kinds.sh`) | the primary set's decks (the characteriser's batch launcher and pipe session, the bench, `bin_edges.tcl`, `device_leak.tcl`) give an HVT pFET of W 0.42 um, off at ff_100C_1v95, the primary set's current within 1%, the second set's decks (the bench and `device_leak.tcl` under it) the second set's; the two references, from the spec beside the tests and run by ngspice directly, more than 2x apart | planted in copies of the scripts: the two sets' roles swapped in the spec (every kind fails); the bench ignoring `-models` (the bench under the second set fails alone); `device_leak.tcl` ignoring its set (its second-set deck alone); the characteriser naming the second set (its batch and pipe decks alone) | every kind as committed | `model_sets.sh`, `cases/model_sets/` |
