@@ -219,15 +219,21 @@ before committing).
 ## What a run costs
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
-HOME= bash .ci/run`) took 1486 s here, green (commit ff4e630, 2026-12-18; for most of the
-run another clone's CI ran on two other cores and `make bench-speed` on a fifth); every run
-prints each stage's time and the total. The stages: comparison table 592 s, the model-set
-test 179 s, damage tests 135 s, Liberty and arcs 94 s, routed block 89 s, function limits
-83 s, Liberty vs bench 68 s, sign-off 62 s, DRC limits 54 s, the no-write test 41 s, the
-ngspice-mode test 34 s, arc limits 33 s, the rest 22 s. The kit's second model set added
-about 420 s of it: the model-set test (179 s; the original models load in about 15 s, and
-it loads them in 14 of its 37 decks) and some 240 s of the comparison table (the second
-set's twelve benches, about 32 core seconds each, and six device runs). Before it,
+HOME= bash .ci/run`) took 1927 s here, green (commit a3ce513, 2026-12-18, with nothing else
+running but a few minutes of light tests on other cores); every run prints each stage's time
+and the total. The stages: comparison table 813 s, damage tests 201 s, the model-set test
+152 s, Liberty and arcs 152 s, function limits 111 s, Liberty vs bench 105 s, routed block
+102 s, sign-off 91 s, DRC limits 55 s, arc limits 42 s, the no-write test 38 s, the
+ngspice-mode test 27 s, the rest 38 s. The third rival and its price list added some 440 s
+against commit eba443d's 1504 s (2026-12-18): in the comparison table its benches under both
+sets, its device runs and the price list's twelve benches (four sized points at three
+corners, about 30 core seconds each; the point that is the cell as drawn reuses the cell's
+own bench), and its characterisation, function tests and damage cases elsewhere. The same
+run of commit ff4e630 took 1486 s with another clone's CI on two other cores (comparison
+table 592 s, the model-set test 179 s): the kit's second model set added about 420 s there,
+the model-set test (the original models load in about 15 s, and it loads them in 14 of its
+37 decks) and some 240 s of the comparison table (the second set's benches, about 32 core
+seconds each, and six device runs). Before it,
 commit 3f8b828 took 957 s with nothing else running (2026-12-17): comparison table 350 s,
 damage tests 112 s, Liberty and arcs 88 s, routed block 73 s. The same run of commit
 92a7c33, before the root searches, took 2542 s (2026-12-17, with other runs on the
