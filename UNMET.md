@@ -23,9 +23,9 @@ within the bench's resolution, which the bench cannot tell from none), one row e
 | Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icgc2_1` | met under the primary set `combined` (worst 1.053x at tt, 1.044x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.103x at tt_025C_1v80 (338.1 against 306.5 ps, rise at 0.2 ns / 20 fF), 1.083x at ss (`docs/compare.md`, "Under both of the kit's model sets"). Which of its devices moves the rise under `original` is not yet isolated | 33 |
 | Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icgc2_1` | met under `combined` (0.9436x: 21.24 against 22.51 pW), missed under `original` (1.032x: 19.62 against 19.00 pW). At ss five to six of its devices each take 10-17% of its figure under either set (`docs/devices.md`); under `original` the kit gate's worst state drops from 22.51 to 19.00 pW and ours only from 21.24 to 19.62 | 33 |
 | Holds under one model set only: parked leakage at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | missed under `combined` (0.5287x: 576.3 against 1090 pW), met under `original` (0.1375x: 831.9 against 6052 pW). The kit gate's parked figure is its HVT pFETs of L 0.15 um (W 0.64 and 1.0), which leak 4.2-9.8x more under `original` at ff; 44% of `icgtg_1`'s is its feedback special nFET (W 0.36 um), the same model in both sets (`docs/devices.md`) | 33 |
-| Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icglc_1` | met under `combined` (worst 1.095x at tt, 1.091x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.168x at tt (358.1 against 306.5 ps), 1.161x at ss (607.2 against 522.9 ps), the same rise | 33 |
-| Holds under one model set only: GATE hold no larger than `dlclkp_1`'s (0.05/0.05 ns, the point both sets measure) | `icglc_1` | missed under `combined`: +1.9 ps at tt, the fall (-148.8 against -150.7 ps); met under `original` (worst -1.9 ps at tt, the rise; -3.5 ps at ss) | 33 |
-| Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icglc_1` | met under `combined` (0.9044x: 20.36 against 22.51 pW), missed under `original` (1.015x: 19.30 against 19.00 pW), as `icgc2_1`'s (1.032x) | 33 |
+| Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icglc_1` | met under `combined` (worst 1.095x at tt, 1.091x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.168x at tt (358.1 against 306.5 ps), 1.161x at ss (607.2 against 522.9 ps), the same rise. Its CK-inverter and output pull-ups (MP1 at L 0.18 um, MP9 at L 0.175) are where it differs from `icgc2_1` (1.103x under `original`); under `original` an HVT pFET of W 1.0 um steps at L 0.18 (51.5 pA off at ff against 20.8 at L 0.175: `docs/devices.md`), a bin edge of that set | 18 |
+| Holds under one model set only: GATE hold no larger than `dlclkp_1`'s (0.05/0.05 ns, the point both sets measure) | `icglc_1` | missed under `combined`: +1.9 ps at tt, the fall (-148.8 against -150.7 ps); met under `original` (worst -1.9 ps at tt, the rise; -3.5 ps at ss). The combined miss is MP1's (the CK inverter's pull-up at L 0.18 um raises CK later, so the latch's clocked pFET MP3 closes later) | 18 |
+| Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icglc_1` | met under `combined` (0.9044x: 20.36 against 22.51 pW), missed under `original` (1.015x: 19.30 against 19.00 pW), as `icgc2_1`'s (1.032x). At ss the junctions take 84% of its figure under `original`, the output and CK-inverter pull-ups (MP9, MP1, W 1.0 um) 16% each (`docs/devices.md`): longer channels do not cut junction leakage | 18 |
 | Undecided: GATE hold no larger than `dlclkp_1`'s, under `combined` at 0.05/0.05 ns | `icgc2_1` | the rise at tt differs by -0.1 ps (-60.7 against -60.6 ps), within the bench's 0.25 ps resolution: the bench cannot tell it from equal. The other holds at 0.05/0.05 ns are 1.2 ps or more inside the kit's at tt and ss, and under `original` 1.8 ps or more. Deciding it takes a finer bracket for both gates (`cons_tol` in `scripts/bench.tcl`) or a hold rise 0.25 ps shorter | 7 |
 | Under the second model set: the bench's other figures, and the timing figures simulated twice | `bench.tcl -models original`, `make compare-check` | under `original` the bench measures the leakage of every state, CLK->GCLK delay and transition at 0.05 ns / 5 fF and 0.2 ns / 20 fF, the pin capacitances and setup/hold at 0.05/0.05 ns only: setup/hold at 0.15/0.15 ns, the load sweep, the timing sense, energy, the glitch check, the noise run and the critical charge are not run (CI's time: the original models load in about 15 s against 5 s), so "latch holds" is judged under `combined` alone. Its parked figures are simulated twice (device_leak.tcl's `op`, `parkcheck`); its delays, transitions, capacitances, setups and holds once, by the bench alone (characterize.tcl runs under the primary set only) | 33 |
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
