@@ -244,13 +244,22 @@ pcell      = $(firstword $(subst /, ,$(1)))
 $(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/sch.spice $$(call price_list,$$(call pcell,$$*)) $(S)/resize.tcl
 	@mkdir -p $(@D)
 	@tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
+# Each point's figures simulated twice, as the cells' are: characterize.tcl on the same
+# rewritten extraction (pchar) against the bench (pricecross, bench_check.tcl's limits).
 define price_rule
 $(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*)) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
 	@$$(call step,$$(@D)/price.$(1).log,tclsh $(S)/bench.tcl $$(call pcell,$$*) $(1) $$< $$@ -def $$(call defn,$$(call pcell,$$*)) \
 	  > $$(@D)/price.$(1).log 2>&1,q)
+$(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/kit.tcl
+	@$$(call step,$$(@D)/pchar.$(1).log,tclsh $(S)/characterize.tcl $$(call pcell,$$*) $(1) $$< $$@ -lef $$(word 2,$$^) \
+	  > $$(@D)/pchar.$(1).log 2>&1,q)
+$(B)/%/pricecross.$(1).ok: $(B)/%/pchar.$(1).lib $(B)/%/price.$(1).txt $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+	@$$(call bench_check,$$(@D)/pricecross.$(1).rpt,$$< $$(call pcell,$$*) $$(word 2,$$^) $$(word 3,$$^))
+	@touch $$@
 endef
 $(foreach c,$(COMPARE_CORNERS),$(eval $(call price_rule,$(c))))
 PRICE_BENCH = $(foreach c,$(PRICED),$(foreach p,$(call points_of,$(c)),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/price/$(p)/price.$(k).txt)))
+PRICECROSS  = $(patsubst %.txt,%.ok,$(subst /price.,/pricecross.,$(PRICE_BENCH)))
 $(B)/%/pricecheck.ok: $$(foreach k,$(COMPARE_CORNERS),$(B)/%/price.$$(k).txt $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/bench.$$(k).txt) \
                       $(B)/$$(call pcell,$$*)/sch.spice $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/sch.spice \
                       $$(call price_list,$$(call pcell,$$*)) $(S)/price_check.tcl $(S)/kit.tcl tech/price.tcl
@@ -260,7 +269,7 @@ $(B)/%/pricecheck.ok: $$(foreach k,$(COMPARE_CORNERS),$(B)/%/price.$$(k).txt $(B
 	  > $(@D)/pricecheck.rpt 2>&1)
 	@touch $@
 PRICECHECK = $(foreach c,$(PRICED),$(foreach p,$(call drawn_points_of,$(c)),$(B)/$(c)/price/$(p)/pricecheck.ok))
-pricecheck: $(PRICECHECK)
+pricecheck: $(PRICECHECK) $(PRICECROSS)
 
 # The bench of our cells at the Liberty corners, and every committed Liberty entry type
 # against it.
@@ -294,7 +303,7 @@ compare: $(B)/compare/compare.md $(B)/compare/devices.md
 	@echo "the study's table: docs/compare.md (devices: docs/devices.md)"
 # CI: every figure backed twice (libbench and crosscheck; under the second model set the
 # parked figures by parkcheck), and the committed tables regenerated
-compare-check: libbench $(CROSSCHECK) $(PARKCHECK) $(PRICECHECK) $(B)/compare/compare.md $(B)/compare/devices.md $(S)/compare_check.tcl
+compare-check: libbench $(CROSSCHECK) $(PARKCHECK) $(PRICECHECK) $(PRICECROSS) $(B)/compare/compare.md $(B)/compare/devices.md $(S)/compare_check.tcl
 	@$(call step,$(B)/compare/compare_check.rpt,tclsh $(S)/compare_check.tcl docs/compare.md $(B)/compare/compare.md > $(B)/compare/compare_check.rpt)
 	@$(call step,$(B)/compare/devices_check.rpt,tclsh $(S)/compare_check.tcl docs/devices.md $(B)/compare/devices.md > $(B)/compare/devices_check.rpt)
 

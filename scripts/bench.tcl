@@ -109,6 +109,8 @@ namespace eval bench {
     variable cons_trials 40          ;#   trials per constraint at most
     variable cons_lead  0.05e-9      ;#   the first ramp starts this far into a trial (s)
     variable tc_high    2.5e-9       ;# CLK high after its ramp (s)
+    variable settled    0.01         ;# delay runs: GCLK within this of a rail (x VDD) before each CLK edge
+    variable settle_tries 3          ;#   the wait doubled at most this often until it is
     variable e_period   10.0
     variable e_slew     0.05
     variable e_load     0.005
@@ -421,18 +423,37 @@ proc bench::leak_ops {vdd enables latch walked sfxs clks} {
     return $res
 }
 
+# Whether a GCLK level v (V) has settled: within $settled x VDD of a rail.
+proc bench::at_rail {v vdd} {
+    variable settled
+    expr {min(abs($v), abs($v - $vdd)) <= $settled * $vdd}
+}
+
 # CLK pulse at slew s (ns) into load c (pF), GATE high: {rise fall rtr ftr v_before v_high v_after}.
+# GCLK must have settled (within $settled x VDD of a rail) before CLK falls and at the end,
+# or the fall is timed from a level short of the rail: a slow GCLK gets the wait doubled, at
+# most $settle_tries times.
 proc bench::delay_run {vdd slew load} {
+    variable settle_tries
     set r [ramp $slew]
     set t0 0.05e-9
     # after each CLK ramp GCLK gets 4 ns at loads from 0.05 pF, less below (1 ns at 0)
     set wait [expr {4e-9 * min(1.0, 0.25 + 15 * $load)}]
-    set width [expr {$r + $wait}]
-    set tf [expr {$t0 + $r + $width}]
-    set tstop [expr {$tf + $r + $wait}]
-    send "alter cl = [expr {$load * 1e-12}]"
-    pwl vclk [list 0 0 $t0 0 [expr {$t0 + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 $tstop 0]
-    tran $tstop
+    for {set try 0} {1} {incr try} {
+        set width [expr {$r + $wait}]
+        set tf [expr {$t0 + $r + $width}]
+        set tstop [expr {$tf + $r + $wait}]
+        send "alter cl = [expr {$load * 1e-12}]"
+        pwl vclk [list 0 0 $t0 0 [expr {$t0 + $r}] $vdd $tf $vdd [expr {$tf + $r}] 0 $tstop 0]
+        tran $tstop
+        set vh [must [meas "vh find v(gclk) at=[expr {$tf - 0.1e-9}]"] "GCLK level before CLK falls"]
+        set va [must [meas "va find v(gclk) at=[expr {$tstop - 0.1e-9}]"] "GCLK level at the end"]
+        if {[at_rail $vh $vdd] && [at_rail $va $vdd]} break
+        if {$try == $settle_tries} {
+            die [format "GCLK has not settled at %s ns / %s pF after %.3g ns (%.3f V before CLK falls, %.3f V at the end)" $slew $load [expr {$wait * 1e9}] $vh $va]
+        }
+        set wait [expr {2 * $wait}]
+    }
     set h [expr {$vdd / 2}]
     set out {}
     lappend out [meas "cr trig v(clk) val=$h rise=1 targ v(gclk) val=$h rise=1"]
@@ -440,8 +461,7 @@ proc bench::delay_run {vdd slew load} {
     lappend out [meas "rt trig v(gclk) val=[expr {0.2 * $vdd}] rise=1 targ v(gclk) val=[expr {0.8 * $vdd}] rise=1"]
     lappend out [meas "ft trig v(gclk) val=[expr {0.8 * $vdd}] fall=1 targ v(gclk) val=[expr {0.2 * $vdd}] fall=1"]
     lappend out [meas "vb find v(gclk) at=[expr {$t0 * 0.5}]"]
-    lappend out [meas "vh find v(gclk) at=[expr {$tf - 0.1e-9}]"]
-    lappend out [meas "va find v(gclk) at=[expr {$tstop - 0.1e-9}]"]
+    lappend out $vh $va
     return $out
 }
 

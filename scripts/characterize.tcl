@@ -57,7 +57,8 @@
 #     pin IQ of the statetable (IQ = GATE | SCE as latched, GCLK = CLK & IQ).
 #     cell_leakage_power is the mean of the states (said in the fragment's comment).
 #   - delay runs: GCLK settles for 1 ns + 70 ns/pF x load (at most 4 ns) after each CLK
-#     ramp.
+#     ramp; if it is not then within $settled x VDD of a rail (before CLK falls and at the
+#     end), the wait is doubled, at most $settle_tries times, or the run fails.
 #   - tran step 5 ps, max internal step 5 ps: against 1 ps, delays within 0.3 ps and setup
 #     within 2.5 ps on the kit dlclkp_1; a 20 ps max step put fast slews 15% off.
 #   - runtime (dlclkp_1 R+C, one core): about 40 s per corner, 325-350 transients
@@ -90,6 +91,8 @@ namespace eval char {
     variable xtol   3.3e-4
     variable xstep  0.001
     variable chigh  1.5e-9
+    variable settled 0.01        ;# delay runs: GCLK within this of a rail (x VDD) before each CLK edge
+    variable settle_tries 3      ;#   the wait doubled at most this often until it is
     variable lead   0.02e-9
     variable split  0.35    ;# where a bisection step tries, from the failing end
     variable maxtrials 40   ;# trials per constraint at most
@@ -467,6 +470,10 @@ proc char::layout {trc tg trg} {
 # leaves GCLK within 0.02% of its rail after 3.1 ns).
 proc char::settle {c} { expr {min(4e-9, 1e-9 + 70e-9 * $c)} }
 
+# How far a GCLK level v (V) is from its nearer rail, as a fraction of VDD: settled when
+# it is at most $settled.
+proc char::off_rail {v vdd} { expr {min(abs($v), abs($v - $vdd)) / $vdd} }
+
 # The settled CLK(50%) -> GCLK(90%) time (s) at CLK slew sc, the enable src having risen
 # $xhi ns before CLK with slew sg (the others low): 1.1 x this bounds GCLK's 90% crossing
 # in a passing trial (the kit's 10% degradation).
@@ -670,7 +677,7 @@ proc char::brent {q what a fa b fb} {
 
 # ---------------------------------------------------------------------------
 proc char::main {argv} {
-    variable slews; variable loads; variable cslews; variable cload; variable trans
+    variable slews; variable loads; variable cslews; variable cload; variable trans; variable settled; variable settle_tries
     lassign [options $argv {-lef "" -def ""}] opts pos
     set lef [dict get $opts -lef]; set deffile [dict get $opts -def]
     if {[llength $pos] != 4} {
@@ -784,13 +791,26 @@ proc char::main {argv} {
         set tr [ramp $s]
         set td 0.2e-9
         foreach c $loads {
-            # GCLK settles for [settle] after each CLK ramp before the next edge or the end
+            # GCLK settles for [settle] after each CLK ramp before the next edge or the end;
+            # a GCLK still short of its rail would have its fall timed from below the rail
             set w [settle $c]
-            set pw [expr {$tr + $w}]
-            set tstop [expr {$td + 2 * $tr + $pw + $w}]
-            sim "alter @vclk\[pulse\] = \[ 0 $vdd $td $tr $tr $pw 1 \]"
-            sim "alter cl = [expr {$c * 1e-12}]"
-            tran $tstop
+            for {set try 0} {1} {incr try} {
+                set pw [expr {$tr + $w}]
+                set tstop [expr {$td + 2 * $tr + $pw + $w}]
+                sim "alter @vclk\[pulse\] = \[ 0 $vdd $td $tr $tr $pw 1 \]"
+                sim "alter cl = [expr {$c * 1e-12}]"
+                tran $tstop
+                set off 0
+                foreach at [list [expr {$td + $tr + $pw - 0.05e-9}] [expr {$tstop - 0.05e-9}]] {
+                    set v [measure "vs find v(gclk) at=$at"]
+                    set off [expr {max($off, [off_rail $v $vdd])}]
+                }
+                if {$off <= $settled} break
+                if {$try == $settle_tries} {
+                    die [format "GCLK has not settled at %s ns / %s pF after %.3g ns (%.1f%% of VDD off a rail)" $s $c [expr {$w * 1e9}] [expr {100 * $off}]]
+                }
+                set w [expr {2 * $w}]
+            }
             set r {}
             lappend r [measure "dr trig v(clk) val=$mid rise=1 targ v(gclk) val=$mid rise=1"]
             lappend r [measure "df trig v(clk) val=$mid fall=1 targ v(gclk) val=$mid fall=1"]

@@ -49,6 +49,7 @@ stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
 stage "R+C extraction counts once" tests/rc_merge.sh
+stage "delay runs time a settled GCLK" tests/settle.sh
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
 stage "arc limits"              tests/arc_limits.sh

@@ -40,6 +40,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | ngspice in the kit's mode (`ngspice_mode.sh`, `ngspice_mode.tcl`) | every kind of deck (the batch launcher of `characterize.tcl`, which its leakage run, the function test, arc check and bin-edge run use; the characteriser's pipe session; the bench's pipe session) runs with `ngbehavior=hsa`: an HVT pFET of W 1.0 um, off at ff_100C_1v95, leaks the 1-3 um card's current (extrapolated from W 1.005 and 1.01 um) within 1%, and the two cards differ by more than 10% | planted on a copy of the scripts, each alone: `kit.tcl` without hsa (all three kinds fail), the characteriser's session started without the kit's flags (that kind alone fails), the bench's likewise, the batch launcher without them (the batch kind alone fails); each must fail on the mode, not on anything else | the scripts as committed (191.6 pA against the 1-3 um card's 191.5 and the 0.55-1.0 um card's 245.8) | `ngspice_mode.sh`, `cases/ngspice_mode/` |
 | bin-edge leakage (`edgecheck.<corner>.ok`: `edges_check.tcl`); the second model set's parked leakage (`parkcheck.<corner>.ok`: the same script on `device_leak.tcl`'s figures) | the parked leakage of each gate and of each bin-edge variant by `.op` within 5% of the bench's; every variant in both, no other; both files of the same model set | the cell's figure and a variant's each 5.5% above and below the bench; a bench figure missing; the bench under another model set; the `.op` file naming no set | each 4.5% above and below; unchanged | `limits.sh cases/edges_limits` |
 | the price list's drawn point (`pricecheck.ok`: `price_check.tcl`) | a point of a price list that a drawn cell has (`drawn`) predicts that cell on the bench: every leakage state within 5% of the drawn cell's, every CLK->GCLK delay and transition and every setup and hold within 2 ps, at each corner (`tech/price.tcl`); the drawn cell's schematic is the point's sizing, transistor by transistor (nets, model, W, L), with none more | leakage 5.05% above and below (ff, and the other state at tt); a delay 2.01 ps later and earlier (tt), a transition 2.01 ps longer and shorter (ss); a setup 2.01 ps larger and smaller (ss), a negative hold 2.01 ps larger and smaller (ff), each at one corner while the others pass; the drawn schematic's MP9 one 5 nm step longer, MP1 wider, a transistor on another net, one transistor more; a bench under the second set, of another corner, a state missing, a garbled figure, a delay line cut short; the point missing, naming no drawn cell, sizing a transistor the cell lacks | 4.95% above and below; 1.99 ps either side of each; unchanged (every figure 0.5% or 0.5 ps off) | `limits.sh cases/price_limits` |
+| settled GCLK in delay runs (`bench.tcl` `at_rail`, `characterize.tcl` `off_rail`) | GCLK within 1% of VDD of a rail before CLK falls and at the end of each delay run, the wait doubled at most three times, else the run stops with one line | 1.01% of VDD off either rail (above and below each, at 1.6, 1.8, 1.95 V): not settled, in both scripts; the price point whose GCLK needs a doubled wait at ss (`icglc_1` "pfets") run by copies allowed no doubling: each stops on the settling and writes nothing | 0.99% off either rail: settled; the same point with the scripts as they are (`make pricecheck`: bench and Liberty agree) | `settle.sh` |
 | rewritten sizes (`resize.tcl`) | each schematic transistor found in the extraction by its model and nets (an unlabelled net bound through a stack), only the named ones rewritten | an unknown transistor, a missing netlist, a W that is not a number, sizes not in threes, an unknown point, an unknown cell, an extraction a transistor short, parallel nFETs where the schematic stacks them, two transistors alike on the same nets: one line each, nothing written | the stack's lower nFET and the pFET rewritten, and only their lines; `-point` gives the point's sizes | `resize.sh`, `cases/resize/` |
 | the price list's worst values (`price_section.tcl`, `price_check.tcl`) | the table's worst setup difference, CLK->GCLK ratio and CLK capacitance ratio of a point are the greatest over the judged corners; `price_check.tcl`'s reported worst leakage and time difference per corner the greatest over states and figures; the section's input missing or garbled stops the table with one line | the greater value at ss in one order and at tt in the other: each must read the greater; a point's ff leakage follows its point; two parked states 3% and 1% off, two setups 1.5 and 0.7 ps off, in both orders: the report must name the greater; a point's bench missing, sizes not in threes, no price list, a setup figure that is not a number | - | `price_worst.sh` |
 | the kit's `nfet_01v8` bin above L 0.18 um (`nfet_bin.sh`) | what the price list's nFET lengths rest on: off at full Vds, W 0.42 um leaks over 10x more at L 0.25 than at 0.15 at ss and less at 0.17; at ff it steps down over 2x from L 0.17 to 0.18 and grows again to 0.25; W 0.5 um leaks more at L 0.17 than at 0.15 at ff | a current that cannot be read; any of the five no longer so | the kit's models as installed | `nfet_bin.sh` |
