@@ -191,18 +191,18 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.152381, 0.167572, 0.210557, 0.332655, 0.669144", \
-                    "0.17069, 0.185858, 0.228873, 0.351007, 0.692006", \
-                    "0.218257, 0.233307, 0.276237, 0.398465, 0.747946", \
+          values ("0.152381, 0.167572, 0.210557, 0.332655, 0.696736", \
+                    "0.17069, 0.185858, 0.228873, 0.351007, 0.7151", \
+                    "0.218257, 0.233307, 0.276237, 0.398465, 0.762653", \
                     "0.380173, 0.396134, 0.440487, 0.563462, 0.924928", \
                     "0.687288, 0.709715, 0.765255, 0.89686, 1.26516");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0331941, 0.0441198, 0.0844007, 0.232344, 0.716317", \
-                    "0.0332023, 0.0441378, 0.0844062, 0.232335, 0.71621", \
-                    "0.0331771, 0.044182, 0.0844295, 0.232323, 0.716036", \
+          values ("0.0331941, 0.0441198, 0.0844007, 0.232344, 0.715772", \
+                    "0.0332023, 0.0441378, 0.0844062, 0.232335, 0.715761", \
+                    "0.0331771, 0.044182, 0.0844295, 0.232323, 0.715758", \
                     "0.0379138, 0.0482402, 0.086905, 0.23287, 0.715958", \
                     "0.0613769, 0.072182, 0.107512, 0.243416, 0.720664");
         }
@@ -357,19 +357,19 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.155257, 0.17054, 0.213672, 0.335942, 0.661372", \
-                    "0.17358, 0.188844, 0.232012, 0.354321, 0.685661", \
-                    "0.221118, 0.236267, 0.279373, 0.401782, 0.744467", \
-                    "0.383598, 0.399603, 0.444055, 0.567198, 0.926792", \
+          values ("0.155257, 0.17054, 0.213672, 0.335942, 0.699995", \
+                    "0.17358, 0.188844, 0.232012, 0.354321, 0.718404", \
+                    "0.221118, 0.236267, 0.279373, 0.401782, 0.765991", \
+                    "0.383598, 0.399603, 0.444055, 0.567198, 0.931858", \
                     "0.693512, 0.715999, 0.771637, 0.903457, 1.27183");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0331232, 0.0441848, 0.0845633, 0.232545, 0.716683", \
-                    "0.0331294, 0.0441978, 0.0845681, 0.232536, 0.716536", \
-                    "0.0331363, 0.0441374, 0.0845794, 0.232541, 0.716291", \
-                    "0.0376401, 0.0482198, 0.0869514, 0.233041, 0.716098", \
+          values ("0.0331232, 0.0441848, 0.0845633, 0.232545, 0.715876", \
+                    "0.0331294, 0.0441978, 0.0845681, 0.232536, 0.715864", \
+                    "0.0331363, 0.0441374, 0.0845794, 0.232541, 0.715867", \
+                    "0.0376401, 0.0482198, 0.0869514, 0.233041, 0.715999", \
                     "0.0611836, 0.0719217, 0.107451, 0.243547, 0.720721");
         }
       }
@@ -523,18 +523,18 @@ library ("sky130_fcg_sc_hd__ss_100C_1v60") {
         cell_fall ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.13362, 0.148814, 0.191994, 0.316948, 0.674602", \
-                    "0.151196, 0.166343, 0.209571, 0.334572, 0.696058", \
-                    "0.197872, 0.212851, 0.256018, 0.381192, 0.749635", \
+          values ("0.13362, 0.148814, 0.191994, 0.316948, 0.697016", \
+                    "0.151196, 0.166343, 0.209571, 0.334572, 0.714651", \
+                    "0.197872, 0.212851, 0.256018, 0.381192, 0.761371", \
                     "0.350342, 0.367042, 0.413106, 0.539898, 0.917867", \
                     "0.624703, 0.648816, 0.707979, 0.84549, 1.22902");
         }
         fall_transition ("delay_template_5x5") {
           index_1 ("0.01, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
-          values ("0.0311842, 0.0425537, 0.0846931, 0.239873, 0.75177", \
-                    "0.0311892, 0.0425881, 0.0847367, 0.239863, 0.751761", \
-                    "0.0310946, 0.0427066, 0.0848357, 0.239884, 0.751743", \
+          values ("0.0311842, 0.0425537, 0.0846931, 0.239873, 0.751715", \
+                    "0.0311892, 0.0425881, 0.0847367, 0.239863, 0.751715", \
+                    "0.0310946, 0.0427066, 0.0848357, 0.239884, 0.751712", \
                     "0.0387815, 0.0495101, 0.0897048, 0.240954, 0.751731", \
                     "0.0644871, 0.0763176, 0.113383, 0.254131, 0.755718");
         }
