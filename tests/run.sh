@@ -37,7 +37,7 @@ stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/
 stage "lyrdb counting"          tests/lyrdb_li6.sh
 stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/compare_ties tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits tests/cases/price_limits
 stage "price list: sizes rewritten" tests/resize.sh
-stage "price list: the nfet_01v8 bin above L 0.18" tests/nfet_bin.sh
+stage "the kit's FET models in L (the long-channel gate's lengths)" tests/fet_lengths.sh
 stage "UNMET.md against the table" tclsh scripts/unmet_check.tcl docs/compare.md UNMET.md
 stage "device dissipation limits" tclsh tests/device_leak_limits.tcl
 stage "spiceinit"               tests/spiceinit.sh

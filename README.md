@@ -175,10 +175,10 @@ The scan rival is still to come on the same bench, and will be judged under both
 the price list: [docs/compare.md](docs/compare.md) (plots: [parked
 leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png), [the price
 list](docs/price_icglc_1.png)). The figures of this section are that table's and
-[docs/devices.md](docs/devices.md)'s, written by `make compare` at commit 39891a3
-(2026-12-18), except the `nfet_01v8` currents at L 0.17-0.25 um quoted for the price list,
-which `tests/nfet_bin.sh` prints (and requires to behave so) on every test run (commit
-5092e82, 2026-12-18, `bash tests/nfet_bin.sh`); CI regenerates both tables on every run and
+[docs/devices.md](docs/devices.md)'s, written by `make compare` at commit 4171f4d
+(2026-12-18; the table's figures as at 39891a3), except the `nfet_01v8` currents at L 0.17-0.25 um quoted for the price list,
+which `tests/fet_lengths.sh` prints (and requires to behave so) on every test run (commit
+ea7ae6c, 2026-12-18, `bash tests/fet_lengths.sh`); CI regenerates both tables on every run and
 requires each figure within 1% or 0.5 ps.
 
 ## Two commands on a fresh machine
@@ -395,6 +395,22 @@ Tcl 8.6, gnuplot 6.0.2 (Debian `gnuplot-nox`); the kit is open_pdks `sky130A` wi
 2a8fc299668dd3f225a67676d5d9c140bd6483a3. No package was installed from a registry here ($PYTHON_EXE has KLayout's module; `install_tools.sh` would pip-install `klayout==0.30.8` where it is missing); gnuplot-nox comes from Debian.
 
 ## What we learned (adds to ../shared/NOTES.md)
+
+- A delay run must see GCLK settle before CLK falls, or the fall is timed from short of the
+  rail and comes out early. With 4 ns after each CLK ramp, at ss_100C_1v60 into 0.1 pF GCLK
+  (20-80% rise 1.9 ns) was still 3-4% short of VDD: both the bench and the characteriser
+  gave `icglc_1`'s cell_fall at 0.05 ns / 0.1 pF 4.8% short (`dlclkp_1`'s 2%), and they
+  agreed with each other, so no cross-check saw it. A price-list point with every pull-up at
+  L 0.25 um (a 2.8 ns rise there) showed it: the bench and the characteriser then disagreed
+  by 9% at 0.05 ns / 0.05 pF. Both now require GCLK within 1% of VDD of a rail before CLK
+  falls and at the end, doubling the wait until it is (at most three times); the ss Liberty's
+  0.1 pF column moved by up to 4%, nothing else.
+- The kit's `nfet_01v8` model (combined set) off at full Vds is not monotonic in L: it steps
+  down at L 0.18 um and in the bin above it grows with L, to more than at L 0.15 by L 0.25 (W
+  0.42 um at ss: 0.105 pA at L 0.15, 0.018 at 0.17, 0.065 at 0.18, 4.2 at 0.25); W 0.5 um
+  leaks more at L 0.17 than at 0.15 at ff. `pfet_01v8_hvt` W 1.0 um leaks less at L 0.18
+  than at 0.15 and less again at 0.25, at every corner (at ff 189.7, 6.6 and 0.41 pA;
+  `tests/fet_lengths.sh`).
 
 - The kit's original model set (`libs.tech/ngspice/sky130.lib.spice`) loads in about 15 s
   here against 4-5 s for the combined one; a second-set bench of one gate at one corner

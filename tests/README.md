@@ -43,7 +43,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | settled GCLK in delay runs (`bench.tcl` `at_rail`, `characterize.tcl` `off_rail`) | GCLK within 1% of VDD of a rail before CLK falls and at the end of each delay run, the wait doubled at most three times, else the run stops with one line | 1.01% of VDD off either rail (above and below each, at 1.6, 1.8, 1.95 V): not settled, in both scripts; the price point whose GCLK needs a doubled wait at ss (`icglc_1` "pfets") run by copies allowed no doubling: each stops on the settling and writes nothing | 0.99% off either rail: settled; the same point with the scripts as they are (`make pricecheck`: bench and Liberty agree) | `settle.sh` |
 | rewritten sizes (`resize.tcl`) | each schematic transistor found in the extraction by its model and nets (an unlabelled net bound through a stack), only the named ones rewritten | an unknown transistor, a missing netlist, a W that is not a number, sizes not in threes, an unknown point, an unknown cell, an extraction a transistor short, parallel nFETs where the schematic stacks them, two transistors alike on the same nets: one line each, nothing written | the stack's lower nFET and the pFET rewritten, and only their lines; `-point` gives the point's sizes | `resize.sh`, `cases/resize/` |
 | the price list's worst values (`price_section.tcl`, `price_check.tcl`) | the table's worst setup difference, CLK->GCLK ratio and CLK capacitance ratio of a point are the greatest over the judged corners; `price_check.tcl`'s reported worst leakage and time difference per corner the greatest over states and figures; the section's input missing or garbled stops the table with one line | the greater value at ss in one order and at tt in the other: each must read the greater; a point's ff leakage follows its point; two parked states 3% and 1% off, two setups 1.5 and 0.7 ps off, in both orders: the report must name the greater; a point's bench missing, sizes not in threes, no price list, a setup figure that is not a number | - | `price_worst.sh` |
-| the kit's `nfet_01v8` bin above L 0.18 um (`nfet_bin.sh`) | what the price list's nFET lengths rest on: off at full Vds, W 0.42 um leaks over 10x more at L 0.25 than at 0.15 at ss and less at 0.17; at ff it steps down over 2x from L 0.17 to 0.18 and grows again to 0.25; W 0.5 um leaks more at L 0.17 than at 0.15 at ff | a current that cannot be read; any of the five no longer so | the kit's models as installed | `nfet_bin.sh` |
+| the kit's FET models in L (`fet_lengths.sh`) | what the long-channel gate's lengths rest on, off at full Vds: `nfet_01v8` W 0.42 um leaks over 10x more at L 0.25 than at 0.15 at ss and less at 0.17; at ff it steps down over 2x from L 0.17 to 0.18 and grows again to 0.25; W 0.5 um leaks more at L 0.17 than at 0.15 at ff; `pfet_01v8_hvt` W 1.0 um leaks less at L 0.18 than at 0.15, and less at 0.25 than at 0.18, at each corner | a current that cannot be read; any of the eleven no longer so | the kit's models as installed | `fet_lengths.sh` |
 | worst and greatest values (`compare_worst.sh`) | the table's worst parked state of a gate (under both model sets) and of a bin-edge variant is the greatest of its parked states; the device table's size where the sets part most is the greatest ratio either way, its worst parked state the greatest, and it names the transistors of 10% or more, each with its own split; the transistor that sets the floor is the one that dissipates most, and the term of the split named as taking most is the greatest | the bench's two parked states of `icgtg_1` at tt set to 100 and 200 pW (a variant's to 300 and 400, under the second set 500 and 600), then in the other order; made-up device runs with two sizes parting 2x and 10x, two states of 100 and 300 pW, two transistors of 100 and 200 pW and a channel term of 169 pW against a junction one of 40, then exchanged (the greater transistor first in the file and in netlist order, channel and junction swapped): a table that reports the least fails | the greater in both orders | `compare_worst.sh`, `cases/device_table/` |
 | model set of every deck (`model_sets.sh`, `model_sets.tcl`, `deck_kinds.sh`) | the primary set's decks (the characteriser's batch launcher and pipe session, the bench, `bin_edges.tcl`, `device_leak.tcl`) give an HVT pFET of W 0.42 um, off at ff_100C_1v95, the primary set's current within 1%, the second set's decks (the bench and `device_leak.tcl` under it) the second set's; the two references, from the spec beside the tests and run by ngspice directly, more than 2x apart | planted in copies of the scripts: the two sets' roles swapped in the spec (every kind fails); the bench ignoring `-models` (the bench under the second set fails alone); `device_leak.tcl` ignoring its set (its second-set deck alone); the characteriser naming the second set (its batch and pipe decks alone) | every kind as committed | `model_sets.sh`, `cases/model_sets/` |
 | transistor dissipation (`device_leak.tcl`) | the power a gate's transistors dissipate (channel, junctions, GIDL, GISL, impact ionisation) within 5% of what its supplies and inputs deliver, every gate and parked state | 5.1% above and below | 4.9% above and below; equal; a dissipation worked by hand, and its channel, junction and GIDL terms apart; a `show` parameter missing is an error (the terms' and a probe's GIDL current's too) | `device_leak_limits.tcl` |
