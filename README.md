@@ -178,7 +178,7 @@ list](docs/price_icglc_1.png)). The figures of this section are that table's and
 [docs/devices.md](docs/devices.md)'s, written by `make compare` at commit 4171f4d
 (2026-12-18; the table's figures as at 39891a3), except the `nfet_01v8` currents at L 0.17-0.25 um quoted for the price list,
 which `tests/fet_lengths.sh` prints (and requires to behave so) on every test run (commit
-ea7ae6c, 2026-12-18, `bash tests/fet_lengths.sh`); CI regenerates both tables on every run and
+70921bd, 2026-12-18, `bash tests/fet_lengths.sh`); CI regenerates both tables on every run and
 requires each figure within 1% or 0.5 ps.
 
 ## Two commands on a fresh machine
