@@ -27,13 +27,13 @@ combined models ("Combined SkyWater s8 (original) and sky130 (continuous) models
 paragraph) trusts away from the characterised sizes: the original micro-binned models "are
 accurate for devices with width and length equal to the devices that were characterized, and
 can diverge considerably for other device sizes", and sizing for the parked state puts our
-devices between those sizes (L 0.155 and 0.16 um; W 0.45, 0.5 and 0.7 um). The kit ships the
+devices between those sizes (L 0.155-0.18 um; W 0.45, 0.5 and 0.7 um). The kit ships the
 original set too (`libs.tech/ngspice`, `original`), and the ranking at ff flips between the
 two, so the bench runs every gate under it as well (below, and
 [docs/compare.md](docs/compare.md), "Under both of the kit's model sets").
 
 Of the three rivals drawn, the long-channel gate `icglc_1` leaks least where leakage matters
-most and keeps the kit's timing as closely as any: parked with CLK low its worst state draws
+most and keeps the kit's timing within a few picoseconds, as `icgc2_1` does: parked with CLK low its worst state draws
 267.9 pW at ff_100C_1v95 against 1090 pW for `dlclkp_1` (0.246x, inside the 0.25x the study
 aimed at), 5.870 against 9.737 pW at tt_025C_1v80 (0.603x) and 20.36 against 22.51 pW at
 ss_100C_1v60 (0.904x). Its CLK->GCLK delay is at most 1.095x the kit's (354.4 vs 323.7 ps at
@@ -219,21 +219,23 @@ before committing).
 ## What a run costs
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
-HOME= bash .ci/run`) took 1927 s here, green (commit a3ce513, 2026-12-18, with nothing else
-running but a few minutes of light tests on other cores); every run prints each stage's time
-and the total. The stages: comparison table 813 s, damage tests 201 s, the model-set test
-152 s, Liberty and arcs 152 s, function limits 111 s, Liberty vs bench 105 s, routed block
-102 s, sign-off 91 s, DRC limits 55 s, arc limits 42 s, the no-write test 38 s, the
-ngspice-mode test 27 s, the rest 38 s. The third rival and its price list added some 440 s
-against commit eba443d's 1504 s (2026-12-18): in the comparison table its benches under both
-sets, its device runs and the price list's twelve benches (four sized points at three
-corners, about 30 core seconds each; the point that is the cell as drawn reuses the cell's
-own bench), and its characterisation, function tests and damage cases elsewhere. The same
-run of commit ff4e630 took 1486 s with another clone's CI on two other cores (comparison
-table 592 s, the model-set test 179 s): the kit's second model set added about 420 s there,
-the model-set test (the original models load in about 15 s, and it loads them in 14 of its
-37 decks) and some 240 s of the comparison table (the second set's benches, about 32 core
-seconds each, and six device runs). Before it,
+HOME= bash .ci/run`) took 2359 s here, green (commit f8fdbe0, 2026-12-18, with nothing else
+running); every run prints each stage's time and the total. The stages: comparison table
+1115 s, the model-set test 202 s, damage tests 192 s, Liberty and arcs 163 s, function limits
+121 s, routed block 116 s, Liberty vs bench 112 s, sign-off 103 s, DRC limits 64 s, arc
+limits 47 s, the no-write test 39 s, the ngspice-mode test 30 s, the rest 55 s. That leaves
+some 340 s of the 45 minutes: the next cells need cheaper work, not fewer checks. The third
+rival and its price list added some 855 s against commit eba443d's 1504 s (2026-12-18): in the
+comparison table its benches under both sets, its device runs, the price list's twelve
+benches and their twelve characterisations (four sized points at three corners, some 30 and
+40 core seconds each; the point that is the cell as drawn reuses the cell's own), and its
+characterisation, function tests and damage cases elsewhere. Commit a3ce513, the same but for
+the price list's characterisations and the settling of the delay runs, took 1927 s (comparison
+table 813 s). The same run of commit ff4e630 took 1486 s with another clone's CI on two other
+cores (comparison table 592 s, the model-set test 179 s): the kit's second model set added
+about 420 s there, the model-set test (the original models load in about 15 s, and it loads
+them in 14 of its 37 decks) and some 240 s of the comparison table (the second set's benches,
+about 32 core seconds each, and six device runs). Before it,
 commit 3f8b828 took 957 s with nothing else running (2026-12-17): comparison table 350 s,
 damage tests 112 s, Liberty and arcs 88 s, routed block 73 s. The same run of commit
 92a7c33, before the root searches, took 2542 s (2026-12-17, with other runs on the
