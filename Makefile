@@ -241,7 +241,7 @@ points_of  = $(shell sed -n 's/^point \([a-z0-9_]*\) {[^}][^}]*}.*/\1/p' $(call 
 drawn_of   = $(shell sed -n 's/^point $(2) .* drawn \([a-z0-9_]*\).*/\1/p' $(call price_list,$(1)))
 drawn_points_of = $(shell sed -n 's/^point \([a-z0-9_]*\) .* drawn [a-z0-9_]*.*/\1/p' $(call price_list,$(1)))
 pcell      = $(firstword $(subst /, ,$(1)))
-$(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/sch.spice $$(call price_list,$$(call pcell,$$*)) $(S)/resize.tcl
+$(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/sch.spice $$(call price_list,$$(call pcell,$$*)) $(S)/resize.tcl $(S)/sizes.tcl
 	@mkdir -p $(@D)
 	@tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
 # Each point's figures simulated twice, as the cells' are: characterize.tcl on the same
@@ -262,7 +262,7 @@ PRICE_BENCH = $(foreach c,$(PRICED),$(foreach p,$(call points_of,$(c)),$(foreach
 PRICECROSS  = $(patsubst %.txt,%.ok,$(subst /price.,/pricecross.,$(PRICE_BENCH)))
 $(B)/%/pricecheck.ok: $$(foreach k,$(COMPARE_CORNERS),$(B)/%/price.$$(k).txt $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/bench.$$(k).txt) \
                       $(B)/$$(call pcell,$$*)/sch.spice $(B)/$$(call drawn_of,$$(call pcell,$$*),$$(notdir $$*))/sch.spice \
-                      $$(call price_list,$$(call pcell,$$*)) $(S)/price_check.tcl $(S)/kit.tcl tech/price.tcl
+                      $$(call price_list,$$(call pcell,$$*)) $(S)/price_check.tcl $(S)/sizes.tcl $(S)/kit.tcl tech/price.tcl
 	@$(call step,$(@D)/pricecheck.rpt,tclsh $(S)/price_check.tcl $(call pcell,$*) $(notdir $*) $(call price_list,$(call pcell,$*)) \
 	  $(B)/$(call pcell,$*)/sch.spice $(B)/$(call drawn_of,$(call pcell,$*),$(notdir $*))/sch.spice \
 	  $(foreach k,$(COMPARE_CORNERS),$(k) $(@D)/price.$(k).txt $(B)/$(call drawn_of,$(call pcell,$*),$(notdir $*))/bench.$(k).txt) \
@@ -289,7 +289,7 @@ CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlc
                 $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
 EDGECHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/edgecheck.$(k).ok))
 $(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(PRICE_BENCH) $(foreach c,$(PRICED),$(call price_list,$(c))) \
-                         $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/price_section.tcl $(S)/kit.tcl tech/corners.tcl
+                         $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/price_section.tcl $(S)/sizes.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF) \
 	  $(foreach c,$(PRICED),-price $(c)=$(call price_list,$(c)))
 $(B)/compare/devices.md: $(DEVICES) $(S)/device_table.tcl $(S)/kit.tcl tech/corners.tcl

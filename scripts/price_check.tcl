@@ -17,6 +17,7 @@
 # FAIL ...". Exits 1 on a FAIL.
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
 proc die {msg} { puts "price_check: FAIL $msg"; exit 1 }
 
@@ -33,32 +34,15 @@ proc num {x where} {
 
 # The transistors of subckt <cell> of a schematic netlist: name -> {d g s b model w l}.
 proc sch_devices {f cell} {
-    set out {}
-    set in 0
-    foreach line [split [regsub -all {\n\+} [read_text $f "schematic netlist"] { }] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> c]} { set in [expr {$c eq $cell}]; continue }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0; continue }
-        if {!$in || ![regexp -nocase {^\s*X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> name d g s b model rest]} { continue }
-        if {![regexp -nocase {(?:^|\s)W=(\S+)} $rest -> w] || ![regexp -nocase {(?:^|\s)L=(\S+)} $rest -> l]} {
-            die "$f: transistor X$name has no W= or L="
-        }
-        dict set out $name [list $d $g $s $b $model [num $w "$f X$name W"] [num $l "$f X$name L"]]
-    }
-    if {![dict size $out]} { die "$f: no transistor of subckt $cell" }
-    return $out
+    if {[catch {sizes::devices [read_text $f "schematic netlist"] $cell 0} d]} { die "$f: $d" }
+    return [dict map {k v} $d { lrange $v 0 6 }]
 }
 
 # The point's sizes from the price list: {<device> <W> <L> ...} and its drawn cell.
 proc point_of {file name} {
-    set i [interp create -safe]
-    $i eval {set points {}; proc point {name sizes what args} { global points; lappend points $name [list $sizes $args] }}
-    if {[catch {$i eval [read_text $file "price list"]} err]} { interp delete $i; die "$file: $err" }
-    set points [$i eval {set points}]
-    interp delete $i
-    if {![dict exists $points $name]} { die "no point '$name' in $file" }
-    lassign [dict get $points $name] sizes opts
-    if {![dict exists $opts drawn]} { die "point '$name' of $file names no drawn cell" }
-    return [list $sizes [dict get $opts drawn]]
+    if {[catch {sizes::point $file $name} p]} { die $p }
+    if {[dict get $p drawn] eq ""} { die "point '$name' of $file names no drawn cell" }
+    return [list [dict get $p sizes] [dict get $p drawn]]
 }
 
 # A bench file's leak totals, delays and constraints: {leak {when W} delay {"slew load" {4 s}} cons {key s}}.

@@ -5,26 +5,13 @@
 # CLK capacitance against the kit's gate, and a plot of the leakage ratio at ff against the
 # worst setup difference.
 
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 namespace eval price {}
 
 # A price list: a list of {name sizes what drawn} (drawn "" when no cell draws the point).
 proc price::read_list {file} {
-    if {![file readable $file]} { cmp_die "no price list $file" }
-    set i [interp create -safe]
-    $i eval {set points {}; proc point {name sizes what args} { global points; lappend points [list $name $sizes $what $args] }}
-    set fh [open $file]; set txt [read $fh]; close $fh
-    if {[catch {$i eval $txt} err]} { interp delete $i; cmp_die "$file: $err" }
-    set raw [$i eval {set points}]
-    interp delete $i
-    if {![llength $raw]} { cmp_die "$file holds no point" }
-    set out {}
-    foreach p $raw {
-        lassign $p name sizes what opts
-        if {[llength $sizes] % 3} { cmp_die "$file: point $name: sizes are not <device> <W> <L> triples" }
-        set drawn [expr {[dict exists $opts drawn] ? [dict get $opts drawn] : ""}]
-        lappend out [list $name $sizes $what $drawn]
-    }
-    return $out
+    if {[catch {sizes::points $file} points]} { cmp_die $points }
+    return [lmap p $points { dict values $p }]
 }
 
 # The bench figures of every point of cell cl's price list, as pseudo-cells "<cl>@<point>"

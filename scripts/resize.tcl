@@ -18,49 +18,17 @@
 
 proc die {msg} { puts stderr "resize.tcl: $msg"; exit 1 }
 
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+
 proc read_text {f} {
     if {![file readable $f]} { die "no netlist $f" }
     set fh [open $f]; set t [read $fh]; close $fh
-    # SPICE continuation lines joined
+    # SPICE continuation lines joined, as sizes::devices counts its lines
     return [regsub -all {\n\+} $t { }]
 }
-
-# The transistors of subckt <cell> in a netlist: a dict name -> {d g s b model w l line#}.
 proc devices {text cell strip} {
-    set out {}
-    set in 0
-    set n -1
-    foreach line [split $text \n] {
-        incr n
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> c]} { set in [expr {$c eq $cell}]; continue }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0; continue }
-        if {!$in || ![regexp -nocase {^\s*X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$} $line -> name d g s b model rest]} { continue }
-        if {![regexp -nocase {(?:^|\s)w=([0-9.e+-]+)} $rest -> w] || ![regexp -nocase {(?:^|\s)l=([0-9.e+-]+)} $rest -> l]} {
-            die "transistor X$name of $cell has no w= or l="
-        }
-        set nets {}
-        foreach x [list $d $g $s $b] {
-            # an R-extracted net's pieces (<net>.t<n>, <net>.n<n>) are one net
-            if {$strip} { regsub {\.[tn][0-9]+$} $x {} x }
-            lappend nets $x
-        }
-        dict set out $name [list {*}$nets $model $w $l $n]
-    }
-    if {![dict size $out]} { die "no transistor of subckt $cell" }
-    return $out
-}
-
-# The sizes of point <name> of a price list: {<device> <W> <L> ...}.
-proc point_sizes {file name} {
-    if {![file readable $file]} { die "no price list $file" }
-    set i [interp create -safe]
-    $i eval {set points {}; proc point {name sizes what args} { global points; lappend points $name $sizes }}
-    set fh [open $file]; set txt [read $fh]; close $fh
-    if {[catch {$i eval $txt} err]} { interp delete $i; die "$file: $err" }
-    set points [$i eval {set points}]
-    interp delete $i
-    if {![dict exists $points $name]} { die "no point '$name' in $file (it has [dict keys $points])" }
-    return [dict get $points $name]
+    if {[catch {sizes::devices $text $cell $strip} d]} { die $d }
+    return $d
 }
 
 lassign $argv cell schf rcf outf
@@ -69,7 +37,8 @@ if {[llength $argv] < 4} { die $usage }
 set sizes [lrange $argv 4 end]
 if {[lindex $sizes 0] eq "-point"} {
     if {[llength $sizes] != 3} { die $usage }
-    set sizes [point_sizes [lindex $sizes 1] [lindex $sizes 2]]
+    if {[catch {sizes::point [lindex $sizes 1] [lindex $sizes 2]} p]} { die $p }
+    set sizes [dict get $p sizes]
 }
 if {[llength $sizes] % 3 != 0} { die "sizes must be <device> <W> <L> triples (got '$sizes')" }
 set sch [devices [read_text $schf] $cell 0]
