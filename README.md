@@ -175,7 +175,7 @@ The scan rival is still to come on the same bench, and will be judged under both
 the price list: [docs/compare.md](docs/compare.md) (plots: [parked
 leakage](docs/parked_leakage.png), [delay against load](docs/delay_vs_load.png), [the price
 list](docs/price_icglc_1.png)). The figures of this section are that table's and
-[docs/devices.md](docs/devices.md)'s, written by `make compare` at commit 4171f4d
+[docs/devices.md](docs/devices.md)'s, written by `make compare` at commit cc2835b
 (2026-12-18; the table's figures as at 39891a3), except the `nfet_01v8` currents at L 0.17-0.25 um quoted for the price list,
 which `tests/fet_lengths.sh` prints (and requires to behave so) on every test run (commit
 70921bd, 2026-12-18, `bash tests/fet_lengths.sh`); CI regenerates both tables on every run and
@@ -336,7 +336,7 @@ verdict and fails its step.
 | views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist; `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 23 damage and near-limit cases (17 rejected, 6 accepted) |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
-| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl`, `resize.tcl`, `price_section.tcl`, `price_check.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` A gate with a price list (`cells/<base>/price_list.tcl`): each point's sizes written into its extraction (`resize.tcl`, every resistor and capacitor kept) and benched at every corner; the section "The price list" judges each point by the limits' own code; a point a drawn cell has must predict that cell's own bench within 5% of leakage and 2 ps (`price_check.tcl`, `make pricecheck`, limits in `tech/price.tcl`) |
+| study table | `bench.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl`, `resize.tcl`, `price_section.tcl`, `price_check.tcl`, `sizes.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` A gate with a price list (`cells/<base>/price_list.tcl`): each point's sizes written into its extraction (`resize.tcl`, every resistor and capacitor kept) and benched at every corner; the section "The price list" judges each point by the limits' own code; a point a drawn cell has must predict that cell's own bench within 5% of leakage and 2 ps (`price_check.tcl`, `make pricecheck`, limits in `tech/price.tcl`) |
 | summary | `summary.tcl` | `build/summary.md`: the table above in figures |
 
 ### The bench (`scripts/bench.tcl`)

@@ -20,7 +20,7 @@ latch node, with CLK high and GATE turned against the latched value, that flips 
 the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC
 state) and again after CLK rose.
 
-Run: `make compare` at commit 4171f4d, 2026-12-18
+Run: `make compare` at commit cc2835b, 2026-12-18
 
 ## tt_025C_1v80 (tt models of the combined set, 25 C, 1.80 V)
 
