@@ -44,6 +44,7 @@ stage "spiceinit"               tests/spiceinit.sh
 stage "ngspice in the kit's mode"  tests/ngspice_mode.sh
 stage "each deck under its model set" tests/model_sets.sh
 stage "DRC limits"              tests/drc_limits.sh
+stage "a gap of the kit's KLayout deck (Magic catches it)" tests/deck_gap.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
