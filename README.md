@@ -326,7 +326,7 @@ verdict and fails its step.
 | schematic netlist | `xschem_netlist.sh` | xschem exports `.subckt` with the kit's device names |
 | LVS | `magic_extract.tcl` (MODE=lvs), `netgen_lvs.tcl` | unique match, no property error, no pin mismatch, every `.include` present |
 | Magic DRC | `magic_drc.tcl` | `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a three-row array (the middle row flipped, so the cell shares its VPWR rail with the row above and its VGND rail with the row below) beside itself and `dfxtp_1` |
-| KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl` | the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted |
+| KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl` | the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted. A known gap of the deck: it has no poly-to-diffusion (poly.4, 0.075 um) or poly-contact-to-diffusion (licon.14) rule, so a diffusion strip widened one 5 nm step toward a neighbouring gate's poly passes it while Magic's `drc(full)` fails it on both rules; `tests/deck_gap.sh` keeps that case (and fails when either tool changes its mind), and the Magic step is what signs such faults off |
 | template | `template_check.py` | footprint on whole 0.46 um sites, 0.48 um met1 rails, nwell/NSDM/PSDM/HVTP at the kit's heights and full width, areaid.sc, no taps, signal pins on li1 |
 | not a kit cell | `klayout_xor.py` | against every kit cell within one site of our size (60 for `icgtg_1`, 43 for `icgc2_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
 | LEF | `magic_lef.tcl` | the committed LEF equals the one Magic writes now |
