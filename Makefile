@@ -245,14 +245,16 @@ $(B)/%/resized.spice: $(B)/$$(call pcell,$$*)/rc.spice $(B)/$$(call pcell,$$*)/s
 	@mkdir -p $(@D)
 	@tclsh $(S)/resize.tcl $(call pcell,$*) $(word 2,$^) $< $@ -point $(word 3,$^) $(notdir $*)
 # Each point's figures simulated twice, as the cells' are: characterize.tcl on the same
-# rewritten extraction (pchar) against the bench (pricecross, bench_check.tcl's limits).
+# rewritten extraction (pchar) against the bench (pricecross, bench_check.tcl's limits);
+# pchar's constraint tables at the bench's constraint points only (tech/price.tcl).
+PRICE_CSLEWS := $(shell sed -n 's/^set price(cslews) *{\([^}]*\)}.*/\1/p' tech/price.tcl)
 define price_rule
 $(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*)) $(S)/bench.tcl $(S)/kit.tcl tech/corners.tcl
 	@$$(call step,$$(@D)/price.$(1).log,tclsh $(S)/bench.tcl $$(call pcell,$$*) $(1) $$< $$@ -def $$(call defn,$$(call pcell,$$*)) \
 	  > $$(@D)/price.$(1).log 2>&1,q)
-$(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/kit.tcl
+$(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/kit.tcl tech/price.tcl
 	@$$(call step,$$(@D)/pchar.$(1).log,tclsh $(S)/characterize.tcl $$(call pcell,$$*) $(1) $$< $$@ -lef $$(word 2,$$^) \
-	  > $$(@D)/pchar.$(1).log 2>&1,q)
+	  -cslews "$(or $(PRICE_CSLEWS),$(error tech/price.tcl states no price(cslews)))" > $$(@D)/pchar.$(1).log 2>&1,q)
 $(B)/%/pricecross.$(1).ok: $(B)/%/pchar.$(1).lib $(B)/%/price.$(1).txt $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@$$(call bench_check,$$(@D)/pricecross.$(1).rpt,$$< $$(call pcell,$$*) $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@

@@ -1,7 +1,7 @@
 # characterize.tcl - Liberty characterisation of one clock-gate cell at one corner.
 #
 # Usage:
-#   tclsh scripts/characterize.tcl <cell> <corner> <rc.spice> <out.lib.frag> ?-lef F? ?-def F?
+#   tclsh scripts/characterize.tcl <cell> <corner> <rc.spice> <out.lib.frag> ?-lef F? ?-def F? ?-cslews L?
 #
 #   <cell>     subckt name, e.g. sky130_fcg_sc_hd__icgtg_1 (or a kit cell for comparison)
 #   <corner>   a corner name from tech/corners.tcl, e.g. tt_025C_1v80
@@ -11,6 +11,7 @@
 #   -lef F     LEF file holding `MACRO <cell>`; its SIZE gives the Liberty area.
 #              Default: build/<cell>/cell.lef, or for a kit cell (sky130_fd_sc_hd__*)
 #              the kit's merged LEF under $PDK_ROOT/$PDK/libs.ref.
+#   -cslews L  the constraint tables' slews (ns), at least two, rising; default $char(cslews).
 #   -def F     cell definition (ports, kind, latch node). Default:
 #              cells/<base>/definition.tcl with <base> from sky130_fcg_sc_hd__<base>_<drive>.
 #              A kit cell has none: pass the definition of the cell it is compared with.
@@ -676,13 +677,26 @@ proc char::brent {q what a fa b fb} {
 }
 
 # ---------------------------------------------------------------------------
+# -cslews: the constraint table's slews (ns) instead of $cslews, at least two, rising (a
+# table that only backs the bench's own constraint points needs no more).
+proc char::constraint_slews {list} {
+    if {[llength $list] < 2} { die "-cslews '$list': at least two slews" }
+    set prev 0
+    foreach s $list {
+        if {![string is double -strict $s] || $s <= $prev} { die "-cslews '$list': not rising positive numbers" }
+        set prev $s
+    }
+    return $list
+}
+
 proc char::main {argv} {
     variable slews; variable loads; variable cslews; variable cload; variable trans; variable settled; variable settle_tries
-    lassign [options $argv {-lef "" -def ""}] opts pos
+    lassign [options $argv {-lef "" -def "" -cslews ""}] opts pos
     set lef [dict get $opts -lef]; set deffile [dict get $opts -def]
     if {[llength $pos] != 4} {
-        die "usage: tclsh characterize.tcl <cell> <corner> <rc.spice> <out.lib.frag> ?-lef F? ?-def F?"
+        die "usage: tclsh characterize.tcl <cell> <corner> <rc.spice> <out.lib.frag> ?-lef F? ?-def F? ?-cslews LIST?"
     }
+    if {[dict get $opts -cslews] ne ""} { set cslews [constraint_slews [lindex [dict get $opts -cslews] 0]] }
     lassign $pos cell cornername spice frag
     if {![file exists $spice]} { die "netlist not found: $spice" }
     lassign [corner $cornername] section temp vdd
