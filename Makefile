@@ -90,7 +90,8 @@ template-kit:
 	@$(call step,$(B)/template_kit.rpt,$(PY) $(S)/template_check.py kit tech/template.tcl > $(B)/template_kit.rpt)
 
 # ---- views of one cell ------------------------------------------------------------
-$(B)/%/sch.spice: $$(src).sch
+# xschem orders the .subckt ports from the symbol: the netlist follows both files
+$(B)/%/sch.spice: $$(src).sch $$(src).sym
 	@mkdir -p $(@D)
 	$(S)/xschem_netlist.sh $< $@
 
@@ -113,8 +114,17 @@ $(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl
 	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
 # ---- sign-off checks of one cell --------------------------------------------------
-$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $(S)/netgen_lvs.tcl
-	@$(call step,$(@D)/lvs.rpt,cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice CELL=$* REPORT=lvs.rpt \
+# An input of a step that is missing stops the step with a line naming it (without a rule
+# for the file, make passes over the pattern rule and names only the stamp).
+missing_input = @[ -e $@ ] || { echo "make: FAIL the input $@ is missing"; exit 1; }
+$(CELLROOT)/%/definition.tcl: ; $(missing_input)
+kitcells/%/definition.tcl: ; $(missing_input)
+$(CELLROOT)/%.v: ; $(missing_input)
+tests/cases/%/vectors.txt: ; $(missing_input)
+
+# the definition gives the port order both netlists' .subckt lines must follow
+$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $$(call defn,$$*) $(S)/netgen_lvs.tcl
+	@$(call step,$(@D)/lvs.rpt,cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice DEF=$(abspath $(call defn,$*)) CELL=$* REPORT=lvs.rpt \
 	  netgen -batch source $(S)/netgen_lvs.tcl < /dev/null > lvs.log 2>&1)
 	@touch $@
 
@@ -141,9 +151,13 @@ $(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef
 	  else echo "lef: FAIL the committed LEF of $* differs from its layout (see $(@D)/lef.diff)"; fi > $(@D)/lef.rpt)
 	@touch $@
 
+# func: the R+C netlist against the Verilog model on the vectors of the cell's kind (a
+# definition without def(kind) leaves tests/cases/no-def-kind/vectors.txt to be missing)
 define corner_rules
-$(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $(S)/function_test.tcl tests/cases/$$$$(call kind_of,$$$$*)/vectors.txt
-	@$$(call step,$$(@D)/func.$(1).log,tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) > $$(@D)/func.$(1).log 2>&1)
+$(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $$$$(call defn,$$$$*) tests/cases/$$$$(or $$$$(call kind_of,$$$$*),no-def-kind)/vectors.txt \
+                     $(S)/function_test.tcl
+	@$$(call step,$$(@D)/func.$(1).log,tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) \
+	  -def $$(word 3,$$^) -vectors $$(word 4,$$^) > $$(@D)/func.$(1).log 2>&1)
 	@touch $$@
 
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl

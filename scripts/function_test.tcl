@@ -2,14 +2,28 @@
 #
 # Usage:
 #   tclsh scripts/function_test.tcl <cell> <corner> <rc.spice> <outdir> ?-v model.v? ?-def F?
+#         ?-vectors F?
 #
 #   -v model.v  the cell's Verilog model (default cells/<base>/<cell>.v); run with
 #               -DFUNCTIONAL, so no specify delays are involved.
-#   -def F      cell definition, as for characterize.tcl (needed for kit cells).
+#   -def F      cell definition, as for characterize.tcl (default cells/<base>/definition.tcl;
+#               needed for kit cells).
+#   -vectors F  the vectors (default tests/cases/<kind>/vectors.txt; format described in
+#               that file).
+# The make rule passes all three. Each is required, defaulted or not: before anything is
+# simulated, the definition must give def(base), def(kind), def(latch_node) and def(ports)
+# as name/direction/use triples; the model must hold `module <cell>` closed by
+# `endmodule`; the R+C netlist must hold `.subckt <cell>` once, closed by `.ends`, its
+# ports in the definition's order, every line inside a comment, a kit transistor (four
+# terminals, the model, numeric key=value properties with w and l), a resistor or
+# capacitor (two nodes and a number) or a behavioural source (two nodes, v= or i=), and at
+# least one transistor (ngspice reads a garbled number such as 1O.5 as its leading digits,
+# and stops on a cut netlist without naming what is missing); the vectors must not be
+# empty and must end with an END line.
 #
-# Vectors: tests/cases/<kind>/vectors.txt (format described in that file). Both simulators
-# get the same sequence; GCLK is sampled 0.1 ns before every next line and compared
-# sample by sample (SPICE: above 90% VDD is 1, below 10% is 0, between is a mismatch).
+# Both simulators get the same sequence; GCLK is sampled 0.1 ns before every next line and
+# compared sample by sample (SPICE: above 90% VDD is 1, below 10% is 0, between is a
+# mismatch).
 #
 # Further checks, all on the SPICE waveform:
 #   - steady windows: between two lines GCLK must stay within 10% VDD of the rail the
@@ -46,11 +60,140 @@ proc ft::die {msg} {
     exit 1
 }
 
+# The definition, read in a safe interpreter (the file only sets def()): its def array as
+# a list for `array set`.
+proc ft::read_def {cell deffile} {
+    if {$deffile eq ""} {
+        if {![regexp {^sky130_fcg_sc_hd__(.+)_([0-9]+)$} $cell -> base]} {
+            die "cannot derive a definition for '$cell': pass -def <definition.tcl>"
+        }
+        set deffile [file join $char::root cells $base definition.tcl]
+    }
+    if {![file exists $deffile]} { die "the definition $deffile is missing" }
+    if {[catch {open $deffile} fh]} { die "the definition $deffile cannot be read" }
+    set text [read $fh]; close $fh
+    if {[string trim $text] eq ""} { die "the definition $deffile is empty" }
+    set i [interp create -safe]
+    if {[catch {$i eval $text} err]} {
+        interp delete $i
+        die "the definition $deffile cannot be read: [lindex [split $err \n] 0]"
+    }
+    set d [$i eval {array get def}]
+    interp delete $i
+    foreach k {base kind latch_node ports} {
+        if {![dict exists $d $k] || [string trim [dict get $d $k]] eq ""} { die "the definition $deffile has no def($k)" }
+    }
+    set ports [dict get $d ports]
+    if {[catch {llength $ports} n] || $n % 3} { die "def(ports) of $deffile is not name/direction/use triples" }
+    set names {}
+    foreach {name dir use} $ports {
+        if {$dir ni {input output inout}} { die "def(ports) of $deffile: $name's direction '$dir' is not input, output or inout" }
+        if {$name in $names} { die "def(ports) of $deffile names $name twice" }
+        lappend names $name
+    }
+    return $d
+}
+
+# The Verilog model: `module <cell>` ... `endmodule` (iverilog then reads the rest).
+proc ft::check_model {model cell} {
+    if {![file exists $model]} { die "the Verilog model $model is missing" }
+    if {[catch {open $model} fh]} { die "the Verilog model $model cannot be read" }
+    set text [read $fh]; close $fh
+    if {[string trim $text] eq ""} { die "the Verilog model $model is empty" }
+    if {![regexp "(^|\\s)module\\s+$cell\\M" $text]} { die "the Verilog model $model has no module $cell" }
+    if {![regexp "(^|\\s)module\\s+$cell\\M.*\\mendmodule\\M" $text]} {
+        die "the Verilog model $model has no endmodule after module $cell (cut short)"
+    }
+}
+
+# The R+C netlist, line by line (see the header): its .subckt ports.
+proc ft::check_netlist {file cell} {
+    set what "the R+C netlist $file"
+    if {![file exists $file]} { die "$what is missing" }
+    if {[catch {open $file} fh]} { die "$what cannot be read" }
+    set text [read $fh]; close $fh
+    if {[string trim $text] eq ""} { die "$what is empty" }
+    set lines {}; set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else { lappend lines [list $n $line] }
+    }
+    # the .subckt and its .ends first: a netlist cut short says so whatever line it ends in
+    set start -1; set end -1; set ports {}
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        lassign [lindex $lines $k] n line
+        set w [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt" && [lindex $w 1] eq $cell} {
+            if {$start >= 0} { die "$what defines .subckt $cell twice (line $n)" }
+            set start $k; set ports [lrange $w 2 end]
+        } elseif {$start >= 0 && $end < 0 && $head in {.ends .subckt}} {
+            set end [expr {$head eq ".ends" ? $k : -2}]
+        }
+    }
+    if {$start < 0} { die "$what has no .subckt $cell" }
+    if {$end < 0} { die "$what has no .ends after .subckt $cell (cut short)" }
+    set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|mil|[tgkmunpfa])?$}
+    set ndev 0
+    foreach entry [lrange $lines $start+1 $end-1] {
+        lassign $entry n line
+        set w [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq "" || [string index $head 0] eq "*"} continue
+        set short [string range [string trim $line] 0 79]
+        set where "$what line $n '$short'"
+        switch -- [string index $head 0] {
+            r - c {
+                if {[llength $w] != 4 || ![regexp -nocase $num [lindex $w 3]]} {
+                    die "$where: a resistor or capacitor is two nodes and a number"
+                }
+            }
+            b {
+                if {![regexp -nocase {^\S+\s+\S+\s+\S+\s+[vi]\s*=\s*\S} [string trim $line]]} {
+                    die "$where: a behavioural source is two nodes and v= or i="
+                }
+            }
+            x {
+                set pos {}; set props {}
+                foreach t [lrange $w 1 end] {
+                    if {[string first = $t] < 0} {
+                        if {[llength $props]} { die "$where: '$t' follows the properties" }
+                        lappend pos $t
+                    } elseif {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $t - key value]} {
+                        die "$where: property '$t' cannot be read"
+                    } elseif {![regexp -nocase $num $value]} {
+                        die "$where: property $key '$value' is not a number"
+                    } else { lappend props [string tolower $key] }
+                }
+                if {[llength $pos] != 5} {
+                    die "$where: a transistor has four terminals and a model, not [llength $pos] words"
+                }
+                if {![regexp {^sky130_fd_pr__(special_)?[np]fet_[a-z0-9_]+$} [lindex $pos 4]]} {
+                    die "$where: '[lindex $pos 4]' is not a kit transistor"
+                }
+                foreach key {w l} {
+                    if {[llength [lsearch -all -exact $props $key]] != 1} { die "$where: no single $key" }
+                }
+                incr ndev
+            }
+            default { die "$where is not a comment, transistor, resistor, capacitor or source" }
+        }
+    }
+    if {!$ndev} { die "$what holds no transistor in .subckt $cell" }
+    return $ports
+}
+
 proc ft::read_vectors {file} {
-    if {![file exists $file]} { die "vector file not found: $file" }
-    set fh [open $file]
-    set lines [split [read $fh] \n]
+    if {![file exists $file]} { die "the vector file $file is missing" }
+    if {[catch {open $file} fh]} { die "the vector file $file cannot be read" }
+    set text [read $fh]
     close $fh
+    if {[string trim $text] eq ""} { die "the vector file $file is empty" }
+    # its END line first: a file cut short says so whatever line it ends in
+    if {![regexp -line {^\s*[0-9.eE+-]+\s+END\M} $text]} { die "$file: no END line (cut short)" }
+    set lines [split $text \n]
     set ev {}
     set n 0
     set last -1
@@ -77,7 +220,7 @@ proc ft::read_vectors {file} {
             default { die "$file:$n: cannot read '$line'" }
         }
     }
-    if {[lindex $ev end 1] ne "end"} { die "$file: no END line" }
+    if {[lindex $ev end 1] ne "end"} { die "$file: no END line (cut short)" }
     if {[lindex $ev 0 0] != 0 || [lindex $ev 0 1] ne "in"} { die "$file: must start with inputs at t=0" }
     return $ev
 }
@@ -85,27 +228,27 @@ proc ft::read_vectors {file} {
 proc ft::main {argv} {
     variable ramp; variable before; variable settle; variable inoise; variable wnoise
     variable rnoise; variable cload; variable step
-    lassign [char::options $argv {-v "" -def ""}] opts pos
+    lassign [char::options $argv {-v "" -def "" -vectors ""}] opts pos
     set model [dict get $opts -v]; set deffile [dict get $opts -def]
+    set vecfile [dict get $opts -vectors]
     if {[llength $pos] != 4} {
-        die "usage: tclsh function_test.tcl <cell> <corner> <rc.spice> <outdir> ?-v model.v? ?-def F?"
+        die "usage: tclsh function_test.tcl <cell> <corner> <rc.spice> <outdir> ?-v model.v? ?-def F? ?-vectors F?"
     }
     lassign $pos cell corner spice outdir
-    if {![file exists $spice]} { die "netlist not found: $spice" }
-    char::load_def $cell $deffile
+    array set def [read_def $cell $deffile]
     if {$def(kind) ne "clock_gate"} { die "kind '$def(kind)' not supported" }
     set root $char::root
     if {$model eq ""} { set model [file join $root cells $def(base) $cell.v] }
-    if {![file exists $model]} { die "Verilog model not found: $model" }
-    set ports [char::subckt_ports $spice $cell]
+    check_model $model $cell
+    set ports [check_netlist $spice $cell]
     set want {}
     foreach {n d u} $def(ports) { lappend want $n }
-    # ports are connected by name (char::portmap), so only the set must agree: a layout
-    # whose pin labels were swapped is then simulated as drawn and fails on its function
-    if {[lsort $ports] ne [lsort $want]} { die "subckt ports '$ports' differ from definition '$want'" }
+    # the ports are connected by name (char::portmap); their order must still be the
+    # definition's, the one every view of the cell lists them in
+    if {$ports ne $want} { die "port order: the R+C netlist's .subckt lists [join $ports], the definition [join $want]" }
     set latch [string tolower [char::internal_node $spice $cell $def(latch_node)]]
     lassign [char::corner $corner] section temp vdd
-    set vecfile [file join $root tests cases $def(kind) vectors.txt]
+    if {$vecfile eq ""} { set vecfile [file join $root tests cases $def(kind) vectors.txt] }
     set ev [read_vectors $vecfile]
     file mkdir $outdir
 

@@ -1,42 +1,181 @@
 # Netgen LVS of one cell with the kit's setup.  Run: netgen -batch source netgen_lvs.tcl
-# Environment: LAYOUT (Magic ext2spice lvs netlist), SCHEMATIC (xschem netlist), CELL, REPORT.
-# Pass only on a unique match with no property error and no pin-matching failure; every
-# .include of both netlists must exist (a missing one is only logged by netgen).
-foreach v {LAYOUT SCHEMATIC CELL REPORT} {
-  if {![info exists env($v)]} { puts stderr "netgen_lvs: $v is not set"; exit 2 }
+# Environment, each required: LAYOUT (Magic ext2spice lvs netlist), SCHEMATIC (xschem
+# netlist), DEF (the cell's definition.tcl: def(ports) gives the port order), CELL, REPORT.
+# Inputs checked before netgen, which quietly reads a netlist cut short or a garbled line:
+#   definition  def(ports) as name/direction/use triples, each name once;
+#   netlists    `.subckt CELL` once, closed by `.ends`; every line inside a comment or a
+#               kit transistor (X<name>, four terminals, the model, key=value properties
+#               that are numbers, w and l among them); every .include present (netgen
+#               only logs a missing one).
+# Pass only when both .subckt lines list def(ports) in its order (netgen matches pins by
+# name, so two swapped ports pass it), netgen finds a unique match with no property error
+# and no pin-matching failure, and both sides hold the same number of devices. The report
+# ends with the three port orders and the verdict as its last line (netgen -batch exits 0
+# after a Tcl error, so only that line counts).
+set what {LAYOUT "the layout netlist" SCHEMATIC "the schematic netlist" DEF "the definition"
+  CELL "the cell" REPORT "the report"}
+foreach v [dict keys $what] {
+  if {![info exists env($v)] || $env($v) eq ""} { puts stderr "netgen_lvs: FAIL $v ([dict get $what $v]) is not set"; exit 2 }
 }
-set setup $env(PDK_ROOT)/$env(PDK)/libs.tech/netgen/$env(PDK)_setup.tcl
-foreach net [list $env(LAYOUT) $env(SCHEMATIC) $setup] {
-  if {![file readable $net]} { puts stderr "netgen_lvs: cannot read $net"; exit 2 }
+
+# the verdict: a failure before netgen ran starts the report afresh
+proc verdict {why {fresh 0}} {
+  global env lvs_run
+  set cell $env(CELL)
+  set f [open $env(REPORT) [expr {$fresh ? "w" : "a"}]]
+  if {$why eq ""} {
+    puts $f "netgen_lvs: PASS $cell matches uniquely ($lvs_run(ndev) devices), ports in the definition's order"
+    close $f
+    exit 0
+  }
+  puts $f "netgen_lvs: FAIL $cell: $why"
+  close $f
+  puts stderr "netgen_lvs: FAIL $cell: $why (see $env(REPORT))"
+  exit 1
 }
-foreach net [list $env(LAYOUT) $env(SCHEMATIC)] {
-  set f [open $net]; set text [read $f]; close $f
+proc short {line} {
+  set line [string trim $line]
+  expr {[string length $line] > 80 ? "[string range $line 0 76]..." : $line}
+}
+
+# def(ports) of the definition, read in a safe interpreter (the file only sets def())
+proc read_ports {file} {
+  if {![file exists $file]} { return -code error "the definition $file is missing" }
+  if {[catch {open $file} f]} { return -code error "the definition $file cannot be read" }
+  set text [read $f]; close $f
+  if {[string trim $text] eq ""} { return -code error "the definition $file is empty" }
+  set i [interp create -safe]
+  if {[catch {$i eval $text} err]} {
+    interp delete $i
+    return -code error "the definition $file cannot be read: [short $err]"
+  }
+  set has [$i eval {info exists def(ports)}]
+  if {$has} { set ports [$i eval {set def(ports)}] }
+  interp delete $i
+  if {!$has} { return -code error "the definition $file has no def(ports)" }
+  if {[catch {llength $ports} n] || $n == 0 || $n % 3} {
+    return -code error "def(ports) of $file is not name/direction/use triples"
+  }
+  set names {}
+  foreach {name dir use} $ports {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { return -code error "def(ports) of $file: '$name' is not a port name" }
+    if {$dir ni {input output inout}} { return -code error "def(ports) of $file: $name's direction '$dir' is not input, output or inout" }
+    if {$name in $names} { return -code error "def(ports) of $file names $name twice" }
+    lappend names $name
+  }
+  return $names
+}
+
+# One netlist checked line by line: returns {ports devices}; a miss is an error naming
+# the netlist ($role), the file and what is missing or unread.
+proc read_netlist {role file} {
+  set cell $::env(CELL)
+  if {![file exists $file]} { return -code error "the $role $file is missing" }
+  if {[catch {open $file} f]} { return -code error "the $role $file cannot be read" }
+  set text [read $f]; close $f
+  if {[string trim $text] eq ""} { return -code error "the $role $file is empty" }
   foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} $text] {
-    if {![file readable [file join [file dirname $net] $inc]]} {
-      puts stderr "netgen_lvs: $net includes $inc, which does not exist"; exit 1
+    if {![file readable [file join [file dirname $file] $inc]]} {
+      return -code error "the $role $file includes $inc, which does not exist"
     }
   }
-  if {![regexp -nocase -line "^\\s*\\.subckt\\s+$env(CELL)\\s" $text]} {
-    puts stderr "netgen_lvs: $net has no .subckt $env(CELL)"; exit 1
+  # continuation lines joined; each line keeps the number of its first line
+  set lines {}; set n 0
+  foreach line [split $text \n] {
+    incr n
+    if {[string index $line 0] eq "+" && [llength $lines]} {
+      lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+    } else { lappend lines [list $n $line] }
   }
+  # the .subckt and its .ends first: a netlist cut short says so whatever line it ends in
+  set start -1; set end -1; set ports {}
+  for {set k 0} {$k < [llength $lines]} {incr k} {
+    lassign [lindex $lines $k] n line
+    set w [regexp -all -inline {\S+} $line]
+    set head [string tolower [lindex $w 0]]
+    if {$head eq ".subckt" && [lindex $w 1] eq $cell} {
+      if {$start >= 0} { return -code error "the $role $file defines .subckt $cell twice (line $n)" }
+      set start $k; set ports [lrange $w 2 end]
+    } elseif {$start >= 0 && $end < 0 && $head in {.ends .subckt}} {
+      set end [expr {$head eq ".ends" ? $k : -2}]
+    }
+  }
+  if {$start < 0} { return -code error "the $role $file has no .subckt $cell" }
+  if {$end < 0} { return -code error "the $role $file has no .ends after .subckt $cell (cut short)" }
+  set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|mil|[tgkmunpfa])?$}
+  set ndev 0
+  foreach entry [lrange $lines $start+1 $end-1] {
+    lassign $entry n line
+    set w [regexp -all -inline {\S+} $line]
+    set head [string tolower [lindex $w 0]]
+    if {$head eq "" || [string index $head 0] eq "*"} continue
+    set where "the $role $file line $n '[short $line]'"
+    if {[string index $head 0] ne "x"} { return -code error "$where is neither a comment nor a transistor" }
+    set pos {}; set props {}
+    foreach t [lrange $w 1 end] {
+      if {[string first = $t] < 0} {
+        if {[llength $props]} { return -code error "$where: '$t' follows the properties" }
+        lappend pos $t
+      } elseif {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $t - key value]} {
+        return -code error "$where: property '$t' cannot be read"
+      } elseif {![regexp -nocase $num $value]} {
+        return -code error "$where: property $key '$value' is not a number"
+      } else { lappend props [string tolower $key] }
+    }
+    if {[llength $pos] != 5} {
+      return -code error "$where: a transistor has four terminals and a model, not [llength $pos] words"
+    }
+    if {![regexp {^sky130_fd_pr__(special_)?[np]fet_[a-z0-9_]+$} [lindex $pos 4]]} {
+      return -code error "$where: '[lindex $pos 4]' is not a kit transistor"
+    }
+    foreach key {w l} {
+      if {[llength [lsearch -all -exact $props $key]] != 1} { return -code error "$where: no single $key" }
+    }
+    incr ndev
+  }
+  if {!$ndev} { return -code error "the $role $file holds no transistor in .subckt $cell" }
+  return [list $ports $ndev]
 }
+
+set setup $env(PDK_ROOT)/$env(PDK)/libs.tech/netgen/$env(PDK)_setup.tcl
+if {![file readable $setup]} { verdict "the kit's netgen setup $setup is missing" 1 }
+# this run's values are kept in the array lvs_run: the kit's setup, sourced at the top
+# level by netgen's lvs, sets variables such as `cell`
+if {[catch {
+  set lvs_run(want) [read_ports $env(DEF)]
+  lassign [read_netlist "layout netlist" $env(LAYOUT)] lvs_run(layout) lvs_run(layout,n)
+  lassign [read_netlist "schematic netlist" $env(SCHEMATIC)] lvs_run(schematic) lvs_run(schematic,n)
+} err]} { verdict $err 1 }
+
 lvs "$env(LAYOUT) $env(CELL)" "$env(SCHEMATIC) $env(CELL)" $setup $env(REPORT)
-set f [open $env(REPORT)]; set rep [read $f]; close $f
+if {[catch {open $env(REPORT)} f]} { verdict "netgen wrote no report $env(REPORT)" 1 }
+set rep [read $f]; close $f
 set why {}
+foreach role {layout schematic} {
+  if {$lvs_run($role) ne $lvs_run(want)} { lappend why "$role port order $lvs_run($role) is not the definition's $lvs_run(want)" }
+}
 if {![regexp {Final result: Circuits match uniquely\.} $rep]} { lappend why "no unique match" }
-if {[regexp {Property errors were found} $rep]} { lappend why "property errors" }
+if {[regexp {Property errors were found} $rep]} {
+  # each mismatched pair: "<layout device> vs. <schematic device>:" then its properties
+  set errs {}
+  foreach {- d1 d2 body} [regexp -all -inline -line {^(\S+) vs\. (\S+):\n((?:[^\n]+\n)*)} $rep] {
+    foreach pline [split [string trimright $body \n] \n] {
+      if {[regexp {^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+(\(.*\))$} $pline - key v1 v2 note]} {
+        lappend errs "[lindex [split $d2 :] end] $key: layout $v1, schematic $v2 $note"
+      } else { lappend errs "[lindex [split $d2 :] end]: [short $pline]" }
+    }
+  }
+  lappend why [expr {[llength $errs] ? "property errors: [join $errs {; }]" : "property errors"}]
+}
 if {[regexp -nocase {failed pin matching|Mismatch} $rep]} { lappend why "pin mismatch" }
 if {![regexp {Number of devices: *([1-9][0-9]*)(?: \*\*Mismatch\*\*)? *\|Number of devices: *([1-9][0-9]*)} $rep - n1 n2]} {
   lappend why "an empty circuit"
 } elseif {$n1 != $n2} { lappend why "device counts $n1 vs $n2" }
-# The verdict is the report's last line (netgen -batch exits 0 after a Tcl error).
+set lvs_run(ndev) [expr {[info exists n1] ? $n1 : 0}]
 set f [open $env(REPORT) a]
-if {[llength $why]} {
-  puts $f "netgen_lvs: FAIL $env(CELL): [join $why {, }]"
-  close $f
-  puts stderr "netgen_lvs: $env(CELL) LVS FAILED: [join $why {, }] (see $env(REPORT))"
-  exit 1
-}
-puts $f "netgen_lvs: PASS $env(CELL) matches uniquely ($n1 devices)"
+puts $f "\nPort order of the .subckt lines (netgen matches pins by name; this script checks the order):"
+puts $f "  definition  $lvs_run(want) ($env(DEF))"
+puts $f "  layout      $lvs_run(layout) ($env(LAYOUT), $lvs_run(layout,n) transistors)"
+puts $f "  schematic   $lvs_run(schematic) ($env(SCHEMATIC), $lvs_run(schematic,n) transistors)"
 close $f
-exit 0
+verdict [join $why {, }]

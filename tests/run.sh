@@ -48,6 +48,8 @@ stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py bui
 stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
+stage "LVS just inside the tolerance; sch.spice follows its .sym" tests/lvs_limits.sh
+stage "LVS and function steps on bad input" tests/lvs_func_badinput.sh
 stage "R+C extraction counts once" tests/rc_merge.sh
 stage "delay runs time a settled GCLK" tests/settle.sh
 stage "routed block"            make --no-print-directory block
