@@ -114,7 +114,7 @@ build_one() {
   fi
   wait
   if has lvs.rpt && [ -s "$k/lvs.spice" ]; then
-    ( cd "$k" && LAYOUT=lvs.spice SCHEMATIC="$kspice" CELL=$kitgate REPORT=lvs.rpt \
+    ( cd "$k" && LAYOUT=lvs.spice SCHEMATIC="$kspice" DEF="$root/kitcells/dlclkp/definition.tcl" CELL=$kitgate REPORT=lvs.rpt \
       netgen -batch source "$scripts/netgen_lvs.tcl" < /dev/null > lvs.log 2>&1 )
   fi
   for st in "${reports[@]}"; do
