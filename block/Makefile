@@ -13,7 +13,8 @@
 # Runs land in BLOCK_RUN (default build/block; the flow's WORK_HOME).
 #   signoff  flow (+ netlist check) + drc + lvs + sta + spec
 #   damage   damaged inputs that each check must reject, and near-limit inputs it must
-#            accept (fails if one is misjudged)
+#            accept; each input and parsed report removed, emptied, cut half-way and
+#            garbled, which each check must reject naming it (fails if one is misjudged)
 # Every check writes its own report under BLOCK_RUN/signoff; its last line is the verdict,
 # "<step>: PASS <figure>" or "<step>: FAIL <why>", and scripts/verdict.sh decides by it.
 #
@@ -171,7 +172,7 @@ spec: sta
 
 damage: flow
 	@mkdir -p $(CHK)/damage
-	@$(call step,$(CHK)/damage/damage.rpt,BANK_GDS=$(GDS) BANK_FINAL_V=$(FINAL_V) BANK_SDC=$(RESULTS)/6_final.sdc \
+	@$(call step,$(CHK)/damage/damage.rpt,BANK_GDS=$(GDS) BANK_FINAL_V=$(FINAL_V) BANK_DEF=$(RESULTS)/6_final.def BANK_SDC=$(RESULTS)/6_final.sdc \
 	  BANK_SPEF_DIR=$(RESULTS) BANK_DECK=$(KLAYOUT_DECK) DAMAGE_OUT=$(CHK)/damage \
 	  $(TIME) $(CHK)/damage/damage.time tclsh $(BLOCK_DIR)/damage.tcl > $(CHK)/damage/damage.log 2>&1; \
 	  r=$$?; sed '$$d' $(CHK)/damage/damage.rpt 2>/dev/null; exit $$r)

@@ -8,11 +8,15 @@
 # Netgen with the kit's setup. Pass only on a unique match with no property error, no pin
 # matching failure and no include error.
 # Environment: PDK_ROOT, PDK, BANK_SPICE; optional BLOCK_POWER (VDD), BLOCK_GROUND (VSS).
-# A reference netlist can be forced with LVS_REF_OVERRIDE (used by the damage tests).
+# A reference netlist can be forced with LVS_REF_OVERRIDE (used by the damage tests): the
+# report and its verdict then name it. Requires a whole GDS (block/inputs.tcl), a whole
+# Verilog netlist and cell netlists (vnet.tcl), and of Magic's netlist and of netgen's
+# report and log the sections listed below.
 # Report: OUTDIR/lvs.rpt (last line the verdict).
 set here [file dirname [file normalize [info script]]]
 source $here/vnet.tcl
 source $here/report.tcl
+source $here/inputs.tcl
 set report_step "block lvs"
 if {[llength $argv] != 4} { fail "usage: block_lvs.tcl GDS FINAL_V TOP OUTDIR" }
 lassign $argv gds finalv top out
@@ -26,7 +30,8 @@ set rc $env(PDK_ROOT)/$pdk/libs.tech/magic/$pdk.magicrc
 set setup $env(PDK_ROOT)/$pdk/libs.tech/netgen/${pdk}_setup.tcl
 set spices {}
 foreach s $env(BANK_SPICE) { lappend spices [file normalize $s] }
-foreach f [concat [list $gds $finalv $rc $setup] $spices] { if {![file readable $f]} { fail "missing $f" } }
+gds_check $gds $top
+foreach f [list $rc $setup] { if {![file readable $f]} { fail "no kit file $f" } }
 file mkdir $out
 set out [file normalize $out]
 set gds [file normalize $gds]
@@ -35,7 +40,7 @@ set finalv [file normalize $finalv]
 # --- reference netlist from the final Verilog -------------------------------------------
 if {[catch {vnet::read_verilog $finalv} nl]} { fail $nl }
 if {[dict get $nl top] ne $top} { fail "final netlist top is [dict get $nl top], expected $top" }
-set subckts [vnet::read_subckts $spices]
+if {[catch {vnet::read_subckts $spices} subckts]} { fail $subckts }
 # Net aliases from assign statements.
 set alias {}
 proc canon {n} {
@@ -80,8 +85,9 @@ foreach i [dict get $nl insts] {
 }
 lappend lines ".ends $top" ".end"
 set ref $out/reference.spice
-if {[info exists env(LVS_REF_OVERRIDE)] && $env(LVS_REF_OVERRIDE) ne ""} {
+if {[report_override LVS_REF_OVERRIDE "the reference netlist is that file, not the one built from [file tail $finalv]"]} {
   set ref [file normalize $env(LVS_REF_OVERRIDE)]
+  if {![file readable $ref]} { fail "no reference netlist $ref (LVS_REF_OVERRIDE)" }
 } else {
   set f [open $ref w]; puts $f [join $lines \n]; close $f
 }
@@ -97,20 +103,24 @@ file delete -force $ext
 file mkdir $ext
 cd $ext
 catch {exec magic -dnull -noconsole -rcfile $rc $here/magic_ext_run.tcl < /dev/null > $out/extract.log 2>@1}
-if {![file exists $lay]} { fail "Magic wrote no layout netlist (see $out/extract.log)" }
-set f [open $lay]; set laytext [read $f]; close $f
-if {![regexp -line "^\\.subckt $top " $laytext]} { fail "layout netlist has no .subckt $top" }
+if {![file exists $lay]} { fail "Magic wrote no layout netlist $lay (see $out/extract.log)" }
+# Magic's netlist: the top's .subckt, each .subckt closed by .ends, transistors.
+set laytext [input_text $lay "layout netlist"]
+require_sections $laytext $lay "layout netlist" [list ".subckt $top" "^\\.subckt [string map {. \\.} $top] "]
+set nsub [regexp -all -line -nocase {^\.subckt\s} $laytext]
+set nends [regexp -all -line -nocase {^\.ends\M} $laytext]
+if {$nsub != $nends} { fail "layout netlist $lay is cut short or garbled: $nsub .subckt lines, $nends .ends" }
 set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__} $laytext]
-if {$ndev == 0} { fail "layout netlist has no transistors (GDS layer map?)" }
+if {$ndev == 0} { fail "layout netlist $lay has no transistors (GDS layer map?)" }
 
 # --- netgen -------------------------------------------------------------------------------
 set rep $out/netgen.out
 file delete -force $rep
 cd $out
 catch {exec netgen -batch lvs "$lay $top" "$ref $top" $setup $rep < /dev/null > $out/netgen.log 2>@1}
-if {![file exists $rep]} { fail "netgen wrote no report (see $out/netgen.log)" }
-set f [open $rep]; set r [read $f]; close $f
-set f [open $out/netgen.log]; set log [read $f]; close $f
+if {![file exists $rep]} { fail "netgen wrote no report $rep (see $out/netgen.log)" }
+set r [input_text $rep "netgen report"]
+set log [input_text $out/netgen.log "netgen log"]
 set all "$log\n$r"
 if {[regexp -nocase {error in spice file include|could not find file|cannot open} $all m]} {
   fail "netgen include error: $m (see $out/netgen.log)"
@@ -127,15 +137,32 @@ if {[regexp -nocase {property error} $all]} {
 }
 if {[regexp -nocase {failed pin matching} $all]} { fail "pin matching failed in $rep" }
 if {[regexp {Netlists do not match} $all]} { fail "netlists do not match ($rep)" }
+# netgen's log: both netlists and the kit's setup read, and its end.
+require_sections $log $out/netgen.log "netgen log" [list \
+  "line reading the layout netlist" "^Reading netlist file [string map {. \\.} $lay] " \
+  "line reading the reference netlist" "^Reading netlist file [string map {. \\.} $ref] " \
+  "line reading the kit's setup $setup" "^Reading setup file [string map {. \\.} $setup]\$" \
+  "final line 'LVS Done.'" {^LVS Done\.$}]
+require_sections $r $rep "netgen report" [list "final result" {^Final result:}]
 if {![regexp {Final result:\s*Circuits match uniquely\.} $r]} {
-  set fr "no final result"
   regexp {Final result:[^\n]*} $r fr
   fail "$fr ($rep)"
 }
-# The top must have been compared as a whole, with the devices on both sides.
-set counts [regexp -all -inline {Number of devices: (\d+)\s*\|Number of devices: (\d+)} $r]
-if {[llength $counts] == 0} { fail "no device counts in $rep" }
-lassign [lrange $counts end-2 end] - n1 n2
+# The top must have been compared as a whole, with the devices on both sides: its summary
+# (the lines up to its closing rule of dashes), device counts, match and device classes.
+set t [string map {. \\.} $top]
+if {![regexp -indices "Subcircuit summary:\nCircuit 1: $t +\\|Circuit 2: $t *\n" $r m]} {
+  fail "netgen report $rep has no subcircuit summary of $top (cut short or garbled?)"
+}
+set summary ""
+foreach line [lrange [split [string range $r [expr {[lindex $m 1] + 1}] end] \n] 1 end] {
+  if {[regexp {^-+$} $line]} break
+  append summary $line \n
+}
+if {![regexp -line {^Number of devices: (\d+) +\|Number of devices: (\d+) *$} $summary -> n1 n2]} {
+  fail "netgen report $rep: the summary of $top has no device counts (garbled?)"
+}
+require_sections $r $rep "netgen report" [list "'Device classes $top and $top are equivalent.'" "^Device classes $t and $t are equivalent\\.\$"]
 set ninst [llength [dict get $nl insts]]
 if {$n1 != $n2 || $n2 != $ninst} {
   fail "top compared $n1 layout against $n2 reference instances, final netlist has $ninst"

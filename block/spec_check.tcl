@@ -2,16 +2,43 @@
 # (env BLOCK_SPEC, block/spec.tcl): the constraints it held after read_sdc (STA_OUT/applied.sdc,
 # its own write_sdc), the Liberty and SPEF it read per corner (RESULT lines of STA_OUT/sta.log)
 # and their annotation (STA_OUT/annotation.<corner>.txt). Every value must be the spec's and
-# nothing the spec does not state may be applied. Report: OUTDIR/spec.rpt (last line the verdict).
+# nothing the spec does not state may be applied. Each input is required whole: the spec
+# states every value below, the applied SDC is whole Tcl, the log has the RESULT lines read
+# below and its end, each annotation report its three lines. An STA run made with an
+# override (a "RESULT override" line of the log) is named in the report and its verdict.
+# Report: OUTDIR/spec.rpt (last line the verdict).
 set here [file dirname [file normalize [info script]]]
 source $here/report.tcl
+source $here/inputs.tcl
 set report_step "block spec"
 if {[llength $argv] != 2} { fail "usage: spec_check.tcl STA_OUT OUTDIR" }
 lassign [lmap d $argv {file normalize $d}] sta out
 report_start $out/spec.rpt
-if {![info exists env(BLOCK_SPEC)] || ![file readable $env(BLOCK_SPEC)]} { fail "no spec (BLOCK_SPEC)" }
-source $env(BLOCK_SPEC)
-foreach f {applied.sdc sta.log} { if {![file readable $sta/$f]} { fail "no $sta/$f (did the STA run?)" } }
+if {![info exists env(BLOCK_SPEC)]} { fail "no spec (BLOCK_SPEC not set)" }
+spec_load $env(BLOCK_SPEC) {clock clock_port driving_cell driving_pin rc_corners corners} \
+  {period input_delay output_delay uncertainty load derate_early derate_late max_transition max_capacitance max_fanout}
+set log [input_text $sta/sta.log "OpenSTA log"]
+require_sections $log $sta/sta.log "OpenSTA log" {
+  "RESULT inputs line" {^RESULT inputs( |$)}
+  "RESULT outputs line" {^RESULT outputs( |$)}
+  "RESULT liberty line" {^RESULT liberty }
+  "RESULT spef line" {^RESULT spef }
+  "RESULT done line (its end)" {^RESULT done$}
+}
+foreach {- name file} [regexp -all -inline -line {^RESULT override (\S+) (\S+)$} $log] {
+  lappend report_overrides "$name=$file (in the STA run read)"
+  report_line "override: the STA run read ran with $name=$file"
+}
+set text [input_text $sta/applied.sdc "applied SDC"]
+if {![info complete $text]} { fail "applied SDC $sta/applied.sdc is cut short: its last command is not complete" }
+# The header and sections OpenSTA's write_sdc writes (a file cut short lacks its last).
+require_sections $text $sta/applied.sdc "applied SDC" {
+  "'Created by write_sdc' header" {^# Created by write_sdc$}
+  "current_design line" {^current_design \S+$}
+  "'Timing Constraints' section" {^# Timing Constraints$}
+  "'Environment' section" {^# Environment$}
+  "'Design Rules' section (its last)" {^# Design Rules$}
+}
 
 set misses {}
 set nchecked 0
@@ -40,8 +67,7 @@ foreach cmd {create_clock set_clock_uncertainty set_propagated_clock set_input_d
 }
 foreach {cmd kind} {get_ports port get_clocks clock} { $sdc alias $cmd list $kind }
 $sdc alias unknown record unknown
-set f [open $sta/applied.sdc]; set text [read $f]; close $f
-if {[catch {$sdc eval $text} err]} { fail "applied SDC does not evaluate: $err" }
+if {[catch {$sdc eval $text} err]} { fail "applied SDC $sta/applied.sdc does not evaluate: $err" }
 interp delete $sdc
 
 # Options of one call: {flags {-flag value ...} positional {...}}; `valued` names the options
@@ -59,7 +85,6 @@ proc opts {args valued} {
 # Port names of an object argument {port {names}}.
 proc ports {obj} { expr {[lindex $obj 0] eq "port" ? [lindex $obj 1] : ""} }
 
-set f [open $sta/sta.log]; set log [read $f]; close $f
 set inputs {}; set outputs {}
 regexp -line {^RESULT inputs (.*)$} $log -> inputs
 regexp -line {^RESULT outputs (.*)$} $log -> outputs
@@ -188,10 +213,15 @@ foreach {c rc} $spec(corners) {
     report_line "  ok   Liberty of $c: [join [lmap l $libs {file tail $l}] {, }]"
   }
   value "SPEF of $c (RC corner $rc)" [lmap s $spefs {file tail $s}] [dict get $spec(rc_corners) $rc]
-  set ann ""
-  if {[file readable $sta/annotation.$c.txt]} { set f [open $sta/annotation.$c.txt]; set ann [read $f]; close $f }
+  set af $sta/annotation.$c.txt
+  set ann [input_text $af "annotation report"]
+  require_sections $ann $af "annotation report" {
+    "'Found N unannotated drivers of a net' line" {^Found \d+ unannotated drivers of a net\.}
+    "'Found N partially unannotated drivers' line" {^Found \d+ partially unannotated drivers\.}
+    "'Drivers of no net' line" {^Drivers of no net \(nothing to annotate\):}
+  }
   incr nchecked
-  if {![regexp {Found 0 unannotated drivers of a net} $ann] || ![regexp {Found 0 partially unannotated drivers} $ann]} {
+  if {![regexp {(?n)^Found 0 unannotated drivers of a net} $ann] || ![regexp {(?n)^Found 0 partially unannotated drivers} $ann]} {
     miss "$c: not every driver annotated by its SPEF ($sta/annotation.$c.txt)"
   } else { report_line "  ok   every driver annotated in $c" }
 }

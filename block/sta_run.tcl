@@ -2,8 +2,8 @@
 # Environment: STA_CORNERS ("corner spef_file ..."), STA_LIBS_<corner> for each corner,
 # STA_VERILOG, STA_TOP, STA_SDC, STA_GATES ("cell enable_pin clock_pin ..."), STA_OUT.
 # Prints RESULT lines for block_sta.tcl. Writes into STA_OUT: applied.sdc (the constraints
-# OpenSTA holds after read_sdc, for spec_check.tcl), annotation.<corner>.txt,
-# limits.<corner>.txt, limit_violators.<corner>.txt, checks.<corner>.txt.
+# OpenSTA holds after read_sdc, for spec_check.tcl and block_sta.tcl), annotation.<corner>.txt,
+# limits.<corner>.txt, checks.<corner>.txt.
 set out $env(STA_OUT)
 set corners [dict keys $env(STA_CORNERS)]
 define_corners {*}$corners
@@ -87,9 +87,8 @@ foreach c $corners {
   }
   puts "RESULT worst $c [join $ws]"
 }
-# Design limits (max transition, capacitance, fanout) in every corner.
+# Design limits (max transition, capacitance, fanout) in every corner: the worst pin of each.
 foreach c $corners {
   report_check_types -scenes $c -max_slew -max_capacitance -max_fanout -digits 4 > $out/limits.$c.txt
-  report_check_types -scenes $c -max_slew -max_capacitance -max_fanout -violators > $out/limit_violators.$c.txt
 }
 puts "RESULT done"

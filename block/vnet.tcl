@@ -1,5 +1,6 @@
 # vnet.tcl - read the flow's flat structural Verilog (6_final.v) and cell subckts.
-# Sourced by check_netlist.tcl and block_lvs.tcl. Errors are raised with a one-line message.
+# Sourced by check_netlist.tcl, block_lvs.tcl and block_sta.tcl. Errors are raised with a
+# one-line message that names the file.
 
 namespace eval vnet {}
 
@@ -30,16 +31,19 @@ proc vnet::bits {range names} {
 # Returns a dict: top, ports {name dir ...} in bit order, insts {{inst master {pin net ...}} ...},
 # assigns {{lhs rhs} ...}. Accepts only one module of plain instances, wires and assigns.
 proc vnet::read_verilog {file} {
+  if {![file exists $file]} { error "no Verilog netlist $file" }
+  if {[file size $file] == 0} { error "Verilog netlist $file is empty" }
   set f [open $file]
   set text [read $f]
   close $f
   regsub -all {/\*.*?\*/} $text " " text
   regsub -all {//[^\n]*} $text " " text
   if {[regexp -all {\mmodule\M} $text] != 1} {
-    error "vnet: $file must hold exactly one module"
+    error "Verilog netlist $file must hold exactly one module"
   }
+  if {![regexp {\mendmodule\s*$} $text]} { error "Verilog netlist $file is cut short: it does not end with endmodule" }
   if {![regexp {\mmodule\s+(\S+)\s*\((.*?)\)\s*;(.*)\mendmodule\M} $text -> top hdr body]} {
-    error "vnet: no module header in $file"
+    error "Verilog netlist $file has no module header"
   }
   set ports {}
   set insts {}
@@ -77,23 +81,33 @@ proc vnet::read_verilog {file} {
 }
 
 # Returns a dict cell -> port list, from .subckt lines (with + continuations) of the files.
+# Each file must hold a .subckt, and each .subckt must end with .ends before the next.
 proc vnet::read_subckts {files} {
   set cells {}
   foreach file $files {
+    if {![file exists $file]} { error "no cell netlist $file" }
+    if {[file size $file] == 0} { error "cell netlist $file is empty" }
     set f [open $file]
     set text [read $f]
     close $f
     regsub -all {\n\+} $text " " text
+    set open ""
     foreach line [split $text "\n"] {
       if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
+        if {$open ne ""} { error "cell netlist $file is garbled: .subckt $open has no .ends before .subckt $cell" }
+        set open $cell
         set p {}
         foreach t $rest {
           if {[string first = $t] >= 0} break
           lappend p $t
         }
         dict set cells $cell $p
+      } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+        set open ""
       }
     }
+    if {$open ne ""} { error "cell netlist $file is cut short: .subckt $open has no .ends" }
+    if {![regexp -nocase -line {^\s*\.subckt\s} $text]} { error "cell netlist $file holds no .subckt" }
   }
   return $cells
 }
