@@ -39,6 +39,13 @@ PY      := $(or $(PYTHON_EXE),python3)
 S       ?= $(CURDIR)/scripts
 CELLROOT ?= cells
 LIBDIR  ?= lib
+# REGEN: the folder of the regenerated Liberty that libcheck compares the committed one
+# (LIBDIR) with; the damage test points it at the main build. LIBDIR itself is refused
+# (each file would be compared with itself and pass), and so is an empty REGEN.
+REGEN   ?= $(B)/lib
+realdir  = $(or $(realpath $(1)),$(abspath $(1)))
+$(if $(strip $(REGEN)),,$(error REGEN is empty: it names the folder of the regenerated Liberty))
+$(if $(filter $(call realdir,$(REGEN)),$(call realdir,$(LIBDIR))),$(error REGEN=$(REGEN) is the folder LIBDIR=$(LIBDIR): libcheck would compare the committed Liberty with itself))
 
 # $(call step,REPORT,COMMAND[,quiet]): a step's verdict from its report (scripts/step.mk)
 VERDICT  = $(CURDIR)/scripts/verdict.sh
@@ -198,11 +205,11 @@ $(B)/%/edgecheck.$(1).ok: $(B)/%/edges.$(1)/edges.txt $(B)/%/bench.$(1).txt $(S)
 	@$$(call step,$$(@D)/edgecheck.$(1).rpt,tclsh $(S)/edges_check.tcl $$< $$(word 2,$$^) > $$(@D)/edgecheck.$(1).rpt 2>&1)
 	@touch $$@
 
-$(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+$(B)/%/crosscheck.$(1).ok: $(B)/%/char.$(1).lib $(B)/%/bench.$(1).txt $$$$(call lefof,$$$$*) $(S)/bench_check.tcl $(S)/bench_read.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@$$(call bench_check,$$(@D)/crosscheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 
-$(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+$(B)/%/benchcheck.$(1).ok: $(LIBDIR)/$(LIB)__$(1).lib $(BENCH)/%/bench.$(1).txt $$$$(src).lef $(S)/bench_check.tcl $(S)/bench_read.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@mkdir -p $$(@D)
 	@$$(call bench_check,$$(@D)/benchcheck.$(1).rpt,$$< $$* $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
@@ -253,7 +260,7 @@ $(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*
 $(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/kit.tcl
 	@$$(call step,$$(@D)/pchar.$(1).log,tclsh $(S)/characterize.tcl $$(call pcell,$$*) $(1) $$< $$@ -lef $$(word 2,$$^) \
 	  > $$(@D)/pchar.$(1).log 2>&1,q)
-$(B)/%/pricecross.$(1).ok: $(B)/%/pchar.$(1).lib $(B)/%/price.$(1).txt $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/bench_check.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+$(B)/%/pricecross.$(1).ok: $(B)/%/pchar.$(1).lib $(B)/%/price.$(1).txt $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/bench_check.tcl $(S)/bench_read.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@$$(call bench_check,$$(@D)/pricecross.$(1).rpt,$$< $$(call pcell,$$*) $$(word 2,$$^) $$(word 3,$$^))
 	@touch $$@
 endef
@@ -289,7 +296,7 @@ CROSSCHECK    = $(foreach c,$(filter %sdlclkp_1,$(KIT_GATES)) $(filter-out %sdlc
                 $(foreach c,$(GATES),$(foreach k,$(filter-out $(CORNERS),$(COMPARE_CORNERS)),$(B)/$(c)/crosscheck.$(k).ok))
 EDGECHECK = $(foreach c,$(COMPARE_CELLS),$(foreach k,$(COMPARE_CORNERS),$(B)/$(c)/edgecheck.$(k).ok))
 $(B)/compare/compare.md: $(COMPARE_BENCH) $(EDGECHECK) $(PRICE_BENCH) $(foreach c,$(PRICED),$(call price_list,$(c))) \
-                         $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/price_section.tcl $(S)/sizes.tcl $(S)/kit.tcl tech/corners.tcl
+                         $(foreach c,$(GATES),$(call lefof,$(c))) $(S)/compare.tcl $(S)/bench_read.tcl $(S)/price_section.tcl $(S)/sizes.tcl $(S)/kit.tcl tech/corners.tcl
 	tclsh $(S)/compare.tcl $(B) $(@D) "$(COMPARE_CELLS)" "$(COMPARE_CORNERS)" $(foreach c,$(GATES),$(call lefof,$(c))) $(KITLEF) \
 	  $(foreach c,$(PRICED),-price $(c)=$(call price_list,$(c)))
 $(B)/compare/devices.md: $(DEVICES) $(S)/device_table.tcl $(S)/kit.tcl tech/corners.tcl
@@ -350,15 +357,13 @@ $(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/da
 # Each committed Liberty figure within 1% (or 0.5 ps) of the regenerated one; OpenSTA reads
 # the files without a warning; one arc per cell and corner re-simulated; models and datasheets
 # follow the Liberty.
-# REGEN: where the regenerated Liberty is (the damage test points it at the main build).
-REGEN ?= $(B)/lib
 $(B)/lib/committed.%.ok: $(LIBDIR)/$(LIB)__%.lib $(REGEN)/$(LIB)__%.lib $(S)/liberty_check.tcl
 	@mkdir -p $(@D)
 	@$(call step,$(@D)/committed.$*.rpt,tclsh $(S)/liberty_check.tcl $(wordlist 1,2,$^) > $(@D)/committed.$*.rpt 2>&1)
 	@touch $@
 $(B)/lib/sta_read.ok: $(LIBFILES) $(S)/sta_read.tcl
 	@mkdir -p $(@D)
-	@$(call step,$(@D)/sta_read.rpt,tclsh $(S)/sta_read.tcl $(@D)/sta_read $(LIBFILES) > $(@D)/sta_read.rpt 2>&1)
+	@$(call step,$(@D)/sta_read.rpt,tclsh $(S)/sta_read.tcl $(@D)/sta_read -cells "$(CELLS)" $(LIBFILES) > $(@D)/sta_read.rpt 2>&1)
 	@touch $@
 libcheck: $(foreach c,$(CORNERS),$(B)/lib/committed.$(c).ok) $(B)/lib/sta_read.ok \
           $(foreach c,$(CELLS),$(B)/$(c)/views.ok $(foreach k,$(CORNERS),$(B)/$(c)/arc.$(k).ok))

@@ -30,9 +30,10 @@
 # Figures are printed with 4 significant digits, times in ps with 1 decimal, so a rerun
 # that moves a figure by less than 1% (or 0.5 ps) cannot change more than its last digit
 # (scripts/compare_check.tcl compares them with those limits).
-# Exits 1 with a one-line message when a bench file (or a figure the table needs in it, or
-# its "resolution cons" line), a bin-edge list or an area is missing, a bench file is of
-# another model set, or its resolution line is garbled.
+# Exits 1 with a one-line message when a bench file, a section of it (scripts/bench_read.tcl
+# lists them: none is optional), a bin-edge list or an area is missing, a bench file is of
+# another model set or has a garbled line, or a rival's limit lacks a figure of its own or of
+# its kit gate (a limit is never judged met on a missing figure).
 
 proc cmp_die {msg} { puts stderr "compare: $msg"; exit 1 }
 
@@ -65,48 +66,11 @@ foreach role {primary second} {
 }
 
 # ---- read ----------------------------------------------------------------------------
-# The figures of a bench line from field <from> on: <count> numbers, or the bench file is
-# garbled (a figure that is not a number would otherwise stop the table half-way).
-proc figures {f line from count} {
-    set v [lrange $line $from end]
-    if {[llength $v] != $count} { cmp_die "$f: '$line' has [llength $v] figures, not $count" }
-    foreach x $v { if {![string is double -strict $x]} { cmp_die "$f: '$line': '$x' is not a number" } }
-    return $v
-}
+# A bench result, every line parsed (scripts/bench_read.tcl): a garbled line stops the table.
+source [file join [file dirname [file normalize [info script]]] bench_read.tcl]
 proc read_bench {f} {
-    if {![file readable $f]} { cmp_die "no bench results $f (run the bench)" }
-    set fh [open $f]
-    set d {}
-    foreach line [split [read $fh] \n] {
-        if {[regexp {^\s*(#|$)} $line]} continue
-        set k [lindex $line 0]
-        switch -- $k {
-            leak - delay - cons - vleak { figures $f $line [dict get {leak 2 delay 3 cons 6 vleak 3} $k] [dict get {leak 4 delay 4 cons 1 vleak 4} $k] }
-            cap - energy { figures $f $line [dict get {cap 3 energy 2} $k] 2 }
-        }
-        switch -- $k {
-            leak   { dict set d leak [lindex $line 1] [lrange $line 2 5] }
-            delay  { dict set d delay [lrange $line 1 2] [lrange $line 3 6] }
-            cap    { dict set d cap [lindex $line 1] [lindex $line 2] [lrange $line 3 4] }
-            cons   { dict set d cons [lindex $line 1] [lindex $line 2] [lindex $line 3] [lrange $line 4 5] [lindex $line 6] }
-            energy { dict set d energy [lindex $line 1] [lrange $line 2 3] }
-            glitch { dict set d glitch [lindex $line 1] [lindex $line 2] }
-            noise  { dict set d noise [lindex $line 1] [lrange $line 2 4] }
-            qcrit  { dict set d qcrit [lindex $line 1] [lindex $line 2] }
-            vleak  { dict set d vleak [lindex $line 1] [lindex $line 2] [lrange $line 3 6] }
-            resolution {
-                # the bracket setup and hold are searched to: a difference within it is a tie
-                lassign $line - kind r
-                if {[llength $line] != 3 || $kind ne "cons" || ![string is double -strict $r] || !($r > 0 && $r < Inf)} {
-                    cmp_die "$f: a garbled resolution line '$line' (not 'resolution cons <seconds>')"
-                }
-                if {[dict exists $d resolution cons]} { cmp_die "$f states its constraint resolution twice" }
-                dict set d resolution cons $r
-            }
-            default { dict set d $k [lrange $line 1 end] }
-        }
-    }
-    close $fh
+    if {![file exists $f]} { cmp_die "no bench results $f (run the bench)" }
+    if {[catch {bench_read::read $f} d]} { cmp_die $d }
     return $d
 }
 
@@ -130,26 +94,15 @@ proc read_edges {f} {
     return [list $dev $var]
 }
 
-# The figures of a bench file the table reads: the model set it names, the leakage of
-# every state (the parked ones at least), CLK->GCLK at both judged points, the pin
+# The sections of a bench file the table reads (scripts/bench_read.tcl), none optional: the
+# model set it names, the leakage of every state, CLK->GCLK at both judged points, the pin
 # capacitances, setup and hold of each enable at the constraint points pts and the
 # resolution they are searched to; and with full on, the energy, glitch, noise and
 # critical-charge verdicts and the timing sense.
-proc need {d f set pts full} {
+proc need {d f cell set pts full} {
     if {![dict exists $d models] || [dict get $d models] ne $set} { cmp_die "$f is not a bench under the $set model set" }
-    if {![dict exists $d resolution cons]} { cmp_die "$f states no constraint resolution (no 'resolution cons <seconds>' line: rerun the bench)" }
-    if {![dict exists $d leak] || ![llength [dict keys [dict get $d leak] !CLK*]]} { cmp_die "$f holds no parked leakage" }
-    set keys {}
-    foreach p {{0.05 0.005} {0.2 0.02}} { lappend keys [list delay $p] }
-    lappend keys {cap CLK GATE0} {cap CLK GATE1} {cap GATE -}
-    set enables [expr {[dict exists $d cap SCE] ? {GATE SCE} : {GATE}}]
-    foreach e $enables {
-        foreach p $pts { foreach kind {setup hold} { foreach edge {rise fall} { lappend keys [list cons $e $kind $edge $p] } } }
-    }
-    if {$full} { lappend keys {energy enabled} {energy gated} {glitch 0} {glitch 1} {noise 0} {noise 1} {qcrit 0} {qcrit 1} sense }
-    foreach k $keys {
-        if {![dict exists $d {*}$k]} { cmp_die "$f has no figure '[join $k]'" }
-    }
+    if {[dict exists $d cell] && [dict get $d cell] ne $cell} { cmp_die "$f is a bench of [dict get $d cell], not of $cell" }
+    if {[catch {bench_read::require $d $f $full {{0.05 0.005} {0.2 0.02}} $pts} e]} { cmp_die $e }
 }
 
 set data {}
@@ -160,10 +113,10 @@ foreach c $cells {
     foreach k $corners {
         set f [file join $build $c bench.$k.txt]
         dict set data $c $k [read_bench $f]
-        need [dict get $data $c $k] $f $mset(primary) {{0.05 0.05} {0.15 0.15}} 1
+        need [dict get $data $c $k] $f $c $mset(primary) {{0.05 0.05} {0.15 0.15}} 1
         set f [file join $build $c bench.$k.$mset(second).txt]
         dict set data2 $c $k [read_bench $f]
-        need [dict get $data2 $c $k] $f $mset(second) {{0.05 0.05}} 0
+        need [dict get $data2 $c $k] $f $c $mset(second) {{0.05 0.05}} 0
         dict set edges $c $k [read_edges [file join $build $c edges.$k edges.txt]]
     }
 }
@@ -189,7 +142,7 @@ proc ratio {x r} {
 proc short {cell} { regsub {^sky130_f[a-z]+_sc_hd__} $cell {} s; return $s }
 # a state's row name: a scan gate's states with SCE low are named as the plain gate's
 proc rowname {when} { string map {&!SCE ""} $when }
-proc has_sce {d} { expr {[dict exists $d cap SCE]} }
+proc has_sce {d} { expr {"SCE" in [bench_read::enables $d]} }
 
 # One table row: a label and a value per cell ("" = n/a); with ratio on, every value but
 # the first gets its ratio to the first.
@@ -243,17 +196,26 @@ proc leak_of {d r} {
     foreach {w v} [dict get $d leak] { if {[rowname $w] eq $r} { return $v } }
     return ""
 }
-# the greatest total of a dict when -> {pvpwr pvpb pin ptotal}
-proc max_total {states} {
-    set m 0
-    foreach {w v} $states { set m [expr {max($m, [lindex $v 3])}] }
+# the greatest total of a dict when -> {pvpwr pvpb pin ptotal}; none is an error (0 would meet
+# every leakage limit)
+proc max_total {states what} {
+    if {![dict size $states]} { cmp_die "$what has no parked state" }
+    set m ""
+    foreach {w v} $states { if {$m eq "" || [lindex $v 3] > $m} { set m [lindex $v 3] } }
     return $m
 }
-proc worst_parked {d} { max_total [dict filter [dict get $d leak] key !CLK*] }
-# the worst parked state of a variant (bench.tcl -variants measures only parked states)
+proc worst_parked {d} {
+    max_total [dict filter [dict get $d leak] key !CLK*] "the bench of [dict get $d cell] at [dict get $d corner]"
+}
+# the worst parked state of a variant (bench.tcl -variants measures only parked states, each)
 proc worst_parked_variant {d sub} {
-    if {![dict exists $d vleak $sub]} { cmp_die "no bench figure of the variant $sub" }
-    max_total [dict get $d vleak $sub]
+    set what "the bench of [dict get $d cell] at [dict get $d corner]"
+    if {![dict exists $d vleak $sub]} { cmp_die "$what has no figure of the variant $sub" }
+    foreach w [lsearch -all -inline -glob [bench_read::states [bench_read::enables $d]] !CLK*] {
+        if {![dict exists $d vleak $sub $w]} { cmp_die "$what has no leakage of the variant $sub in the state $w" }
+        if {!([lindex [dict get $d vleak $sub $w] 3] > 0)} { cmp_die "$what: the leakage of the variant $sub in the state $w is not above 0" }
+    }
+    max_total [dict get $d vleak $sub] "$what, variant $sub,"
 }
 
 # ---- the table -----------------------------------------------------------------------
@@ -371,7 +333,7 @@ foreach k $corners {
         set vals [lmap cl $cells {expr {[lindex [dict get $data $cl $k noise $g] 2] eq "pass" ? "held" : "FLIPPED"}}]
         lappend M [row "5 fC through a 100 ns park, GATE [expr {$g ? {high} : {low}}]" $vals 0]
     }
-    set vals [lmap cl $cells {expr {[dict get $data $cl $k glitch 0] eq "pass" && [dict get $data $cl $k glitch 1] eq "pass" ? "yes" : "NO"}}]
+    set vals [lmap cl $cells {expr {[lindex [dict get $data $cl $k glitch 0] 0] eq "pass" && [lindex [dict get $data $cl $k glitch 1] 0] eq "pass" ? "yes" : "NO"}}]
     lappend M [row "GCLK glitch-free, GATE toggling while CLK high" $vals 0]
     set vals [lmap cl $cells {lindex [dict get $data $cl $k sense] 0}]
     lappend M [row "CLK->GCLK timing sense" $vals 0]
@@ -506,14 +468,17 @@ set lim_area  1.15      ;# area, at most this ratio
 set lim_ffleak 0.5      ;# worst parked leakage at ff_100C_1v95, at most this ratio (lower at the others)
 set judged {tt_025C_1v80 ss_100C_1v60}
 set rivals [lsearch -all -inline -not -glob $cells sky130_fd_sc_hd__*]
-proc worst_cons {d r pin kind pts} {
+proc worst_cons {d r pin kind pts cl kref k} {
     # largest (ours - kit) over rise/fall and the constraint points: {diff label items},
-    # items: every difference, {diff "<pin> <kind> <edge> <point>"}
+    # items: every difference, {diff "<pin> <kind> <edge> <point>"}. A figure missing on
+    # either side stops the table (a limit judged without it would read as met).
     set w ""; set wl ""; set items {}
     foreach p $pts {
         foreach edge {rise fall} {
             set key [list cons $pin $kind $edge $p]
-            if {![dict exists $d {*}$key] || ![dict exists $r {*}$key]} continue
+            foreach x [list $d $r] c [list $cl $kref] {
+                if {![dict exists $x {*}$key]} { cmp_die "$c has no $pin $kind ($edge) at [join $p /] ns at $k to judge $cl against $kref" }
+            }
             set x [expr {[dict get $d {*}$key] - [dict get $r {*}$key]}]
             lappend items [list $x "$pin $kind $edge [join $p /]"]
             if {$w eq "" || $x > $w} { set w $x; set wl "$edge [join $p /]" }
@@ -572,9 +537,8 @@ proc limit_rows {D cl kref pts full} {
             set d [dict get $D $cl $k]; set r [dict get $D $kref $k]
             set res [expr {max([dict get $d resolution cons], [dict get $r resolution cons])}]
             set all {}
-            foreach pin {GATE SCE} {
-                lassign [worst_cons $d $r $pin $kind $pts] w wl items
-                if {$w eq ""} continue
+            foreach pin [bench_read::enables $d] {
+                lassign [worst_cons $d $r $pin $kind $pts $cl $kref $k] w wl items
                 lappend all "$pin [signed_ps $w] ($wl)"
                 if {$k ni $judged} continue
                 if {$w >= $res} { set ok 0; lappend worstj "$pin [signed_ps $w] at $k" }

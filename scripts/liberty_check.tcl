@@ -14,14 +14,23 @@
 #   - every other figure (area, capacitance, leakage, voltages, ...): within 1%.
 # Exits 1 with the first differing figure (its path in the file), 0 when all agree; the
 # last line printed is the verdict ("liberty_check: PASS|FAIL ...").
+# Each file must be whole and hold what a library of this project holds (none optional; a
+# missing, empty or cut file or a garbled line fails with one line that names it): every
+# group closed, every attribute ended by ';'; one library group, with time_unit,
+# leakage_power_unit and capacitive_load_unit and at least one cell; each cell with its
+# area, cell_leakage_power, leakage_power groups and pins, and a timing group in a pin.
 #
-# Sourced by other scripts (verilog_model.tcl, arc_check.tcl) for lib::parse and
-# lib::find; `main` runs only when this file is the script tclsh was given.
+# Sourced by other scripts (verilog_model.tcl, arc_check.tcl, bench_check.tcl, ...) for
+# lib::parse and lib::find; `main` runs only when this file is the script tclsh was given.
+# lib::who: the name the errors are printed under (a sourcing check sets its own).
 
-namespace eval lib {}
+namespace eval lib {
+    variable who liberty_check
+}
 
 proc lib::die {msg} {
-    puts "liberty_check: FAIL $msg"
+    variable who
+    puts "$who: FAIL $msg"
     exit 1
 }
 
@@ -39,6 +48,8 @@ proc lib::tokens {text} {
 
 # Parse -> list of statements:
 #   {group NAME ARGS BODY}  {simple NAME VALUE}  {complex NAME ARGS}
+# A file that is not whole (a group not closed, an attribute not ended by ';', a stray
+# token) stops with one line naming the file and what is wrong.
 proc lib::parse {file} {
     if {![file exists $file]} { die "no such file: $file" }
     set fh [open $file]
@@ -46,53 +57,67 @@ proc lib::parse {file} {
     close $fh
     variable T [tokens $t]
     variable P 0
-    set body [stmts]
-    if {$P < [llength $T]} { die "$file: unexpected '[lindex $T $P]' at token $P" }
+    if {[catch {stmts ""} body]} { die "$file: $body" }
     return $body
 }
 
 proc lib::peek {} { variable T; variable P; lindex $T $P }
 proc lib::next {} { variable T; variable P; set t [lindex $T $P]; incr P; return $t }
-proc lib::expect {x} {
-    set t [next]
-    if {$t ne $x} { die "parse error: expected '$x', got '$t'" }
-}
+proc lib::at_end {} { variable T; variable P; expr {$P >= [llength $T]} }
+proc lib::cut {what in} { return -code error "$what[expr {$in ne {} ? " in $in" : {}}]: the file ends first (cut short?)" }
 
-proc lib::stmts {} {
-    variable T; variable P
+# The statements up to the '}' that closes the group <in> ("" at the top level).
+proc lib::stmts {in} {
     set out {}
-    while {$P < [llength $T] && [peek] ne "\}"} {
+    while {1} {
+        if {[at_end]} {
+            if {$in ne ""} { return -code error "the group $in is not closed: the file ends first (cut short?)" }
+            return $out
+        }
+        if {[peek] eq "\}"} {
+            if {$in eq ""} { return -code error "a '\}' that closes no group" }
+            return $out
+        }
         set name [next]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} { return -code error "'$name' where an attribute or group name is due[expr {$in ne {} ? " (in $in)" : {}}]" }
+        if {[at_end]} { cut "'$name'" $in }
         set t [next]
         if {$t eq ":"} {
-            set v {}
-            while {[peek] ne ";" && [peek] ne "\}" && [peek] ne ""} { lappend v [next] }
-            if {[peek] eq ";"} { next }
-            lappend out [list simple $name [join $v { }]]
+            if {[at_end]} { cut "the attribute $name" $in }
+            set v [next]
+            if {$v in {; \{ \} ( ) : ,}} { return -code error "the attribute $name has no value (got '$v')" }
+            if {[at_end]} { cut "the attribute $name" $in }
+            if {[peek] ne ";"} { return -code error "the attribute '$name : $v' is not ended by ';' (got '[peek]')" }
+            next
+            lappend out [list simple $name $v]
         } elseif {$t eq "("} {
             set args {}
             set cur {}
             while {[peek] ne ")"} {
-                if {[peek] eq ""} { die "parse error: unterminated ( after $name" }
+                if {[at_end]} { cut "'$name (' is not closed" $in }
                 set x [next]
+                if {$x in {( \{ \} : ;}} { return -code error "'$x' inside '$name (...)'" }
                 if {$x eq ","} { lappend args [join $cur { }]; set cur {} } else { lappend cur $x }
             }
             next
             if {[llength $cur] || [llength $args]} { lappend args [join $cur { }] }
+            if {[at_end]} { cut "'$name ([join $args ,])'" $in }
             if {[peek] eq "\{"} {
                 next
-                set b [stmts]
-                expect "\}"
+                set g "$name ([join $args ,])"
+                set b [stmts [expr {$in eq "" ? $g : "$g in $in"}]]
+                next
                 lappend out [list group $name $args $b]
-            } else {
-                if {[peek] eq ";"} { next }
+            } elseif {[peek] eq ";"} {
+                next
                 lappend out [list complex $name $args]
+            } else {
+                return -code error "'$name ([join $args ,])' is followed by '[peek]', not ';' or a group"
             }
         } else {
-            die "parse error after '$name': '$t'"
+            return -code error "'$t' after '$name'[expr {$in ne {} ? " (in $in)" : {}}]"
         }
     }
-    return $out
 }
 
 # Numbers of a value or argument: a quoted comma list or a bare number; {} if not numeric.
@@ -187,7 +212,9 @@ proc lib::cmpval {x y where time} {
     variable nfig
     set nx [numbers $x]
     set ny [numbers $y]
-    if {![llength $nx] || ![llength $ny]} {
+    if {[llength $nx] && ![llength $ny]} { die "$where: the regenerated '$y' is not numbers (committed '$x')" }
+    if {![llength $nx] && [llength $ny]} { die "$where: the committed '$x' is not numbers (regenerated '$y')" }
+    if {![llength $nx]} {
         if {$x ne $y} { die "$where: '$x' vs '$y'" }
         return
     }
@@ -202,14 +229,50 @@ proc lib::cmpval {x y where time} {
     }
 }
 
+# What a library of this project must hold (none optional): the first missing, or "".
+proc lib::missing {tree} {
+    set libs [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $tree group] library]
+    if {[llength $tree] != 1 || [llength $libs] != 1} { return "a library group as the only statement at its top" }
+    set lb [lindex $libs 0 3]
+    foreach a {time_unit leakage_power_unit} {
+        if {[attr $lb $a] eq ""} { return "the library's $a" }
+    }
+    if {![llength [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $lb complex] capacitive_load_unit]]} {
+        return "the library's capacitive_load_unit"
+    }
+    set cells [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $lb group] cell]
+    if {![llength $cells]} { return "a cell group" }
+    foreach c $cells {
+        set name "cell [lindex $c 2 0]"
+        set cb [lindex $c 3]
+        foreach a {area cell_leakage_power} {
+            if {[attr $cb $a] eq ""} { return "the $a of $name" }
+        }
+        set groups [lsearch -all -inline -index 0 $cb group]
+        foreach g {leakage_power pin} {
+            if {![llength [lsearch -all -index 1 $groups $g]]} { return "a $g group of $name" }
+        }
+        set timed 0
+        foreach pg [lsearch -all -inline -index 1 $groups pin] {
+            if {[llength [lsearch -all -index 1 [lsearch -all -inline -index 0 [lindex $pg 3] group] timing]]} { set timed 1 }
+        }
+        if {!$timed} { return "a timing group in a pin of $name" }
+    }
+    return ""
+}
+
 proc lib::main {argv} {
     if {[llength $argv] != 2} { die "usage: tclsh liberty_check.tcl <committed.lib> <regenerated.lib>" }
     lassign $argv a b
-    set ta [parse $a]
-    set tb [parse $b]
-    if {![llength $ta]} { die "$a: empty" }
+    foreach f [list $a $b] role {committed regenerated} {
+        set t [parse $f]
+        if {![llength $t]} { die "the $role $f is empty" }
+        set m [missing $t]
+        if {$m ne ""} { die "the $role $f lacks $m" }
+        set tree($role) $t
+    }
     variable nfig 0
-    compare $ta $tb "/" 0
+    compare $tree(committed) $tree(regenerated) "/" 0
     if {!$nfig} { die "$a: no figures compared" }
     puts "liberty_check: PASS $a matches $b ($nfig figures within 1% or 0.5 ps)"
 }

@@ -30,7 +30,7 @@ proc price::add_points {Dvar build cl points corners pset} {
             }
             set f [file join $build $cl price $name price.$k.txt]
             set d [read_bench $f]
-            need $d $f $pset {{0.05 0.05} {0.15 0.15}} 1
+            need $d $f $cl $pset {{0.05 0.05} {0.15 0.15}} 1
             dict set D $pc $k $d
         }
     }

@@ -4,6 +4,8 @@
 #   - a written pair (cases/rc_merge): the capacitors land on A's heaviest subnode (A.n1)
 #     and on B, with the capacitance-only values; resistors and devices are kept;
 #   - a capacitance-only netlist that names a net the resistance extraction lacks: FAIL;
+#   - a capacitor line ending in a "$" comment: merged like the others (bad input to the
+#     merge: tests/checker_badinput.sh);
 #   - every cell built (ours and the kit gates): per-net totals of rc.spice equal those of
 #     the capacitance-only extraction beside it (counted here with awk, not with the
 #     script's own code), and the raw extresist totals are printed beside them.
@@ -25,6 +27,11 @@ sed 's/^C2 B VSS 0.15f/C2 B Z 0.15f/' $case/cap.spice > $run/cap_z.spice
 out=$(tclsh scripts/rc_merge.tcl $case/res.spice $run/cap_z.spice $run/out_z.spice)
 if [[ $out == *FAIL*"net Z"* ]]; then echo "rc_merge: an unknown net is refused ($out)"
 else echo "rc_merge: an unknown net was not refused: $out"; fail=1; fi
+# a "$" comment ending a line (ext2spice's "$ **FLOATING") leaves the capacitor in
+sed 's/^C0 A B 0.2f$/C0 A B 0.2f $ **FLOATING/' $case/cap.spice > $run/cap_f.spice
+out=$(tclsh scripts/rc_merge.tcl $case/res.spice $run/cap_f.spice $run/out_f.spice)
+if [[ $out == *"PASS 3 capacitors, 0.750 fF"* ]]; then echo "rc_merge: a capacitor with a '\$' comment is merged ($out)"
+else echo "rc_merge: a capacitor with a '\$' comment: $out (want all 3 capacitors, 0.750 fF)"; fail=1; fi
 # per-net totals: sum of every capacitor touching the net (subnode suffixes and # dropped)
 totals() { awk '/^C/ { v = $4; sub(/f$/, "", v); for (i = 2; i <= 3; i++) { n = $i; sub(/[.#].*$/, "", n); s[n] += v } }
   END { for (n in s) printf "%s %.5f\n", n, s[n] }' "$1" | sort; }

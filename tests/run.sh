@@ -46,6 +46,7 @@ stage "each deck under its model set" tests/model_sets.sh
 stage "DRC limits"              tests/drc_limits.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
+stage "table and Liberty checkers: bad input, missing figures, REGEN" tests/checker_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
 stage "R+C extraction counts once" tests/rc_merge.sh

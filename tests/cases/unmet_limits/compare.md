@@ -1,4 +1,4 @@
-# A study table cut to its limits section (written for tests/limits.sh: scripts/unmet_check.tcl)
+# A study table cut to its limits sections and its last line (written for tests/limits.sh: scripts/unmet_check.tcl)
 
 ## The user's limits
 
@@ -39,3 +39,5 @@ Limits undecided under either model set (each is a row in UNMET.md):
 
 - `icgx_1`: GATE setup (under original: GATE setup fall 0.05/0.05 differs by +0.2 ps at tt_025C_1v80, within the 0.25 ps resolution)
 - `icgx_1`: GATE hold (under combined: GATE hold rise 0.05/0.05 differs by +0.1 ps at tt_025C_1v80, within the 0.25 ps resolution)
+
+Plots: parked_leakage.png, delay_vs_load.png.
