@@ -47,6 +47,7 @@ stage "DRC limits"              tests/drc_limits.sh
 stage "a gap of the kit's KLayout deck (Magic catches it)" tests/deck_gap.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
+stage "table and Liberty checkers: bad input, missing figures, REGEN" tests/checker_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
 stage "LVS just inside the tolerance; sch.spice follows its .sym" tests/lvs_limits.sh
