@@ -67,7 +67,12 @@ proc kit::lef_area {lefs cell} {
         set in 0
         foreach line [split $txt \n] {
             if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} { set in [expr {$m eq $cell}] }
-            if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { return [expr {$w * $h}] }
+            if {$in && [regexp {^\s*SIZE\s} $line]} {
+                if {![regexp {^\s*SIZE\s+([0-9]+\.?[0-9]*)\s+BY\s+([0-9]+\.?[0-9]*)\s*;\s*$} $line -> w h]} {
+                    return -code error "a garbled SIZE line of MACRO $cell in $lef: '[string trim $line]'"
+                }
+                return [expr {$w * $h}]
+            }
         }
     }
     return -code error "no SIZE of MACRO $cell in [join $lefs {, }]"

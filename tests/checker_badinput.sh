@@ -133,7 +133,7 @@ compare_with() {
     [ $((i % 2)) -eq 1 ] && t=bench.$k.txt || t=bench.$k.$set2.txt
     [ -e "$f" ] && cp "$f" "$b/$c/$t"
   done
-  tclsh scripts/compare.tcl "$b" "$run/compare/out" "$kit $gate" $k $ct/cells.lef
+  tclsh scripts/compare.tcl "$b" "$run/compare/out" "$kit $gate" $k "${CELLS_LEF:-$ct/cells.lef}"
 }
 mkdir -p "$run/compare/out"; kept=$run/compare/out/compare.md; echo "a result built before" > "$kept"
 four_ways compare.tcl "the gate's bench result" $ct/gate.txt "compare: no bench results .*$gate/bench.$k.txt" \
@@ -172,6 +172,10 @@ expect "compare.tcl: a scan gate judged against a kit gate without SCE figures" 
 e=$(edited $sc/scan.txt compare.scan/scan.txt '$ok = s/^cons SCE .*\n//mg')
 expect "compare.tcl: a scan gate without its SCE constraints" "compare: the bench of $gate at $k .* has no SCE setup \(rise\) at 0.05/0.05 ns" \
   compare_with $ct/kit.txt $ct/kit.$set2.txt "$e" $sc/scan.$set2.txt
+# the areas: a garbled SIZE line of the LEF stops the table (it was read as 2.72)
+e=$(edited $ct/cells.lef compare.lef/cells.lef '$ok = s/SIZE 6.440 BY 2.720 ;/SIZE 6.440 BY 2.72O ;/')
+CELLS_LEF=$e expect "compare.tcl: a garbled SIZE line in the LEF" "compare: .*a garbled SIZE line of MACRO \S+ in .*cells.lef: 'SIZE 6.440 BY 2.72O ;'" \
+  compare_with $ct/kit.txt $ct/kit.$set2.txt $ct/gate.txt $ct/gate.$set2.txt
 kept=""
 
 # ---- compare_check.tcl: the committed and the regenerated page, of each kind ------------
