@@ -28,7 +28,7 @@
 #     line there is garbled.
 #   UNMET.md: its title "# Unmet figures", one table whose header is "| figure | cell or
 #     step | where it stands | issue |", every row of it four columns between '|'s; no
-#     table row elsewhere.
+#     table row elsewhere; its last line "End of the list.".
 
 proc uc_fail {msg} { puts "unmet_check: FAIL $msg"; exit 1 }
 if {[llength $argv] != 2} { uc_fail "usage: tclsh unmet_check.tcl <compare.md> <UNMET.md>" }
@@ -156,6 +156,11 @@ foreach line $Lu {
     }
 }
 if {![llength $rows]} { uc_fail "$fu: the table of unmet figures has no row" }
+# Its last line says the list ends there: a copy cut at a row's end lacks it.
+set last [lsearch -all -regexp $Lu {\S}]
+if {[lindex $Lu [lindex $last end]] ne "End of the list."} {
+    uc_fail "$fu does not end with its line 'End of the list.' (cut short?)"
+}
 # a row's kind and limit by its first column: {miss <limit>}, {split <limit>},
 # {undecided <limit>} or {}
 proc row_limit {first} {

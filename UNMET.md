@@ -37,3 +37,5 @@ within the bench's resolution, which the bench cannot tell from none), one row e
 | Not built: the retention-friendly latch | no folder under `cells/` | not drawn | 20 |
 | Not built: the fast hot corner ff_100C_1v95 as a make target with its committed Liberty | `CORNERS` in the Makefile (tt, ss) | the bench and the study's table already run at ff_100C_1v95; no Liberty, function test or arc check there | 23 |
 | Not built: internal power and minimum pulse width in the Liberty | `characterize.tcl` | the Liberty holds delay, transition, setup/hold, capacitance and leakage only; energy per cycle is measured by the bench alone | 23 |
+
+End of the list.

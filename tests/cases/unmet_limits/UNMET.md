@@ -8,3 +8,5 @@
 | Holds under one model set only: parked leakage lower than `dlclkp_1`'s | `icgx_1` | 0.26x under combined, 1.09x under original at tt | 33 |
 | Undecided: GATE hold no larger than `dlclkp_1`'s | `icgx_1` | -0.1 ps at tt (rise 0.15/0.15), within the 0.25 ps resolution | 34 |
 | Undecided: GATE setup no larger than `dlclkp_1`'s | `icgx_1` | under original: +0.2 ps at tt (fall 0.05/0.05) | 34 |
+
+End of the list.
