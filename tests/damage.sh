@@ -6,6 +6,11 @@
 # every (case, cell) runs side by side under make -j (tests/damage.mk), each in its own
 # build/damage/<case>/<cell>/. The results are printed in case order; the exit status is 1
 # when any step of any case passed, failed otherwise than expected, or could not run.
+# Without arguments, the harness's own refusals follow: each case of
+# tests/cases/damage_refused/ (a case that names a cell it does not edit, edits the
+# Liberty's header, lacks the first-line marker, fails its step for another reason, or is
+# not caught) must be refused by tests/damage_case.sh with the line its file `refused`
+# gives.
 # Usage: tests/damage.sh [CASE...]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -31,4 +36,18 @@ for p in "${pairs[@]}"; do
   grep -v '^exit ' "$r"
   [ "$(tail -1 "$r")" = "exit 0" ] || fail=1
 done
+if [ $# -eq 0 ]; then
+  refused=tests/cases/damage_refused
+  n=0
+  for c in "$refused"/*/; do
+    c=$(basename "$c"); n=$((n + 1))
+    want=$(cat "$refused/$c/refused" 2>/dev/null)
+    [ -n "$want" ] || { echo "damage: $c gives no line to be refused with (its file 'refused')"; fail=1; continue; }
+    out=$(DAMAGE_CASES=$root/$refused bash tests/damage_case.sh "$c" "$(cat "$refused/$c/cell")" 2>&1)
+    if [ $? -ne 0 ] && grep -Eq -- "$want" <<<"$out"; then
+      echo "damage: the harness refuses $c: $(grep -E -- "$want" <<<"$out" | head -1 | cut -c1-140)"
+    else echo "damage: the harness does not refuse $c with '$want':"; head -5 <<<"$out"; fail=1; fi
+  done
+  [ $n -gt 0 ] || { echo "damage: no case in $refused"; fail=1; }
+fi
 exit $fail

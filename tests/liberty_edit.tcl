@@ -1,15 +1,22 @@
 # liberty_edit.tcl - damage a Liberty file the way a characteriser bug would (tests only).
 #
-# Usage: tclsh tests/liberty_edit.tcl <file.lib> <edit> ?args?
+# Usage: tclsh tests/liberty_edit.tcl <file.lib> ?-cell <cell>? <edit> ?args?
+#   -cell <cell>                             the edit reaches only the group of cell <cell>
 #   scale <table> <factor> ?<timing_type>?  every number of every `values` of the <table>
 #                                            groups (in timing groups of <timing_type>) times <factor>
+#   scale-first <table> <factor>             the first number of the first <table> group's
+#                                            `values` times <factor>
 #   swap <a> <b>                             the group names <a> and <b> exchanged everywhere
 #   sense                                    positive_unate <-> negative_unate
-#   leak-worst-as-best ?<cell>?              the largest leakage_power value written as the smallest
-#                                            (within cell <cell> when given)
+#   leak-worst-as-best                       the largest leakage_power value written as the smallest
 # Rewrites the file in place; exits 1 when the edit finds nothing to change.
 
 proc le_die {msg} { puts stderr "liberty_edit: $msg"; exit 1 }
+set cell ""
+if {[lindex $argv 1] eq "-cell"} {
+    set cell [lindex $argv 2]
+    set argv [lreplace $argv 1 2]
+}
 lassign $argv file edit
 if {![file readable $file]} { le_die "no file $file" }
 set h [open $file]; set t [read $h]; close $h
@@ -46,6 +53,15 @@ proc spans {t name {tt ""}} {
     return $out
 }
 
+# with -cell, the edit works on that cell's group alone
+set whole $t
+if {$cell ne ""} {
+    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\x7b" $whole m]} { le_die "no cell $cell" }
+    set from [lindex $m 0]; set to [group_end $whole [lindex $m 1]]
+    set t [string range $whole $from $to]
+}
+set before $t
+
 switch -- $edit {
     scale {
         lassign [lrange $argv 2 end] table factor tt
@@ -73,16 +89,20 @@ switch -- $edit {
         set t [string map {positive_unate @@P negative_unate positive_unate} $t]
         set t [string map {@@P negative_unate} $t]
     }
-    leak-worst-as-best {
-        # within one cell's group when a cell is named, else the whole file
-        set from 0; set to [string length $t]
-        if {[set cell [lindex $argv 2]] ne ""} {
-            if {![regexp -indices "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\x7b" $t m]} { le_die "no cell $cell" }
-            set from [lindex $m 0]; set to [group_end $t [lindex $m 1]]
+    scale-first {
+        lassign [lrange $argv 2 end] table factor
+        set sp [spans $t $table]
+        if {![llength $sp]} { le_die "no $table group" }
+        lassign [lindex $sp 0] a b
+        if {![regexp -indices -start $a {values\s*\(\s*"\s*([-0-9.eE+]+)} $t - vi] || [lindex $vi 1] > $b} {
+            le_die "no values in the first $table group"
         }
+        set v [string range $t {*}$vi]
+        set t [string replace $t {*}$vi [format %.6g [expr {$v * $factor}]]]
+    }
+    leak-worst-as-best {
         set vals {}
-        foreach {m g} [regexp -all -inline -indices -start $from {leakage_power\s*\(\s*\)\s*\{[^\}]*?value\s*:\s*([-0-9.eE+]+)} $t] {
-            if {[lindex $g 1] > $to} break
+        foreach {m g} [regexp -all -inline -indices {leakage_power\s*\(\s*\)\s*\{[^\}]*?value\s*:\s*([-0-9.eE+]+)} $t] {
             lappend vals [list [string range $t {*}$g] $g]
         }
         if {[llength $vals] < 2} { le_die "fewer than two leakage states" }
@@ -92,4 +112,6 @@ switch -- $edit {
     }
     default { le_die "unknown edit '$edit'" }
 }
+if {$t eq $before} { le_die "$edit changed nothing[expr {$cell ne {} ? " in cell $cell" : {}}]" }
+if {$cell ne ""} { set t [string replace $whole $from $to $t] }
 set h [open $file w]; puts -nonewline $h $t; close $h

@@ -35,6 +35,7 @@ stage "nokit"                   tests/nokit.sh
 stage "smoke: kit inv_1 LVS"    tests/smoke_inv1.sh
 stage "no writes outside build/ (one cell, one kit gate, planted writes)" tests/no_writes.sh
 stage "lyrdb counting"          tests/lyrdb_li6.sh
+stage "verdict reading"         tests/verdict.sh
 stage "check limits"            tests/limits.sh tests/cases/bench_limits tests/cases/compare_limits tests/cases/compare_ties tests/cases/liberty_limits tests/cases/unmet_limits tests/cases/edges_limits tests/cases/price_limits
 stage "price list: sizes rewritten" tests/resize.sh
 stage "the kit's FET models in L (the long-channel gate's lengths)" tests/fet_lengths.sh

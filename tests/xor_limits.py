@@ -2,14 +2,18 @@
 # against the closest kit cell must be at least 0.10 of the cell's area of those layers).
 # The kit's dlclkp_1, flattened under a name of ours, gets one met1 rectangle clear of its
 # own met1 sized so that the XOR is 0.095 of the new area (just past: must fail) or 0.105
-# (just inside: must pass); the copy as it is gives 0.000 (must fail).
+# (just inside: must pass); the copy as it is gives 0.000 (must fail). The verdict is read
+# by scripts/verdict.sh, and each case must end for its own reason: a FAIL "matches kit cell
+# dlclkp_1 ... XOR <its figure> ..., below 0.10", a PASS "closest dlclkp_1 ... XOR 0.105";
+# any other end (a crash, no report, another kit cell or figure) is a miss.
 # Usage: $PYTHON_EXE tests/xor_limits.py RUNDIR   (prints one line per case; exit 1 on a miss)
-import os, subprocess, sys
+import os, re, subprocess, sys
 import klayout.db as db
 
 run = sys.argv[1]
 here = os.path.dirname(os.path.abspath(__file__))
 xor = os.path.join(here, '..', 'scripts', 'klayout_xor.py')
+verdict = os.path.join(here, '..', 'scripts', 'verdict.sh')
 kit = os.path.join(os.environ['PDK_ROOT'], os.environ.get('PDK', 'sky130A'),
                    'libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds')
 LAYERS = [(65, 20), (66, 20), (68, 20)]
@@ -40,10 +44,14 @@ for name, ratio, want in (('copy', 0.0, 'FAIL'), ('r0095', 0.095, 'FAIL'), ('r01
     ly.write(gds)
     rpt = os.path.join(run, name + '.rpt')
     subprocess.run([sys.executable, xor, gds, rpt], stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    last = open(rpt).read().splitlines()[-1] if os.path.exists(rpt) else 'no report'
-    got = 'PASS' if ': PASS ' in last else 'FAIL'
-    ok = got == want
+    v = subprocess.run(['sh', verdict, rpt], stdout=subprocess.PIPE, universal_newlines=True)
+    last = v.stdout.strip()
+    got = 'PASS' if v.returncode == 0 else 'FAIL'
+    fig = r'sky130_fd_sc_hd__dlclkp_1 \(\S+\) XOR %s of its diff\+poly\+met1 area' % re.escape('%.3f' % ratio)
+    why = (r'^klayout_xor: PASS sky130_fcg_sc_hd__xorlim_1 differs from all \d+ kit cells within one site; closest %s \(limit 0\.10\)$'
+           if want == 'PASS' else r'^klayout_xor: FAIL sky130_fcg_sc_hd__xorlim_1 matches kit cell %s, below 0\.10$') % fig
+    ok = got == want and re.match(why, last) is not None
     bad += not ok
     print('xor_limits: %s (met1 added for XOR %.3f): %s%s (%s)' % (
-        name, ratio, got, ' as wanted' if ok else ', wanted ' + want, last[:150]))
+        name, ratio, got, ' as wanted' if ok else (', wanted ' + want if got != want else ', not for its reason'), last[:150]))
 sys.exit(1 if bad else 0)
