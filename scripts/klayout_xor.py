@@ -30,7 +30,7 @@ def verdict(line, rows=()):
         f.writelines(r + '\n' for r in rows)
         f.write(line + '\n')
     os.replace(report + '.tmp', report)
-    sys.exit(0 if ': PASS ' in line else 1)
+    sys.exit(0 if line.startswith('klayout_xor: PASS ') else 1)
 
 def outline(layout, cell):
     # the placement boundary (Magic writes prBoundary; the kit's GDS has areaid.sc only)

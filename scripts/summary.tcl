@@ -80,9 +80,9 @@ foreach cell $cells {
     }
     set t [slurp $d/xor.rpt]
     # its verdict line: PASS "... closest <kit cell> (<orientation>) XOR <x> ..." or FAIL
-    if {[regexp {klayout_xor: PASS .*closest sky130_fd_sc_hd__(\S+) \(\S+\) XOR ([0-9.]+)} $t -> kc x]} {
+    if {[regexp -line {^klayout_xor: PASS .*closest sky130_fd_sc_hd__(\S+) \(\S+\) XOR ([0-9.]+)} $t -> kc x]} {
         set xor "differs (closest $kc, $x)"
-    } elseif {[regexp {klayout_xor: FAIL .*matches kit cell sky130_fd_sc_hd__(\S+)} $t -> kc]} {
+    } elseif {[regexp -line {^klayout_xor: FAIL .*matches kit cell sky130_fd_sc_hd__(\S+)} $t -> kc]} {
         set xor "EQUALS $kc"
     } else { set xor "no verdict" }
     set cols ""

@@ -68,5 +68,5 @@ while read -r base layer gap want mwhy krule; do
   done
   printf 'drc_limits: %-36s want %-4s: %s; %s\n' "$what" "$want" "${verdict[0]}" "${verdict[1]}"
 done <<<"$cases"
-echo "drc_limits: $(wc -l <<<"$cases") cases, make -j$jobs ${secs} s: $([ $bad -eq 0 ] && echo PASS || echo FAIL)"
+echo "drc_limits: $([ $bad -eq 0 ] && echo PASS || echo FAIL) $(wc -l <<<"$cases") cases, make -j$jobs ${secs} s"
 exit $bad

@@ -37,12 +37,12 @@ for dir in "$@"; do
     out=$(eval "$cmd" 2>&1)
     last=$(tail -1 <<<"$out")
     if [ "$want" = pass ]; then
-      [[ $last == *PASS* ]] || { echo "limits: $name case $n ($entry, $what) should pass: $last"; bad=$((bad + 1)); }
+      [[ $last =~ ^[^:[:space:]][^:]*:\ PASS( |$) ]] || { echo "limits: $name case $n ($entry, $what) should pass: $last"; bad=$((bad + 1)); }
     else
       fails=$(grep -E '^(FAIL|line [0-9]+:)' <<<"$out")
       # a check that stops at its first miss says it in its verdict line alone
       [ -n "$fails" ] || fails=$last
-      if [[ $last != *FAIL* ]]; then
+      if ! [[ $last =~ ^[^:[:space:]][^:]*:\ FAIL( |$) ]]; then
         echo "limits: $name case $n ($entry, $what) should fail: $last"; bad=$((bad + 1))
       elif [ "$(grep -c . <<<"$fails")" -ne 1 ] || ! grep -qF -- "$entry" <<<"$fails"; then
         echo "limits: $name case $n ($entry, $what) failed on something else:"; echo "$fails" | head -3; bad=$((bad + 1))

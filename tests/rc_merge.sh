@@ -18,7 +18,7 @@ case=tests/cases/rc_merge
 out=$(tclsh scripts/rc_merge.tcl $case/res.spice $case/cap.spice $run/out.spice)
 want="Cm1 A.n1 B 0.2f|Cm2 A.n1 VSS 0.4f|Cm3 B VSS 0.15f|R0 A.t0 A.n1 20|X0 A.t0 B VSS VSS"
 got=$(grep -E '^[CRX]' $run/out.spice | sed 's/ sky130.*//' | sort | paste -sd'|')
-if [[ $out == *PASS* ]] && [ "$got" = "$(tr '|' '\n' <<<"$want" | sort | paste -sd'|')" ]; then
+if [[ $out =~ ^rc_merge:\ PASS\  ]] && [ "$got" = "$(tr '|' '\n' <<<"$want" | sort | paste -sd'|')" ]; then
   echo "rc_merge: written pair merged as expected ($out)"
 else
   echo "rc_merge: written pair: $out; got '$got', want '$want'"; fail=1
@@ -30,7 +30,7 @@ else echo "rc_merge: an unknown net was not refused: $out"; fail=1; fi
 # a "$" comment ending a line (ext2spice's "$ **FLOATING") leaves the capacitor in
 sed 's/^C0 A B 0.2f$/C0 A B 0.2f $ **FLOATING/' $case/cap.spice > $run/cap_f.spice
 out=$(tclsh scripts/rc_merge.tcl $case/res.spice $run/cap_f.spice $run/out_f.spice)
-if [[ $out == *"PASS 3 capacitors, 0.750 fF"* ]]; then echo "rc_merge: a capacitor with a '\$' comment is merged ($out)"
+if [[ $out == "rc_merge: PASS 3 capacitors, 0.750 fF"* ]]; then echo "rc_merge: a capacitor with a '\$' comment is merged ($out)"
 else echo "rc_merge: a capacitor with a '\$' comment: $out (want all 3 capacitors, 0.750 fF)"; fail=1; fi
 # per-net totals: sum of every capacitor touching the net (subnode suffixes and # dropped)
 totals() { awk '/^C/ { v = $4; sub(/f$/, "", v); for (i = 2; i <= 3; i++) { n = $i; sub(/[.#].*$/, "", n); s[n] += v } }
