@@ -64,7 +64,7 @@ iskit   = $(filter sky130_fd_sc_hd__%,$(1))
 defn    = $(if $(call iskit,$(1)),kitcells/$(call kitbase,$(1)),$(call cdir,$(1)))/definition.tcl
 lefof   = $(if $(call iskit,$(1)),$(KITLEF),$(call cdir,$(1))/$(1).lef)
 # a cell's kind (def(kind)): its function-test vectors are tests/cases/<kind>/vectors.txt
-kind_of = $(shell sed -n 's/^set def(kind) *\([a-z_]*\).*/\1/p' $(call defn,$(1)))
+kind_of = $(shell sed -n 's/^set def(kind) *\([a-z_]*\).*/\1/p' $(call defn,$(1)) 2>/dev/null)
 # our clock gates (definition kind clock_gate) join the comparison
 GATES   = $(foreach c,$(CELLS),$(if $(filter clock_gate,$(call kind_of,$(c))),$(c)))
 COMPARE_CELLS = $(KIT_GATES) $(GATES)
