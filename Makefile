@@ -90,16 +90,21 @@ template-kit:
 	@$(call step,$(B)/template_kit.rpt,$(PY) $(S)/template_check.py kit tech/template.tcl > $(B)/template_kit.rpt)
 
 # ---- views of one cell ------------------------------------------------------------
+# A cell's source that is not there stops the step that needs it with one line naming it
+# (else make says only that the step has no rule, or keeps a view built from it before).
+$(CELLROOT)/%.mag $(CELLROOT)/%.lef $(CELLROOT)/%.v $(CELLROOT)/%.md:
+	@echo "no source $@" >&2; exit 1
+
 $(B)/%/sch.spice: $$(src).sch
 	@mkdir -p $(@D)
 	$(S)/xschem_netlist.sh $< $@
 
-$(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl
+$(B)/%/layout.gds: $$(src).mag $(S)/magic_gds.tcl $(S)/mag_read.tcl
 	@mkdir -p $(@D)
 	@$(call step,$(@D)/gds.log,cd $(@D) && rm -f layout.new.gds && MAG=$(abspath $<) OUT=layout.new.gds $(MAGIC) $(S)/magic_gds.tcl < /dev/null > gds.log 2>&1,q)
 	@mv $(@D)/layout.new.gds $@
 
-$(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl
+$(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl $(S)/mag_read.tcl $(S)/lef_read.tcl
 	@mkdir -p $(@D)/lef
 	@$(call step,$(@D)/lef/lef.log,cd $(@D)/lef && rm -f ../cell.new.lef && MAG=$(abspath $<) OUT=../cell.new.lef $(MAGIC) $(S)/magic_lef.tcl < /dev/null > lef.log 2>&1,q)
 	@mv $(@D)/cell.new.lef $@
@@ -118,27 +123,28 @@ $(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $(S)/netgen_lvs.tcl
 	  netgen -batch source $(S)/netgen_lvs.tcl < /dev/null > lvs.log 2>&1)
 	@touch $@
 
-$(B)/%/drc_magic.ok: $$(src).mag $(S)/magic_drc.tcl
+$(B)/%/drc_magic.ok: $$(src).mag $(S)/magic_drc.tcl $(S)/mag_read.tcl
 	@mkdir -p $(@D)/drc_magic
 	@$(call step,$(@D)/drc_magic.rpt,cd $(@D)/drc_magic && MAG=$(abspath $<) REPORT=../drc_magic.rpt $(MAGIC) $(S)/magic_drc.tcl < /dev/null > drc.log 2>&1)
 	@touch $@
 
-$(B)/%/drc_klayout.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/klayout_drc.sh $(S)/klayout_context.py $(S)/lyrdb_count.tcl
+$(B)/%/drc_klayout.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/klayout_drc.sh $(S)/klayout_context.py $(S)/lyrdb_count.tcl \
+                      $(S)/gds_file.py $(S)/lef_read.tcl
 	@$(call step,$(@D)/drc_klayout.rpt,$(S)/klayout_drc.sh $< $(@D)/cell.lef $(@D)/drc_klayout $(@D)/drc_klayout.rpt)
 	@touch $@
 
-$(B)/%/xor.ok: $(B)/%/layout.gds $(S)/klayout_xor.py
+$(B)/%/xor.ok: $(B)/%/layout.gds $(S)/klayout_xor.py $(S)/gds_file.py
 	@$(call step,$(@D)/xor.rpt,$(PY) $(S)/klayout_xor.py $< $(@D)/xor.rpt)
 	@touch $@
 
-$(B)/%/template.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/template_check.py tech/template.tcl
+$(B)/%/template.ok: $(B)/%/layout.gds $(B)/%/cell.lef $(S)/template_check.py $(S)/gds_file.py $(S)/lef_read.tcl tech/template.tcl
 	@$(call step,$(@D)/template.rpt,$(PY) $(S)/template_check.py cell $< tech/template.tcl $(@D)/cell.lef > $(@D)/template.rpt)
 	@touch $@
 
-# The committed LEF must be what Magic writes from the committed layout.
-$(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef
-	@$(call step,$(@D)/lef.rpt,if diff -u $(word 2,$^) $< > $(@D)/lef.diff; then echo "lef: PASS $* committed LEF is the one Magic writes"; \
-	  else echo "lef: FAIL the committed LEF of $* differs from its layout (see $(@D)/lef.diff)"; fi > $(@D)/lef.rpt)
+# The committed LEF must be what Magic writes from the committed layout, its pins the
+# cell definition's ports (scripts/lef_check.tcl).
+$(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef $$(call defn,$$*) $(S)/lef_check.tcl $(S)/lef_read.tcl
+	@$(call step,$(@D)/lef.rpt,tclsh $(S)/lef_check.tcl $* $< $(word 2,$^) $(word 3,$^) > $(@D)/lef.rpt)
 	@touch $@
 
 define corner_rules
@@ -335,16 +341,13 @@ block: $(B)/block/signoff.txt
 
 # The Verilog model and datasheet regenerated from the committed Liberty must equal the
 # committed ones (the model's specify delays are the Liberty's); the model compiles with
-# its specify block.
+# its specify block (scripts/views_check.sh).
 LIBFILES = $(foreach c,$(CORNERS),$(LIBDIR)/$(LIB)__$(c).lib)
-$(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/verilog_model.tcl $(S)/datasheet.tcl
-	@mkdir -p $(@D)/views
-	@$(call step,$(@D)/views.rpt,{ tclsh $(S)/verilog_model.tcl $* $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(@D)/views/$*.v \
-	  && tclsh $(S)/datasheet.tcl $* $(@D)/views/$*.md $(LIBFILES) \
-	  && if ! diff -u $(src).v $(@D)/views/$*.v; then echo "views: FAIL the Verilog model of $* is not the one its Liberty gives"; \
-	  elif ! diff -u $(src).md $(@D)/views/$*.md; then echo "views: FAIL the datasheet of $* is not the one its Liberty gives"; \
-	  elif ! iverilog -gspecify -o $(@D)/views/model.vvp $(src).v; then echo "views: FAIL the model of $* does not compile"; \
-	  else echo "views: PASS the Verilog model and datasheet of $* follow the Liberty; the model compiles"; fi; } > $(@D)/views.rpt 2>&1)
+$(B)/%/views.ok: $(LIBFILES) $$(src).v $$(src).md $(S)/views_check.sh $(S)/verilog_model.tcl $(S)/datasheet.tcl $(S)/liberty_table.tcl \
+                   tech/template.tcl
+	@mkdir -p $(@D)
+	@$(call step,$(@D)/views.rpt,$(S)/views_check.sh $* $(src).v $(src).md $(@D)/views \
+	  $(LIBDIR)/$(LIB)__$(TYPICAL).lib $(LIBFILES) > $(@D)/views.rpt 2>&1)
 	@touch $@
 
 # Each committed Liberty figure within 1% (or 0.5 ps) of the regenerated one; OpenSTA reads

@@ -7,9 +7,18 @@
 #           above it and its VGND rail with the row below it; the cell beside itself and
 #           beside dfxtp_1, between tap cells (the same contexts as magic_drc.tcl)
 import os, sys
+sys.dont_write_bytecode = True   # no __pycache__ beside the scripts
 import klayout.db as db
+import gds_file
 
+if len(sys.argv) != 4:
+    sys.exit('klayout_context: usage: klayout_context.py CELL.gds CONTEXT OUT.gds')
 cell_gds, context, out = sys.argv[1:4]
+# the cell's GDS read whole first: one line saying why when it cannot be
+try:
+    gds_file.top(gds_file.read(cell_gds), cell_gds)
+except ValueError as e:
+    sys.exit('klayout_context: %s' % e)
 kit = os.path.join(os.environ['PDK_ROOT'], os.environ.get('PDK', 'sky130A'),
                    'libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds')
 TAP, DFF, H = 'sky130_fd_sc_hd__tapvpwrvgnd_1', 'sky130_fd_sc_hd__dfxtp_1', 2.72

@@ -5,9 +5,15 @@
 # moved or mirrored is still found).  Layers the check does not compare (li1, labels) may
 # differ freely: adding a shape there does not make a kit cell ours.
 # Usage: $PYTHON_EXE klayout_xor.py CELL.gds REPORT
+# Required of the cell's GDS, none optional: read whole, one top cell, its placement
+# boundary, and each compared layer drawn; else the verdict is a FAIL saying which.
 import os, sys
+sys.dont_write_bytecode = True   # no __pycache__ beside the scripts
 import klayout.db as db
+import gds_file
 
+if len(sys.argv) != 3:
+    sys.exit('klayout_xor: usage: klayout_xor.py CELL.gds REPORT')
 cell_gds, report = sys.argv[1:3]
 kit_gds = os.path.join(os.environ['PDK_ROOT'], os.environ.get('PDK', 'sky130A'),
                        'libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds')
@@ -33,12 +39,13 @@ def verdict(line, rows=()):
     sys.exit(0 if ': PASS ' in line else 1)
 
 def outline(layout, cell):
-    # the placement boundary (Magic writes prBoundary; the kit's GDS has areaid.sc only)
+    # the placement boundary (Magic writes prBoundary; the kit's GDS has areaid.sc only);
+    # None when the cell has neither
     for ld in ((235, 4), (81, 4)):
         li = layout.find_layer(*ld)
         if li is not None and not cell.bbox_per_layer(li).empty():
             return cell.dbbox_per_layer(li)
-    return cell.dbbox()
+    return None
 
 def shapes(layout, cell, dbu):
     # merged, in `dbu` units (ours), so kit and cell compare whatever their database units
@@ -54,17 +61,25 @@ def bbox(regions):
 
 if os.path.exists(report):
     os.remove(report)
-mine = db.Layout(); mine.read(cell_gds)
-top = mine.top_cell()
+try:
+    mine = gds_file.read(cell_gds)
+    top = gds_file.top(mine, cell_gds)
+    kit = gds_file.read(kit_gds)
+except ValueError as e:
+    verdict('klayout_xor: FAIL %s' % e)
 ours = shapes(mine, top, mine.dbu)
+for r, ld in zip(ours, LAYERS):
+    if r.is_empty():
+        verdict('klayout_xor: FAIL %s has no %d/%d (diff, poly and met1 are compared) in %s' % (top.name, ld[0], ld[1], cell_gds))
 area = sum(r.area() for r in ours)
-if area == 0:
-    verdict('klayout_xor: FAIL %s has no diff, poly or met1 in %s' % (top.name, cell_gds))
 size, ob = outline(mine, top), bbox(ours)
-kit = db.Layout(); kit.read(kit_gds)
+if size is None:
+    verdict('klayout_xor: FAIL %s has no placement boundary (235/4 or areaid.sc 81/4) in %s' % (top.name, cell_gds))
 rows, best = [], None
 for c in sorted(kit.each_cell(), key=lambda c: c.name):
     ks = outline(kit, c)
+    if ks is None:
+        ks = c.dbbox()
     if abs(ks.width() - size.width()) > SITE + 1e-6 or abs(ks.height() - size.height()) > SITE + 1e-6:
         continue
     theirs = shapes(kit, c, mine.dbu)

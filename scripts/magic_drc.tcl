@@ -4,13 +4,24 @@
 #   array : three rows, the second flipped, so the cell shares its VPWR rail with the row
 #           above it and its VGND rail with the row below it: the cell beside itself and
 #           beside the kit's dfxtp_1, between tap cells.
-# Exits 1 when any context has an error; the report lists every rule with its count.
+# Exits 1 when any context has an error, or when the cell cannot be read whole
+# (scripts/mag_read.tcl); the report lists every rule with its count, its last line the
+# verdict.
 foreach v {MAG REPORT} {
   if {![info exists env($v)]} { puts stderr "magic_drc: $v is not set"; exit 2 }
 }
 set mag [file normalize $env(MAG)]
-if {![file readable $mag]} { puts stderr "magic_drc: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+# A cell that cannot be checked fails with a report of one verdict line saying why.
+proc fail {msg} {
+  set f [open $::env(REPORT).tmp w]
+  puts $f "magic_drc: FAIL $msg"
+  close $f
+  file rename -force $::env(REPORT).tmp $::env(REPORT)
+  puts stderr "magic_drc: $msg"
+  exit 1
+}
+source [file join [file dirname [file normalize [info script]]] mag_read.tcl]
 set kitmag $env(PDK_ROOT)/$env(PDK)/libs.ref/sky130_fd_sc_hd/mag
 # Read-only use: without this a cell that another Magic of a parallel make holds is opened
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
@@ -19,8 +30,7 @@ addpath [file dirname $mag]
 addpath $kitmag
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set dff sky130_fd_sc_hd__dfxtp_1
-# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
-if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_drc: cannot load $mag: $err"; exit 2 }
+if {[catch {mag::load $mag} err]} { fail $err }
 snap internal
 # width of a cell in internal units, from its FIXED_BBOX
 proc width {c} {
@@ -28,7 +38,7 @@ proc width {c} {
   return [lindex [property FIXED_BBOX] 2]
 }
 set wcell [width $cell]
-if {$wcell eq "" || $wcell % 92} { puts stderr "magic_drc: $cell width $wcell is not a multiple of the 0.46 um site"; exit 1 }
+if {$wcell eq "" || $wcell % 92} { fail "$cell width $wcell is not a multiple of the 0.46 um site" }
 set H 544
 # place a row of cells at y (flipped rows mirror about their bottom edge at y)
 proc row {top cells y flip} {

@@ -1,15 +1,24 @@
-# Writes the LEF abstract of one cell from its .mag.  Environment: MAG, OUT.
+# Writes the LEF abstract of one cell from its .mag.  Environment: MAG, OUT.  The .mag must
+# read whole (scripts/mag_read.tcl), and the LEF written must read whole, its macro the
+# cell (scripts/lef_read.tcl).  The log's last line is the verdict (Magic exits 0 after a
+# Tcl error).
+foreach v {MAG OUT} {
+  if {![info exists env($v)]} { puts "magic_lef: FAIL $v is not set"; exit 2 }
+}
 set mag [file normalize $env(MAG)]
-if {![file readable $mag]} { puts stderr "magic_lef: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+proc fail {msg} { puts "magic_lef: FAIL $msg"; exit 1 }
+set here [file dirname [file normalize [info script]]]
+source [file join $here mag_read.tcl]
+source [file join $here lef_read.tcl]
 # Read-only use: without this a cell that another Magic of a parallel make holds is opened
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
 locking disable
 addpath [file dirname $mag]
-# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
-if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_lef: cannot load $mag: $err"; exit 2 }
+if {[catch {mag::load $mag} err]} { fail $err }
 lef write $env(OUT)
-# the log's last line is the verdict (Magic exits 0 after a Tcl error)
-if {![file exists $env(OUT)] || [file size $env(OUT)] == 0} { puts "magic_lef: FAIL no LEF written"; exit 1 }
-puts "magic_lef: PASS $cell written ([file size $env(OUT)] bytes)"
+if {![file exists $env(OUT)] || [file size $env(OUT)] == 0} { fail "no LEF written" }
+if {[catch {lef::read $env(OUT)} r]} { fail "the LEF written cannot be read: $r" }
+if {[dict get $r macro] ne $cell} { fail "the LEF written holds macro [dict get $r macro], not $cell" }
+puts "magic_lef: PASS $cell written ([file size $env(OUT)] bytes, [dict size [dict get $r pins]] pins)"
 quit -noprompt

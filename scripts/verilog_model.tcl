@@ -14,11 +14,15 @@
 # of both axes (input slew x load), constraints the middle entry of both axes
 # (CLK slew x GATE slew); setup is the larger of rise_constraint/fall_constraint of
 # setup_rising, hold the larger of those of hold_rising. The chosen indices and values are
-# written into the model as a comment. Exits non-zero on a missing table or figure.
+# written into the model as a comment. Exits non-zero with one line on a Liberty it cannot
+# read whole (scripts/liberty_table.tcl): the cell, GCLK's combinational arc from CLK with
+# its cell_rise and cell_fall tables, GATE's setup_rising and hold_rising arcs with their
+# rise and fall constraint tables, every table with its indices and all its values.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_check.tcl]
 source [file join $here characterize.tcl]
+source [file join $here liberty_table.tcl]
 
 proc vm_die {msg} {
     puts stderr "verilog_model: $msg"
@@ -39,47 +43,38 @@ set GCLK [dict get $r gclk]
 set tree [lib::parse $libfile]
 if {[catch {lib::find $tree library "" cell $cell} cellb]} { vm_die "$libfile: no cell $cell" }
 
-# middle entry of a table (rows = index_1, columns = index_2)
+# middle entry of a table (rows = index_1, columns = index_2), with its index values
 proc mid {stmts what} {
-    if {[catch {lib::table $stmts} rows]} { vm_die "no values in $what" }
+    if {[catch {lut::table $stmts $what} t]} { vm_die "$::libfile: $t" }
+    lassign $t rows x1s x2s
     set i [expr {[llength $rows] / 2}]
-    set row [lindex $rows $i]
-    set j [expr {[llength $row] / 2}]
-    set v [lindex $row $j]
-    if {![string is double -strict $v]} { vm_die "no middle value in $what" }
-    set idx {}
-    foreach s $stmts {
-        if {[lindex $s 0] eq "complex" && [lindex $s 1] in {index_1 index_2}} {
-            lappend idx [lindex $s 1] [lib::numbers [lindex $s 2 0]]
-        }
-    }
-    set x1 [expr {[dict exists $idx index_1] ? [lindex [dict get $idx index_1] $i] : "?"}]
-    set x2 [expr {[dict exists $idx index_2] ? [lindex [dict get $idx index_2] $j] : "?"}]
-    return [list $v $x1 $x2]
+    set j [expr {[llength [lindex $rows $i]] / 2}]
+    return [list [lindex $rows $i $j] [lindex $x1s $i] [lindex $x2s $j]]
 }
 
-# timing group of a pin by timing_type
+# timing group of a pin by timing_type (the combinational arc: the one from the clock)
 proc timing {cellb pin type} {
-    if {[catch {lib::find $cellb pin $pin} pb]} { vm_die "no pin $pin" }
+    if {[catch {lib::find $cellb pin $pin} pb]} { vm_die "$::libfile: $::cell has no pin $pin" }
     foreach s $pb {
-        if {[lindex $s 0] eq "group" && [lindex $s 1] eq "timing" && [lib::attr [lindex $s 3] timing_type] eq $type} {
+        if {[lindex $s 0] eq "group" && [lindex $s 1] eq "timing" && [lib::attr [lindex $s 3] timing_type] eq $type
+            && [lib::attr [lindex $s 3] related_pin] eq $::CLK} {
             return [lindex $s 3]
         }
     }
-    vm_die "pin $pin has no $type timing"
+    vm_die "$::libfile: pin $pin of $::cell has no $type timing from $::CLK"
 }
 
 set tg [timing $cellb $GCLK combinational]
 foreach k {cell_rise cell_fall} {
-    if {[catch {lib::find $tg $k ""} b]} { vm_die "no $k on $GCLK" }
-    set D($k) [mid $b $k]
+    if {[catch {lib::find $tg $k ""} b]} { vm_die "$libfile: no $k on $GCLK of $cell" }
+    set D($k) [mid $b "$k of $GCLK"]
 }
 foreach type {setup_rising hold_rising} {
     set t [timing $cellb $GATE $type]
     set best ""
     foreach k {rise_constraint fall_constraint} {
-        if {[catch {lib::find $t $k ""} b]} { vm_die "no $k in $type" }
-        set m [mid $b "$type $k"]
+        if {[catch {lib::find $t $k ""} b]} { vm_die "$libfile: no $k in $type of $GATE of $cell" }
+        set m [mid $b "$type $k of $GATE"]
         if {$best eq "" || [lindex $m 0] > [lindex $best 0]} { set best [concat $m $k] }
     }
     set D($type) $best

@@ -47,11 +47,14 @@ stage "DRC limits"              tests/drc_limits.sh
 stage "XOR limits"              "${PYTHON_EXE:-python3}" tests/xor_limits.py build/tests/xor_limits
 stage "bench bad input"         tests/bench_badinput.sh
 stage "template vs kit"         make --no-print-directory template-kit
+stage "template limits"         tests/template_limits.sh "$jobs"
 stage "central cells sign-off"  make --no-print-directory -k -j"$jobs" signoff
+stage "sign-off bad input"      tests/signoff_badinput.sh "$jobs"
 stage "R+C extraction counts once" tests/rc_merge.sh
 stage "delay runs time a settled GCLK" tests/settle.sh
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
+stage "views limits"            tests/views_limits.sh
 stage "arc limits"              tests/arc_limits.sh
 stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
