@@ -121,11 +121,11 @@ $(B)/%/cell.lef: $$(src).mag $(S)/magic_lef.tcl $(S)/mag_read.tcl $(S)/lef_read.
 	@$(call step,$(@D)/lef/lef.log,cd $(@D)/lef && rm -f ../cell.new.lef && MAG=$(abspath $<) OUT=../cell.new.lef $(MAGIC) $(S)/magic_lef.tcl < /dev/null > lef.log 2>&1,q)
 	@mv $(@D)/cell.new.lef $@
 
-$(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl
+$(B)/%/lvs.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/mag_read.tcl
 	@rm -rf $(@D)/ext_lvs && mkdir -p $(@D)/ext_lvs
 	@$(call step,$(@D)/ext_lvs/extract.log,cd $(@D)/ext_lvs && MAG=$(abspath $<) OUT=../lvs.spice MODE=lvs $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
-$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl
+$(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl $(S)/mag_read.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
 	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$(abspath $<) OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 
@@ -181,7 +181,7 @@ endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
 
 # ---- the kit's gates: extracted from the kit's .mag into build/ ----------------------
-$(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl
+$(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl $(S)/mag_read.tcl
 	@rm -rf $(@D)/ext_rc && mkdir -p $(@D)/ext_rc
 	@$(call step,$(@D)/ext_rc/extract.log,cd $(@D)/ext_rc && MAG=$< OUT=../rc.spice MODE=rc $(MAGIC) $(S)/magic_extract.tcl < /dev/null > extract.log 2>&1,q)
 

@@ -1,7 +1,8 @@
 # Magic extraction of one cell, run in its own run folder: every file Magic makes (.ext,
 # .res.ext, .sim, .nodes) is written there, never beside the .mag (the source tree or the
 # kit's install, where parallel runs would share and overwrite them).
-# Environment: MAG (the .mag), OUT (spice to write), MODE lvs | rc.
+# Environment: MAG (the .mag, which must read whole: scripts/mag_read.tcl), OUT (spice to
+# write), MODE lvs | rc.
 #   lvs: `extract unique` then `ext2spice lvs` (a cut wire that keeps its label on both
 #        pieces shows as NAME_uq0 instead of being rejoined by name).
 #   rc : resistance and capacitance extraction for simulation: devices and resistors from
@@ -19,8 +20,10 @@ set cell [file rootname [file tail $mag]]
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
 locking disable
 addpath [file dirname $mag]
-# loaded by its path: by name, a cell the kit's search path also holds comes from the kit
-if {[catch {load [file rootname $mag]} err]} { puts stderr "magic_extract: cannot load $mag: $err"; exit 2 }
+# read whole first (Magic loads a cut or garbled .mag with a warning at most), then loaded
+# by its path: by name, a cell the kit's search path also holds comes from the kit
+source [file join [file dirname [file normalize [info script]]] mag_read.tcl]
+if {[catch {mag::load $mag} err]} { puts "magic_extract: FAIL $err"; exit 1 }
 # Magic writes a cell's .ext into the folder of its .mag unless told otherwise; ext2spice,
 # ext2sim and extresist then read and write them here too.
 extract path [pwd]

@@ -101,6 +101,9 @@ proc rc_merge::merge {res cap out} {
     foreach line $R {
         if {[regexp {^C\S*\s} $line]} continue
         if {[regexp -nocase {^\.ends} $line]} {
+            # Magic lists the capacitors in an order of its own that changes from run to
+            # run: written sorted, the merged netlist is the same every time.
+            set caps {}
             foreach c $C {
                 if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?$} $c -> a b v]} continue
                 set ab {}
@@ -110,7 +113,11 @@ proc rc_merge::merge {res cap out} {
                     lappend ab [lindex [dict get $best $base] 0]
                 }
                 if {[lindex $ab 0] eq [lindex $ab 1]} continue
-                lappend o "Cm[incr k] [lindex $ab 0] [lindex $ab 1] ${v}f"
+                lappend caps [list {*}[lsort $ab] $v]
+            }
+            foreach c [lsort $caps] {
+                lassign $c a b v
+                lappend o "Cm[incr k] $a $b ${v}f"
                 set total [expr {$total + $v}]
             }
         }
