@@ -7,15 +7,33 @@
 # lvs.rpt, xor.rpt) and the regenerated Liberty <build>/lib/<lib>__<corner>.lib: DRC counts
 # per context, LVS verdict with device count, area, CLK->GCLK delay at the middle table
 # point and the parked (CLK low) leakage at each corner; then the routed block's verdicts
-# (<build>/block/signoff.txt). Exits 1 when a report is missing.
+# (<build>/block/signoff.txt). It sums up passed steps: each report must end with its
+# step's PASS verdict, and every figure taken from it must be there; otherwise it stops with
+# one line naming the report (exit 1).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty_check.tcl]
 
 proc sm_die {msg} { puts stderr "summary: $msg"; exit 1 }
+# the Liberty reader's errors come back here, to name the file (it would exit on its own)
+proc lib::die {msg} { error $msg }
+# a figure that is a number, or one line naming where it came from
+proc num {v what} {
+    if {![string is double -strict $v]} { sm_die "$what: '$v' is not a number" }
+    return $v
+}
 proc slurp {f} {
     if {![file readable $f]} { sm_die "no report $f (run its sign-off step)" }
     set h [open $f]; set t [read $h]; close $h; return $t
+}
+# the text of a report whose last line is "<step>: PASS ..."; that line in ::verdict
+proc passed {f step} {
+    set t [slurp $f]
+    set lines [split [string trimright $t \n] \n]
+    set last [lindex $lines end]
+    if {![string match "$step: PASS *" $last]} { sm_die "$f does not end with a '$step: PASS' verdict (last line: '[string range $last 0 80]')" }
+    set ::verdict $last
+    return $t
 }
 if {[llength $argv] != 3} { sm_die {usage: tclsh summary.tcl <build> "<cells>" "<corners>"} }
 lassign $argv B cells corners
@@ -37,8 +55,9 @@ proc mid {stmts} {
 set libs {}
 foreach corner $corners {
     set f $B/lib/sky130_fcg_sc_hd__$corner.lib
-    slurp $f
-    dict set libs $corner [lib::parse $f]
+    if {[string trim [slurp $f]] eq ""} { sm_die "the Liberty $f is empty" }
+    if {[catch {lib::parse $f} l]} { sm_die "the Liberty $f cannot be read: [lindex [split $l \n] 0]" }
+    dict set libs $corner $l
 }
 
 puts "# Sign-off summary: sky130_fcg_sc_hd"
@@ -57,13 +76,13 @@ puts $head
 puts $rule
 foreach cell $cells {
     set d $B/$cell
-    set t [slurp $d/drc_magic.rpt]
+    set t [passed $d/drc_magic.rpt magic_drc]
     set magic {}
     foreach ctx {tapped array} {
         if {![regexp -line "^$ctx: (\\d+)" $t -> n]} { sm_die "$d/drc_magic.rpt has no $ctx count" }
         lappend magic $n
     }
-    set t [slurp $d/drc_klayout.rpt]
+    set t [passed $d/drc_klayout.rpt klayout_drc]
     set kl {}
     set li6 0
     foreach ctx {alone tapped array} {
@@ -71,29 +90,30 @@ foreach cell $cells {
         lappend kl $n
     }
     foreach {- n} [regexp -all -inline -line {^  li\.6 on LEF pins: (\d+)} $t] { incr li6 $n }
-    set t [slurp $d/lvs.rpt]
-    if {[regexp {Final result: Circuits match uniquely\.} $t] && ![regexp {Property errors} $t]} {
-        regexp {Number of devices: *(\d+)} $t -> ndev
-        set lvs "unique match, $ndev devices"
-    } else {
-        set lvs "MISMATCH"
+    set t [passed $d/lvs.rpt netgen_lvs]
+    if {![regexp {^netgen_lvs: PASS \S+ matches uniquely \((\d+) devices\)$} $::verdict -> ndev]} {
+        sm_die "$d/lvs.rpt: its verdict gives no device count: '$::verdict'"
     }
-    set t [slurp $d/xor.rpt]
-    # its verdict line: PASS "... closest <kit cell> (<orientation>) XOR <x> ..." or FAIL
-    if {[regexp -line {^klayout_xor: PASS .*closest sky130_fd_sc_hd__(\S+) \(\S+\) XOR ([0-9.]+)} $t -> kc x]} {
-        set xor "differs (closest $kc, $x)"
-    } elseif {[regexp -line {^klayout_xor: FAIL .*matches kit cell sky130_fd_sc_hd__(\S+)} $t -> kc]} {
-        set xor "EQUALS $kc"
-    } else { set xor "no verdict" }
+    set lvs "unique match, $ndev devices"
+    passed $d/xor.rpt klayout_xor
+    # its verdict line: PASS "... closest <kit cell> (<orientation>) XOR <x> ..."
+    if {![regexp {^klayout_xor: PASS .*closest sky130_fd_sc_hd__(\S+) \(\S+\) XOR ([0-9.]+)} $::verdict -> kc x]} {
+        sm_die "$d/xor.rpt: its verdict names no closest kit cell and XOR: '[string range $::verdict 0 80]'"
+    }
+    set xor "differs (closest $kc, $x)"
     set cols ""
     foreach corner $corners {
         if {[catch {lib::find [dict get $libs $corner] library "" cell $cell} cb]} {
             sm_die "$cell is not in the $corner Liberty"
         }
-        set area [lib::attr $cb area]
+        set lf $B/lib/sky130_fcg_sc_hd__$corner.lib
+        if {[catch {
+            set area [num [lib::attr $cb area] "$lf: the area of $cell"]
         set tg [lib::find $cb pin GCLK timing ""]
         lassign [mid [lib::find $tg cell_rise ""]] r
         lassign [mid [lib::find $tg cell_fall ""]] f
+        } err]} { sm_die "$lf: $cell: [lindex [split $err \n] 0]" }
+        num $r "$lf: $cell's cell_rise"; num $f "$lf: $cell's cell_fall"
         set park {}
         foreach w {!CLK&!GATE !CLK&GATE} {
             set v ""
@@ -102,6 +122,7 @@ foreach cell $cells {
                     [lib::attr [lindex $s 3] when] eq $w} { set v [lib::attr [lindex $s 3] value] }
             }
             if {$v eq ""} { sm_die "$cell at $corner has no leakage for $w" }
+            num $v "$lf: $cell's leakage for $w"
             lappend park [format %.3f [expr {$v * 1000}]]
         }
         append cols " [format %.4f $r]/[format %.4f $f] | [join $park { / }] |"

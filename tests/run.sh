@@ -60,6 +60,7 @@ stage "delay runs time a settled GCLK" tests/settle.sh
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
 stage "views limits"            tests/views_limits.sh
+stage "sign-off summary: bad input" tests/summary_badinput.sh
 stage "arc limits"              tests/arc_limits.sh
 stage "function limits"         tests/function_limits.sh
 stage "Liberty vs bench"        make --no-print-directory -k -j"$jobs" libbench
