@@ -21,7 +21,7 @@ within the bench's resolution, which the bench cannot tell from none), one row e
 | parked leakage, worst state, at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | 0.5287x: 576.3 against 1090 pW, its worst parked state is GATE high (558.3 pW of it from VPWR). Measured with ngspice in the kit's mode (`ngbehavior=hsa`); before every deck ran in it the table said 0.45x (585.8 against 1301 pW), because ngspice's own mode put two of the kit gate's HVT pFETs (W exactly 1.0 um, on a model-bin edge) into the bin below, which leaks more at ff. The kit's figure itself sits on that edge: with either of those two devices one 5 nm grid step narrower `dlclkp_1` leaks 1192 pW (the ratio 0.48x), one step wider 1084 pW (0.53x) (`docs/compare.md`, "Devices on a model-bin edge"). Not tried yet: a longer output pFET (L 0.16 um, as in `icgc2_1`) | 16 |
 | Characterisation and bench each at most a third of the old core seconds per cell and corner, every figure within 1% (or 0.5 ps) of the old | `bench.tcl` (`icgtg_1` at every corner, `dlclkp_1` at ss), `characterize.tcl` (`icgtg_1` at ss) | `make bench-speed` (old: the scripts of 92a7c33), commit d58bd16, 2026-12-17, six cell-corners at a time on six cores: the bench 2.47x (`icgtg_1` ss), 2.65x (`icgtg_1` tt, run alone), 2.63x (`icgtg_1` ff), 2.90x (`dlclkp_1` ss), the other eight 3.06-3.65x; the characteriser 2.98x (`icgtg_1` ss), the others 3.20-5.36x; every figure of every run within the tolerance. Some 10 of the 25 core seconds of `icgtg_1`'s new bench are three loads of the kit's models, one per deck (transients with KLU; the leakage states; the bin-edge variants): with the variants as more instances in the cell's leakage deck, even with them unpowered, or the leakage states solved with KLU, the split of a parked state's picoamperes between VPWR and VPB moved by up to 3% (13% with KLU), so the decks stay apart. The old times vary by some 10% from run to run here | 17 |
 | Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icgc2_1` | met under the primary set `combined` (worst 1.053x at tt, 1.044x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.103x at tt_025C_1v80 (338.1 against 306.5 ps, rise at 0.2 ns / 20 fF), 1.083x at ss (`docs/compare.md`, "Under both of the kit's model sets"). Which of its devices moves the rise under `original` is not yet isolated | 33 |
-| Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icgc2_1` | met under `combined` (0.9436x: 21.24 against 22.51 pW), missed under `original` (1.032x: 19.62 against 19.00 pW). At ss five to six of its devices each take 10-17% of its figure under either set (`docs/devices.md`); under `original` the kit gate's worst state drops from 22.51 to 19.00 pW and ours only from 21.24 to 19.62 | 33 |
+| Holds under one model set only: parked leakage lower than `dlclkp_1`'s at ss_100C_1v60 | `icgc2_1` | met under `combined` (0.9436x: 21.24 against 22.51 pW), missed under `original` (1.033x: 19.62 against 19.00 pW). At ss five to six of its devices each take 10-17% of its figure under either set (`docs/devices.md`); under `original` the kit gate's worst state drops from 22.51 to 19.00 pW and ours only from 21.24 to 19.62 | 33 |
 | Holds under one model set only: parked leakage at most 0.5x `dlclkp_1`'s at ff_100C_1v95 | `icgtg_1` | missed under `combined` (0.5287x: 576.3 against 1090 pW), met under `original` (0.1375x: 831.9 against 6052 pW). The kit gate's parked figure is its HVT pFETs of L 0.15 um (W 0.64 and 1.0), which leak 4.2-9.8x more under `original` at ff; 44% of `icgtg_1`'s is its feedback special nFET (W 0.36 um), the same model in both sets (`docs/devices.md`) | 33 |
 | Holds under one model set only: CLK->GCLK delay at most 1.10x `dlclkp_1`'s | `icglc_1` | met under `combined` (worst 1.095x at tt, 1.091x at ss, the rise at 0.2 ns / 20 fF), missed under `original`: 1.168x at tt (358.1 against 306.5 ps), 1.161x at ss (607.2 against 522.9 ps), the same rise. Its CK-inverter and output pull-ups (MP1 at L 0.18 um, MP9 at L 0.175) are where it differs from `icgc2_1` (1.103x under `original`); under `original` an HVT pFET of W 1.0 um steps at L 0.18 (51.5 pA off at ff against 20.8 at L 0.175: `docs/devices.md`), a bin edge of that set | 18 |
 | Holds under one model set only: GATE hold no larger than `dlclkp_1`'s (0.05/0.05 ns, the point both sets measure) | `icglc_1` | missed under `combined`: +1.9 ps at tt, the fall (-148.8 against -150.7 ps); met under `original` (worst -1.9 ps at tt, the rise; -3.5 ps at ss). The combined miss is MP1's (the CK inverter's pull-up at L 0.18 um raises CK later, so the latch's clocked pFET MP3 closes later) | 18 |

@@ -20,7 +20,7 @@ latch node, with CLK high and GATE turned against the latched value, that flips 
 the stated 5 fC charge is injected half-way through a 100 ns park (CLK low from the DC
 state) and again after CLK rose.
 
-Run: `make compare` at commit cc2835b, 2026-12-18
+Run: `make compare` at commit fe301c1, 2026-12-18
 
 ## tt_025C_1v80 (tt models of the combined set, 25 C, 1.80 V)
 
@@ -33,7 +33,7 @@ Run: `make compare` at commit cc2835b, 2026-12-18
 | parked leakage !CLK&!GATE&SCE (pW) | n/a | 9.781 | n/a | n/a | n/a |
 | parked leakage !CLK&GATE&SCE (pW) | n/a | 12.20 | n/a | n/a | n/a |
 | leakage CLK&!GATE&!IQ (pW) | 8.160 | 8.252 (1.011x) | 8.489 (1.040x) | 7.469 (0.9153x) | 6.491 (0.7955x) |
-| leakage CLK&!GATE&IQ (pW) | 12.42 | 12.60 (1.014x) | 15.26 (1.229x) | 15.25 (1.228x) | 9.602 (0.7731x) |
+| leakage CLK&!GATE&IQ (pW) | 12.41 | 12.60 (1.015x) | 15.26 (1.230x) | 15.25 (1.229x) | 9.602 (0.7737x) |
 | leakage CLK&GATE&!IQ (pW) | 8.212 | 14.87 (1.811x) | 8.541 (1.040x) | 7.520 (0.9157x) | 6.581 (0.8014x) |
 | leakage CLK&GATE&IQ (pW) | 12.41 | 19.04 (1.534x) | 15.25 (1.229x) | 15.25 (1.229x) | 9.513 (0.7666x) |
 | leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 12.43 | n/a | n/a | n/a |
@@ -88,10 +88,10 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | !CLK&!GATE&SCE | n/a | 0.333 / 9.449 / 0.000 | n/a | n/a | n/a |
 | !CLK&GATE&SCE | n/a | 0.307 / 11.892 / 0.000 | n/a | n/a | n/a |
 | CLK&!GATE&!IQ | 0.173 / 7.971 / 0.017 | 0.281 / 7.971 / 0.000 | 0.221 / 8.269 / 0.000 | 0.221 / 7.248 / 0.000 | 0.141 / 6.350 / 0.001 |
-| CLK&!GATE&IQ | 0.496 / 11.907 / 0.017 | 0.691 / 11.907 / 0.000 | 0.400 / 14.861 / 0.000 | 0.393 / 14.861 / 0.000 | 0.409 / 9.192 / 0.001 |
+| CLK&!GATE&IQ | 0.489 / 11.907 / 0.017 | 0.691 / 11.907 / 0.000 | 0.400 / 14.861 / 0.000 | 0.393 / 14.861 / 0.000 | 0.409 / 9.192 / 0.001 |
 | CLK&GATE&!IQ | 0.224 / 7.971 / 0.017 | 0.281 / 14.590 / 0.000 | 0.272 / 8.269 / 0.000 | 0.272 / 7.248 / 0.000 | 0.141 / 6.349 / 0.091 |
-| CLK&GATE&IQ | 0.489 / 11.908 / 0.017 | 0.512 / 18.526 / 0.000 | 0.393 / 14.861 / 0.000 | 0.393 / 14.861 / 0.000 | 0.320 / 9.191 / 0.002 |
-| CLK&!GATE&SCE&!IQ | n/a | 0.281 / 12.148 / 0.000 | n/a | n/a | n/a |
+| CLK&GATE&IQ | 0.486 / 11.908 / 0.017 | 0.512 / 18.526 / 0.000 | 0.393 / 14.861 / 0.000 | 0.393 / 14.861 / 0.000 | 0.320 / 9.191 / 0.002 |
+| CLK&!GATE&SCE&!IQ | n/a | 0.281 / 12.147 / 0.000 | n/a | n/a | n/a |
 | CLK&!GATE&SCE&IQ | n/a | 0.512 / 16.083 / 0.000 | n/a | n/a | n/a |
 | CLK&GATE&SCE&!IQ | n/a | 0.256 / 14.590 / 0.000 | n/a | n/a | n/a |
 | CLK&GATE&SCE&IQ | n/a | 0.486 / 18.526 / 0.000 | n/a | n/a | n/a |
@@ -163,8 +163,8 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 | !CLK&GATE&SCE | n/a | 12.960 / 10.458 / 0.000 | n/a | n/a | n/a |
 | CLK&!GATE&!IQ | 9.649 / 8.828 / 0.009 | 12.210 / 8.792 / 0.000 | 9.541 / 8.897 / 0.000 | 9.504 / 8.695 / 0.000 | 5.554 / 11.358 / 0.001 |
 | CLK&!GATE&IQ | 16.877 / 9.345 / 0.009 | 20.668 / 8.358 / 0.000 | 12.562 / 9.769 / 0.000 | 12.565 / 9.769 / 0.000 | 13.210 / 8.410 / 0.001 |
-| CLK&GATE&!IQ | 9.658 / 8.828 / 0.009 | 10.186 / 12.012 / 0.000 | 9.550 / 8.897 / 0.000 | 9.513 / 8.695 / 0.000 | 5.554 / 9.256 / 2.680 |
-| CLK&GATE&IQ | 16.780 / 9.432 / 0.009 | 17.394 / 11.577 / 0.000 | 12.463 / 9.867 / 0.000 | 12.463 / 9.868 / 0.000 | 12.460 / 6.308 / 1.923 |
+| CLK&GATE&!IQ | 9.658 / 8.828 / 0.009 | 10.186 / 12.012 / 0.000 | 9.550 / 8.897 / 0.000 | 9.513 / 8.695 / 0.000 | 5.554 / 9.256 / 2.681 |
+| CLK&GATE&IQ | 16.783 / 9.432 / 0.009 | 17.394 / 11.577 / 0.000 | 12.463 / 9.867 / 0.000 | 12.463 / 9.868 / 0.000 | 12.460 / 6.308 / 1.923 |
 | CLK&!GATE&SCE&!IQ | n/a | 10.095 / 12.240 / 0.000 | n/a | n/a | n/a |
 | CLK&!GATE&SCE&IQ | n/a | 17.303 / 11.806 / 0.000 | n/a | n/a | n/a |
 | CLK&GATE&SCE&!IQ | n/a | 9.663 / 12.283 / 0.000 | n/a | n/a | n/a |
@@ -231,12 +231,12 @@ Leakage of each state split into what VPWR / VPB / the inputs deliver (pW):
 
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icglc_1` | `icgtg_1` |
 |---|---|---|---|---|---|
-| !CLK&!GATE | 1054.632 / 35.375 / 0.000 | 1115.985 / 35.331 / 0.000 | 388.081 / 34.053 / 0.000 | 242.272 / 25.578 / 0.000 | 513.143 / 17.590 / 0.000 |
+| !CLK&!GATE | 1054.632 / 35.375 / 0.000 | 1115.985 / 35.331 / 0.000 | 388.081 / 34.053 / 0.000 | 242.272 / 25.579 / 0.000 | 513.143 / 17.590 / 0.000 |
 | !CLK&GATE | 932.369 / 37.235 / 0.000 | 996.382 / 44.157 / 0.000 | 401.129 / 39.178 / 0.000 | 215.992 / 30.752 / 0.000 | 558.310 / 13.388 / 4.592 |
 | !CLK&!GATE&SCE | n/a | 936.333 / 38.605 / 0.000 | n/a | n/a | n/a |
 | !CLK&GATE&SCE | n/a | 792.677 / 44.941 / 0.000 | n/a | n/a | n/a |
 | CLK&!GATE&!IQ | 1101.284 / 35.375 / 0.018 | 1197.871 / 35.331 / 0.001 | 390.768 / 33.786 / 0.000 | 350.760 / 30.875 / 0.000 | 578.360 / 28.906 / 0.001 |
-| CLK&!GATE&IQ | 1028.153 / 40.754 / 0.018 | 1382.593 / 39.554 / 0.001 | 705.596 / 44.160 / 0.000 | 705.596 / 44.160 / 0.000 | 1285.674 / 31.357 / 0.001 |
+| CLK&!GATE&IQ | 1028.153 / 40.754 / 0.018 | 1382.593 / 39.554 / 0.001 | 705.596 / 44.160 / 0.000 | 705.592 / 44.160 / 0.000 | 1285.674 / 31.357 / 0.001 |
 | CLK&GATE&!IQ | 1145.067 / 35.375 / 0.018 | 1651.252 / 54.065 / 0.001 | 434.251 / 33.786 / 0.000 | 394.239 / 30.875 / 0.000 | 578.360 / 26.539 / 339.135 |
 | CLK&GATE&IQ | 963.864 / 42.089 / 0.018 | 1170.603 / 58.286 / 0.001 | 635.636 / 46.909 / 0.000 | 632.791 / 47.026 / 0.000 | 948.747 / 28.989 / 2.229 |
 | CLK&!GATE&SCE&!IQ | n/a | 1591.231 / 48.513 / 0.001 | n/a | n/a | n/a |
@@ -262,13 +262,13 @@ which devices set each gate's parked figure under each set: [devices.md](devices
 | figure | `dlclkp_1` | `sdlclkp_1` | `icgc2_1` | `icglc_1` | `icgtg_1` |
 |---|---|---|---|---|---|
 | parked leakage, worst state (pW) | 9.737 / 8.273 | 12.22 / 9.975 (1.255x / 1.206x) | 8.607 / 7.337 (0.8839x / 0.8869x) | 5.870 / 6.266 (0.6029x / 0.7574x) | 2.500 / 1.480 (0.2568x / 0.1789x) |
-| parked leakage !CLK&!GATE (pW) | 8.096 / 4.879 | 8.176 / 4.959 (1.010x / 1.016x) | 6.667 / 3.806 (0.8235x / 0.7801x) | 3.937 / 2.728 (0.4863x / 0.5591x) | 2.455 / 1.429 (0.3032x / 0.2929x) |
+| parked leakage !CLK&!GATE (pW) | 8.096 / 4.876 | 8.176 / 4.959 (1.010x / 1.017x) | 6.667 / 3.806 (0.8235x / 0.7806x) | 3.937 / 2.728 (0.4863x / 0.5595x) | 2.455 / 1.429 (0.3032x / 0.2931x) |
 | parked leakage !CLK&GATE (pW) | 9.737 / 8.273 | 12.22 / 9.975 (1.255x / 1.206x) | 8.607 / 7.337 (0.8839x / 0.8869x) | 5.870 / 6.266 (0.6029x / 0.7574x) | 2.500 / 1.480 (0.2568x / 0.1789x) |
 | parked leakage !CLK&!GATE&SCE (pW) | n/a | 9.781 / 8.305 | n/a | n/a | n/a |
 | parked leakage !CLK&GATE&SCE (pW) | n/a | 12.20 / 9.925 | n/a | n/a | n/a |
 | leakage CLK&!GATE&!IQ (pW) | 8.160 / 4.944 | 8.252 / 5.036 (1.011x / 1.019x) | 8.489 / 7.275 (1.040x / 1.471x) | 7.469 / 6.876 (0.9153x / 1.391x) | 6.491 / 6.023 (0.7955x / 1.218x) |
-| leakage CLK&!GATE&IQ (pW) | 12.42 / 10.67 | 12.60 / 10.84 (1.014x / 1.016x) | 15.26 / 16.26 (1.229x / 1.524x) | 15.25 / 16.26 (1.228x / 1.524x) | 9.602 / 8.587 (0.7731x / 0.8048x) |
-| leakage CLK&GATE&!IQ (pW) | 8.212 / 4.995 | 14.87 / 11.41 (1.811x / 2.284x) | 8.541 / 7.319 (1.040x / 1.465x) | 7.520 / 6.921 (0.9157x / 1.386x) | 6.581 / 6.113 (0.8014x / 1.224x) |
+| leakage CLK&!GATE&IQ (pW) | 12.41 / 10.67 | 12.60 / 10.84 (1.015x / 1.016x) | 15.26 / 16.26 (1.230x / 1.524x) | 15.25 / 16.26 (1.229x / 1.524x) | 9.602 / 8.587 (0.7737x / 0.8048x) |
+| leakage CLK&GATE&!IQ (pW) | 8.212 / 4.992 | 14.87 / 11.41 (1.811x / 2.286x) | 8.541 / 7.319 (1.040x / 1.466x) | 7.520 / 6.921 (0.9157x / 1.386x) | 6.581 / 6.113 (0.8014x / 1.225x) |
 | leakage CLK&GATE&IQ (pW) | 12.41 / 10.65 | 19.04 / 17.04 (1.534x / 1.600x) | 15.25 / 16.24 (1.229x / 1.525x) | 15.25 / 16.24 (1.229x / 1.525x) | 9.513 / 8.504 (0.7666x / 0.7985x) |
 | leakage CLK&!GATE&SCE&!IQ (pW) | n/a | 12.43 / 9.769 | n/a | n/a | n/a |
 | leakage CLK&!GATE&SCE&IQ (pW) | n/a | 16.59 / 15.37 | n/a | n/a | n/a |
@@ -481,7 +481,7 @@ under a set (its verdict rests on a tie) is listed apart, not as holding under o
 | GATE hold, worst difference (no larger) | GATE -0.1 ps (rise 0.05/0.05) / GATE -1.8 ps (rise 0.05/0.05) | GATE -1.2 ps (rise 0.05/0.05) / GATE -3.6 ps (rise 0.05/0.05) | GATE +2.2 ps (rise 0.05/0.05) / GATE -0.6 ps (rise 0.05/0.05) | undecided | yes |
 | CLK capacitance, worst of GATE low and high (no larger) | 2.958 fF (0.6813x) / 3.075 fF (0.6850x) | 2.872 fF (0.6744x) / 2.999 fF (0.6749x) | 3.147 fF (0.6912x) / 3.241 fF (0.6978x) | yes | yes |
 | area (at most 1.15x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | 20.02 um2 (1.143x) | yes | yes |
-| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) / 7.337 pW (0.8869x) | 21.24 pW (0.9435x) / 19.62 pW (1.032x) | 440.3 pW (0.4039x) / 2142 pW (0.3539x) | yes | no |
+| parked leakage, worst state (at most 0.5x at ff, lower elsewhere) | 8.607 pW (0.8839x) / 7.337 pW (0.8869x) | 21.24 pW (0.9435x) / 19.62 pW (1.033x) | 440.3 pW (0.4039x) / 2142 pW (0.3539x) | yes | no |
 
 ### `icglc_1` against `dlclkp_1`, combined / original
 
@@ -508,7 +508,7 @@ under a set (its verdict rests on a tie) is listed apart, not as holding under o
 Limits that hold under one model set only (each is a row in UNMET.md):
 
 - `icgc2_1`: CLK->GCLK delay (met under combined only; missed under the other: 1.103x at tt_025C_1v80)
-- `icgc2_1`: parked leakage (met under combined only; missed under the other: 1.032x at ss_100C_1v60)
+- `icgc2_1`: parked leakage (met under combined only; missed under the other: 1.033x at ss_100C_1v60)
 - `icglc_1`: CLK->GCLK delay (met under combined only; missed under the other: 1.168x at tt_025C_1v80; 1.161x at ss_100C_1v60)
 - `icglc_1`: GATE hold (met under original only; missed under the other: GATE +1.9 ps at tt_025C_1v80)
 - `icglc_1`: parked leakage (met under combined only; missed under the other: 1.015x at ss_100C_1v60)

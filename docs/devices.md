@@ -5,7 +5,7 @@ Magic R+C extractions of the gates of the study's table: one deck per corner and
 (`combined`, the primary set, and `original`; tech/corners.tcl), ngspice in the kit's mode
 (ngbehavior=hsa), gmin = abstol = 1e-18.
 
-Run: `make compare` at commit cc2835b, 2026-12-18
+Run: `make compare` at commit fe301c1, 2026-12-18
 
 ## Off current at full Vds of every transistor size in the gates
 
