@@ -6,7 +6,9 @@
 # schematic netlists, given in BANK_SPICE). VPWR/VPB go to the power net, VGND/VNB to ground,
 # escaped names are stripped and an unconnected pin gets a net of its own.
 # Netgen with the kit's setup. Pass only on a unique match with no property error, no pin
-# matching failure and no include error.
+# matching failure, no include error and no port error: every subcircuit the block uses must
+# have pin lists netgen finds equivalent (it alters pin lists that differ and still reports
+# a unique match).
 # Environment: PDK_ROOT, PDK, BANK_SPICE; optional BLOCK_POWER (VDD), BLOCK_GROUND (VSS).
 # A reference netlist can be forced with LVS_REF_OVERRIDE (used by the damage tests): the
 # report and its verdict then name it. Requires a whole GDS (block/inputs.tcl), a whole
@@ -137,6 +139,39 @@ if {[regexp -nocase {property error} $all]} {
 }
 if {[regexp -nocase {failed pin matching} $all]} { fail "pin matching failed in $rep" }
 if {[regexp {Netlists do not match} $all]} { fail "netlists do not match ($rep)" }
+# Port errors: a subcircuit whose pins differ between the two netlists still "match[es]
+# uniquely with port errors" once netgen has "altered [its pin lists] to match" (a pin of
+# one side is "(no pin, node is ...)" on the other). A line is about the cell that heads
+# its section ("Circuit 1: <layout cell> |Circuit 2: <reference cell>").
+set cell ""
+set bad {}
+set equivalent {}
+foreach line [split $r \n] {
+  if {[regexp {^Circuit 1: (\S+) +\|Circuit 2: \S+} $line -> cell]} continue
+  if {$line eq "Cell pin lists are equivalent."} { dict set equivalent $cell 1; continue }
+  if {[regexp {^Cell pin lists for (\S+) and \S+ altered to match} $line -> c]} {
+    dict set bad $c altered 1
+  } elseif {[regexp {^(\S+) +\|\(no [^)]*\)} $line -> p]} {
+    dict set bad $cell layout $p 1
+  } elseif {[regexp {^\(no [^)]*\) +\|(\S+)} $line -> p]} {
+    dict set bad $cell reference $p 1
+  } elseif {[regexp -nocase {port error} $line]} {
+    dict set bad $cell errors 1
+  }
+}
+if {[dict size $bad]} {
+  set why {}
+  dict for {c d} $bad {
+    set l {}
+    foreach k {layout reference} {
+      if {[dict exists $d $k]} { lappend l "pins of the $k only: [join [dict keys [dict get $d $k]] {, }]" }
+    }
+    if {[dict exists $d altered]} { lappend l "netgen altered the pin lists to match" }
+    if {![llength $l]} { lappend l "port errors" }
+    lappend why "[expr {$c eq "" ? "a cell the report does not name" : $c}] ([join $l {; }])"
+  }
+  fail "port errors in [join $why {, }] ($rep)"
+}
 # netgen's log: both netlists and the kit's setup read, and its end.
 require_sections $log $out/netgen.log "netgen log" [list \
   "line reading the layout netlist" "^Reading netlist file [string map {. \\.} $lay] " \
@@ -167,6 +202,9 @@ set ninst [llength [dict get $nl insts]]
 if {$n1 != $n2 || $n2 != $ninst} {
   fail "top compared $n1 layout against $n2 reference instances, final netlist has $ninst"
 }
+foreach m [dict keys $used] {
+  if {![dict exists $equivalent $m]} { fail "netgen report $rep does not say that the pin lists of $m are equivalent (cut short or garbled?)" }
+}
 set summary {}
 dict for {m n} $used { lappend summary "$n $m" }
-pass "unique match, no property or pin errors ($ndev transistors in the extracted cell types); instances: [join $summary {, }]"
+pass "unique match, no property, pin or port errors ($ndev transistors in the extracted cell types); instances: [join $summary {, }]"

@@ -223,6 +223,99 @@ spit $out/bad_include.spice $ref
 with_env [list LVS_REF_OVERRIDE $out/bad_include.spice] \
   expect lvs_include {netgen include error} $out/lvs_include/lvs.rpt tclsh $here/block_lvs.tcl $env(BANK_GDS) $env(BANK_FINAL_V) $top $out/lvs_include
 
+# 5a. LVS, a cell's GDS: a label of an internal net made a pin of the first gate cell. A
+# planted copy of scripts/magic_gds.tcl writes the cell's GDS with every label; one label
+# that is no port (its text and its label box on li1 67/5) goes into the cell's definition
+# in a copy of the routed GDS, box first, as KLayout orders them when the flow merges the
+# GDS. Magic reads it as a port, the extracted cell has a pin its reference lacks, and
+# netgen still reports a unique match once it has altered the pin lists: the check must
+# fail naming the cell. The same two records in Magic's own order (text first) stay a
+# text, which must pass: only their order differs.
+set lcell [lindex $env(GATE_CELLS) 0]
+set repo [file dirname $here]
+set mags [glob -nocomplain $repo/cells/*/$lcell.mag]
+if {[llength $mags] != 1} { fail "label copy: [llength $mags] layouts cells/*/$lcell.mag in $repo, expected 1" }
+set w [slurp $repo/scripts/magic_gds.tcl]
+foreach {re sub} {{^ports_only \$cell \$mag$} "# ports_only not called: every label is written"
+                  {^# Only the ports go into the GDS as text\. } "# The original writes only the ports as text; this copy does not. "} {
+  if {[regsub -all -line $re $w $sub w] != 1} { fail "label copy: no one line /$re/ in scripts/magic_gds.tcl" }
+}
+set d $out/cell_labels
+file delete -force $d
+file mkdir $d
+spit $d/magic_gds.tcl "# Deliberate test bug: this copy of scripts/magic_gds.tcl writes every label, the internal nets' too.\n$w"
+set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set wd [pwd]
+cd $d
+catch {exec env MAG=[lindex $mags 0] OUT=$d/cell.gds magic -dnull -noconsole -rcfile $env(PDK_ROOT)/$pdk/libs.tech/magic/$pdk.magicrc \
+  $d/magic_gds.tcl < /dev/null > $d/gds.log 2>@1}
+cd $wd
+if {[catch {exec sh $verdict $d/gds.log} m]} { fail "label copy: the planted GDS writer failed: $m" }
+# GDS records of D: {offset length type} each (type: BOUNDARY 8, TEXT 12, STRNAME 6,
+# ENDSTR 7, ENDEL 17, UNITS 3, LAYER 13, DATATYPE 14, TEXTTYPE 22, STRING 25).
+proc gds_records {d} {
+  set recs {}
+  for {set i 0} {$i + 4 <= [string length $d]} {incr i $len} {
+    binary scan $d @${i}Suc len type
+    if {$len < 4} { fail "label copy: a GDS record of length $len at byte $i" }
+    lappend recs [list $i $len $type]
+    if {$type == 4} break
+  }
+  return $recs
+}
+proc gds_data {d rec} { lassign $rec i len; string range $d [expr {$i + 4}] [expr {$i + $len - 1}] }
+proc gds_units {d} {
+  foreach r [gds_records $d] { if {[lindex $r 2] == 3} { return [gds_data $d $r] } }
+  fail "label copy: a GDS without UNITS"
+}
+proc gds_bytes {file} { set f [open $file rb]; set d [read $f]; close $f; return $d }
+set cg [gds_bytes $d/cell.gds]
+set bank [gds_bytes $env(BANK_GDS)]
+if {[gds_units $cg] ne [gds_units $bank]} { fail "label copy: $d/cell.gds and the routed GDS have other units" }
+if {[catch {vnet::read_subckts $env(BANK_SPICE)} subs]} { fail "label copy: $subs" }
+if {![dict exists $subs $lcell]} { fail "label copy: no .subckt $lcell in $env(BANK_SPICE)" }
+set ports [dict get $subs $lcell]
+# elements of the cell's GDS: {type start end layer purpose string}
+set els {}
+foreach r [gds_records $cg] {
+  lassign $r i len type
+  switch -- $type {
+    8 - 12 { set el [list $type $i] ; set lay ""; set pur ""; set str "" }
+    13 { binary scan [gds_data $cg $r] S lay }
+    14 - 22 { binary scan [gds_data $cg $r] S pur }
+    25 { set str [string trimright [gds_data $cg $r] "\0"] }
+    17 { if {[info exists el]} { lappend els [list {*}$el [expr {$i + $len}] $lay $pur $str]; unset el } }
+  }
+}
+# the first text on li1 (67/5) that is no port, and the label box Magic writes after it
+set lab ""
+foreach e $els k [lrange $els 1 end] {
+  lassign $e type a b lay pur str
+  if {$type == 12 && $lay == 67 && $pur == 5 && $str ni $ports} {
+    lassign $k ktype ka kb klay kpur
+    if {$ktype != 8 || $klay != 67 || $kpur != 5} { fail "label copy: the text $str in $d/cell.gds is not followed by its label box" }
+    set lab $str
+    set text [string range $cg $a [expr {$b - 1}]]
+    set box [string range $cg $ka [expr {$kb - 1}]]
+    break
+  }
+}
+if {$lab eq ""} { fail "label copy: $d/cell.gds has no text on li1 that is no port of $lcell ($ports)" }
+# the ENDSTR of the cell's structure in the routed GDS
+set at -1
+set cur ""
+foreach r [gds_records $bank] {
+  if {[lindex $r 2] == 6} { set cur [string trimright [gds_data $bank $r] "\0"] }
+  if {[lindex $r 2] == 7 && $cur eq $lcell} { set at [lindex $r 0]; break }
+}
+if {$at < 0} { fail "label copy: no structure $lcell in $env(BANK_GDS)" }
+foreach {name pair} [list box_first $box$text text_first $text$box] {
+  set f [open $d/$name.gds wb]; puts -nonewline $f "[string range $bank 0 [expr {$at - 1}]]$pair[string range $bank $at end]"; close $f
+}
+expect lvs_internal_label_pin "block lvs: FAIL port errors in $lcell \\(pins of the layout only: $lab; netgen altered the pin lists to match\\) " \
+  $d/lvs_box_first/lvs.rpt tclsh $here/block_lvs.tcl $d/box_first.gds $env(BANK_FINAL_V) $top $d/lvs_box_first
+expect_pass lvs_internal_label_text $d/lvs_text_first/lvs.rpt tclsh $here/block_lvs.tcl $d/text_first.gds $env(BANK_FINAL_V) $top $d/lvs_text_first
+
 # 5b. LVS of the routed block as it is (its outputs are replayed in 9), and again with the
 # reference forced to that same netlist: a pass that names LVS_REF_OVERRIDE.
 expect_pass lvs_routed_block $out/lvs_base/lvs.rpt tclsh $here/block_lvs.tcl $env(BANK_GDS) $env(BANK_FINAL_V) $top $out/lvs_base
@@ -568,6 +661,22 @@ foreach {name garble pats} [list \
     expect [string map {. _} $name]_${mode}_lvs [dict get $pats $mode] $d/lvs.rpt tclsh $s $env(BANK_GDS) $env(BANK_FINAL_V) $top $d
   }
 }
+# netgen's report with the line that says the first gate cell's pin lists are equivalent
+# garbled: the pins of a cell the block uses must be found equivalent, not only unflagged.
+proc garble_equivalent {cell d} {
+  set i [string first "Subcircuit pins:\nCircuit 1: $cell " $d]
+  if {$i < 0} { fail "garble: no pins section of $cell in netgen's report" }
+  set j [string first "\nCell pin lists are equivalent.\n" $d $i]
+  if {$j < 0} { fail "garble: no 'Cell pin lists are equivalent.' after the pins of $cell" }
+  return [string replace $d [expr {$j + 1}] [expr {$j + 30}] "Cell pin lists are equlvalent."]
+}
+set d $bad/netgen_out_pins_garbled
+record $rec {layout.spice netgen.out netgen.log} $d $d.rec netgen.out garbled [list garble_equivalent $gcell0]
+set s [planted block_lvs.tcl $d.planted "Magic and netgen are not run; the recording $d.rec (of $rec, its netgen.out with the pin lists of $gcell0 garbled) is put in their place" \
+  [list {^catch \{exec magic .*$} [replay $d.rec {layout.spice $lay}] \
+        {^catch \{exec netgen .*$} [replay $d.rec {netgen.out $rep netgen.log $out/netgen.log}]]]
+expect netgen_out_pins_garbled_lvs "FAIL netgen report \\S+ does not say that the pin lists of $gcell0 are equivalent" $d/lvs.rpt \
+  tclsh $s $env(BANK_GDS) $env(BANK_FINAL_V) $top $d
 # What the OpenSTA script writes (recorded: sta_spec_period's run), for STA.
 set rec $out/sta_base
 set stafiles {sta.log applied.sdc}
