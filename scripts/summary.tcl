@@ -91,7 +91,7 @@ foreach cell $cells {
     }
     foreach {- n} [regexp -all -inline -line {^  li\.6 on LEF pins: (\d+)} $t] { incr li6 $n }
     set t [passed $d/lvs.rpt netgen_lvs]
-    if {![regexp {^netgen_lvs: PASS \S+ matches uniquely \((\d+) devices\)$} $::verdict -> ndev]} {
+    if {![regexp {^netgen_lvs: PASS \S+ matches uniquely \((\d+) devices\)} $::verdict -> ndev]} {
         sm_die "$d/lvs.rpt: its verdict gives no device count: '$::verdict'"
     }
     set lvs "unique match, $ndev devices"

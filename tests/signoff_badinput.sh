@@ -246,7 +246,7 @@ views() {  # case, typical Liberty, model, datasheet, all Liberty files
 declare -A vpat=(
   [lib_removed]="no Liberty [^ ]*lib_removed/${lib}__tt_025C_1v80\.lib"
   [lib_empty]="the Liberty [^ ]*lib_empty/${lib}__tt_025C_1v80\.lib is empty"
-  [lib_cut]="the Verilog model cannot be made from [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: liberty_check: FAIL parse error"
+  [lib_cut]="the Verilog model cannot be made from [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: liberty_check: FAIL [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: the group .* is not closed: the file ends first \(cut short\?\)"
   [lib_garbled]="the Verilog model cannot be made from [^ ]*: verilog_model: [^ ]*lib_garbled/${lib}__tt_025C_1v80\.lib: cell_rise of GCLK: values entry '0\.2O7493' is not a number"
   [ss_garbled]="the datasheet cannot be made from [^:]*: datasheet: [^ ]*${lib}__ss_100C_1v60\.lib: leakage_power when !CLK&!GATE: value '0\.01474g4' is not a number"
   [v_removed]="no committed view [^ ]*removed\.v"
