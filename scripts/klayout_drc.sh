@@ -23,8 +23,11 @@ mkdir -p "$run" && run=$(realpath "$run") || fail "no run folder $3"
 status=0
 counts=""
 for ctx in alone tapped array; do
+  rm -f "$run/$ctx.gds"
   why=$("${PYTHON_EXE:-python3}" "$here/klayout_context.py" "$gds" $ctx "$run/$ctx.gds" 2>&1) \
     || fail "$ctx: $(echo "$why" | tail -1)"
+  # a builder that exits 0 half-way leaves no context for the deck, which would find no hit
+  [ -s "$run/$ctx.gds" ] || fail "$ctx: the context builder wrote no GDS $run/$ctx.gds"
   rm -f "$run/$ctx.lyrdb"
   klayout -b -r "$deck" -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
       -rd input="$run/$ctx.gds" -rd top_cell=TOP -rd report="$run/$ctx.lyrdb" > "$run/$ctx.log" 2>&1 \

@@ -65,7 +65,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | limits missed and UNMET.md (`unmet_check.tcl`) | every limit the table lists as missed is a row of UNMET.md naming the limit and the rival, every limit it lists as holding under one model set only a row "Holds under one model set only: <limit>", and every limit it lists as undecided (either section's list) a row "Undecided: <limit>", each naming the rival; no such row for a limit met (under both sets), or decided | a row named otherwise; a row naming another cell; a row for a limit the table says is met; a miss without a row; a limit of one set only without a row, or with its row named otherwise; a row of one set only for a limit that holds under both (`area`), or that the table does not list; an undecided limit (in both lists, or in the second alone) without a row, with its row named otherwise or naming another cell; a miss whose only row is its "Undecided:" one, and the reverse; an "Undecided:" row for a limit missed, met, or no longer listed; a table without any of the four lists | unchanged; a row about something else removed; a row's figure changed (of each kind); a limit undecided in the second list alone keeps its row | the table and UNMET.md each removed (`no file`), emptied, cut (the table: `has no section "## The user's limits"`; UNMET.md: `a row that does not end with '|' (cut short?)`, or cut at a row's end: `does not end with its line 'End of the list.'`) and garbled (a "Limits missed" entry in another format, which it ignored before: `a garbled line in the list 'Limits missed'`; a row that lost a `|`: `a row of 3 columns, not 4`) (`checker_badinput.sh`, `cases/unmet_limits`) | `limits.sh cases/unmet_limits`, CI stage on the committed table |
 | setup and hold ties (`compare.tcl`) | a difference d (ours - kit) within the resolution the benches state ("resolution cons", the coarser of the two; 0.25 ps) is a tie: d >= resolution missed, \|d\| < resolution undecided (listed as undecided, not met), d <= -resolution met; met under one set and undecided under the other is not "holds under one set only"; a bench without the resolution line, with a garbled one or with two stops the table | hold and setup +0.26 ps (missed), +0.24 and -0.24 ps (undecided); one tie among met items (undecided); a miss beside a tie (missed, not listed as undecided); a tie at 0.05/0.05 under the primary set (undecided in both sections), under the second set alone (undecided under a set, not of one set only), a miss there (of one set only); +0.4 ps with either bench resolved to 0.5 ps (undecided); the line missing (under either set), garbled (a unit, no kind, 0), twice | -0.26 ps (met, in both sections); unchanged (-1 ps) | a bench result without the resolution line, with a garbled one or two (`cases/compare_ties`); every bench result read by `bench_read.tcl` (see the table's row below) | `limits.sh cases/compare_ties` (`compare_ties.tcl`) |
 | study table (`compare-check`) | every figure of `docs/compare.md` and `docs/devices.md` within 1% or 0.5 ps of the regenerated page; text equal; the page names its run ("Run: ...", whose commit and date are not compared) | 1.0101x, 1.0106x, 0.6 ps off, a criterion turned; a regenerated page that names no run | 1.0099x, 0.4 ps off, unchanged; the run named with another commit and date | the committed and the regenerated page, of each kind, removed (`no file`), emptied, cut (`has no line '### ss_100C_1v60 (...' where it is due (cut short?)`), a section heading garbled; two pages with no figure (passed before with "0 figures"); a regenerated page without its "Run: " line (`checker_badinput.sh`, `cases/compare_limits`) | `limits.sh cases/compare_limits` |
-| verdict from the report | the report's last line says `<step>: PASS` at its start | Magic's DRC script stopped by a Tcl error half-way (no report, exit 0); netgen's LVS script stopped after netgen wrote its report (ends without a verdict, exit 0); KLayout's context script exiting 0 half-way (no report: the driver writes it only when complete); the function test exiting 0 right after ngspice (an empty log); OpenSTA's Liberty read script exiting half-way (`lib/sta_read.ok` alone: sta did not finish) | every step as written | a report removed (`verdict: FAIL no report <r>`), emptied (`(it is empty)`), a folder in its place, cut (the verdict line gone) and garbled last lines (`lvs: done PASS`, `lvs: PASSED`, `: PASS 3`, an indented `  caught x: PASS 3`): `ends without a verdict`; a FAIL line that quotes a PASS is a FAIL (`verdict.sh`, `cases/verdict/`) | `damage/script_dies_*` |
+| verdict from the report | the report's last line says `<step>: PASS` at its start | Magic's DRC script stopped by a Tcl error half-way (no report, exit 0); netgen's LVS script stopped after netgen wrote its report (ends without a verdict, exit 0); KLayout's context script exiting 0 half-way (`FAIL alone: the context builder wrote no GDS ...`); the function test exiting 0 right after ngspice (an empty log); OpenSTA's Liberty read script exiting half-way (`lib/sta_read.ok` alone: sta did not finish) | every step as written | a report removed (`verdict: FAIL no report <r>`), emptied (`(it is empty)`), a folder in its place, cut (the verdict line gone) and garbled last lines (`lvs: done PASS`, `lvs: PASSED`, `: PASS 3`, an indented `  caught x: PASS 3`): `ends without a verdict`; a FAIL line that quotes a PASS is a FAIL (`verdict.sh`, `cases/verdict/`) | `damage/script_dies_*` |
 | verdict reader (`verdict.sh`, `step.mk`) | the report's last line is `<step>: FAIL` or `<step>: PASS` (then a blank or the end), the step the text before the first colon, starting with no blank; FAIL tested first; exit 0 only on PASS; through `step.mk` also the command's exit 0 and the report rewritten by this run | a FAIL line that quotes a PASS; a FAIL after PASS lines; `lvs: done PASS`, `lvs: PASSED`, `lvs: pass 3`, `: PASS 3`, `PASS 3`, an indented `  caught x: PASS 3`, a blank line after the verdict; through `step.mk`: a PASS from a command that exits 1, a stale PASS report | a PASS line that quotes a FAIL; `lvs: PASS` bare; a PASS after FAIL lines; a PASS report from a command that exits 0 | an empty, a missing report, a folder in its place | `verdict.sh`, `cases/verdict/` |
 | damage harness (`damage_case.sh`) | each damage file's first line says it is a deliberate test bug; the cells a case edits are exactly the cell it runs on (or none, for a case that edits only `scripts/`); every step fails, each of its patterns matching a line of its output | a Liberty edit of every cell naming one; an edit of `icgc2_1`'s group naming `icgtg_1`; the Liberty header edited; the first-line marker missing; a step failing for another reason than its pattern; a step that passes | every case of `cases/damage/` | no damage file, a step with no pattern, an unknown case or cell (each refused with one line) | `damage.sh`, `cases/damage_refused/` |
 | nothing written outside `build/` (`no_writes.sh`, the last stage of `run.sh`) | no file or folder added, removed, or changed in size or modification time in the repository outside `build/`, the kit's `libs.ref` and `libs.tech`, `../shared` or an empty HOME (and, for the whole run, the flow's folder) | in a scratch tree, alone each: a file added in cells, lib, docs, kit, shared, HOME; a folder added; a file removed; one byte more with the date put back; the date 1 s later; a scratch file made and removed (the folder's date); a garbled or empty listing. Planted in a copy of the scripts, on a copy of the cells and a kit of links: the LVS extraction writing our cell's `.ext` beside its `.mag`; the R+C extraction writing the kit gate's beside the kit's; xschem run with the user's HOME (`~/.xschem`); each found, and nothing else | a file written under `build/`, or in the system temp folder; the build of one cell and `dlclkp_1` (GDS, LEF, both extractions, LVS, Magic and KLayout DRC; every step must pass) | a garbled or empty listing of the watched folders fails (`no_writes.sh`) | `no_writes.sh`, `tree_state.sh`, `cases/no_writes/` |
