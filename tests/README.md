@@ -84,7 +84,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | - (a probe deck that sets nothing must move under the `.spiceinit`, or the test proves nothing) | `spiceinit.sh`, `cases/spiceinit/` |
 | sign-off summary (`summary.tcl`) | it sums up passed steps: each report it reads ends with its step's PASS verdict, each figure it takes is a number | - | the build as made | each of a cell's Magic DRC, KLayout DRC, LVS and XOR reports and the ss Liberty removed (`no report ...`), emptied, cut and garbled (the verdict `PAS`; a leakage value `0.0197633O`): each stops it with one line naming the file | `summary_badinput.sh` |
 | block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | the merged GDS removed (`no GDS`), emptied, cut (`is cut short ... runs past its end`), a gate cell's SNAME renamed (`cg_bank places ..._X, which the file does not define`), in both tools; KLayout's log and lyrdb and Magic's result each removed, emptied, cut, garbled (`has no BEOL section`, `has no <items> list`, `'total O' is no rule count`) (`block/damage.tcl`) | `block/damage.tcl` |
-| block LVS (`block/block_lvs.tcl`) | unique match, no property, pin or include error | a via cut (pin matching failed); two flops' D swapped (netlists do not match); CLK and GATE of a gate swapped (pin matching failed); a gate's W 0.05 um wider in its reference; an include missing | the routed block | the merged GDS; the routed Verilog removed, emptied, cut (`does not end with endmodule`), an enable pin renamed (`pin GATEX is not a port of its .subckt`); a cell netlist removed, emptied, cut (`has no .ends`), its enable port renamed; Magic's netlist, netgen's report and log each removed, emptied, cut (`has no final result`, `has no final line 'LVS Done.'`), garbled (`the summary of cg_bank has no device counts`) (`block/damage.tcl`) | `block/damage.tcl` |
+| block LVS (`block/block_lvs.tcl`) | unique match, no property, pin, include or port error: every subcircuit the block uses has pin lists netgen finds equivalent (a "port errors" match, "altered to match" or "(no pin ..." fails naming the cell) | a via cut (pin matching failed); two flops' D swapped (netlists do not match); CLK and GATE of a gate swapped (pin matching failed); a gate's W 0.05 um wider in its reference; an include missing; one internal label of the first gate cell put into its definition in the routed GDS with its label box first, as KLayout orders the flow's merge (`port errors in sky130_fcg_sc_hd__icgc2_1 (pins of the layout only: CK; ...)`) | the routed block; the same label with its text first (Magic's own order: it stays a text) | the merged GDS; the routed Verilog removed, emptied, cut (`does not end with endmodule`), an enable pin renamed (`pin GATEX is not a port of its .subckt`); a cell netlist removed, emptied, cut (`has no .ends`), its enable port renamed; Magic's netlist, netgen's report and log each removed, emptied, cut (`has no final result`, `has no final line 'LVS Done.'`), garbled (`the summary of cg_bank has no device counts`; a cell's "Cell pin lists are equivalent." garbled: `does not say that the pin lists of ... are equivalent`) (`block/damage.tcl`) | `block/damage.tcl` |
 | block STA (`block/block_sta.tcl`) | every slack >= 0 at tt and ss, each with its SPEF (required); every enable pin timed by the cell's setup and hold arcs; limits met; no OpenSTA warning | a period that leaves -1 ps setup slack (the slack checked to follow the period 1:1, hold unchanged); no SPEF; enable inputs without input delay (OpenSTA's warning of input ports missing set_input_delay); the setup arc deleted; OpenSTA's script exiting half-way | a period that leaves +1 ps; the spec's period | the routed Verilog; the SPEF removed (`no SPEF for RC corner`), emptied, cut (`*D_NET *39 has no *END`), `*C_UNIT` garbled; the SDC removed, emptied, cut, the period garbled; OpenSTA's log removed, emptied, cut, a worst slack garbled (`6.80220l`, compared as text and passed before: `is no RESULT line`); the annotation and limits reports and the applied SDC each four ways (`block/damage.tcl`) | `block/damage.tcl` |
 | block spec (`block/spec_check.tcl`) | what OpenSTA applied (clock, period, I/O delays, uncertainty, driving cell, load, derates, limits, the SPEF per corner) equals `block/spec.tcl` | the period changed in the SDC alone (10.5 ns); the late derate changed in the SDC alone (1.06) | the routed block's SDC | `block/spec.tcl` removed (`no spec`), emptied, cut (`states no spec(rc_corners)`), the period garbled (`spec(period) '1O0.0' is not a number`); the applied SDC, OpenSTA's log and the annotation report each four ways (`block/damage.tcl`) | `block/damage.tcl` |
 | block netlist (`block/check_netlist.tcl`) | the gates and flops are the cells written | a flop of another size slipped in | the routed block | the routed Verilog (garbled: a pin `GATEX`, which passed before); the DEF removed (`no final DEF`), emptied, cut (`has no END DESIGN`, passed before), its COMPONENTS count garbled (`declares 238 COMPONENTS and lists 239`, passed before) (`block/damage.tcl`) | `block/damage.tcl` |
