@@ -325,16 +325,16 @@ verdict and fails its step.
 |---|---|---|
 | schematic netlist | `xschem_netlist.sh` | xschem exports `.subckt` with the kit's device names, its ports in the symbol's pin order; remade when the `.sch` or the `.sym` changes |
 | LVS | `magic_extract.tcl` (MODE=lvs), `netgen_lvs.tcl` | both netlists complete (`.subckt` closed by `.ends`, every line a comment or a kit transistor with numeric properties, every `.include` present) and both `.subckt` lines in the port order of the cell's `definition.tcl` (netgen matches pins by name); unique match, no property error (W and L within the kit setup's 1%), no pin mismatch; the report ends with the three orders |
-| Magic DRC | `magic_drc.tcl` | `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a three-row array (the middle row flipped, so the cell shares its VPWR rail with the row above and its VGND rail with the row below) beside itself and `dfxtp_1` |
-| KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl` | the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted. A known gap of the deck: it has no poly-to-diffusion (poly.4, 0.075 um) or poly-contact-to-diffusion (licon.14) rule, so a diffusion strip widened one 5 nm step toward a neighbouring gate's poly passes it while Magic's `drc(full)` fails it on both rules; `tests/deck_gap.sh` keeps that case (and fails when either tool changes its mind), and the Magic step is what signs such faults off |
-| template | `template_check.py` | footprint on whole 0.46 um sites, 0.48 um met1 rails, nwell/NSDM/PSDM/HVTP at the kit's heights and full width, areaid.sc, no taps, signal pins on li1 |
-| not a kit cell | `klayout_xor.py` | against every kit cell within one site of our size (60 for `icgtg_1`, 43 for `icgc2_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
+| Magic DRC | `magic_drc.tcl`, `mag_read.tcl` | the `.mag` read whole first (every line in Magic's grammar, every layer the tech's, the header, FIXED_BBOX, `<< end >>` last); `drc(full)`, flattened, zero between two `tapvpwrvgnd_1` and in a three-row array (the middle row flipped, so the cell shares its VPWR rail with the row above and its VGND rail with the row below) beside itself and `dfxtp_1` |
+| KLayout DRC | `klayout_drc.sh`, `klayout_context.py`, `lyrdb_count.tcl`, `gds_file.py`, `lef_read.tcl` | the GDS and the LEF read whole before the deck runs; every item of the report counted (an item of no listed rule, or a report cut short, fails); the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on, zero hits on the Magic-written GDS alone, between kit GDS tap cells and in the array beside kit GDS cells; li.6 hits on LEF pins listed separately, still counted. A known gap of the deck: it has no poly-to-diffusion (poly.4, 0.075 um) or poly-contact-to-diffusion (licon.14) rule, so a diffusion strip widened one 5 nm step toward a neighbouring gate's poly passes it while Magic's `drc(full)` fails it on both rules; `tests/deck_gap.sh` keeps that case (and fails when either tool changes its mind), and the Magic step is what signs such faults off |
+| template | `template_check.py` | `tech/template.tcl` read whole, every key once; footprint on whole 0.46 um sites, 0.48 um met1 rails, nwell/NSDM/PSDM/HVTP at the kit's heights and full width, areaid.sc, no taps, signal pins on li1 |
+| not a kit cell | `klayout_xor.py` | diff, poly, met1 and the placement boundary required; against every kit cell within one site of our size (60 for `icgtg_1`, 43 for `icgc2_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
 | GDS | `magic_gds.tcl`, `mag_read.tcl` | the `.mag` read whole first; the cell's GDS written whole with only the ports as text (as the kit's): the labels of internal nets stay in the `.mag` for the R+C extraction and the bench |
-| LEF | `magic_lef.tcl` | the committed LEF equals the one Magic writes now |
+| LEF | `magic_lef.tcl`, `lef_check.tcl`, `lef_read.tcl` | the LEF Magic writes read whole; the committed LEF equals it, line for line, and its pins are the definition's ports with their directions |
 | R+C extraction | `magic_extract.tcl` (MODE=rc), `rc_merge.tcl` | devices and resistors from `extresist`, every capacitor once from a capacitance-only extraction of the same layout, placed on its net's heaviest subnode (ours and the kit's gates alike); `tests/rc_merge.sh` checks each net's total against the capacitance-only extraction |
 | function | `function_test.tcl` | definition, model, R+C netlist (complete, every line read, ports in the definition's order) and vectors checked first; ngspice on the R+C extraction matches the Verilog model sample by sample at tt and ss; latch holds through a noise pulse; GCLK glitch-free |
 | Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | per cell and corner on the R+C extraction: one ngspice batch run for the leakage states, one ngspice session driven from Tcl for every transient (setup and hold by root searches seeded from the neighbouring table point); committed figures within 1 % (or 0.5 ps) of regenerated (`REGEN`, the regenerated folder, may not be `LIBDIR`); OpenSTA reads both files without a warning and finds every cell of the library in each (`sta_read.tcl -cells`: a cell group OpenSTA skips is a cell the file lacks); one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
-| views | `verilog_model.tcl`, `datasheet.tcl` | the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
+| views | `views_check.sh`, `verilog_model.tcl`, `datasheet.tcl`, `liberty_table.tcl` | every table and figure they use read whole from each Liberty file; the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist, every cell's pin lists equivalent (no port errors); `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 127 damage, near-limit and bad-input cases (115 rejected, 12 accepted): every input of the checks (merged GDS, routed Verilog, a cell netlist, SPEF, SDC, DEF, spec) and every report they parse (KLayout's log and lyrdb, Magic's result and netlist, netgen's report and log, OpenSTA's log, annotation and limits reports, the applied SDC) removed, emptied, cut half-way and with one line garbled must fail naming the file and what it lacks; `LVS_REF_OVERRIDE` and `STA_RUNNER`, when set, are written into the report and named in the verdict |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
 | study table | `bench.tcl`, `bench_read.tcl`, `characterize.tcl`, `bench_check.tcl`, `bin_edges.tcl`, `edges_check.tcl`, `device_leak.tcl`, `device_table.tcl`, `compare.tcl`, `compare_check.tcl`, `unmet_check.tcl`, `resize.tcl`, `price_section.tcl`, `price_check.tcl`, `sizes.tcl` | the kit's gates (extracted from the kit's `.mag` into `build/`) and ours on the bench at tt, ss and ff; `characterize.tcl` on the same extractions agrees with the bench within the limits above (every figure simulated twice); every device on an edge between two of the kit's model bins found (`bin_edges.tcl`), the gate's worst parked leakage with it one grid step either side from the bench and again by `.op` in `bin_edges.tcl`, within 5% (`edges_check.tcl`); every bench result read by one reader, `bench_read.tcl`, which lists the sections a result must hold: `compare.tcl` and `bench_check.tcl` stop on a missing figure (a missing figure is never met); `docs/compare.md` regenerated, each figure within 1% (or 0.5 ps); its section "The user's limits" judges each rival against the kit gate of its kind (the limits that section states), and every limit it lists as missed is a row of `UNMET.md`, with no row for a limit met. Under the second model set: the bench of every gate at every corner (`bench.tcl -models original`: the leakage of every state, delay and transition at the two judged points, pin capacitances, setup and hold at 0.05/0.05 ns); every transistor size off and each gate parked with each transistor's dissipation, under both sets (`device_leak.tcl`: the dissipations must add up to the gate's figure within 5%), the second set's parked figures against the bench within 5% (`edges_check.tcl`, `parkcheck`); `docs/devices.md` regenerated (`device_table.tcl`); the section "The user's limits under both model sets" judges each rival under each set, and every limit met under one set and missed under the other is a row "Holds under one model set only" of `UNMET.md` A gate with a price list (`cells/<base>/price_list.tcl`): each point's sizes written into its extraction (`resize.tcl`, every resistor and capacitor kept) and benched at every corner; the section "The price list" judges each point by the limits' own code; a point a drawn cell has must predict that cell's own bench within 5% of leakage and 2 ps (`price_check.tcl`, `make pricecheck`, limits in `tech/price.tcl`) |
