@@ -244,6 +244,8 @@ set d $out/cell_labels
 file delete -force $d
 file mkdir $d
 spit $d/magic_gds.tcl "# Deliberate test bug: this copy of scripts/magic_gds.tcl writes every label, the internal nets' too.\n$w"
+# the .mag reader it sources from its own folder
+file copy $repo/scripts/mag_read.tcl $d/
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set wd [pwd]
 cd $d
