@@ -4,9 +4,10 @@
 # several times slower than the first): the transient deck (the KLU solver), then the
 # leakage deck (Sparse) and the bin-edge variants' deck (-variants; Sparse). It is
 # written apart from characterize.tcl: its decks, waveforms, measurements and port
-# mapping share no code with it (only tech/corners.tcl, and from scripts/kit.tcl the
-# kit's model path and ngspice's mode), so a characteriser error shows as a disagreement
-# instead of being committed twice.
+# mapping share no code with it (only tech/corners.tcl, from scripts/kit.tcl the kit's
+# model path and ngspice's mode, and the netlist reader scripts/spice_read.tcl, which only
+# checks the netlist before a deck includes it), so a characteriser error shows as a
+# disagreement instead of being committed twice.
 #
 # Usage:
 #   tclsh scripts/bench.tcl <cell> <corner> <rc.spice> <out.txt> -def <definition.tcl>
@@ -82,10 +83,15 @@
 # Exits 1 with a one-line message on a cell that is not a clock gate, an unknown corner,
 # a missing netlist, definition or variants netlist, variants whose ports are not the
 # cell's, or any measurement that fails; an existing <out.txt> is then left as it was.
+# Before ngspice runs, the netlist and each variant are read whole by spice_read.tcl
+# (missing, empty, cut short, a line that does not read: one line naming it), and the
+# definition must read (not empty, no Tcl error) and give def(latch_node), a node of the
+# cell's subckt.
 
-# the corner table, the kit's model path and ngspice's mode: the only code shared with
-# characterize.tcl
+# the corner table, the kit's model path and ngspice's mode, and the netlist reader: the
+# only code shared with characterize.tcl
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
 
 namespace eval bench {
     variable step       4e-12        ;# transient step and max internal step (s)
@@ -183,11 +189,12 @@ proc bench::read_subckt {spice cell} {
     return [list $ports [dict keys $nodes]]
 }
 
-# One simulator node of a labelled internal net (R-extraction splits it into pieces).
-proc bench::latch_piece {nodes label} {
+# One simulator node of a labelled internal net (R-extraction splits it into pieces);
+# <what> names where the label comes from and the netlist, for the message.
+proc bench::latch_piece {nodes label what} {
     if {$label in $nodes} { return $label }
     set pieces [lsort -dictionary [lsearch -all -inline -regexp $nodes "^[string map {. \\.} $label]\\.\[nt\]\[0-9\]+\$"]]
-    if {![llength $pieces]} { die "latch node '$label' is not in the netlist" }
+    if {![llength $pieces]} { die "latch node '$label' $what" }
     return [lindex $pieces 0]
 }
 
@@ -197,10 +204,12 @@ proc bench::latch_label {deffile} {
     set fh [open $deffile]
     set text [read $fh]
     close $fh
+    if {[string trim $text] eq ""} { die "the definition $deffile is empty" }
     set i [interp create -safe]
-    if {[catch {$i eval $text} err]} { interp delete $i; die "$deffile: $err" }
-    if {[catch {$i eval {set def(latch_node)}} label]} { interp delete $i; die "$deffile sets no def(latch_node)" }
+    if {[catch {$i eval $text} err]} { interp delete $i; die "the definition $deffile cannot be read: [lindex [split $err \n] 0]" }
+    if {[catch {$i eval {set def(latch_node)}} label]} { interp delete $i; die "the definition $deffile sets no def(latch_node)" }
     interp delete $i
+    if {[string trim $label] eq ""} { die "the definition $deffile gives an empty def(latch_node)" }
     return $label
 }
 
@@ -831,7 +840,8 @@ proc bench::main {argv} {
     # the whole bench under the primary set; the table's points of comparison under another
     set full [expr {$mset eq [model_set primary]}]
     if {!$full && $vfile ne ""} { die "-variants: the bin-edge variants are the primary model set's, not '$mset''s" }
-    if {![file readable $spice]} { die "no netlist $spice" }
+    if {![file exists $spice]} { die "no netlist $spice" }
+    if {[catch {spice::check $spice $cell} err]} { die $err }
     lassign [read_subckt $spice $cell] ports nodes
     foreach need {CLK GATE GCLK} {
         if {$need ni $ports} { die "$cell has no $need port: not a clock gate (ports: $ports)" }
@@ -854,9 +864,12 @@ proc bench::main {argv} {
             }
         }
         close $fh
+        foreach v $variants {
+            if {[catch {spice::check $vfile $v "the variants netlist $vfile"} err]} { die $err }
+        }
         set vfile [file normalize $vfile]
     }
-    set latch [string tolower [latch_piece $nodes [latch_label $deffile]]]
+    set latch [string tolower [latch_piece $nodes [latch_label $deffile] "(def(latch_node) of the definition $deffile) is not a node of .subckt $cell in $spice"]]
     set net {CLK clk GATE gate SCE sce GCLK gclk VPWR vpwr VGND 0 VPB vpb VNB 0}
     set inst "x1 [lmap p $ports {dict get $net $p}] $cell"
     set spice [file normalize $spice]

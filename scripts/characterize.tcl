@@ -16,6 +16,13 @@
 #              cells/<base>/definition.tcl with <base> from sky130_fcg_sc_hd__<base>_<drive>.
 #              A kit cell has none: pass the definition of the cell it is compared with.
 #
+# Before anything is simulated every input is read whole, none optional, and a bad one
+# stops the run with one line naming it: the netlist by scripts/spice_read.tcl (its ports
+# in the definition's order, its latch node there); the definition with def(kind),
+# def(latch_node) and def(ports) as name/direction/use triples; the LEF not empty, ending
+# with END LIBRARY, with a SIZE of the cell that reads; the corner one of tech/corners.tcl.
+# A fragment already at <out.lib.frag> stays as it was unless the run passes.
+#
 # In <out.lib.frag minus .lib>.run/: the leakage states in one batch run of their own
 # (leak.sp, leak.log; ngspice's Sparse solver), then every transient in ONE ngspice session
 # (char.sp; the KLU solver) driven command by command through a pipe (`ngspice -p`;
@@ -70,6 +77,7 @@
 # non-monotonic or absurd figures, ngspice reporting an error).
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
 
 namespace eval char {
     variable here [file dirname [file normalize [info script]]]
@@ -203,7 +211,10 @@ proc char::internal_node {spice cell label} {
     return [lindex $pieces 0]
 }
 
-# Cell name -> definition file; sources it into array def (caller's).
+# Cell name -> definition file; its def array set in the caller's array def. The file is
+# read in a safe interpreter (it only sets def()) and must give, none optional, def(kind),
+# def(latch_node) and def(ports) as name/direction/use triples (directions input, output,
+# inout; each name once); else one line naming the file and what is wrong.
 proc char::load_def {cell deffile} {
     variable root
     if {$deffile eq ""} {
@@ -212,12 +223,35 @@ proc char::load_def {cell deffile} {
         }
         set deffile [file join $root cells $base definition.tcl]
     }
-    if {![file exists $deffile]} { die "definition not found: $deffile" }
-    uplevel 1 [list source $deffile]
+    if {![file exists $deffile]} { die "the definition $deffile is missing" }
+    if {[catch {open $deffile} fh]} { die "the definition $deffile cannot be read" }
+    set text [read $fh]; close $fh
+    if {[string trim $text] eq ""} { die "the definition $deffile is empty" }
+    set i [interp create -safe]
+    if {[catch {$i eval $text} err]} {
+        interp delete $i
+        die "the definition $deffile cannot be read: [lindex [split $err \n] 0]"
+    }
+    set d [$i eval {array get def}]
+    interp delete $i
+    foreach k {kind latch_node ports} {
+        if {![dict exists $d $k] || [string trim [dict get $d $k]] eq ""} { die "the definition $deffile has no def($k)" }
+    }
+    set ports [dict get $d ports]
+    if {[catch {llength $ports} n] || $n % 3} { die "def(ports) of $deffile is not name/direction/use triples" }
+    set names {}
+    foreach {name dir use} $ports {
+        if {$dir ni {input output inout}} { die "def(ports) of $deffile: $name's direction '$dir' is not input, output or inout" }
+        if {$name in $names} { die "def(ports) of $deffile names $name twice" }
+        lappend names $name
+    }
+    upvar 1 def def
+    array set def $d
     return $deffile
 }
 
-# Area from a LEF macro SIZE.
+# Area from a LEF macro SIZE. The LEF must be whole (not empty, its last line END
+# LIBRARY: a LEF cut short keeps its SIZE line) and give MACRO <cell> a SIZE that reads.
 proc char::lef_area {cell lef} {
     variable root
     if {$lef eq ""} {
@@ -227,7 +261,14 @@ proc char::lef_area {cell lef} {
             set lef [file join $root build $cell cell.lef]
         }
     }
-    if {![file exists $lef]} { die "LEF not found: $lef (pass -lef <file>)" }
+    if {![file exists $lef]} { die "the LEF $lef is missing (pass -lef <file>)" }
+    if {[catch {open $lef} fh]} { die "the LEF $lef cannot be read" }
+    set text [read $fh]; close $fh
+    if {[string trim $text] eq ""} { die "the LEF $lef is empty" }
+    set last [lindex [split [string trimright $text] \n] end]
+    if {[string trim $last] ne "END LIBRARY"} {
+        die "the LEF $lef does not end with END LIBRARY (cut short?): last line '[string trim $last]'"
+    }
     if {[catch {kit::lef_area [list $lef] $cell} a]} { die $a }
     return $a
 }
@@ -698,14 +739,14 @@ proc char::main {argv} {
     }
     if {[dict get $opts -cslews] ne ""} { set cslews [constraint_slews [lindex [dict get $opts -cslews] 0]] }
     lassign $pos cell cornername spice frag
-    if {![file exists $spice]} { die "netlist not found: $spice" }
+    if {[catch {spice::check $spice $cell} err]} { die $err }
     lassign [corner $cornername] section temp vdd
-    load_def $cell $deffile
+    set deffile [load_def $cell $deffile]
     if {$def(kind) ne "clock_gate"} { die "kind '$def(kind)' not supported (clock_gate only)" }
     set want {}
     foreach {n d u} $def(ports) { lappend want $n }
     set ports [subckt_ports $spice $cell]
-    if {$ports ne $want} { die "subckt ports '$ports' differ from definition '$want'" }
+    if {$ports ne $want} { die "the R+C netlist $spice's .subckt lists ports '$ports', not the definition $deffile's '$want' in its order" }
     if {$want ni {{CLK GATE VGND VNB VPB VPWR GCLK} {CLK GATE SCE VGND VNB VPB VPWR GCLK}}} {
         die "port names '$want' not the clock-gate set"
     }

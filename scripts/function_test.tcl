@@ -13,13 +13,10 @@
 # The make rule passes all three. Each is required, defaulted or not: before anything is
 # simulated, the definition must give def(base), def(kind), def(latch_node) and def(ports)
 # as name/direction/use triples; the model must hold `module <cell>` closed by
-# `endmodule`; the R+C netlist must hold `.subckt <cell>` once, closed by `.ends`, its
-# ports in the definition's order, every line inside a comment, a kit transistor (four
-# terminals, the model, numeric key=value properties with w and l), a resistor or
-# capacitor (two nodes and a number) or a behavioural source (two nodes, v= or i=), and at
-# least one transistor (ngspice reads a garbled number such as 1O.5 as its leading digits,
-# and stops on a cut netlist without naming what is missing); the vectors must not be
-# empty and must end with an END line.
+# `endmodule`; the R+C netlist must read whole by scripts/spice_read.tcl (`.subckt <cell>`
+# once, closed by `.ends`, every line inside a comment, a kit transistor, a resistor or
+# capacitor or a behavioural source, at least one transistor), its ports in the
+# definition's order; the vectors must not be empty and must end with an END line.
 #
 # Both simulators get the same sequence; GCLK is sampled 0.1 ns before every next line and
 # compared sample by sample (SPICE: above 90% VDD is 1, below 10% is 0, between is a
@@ -43,6 +40,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here characterize.tcl]
+source [file join $here spice_read.tcl]
 
 namespace eval ft {
     variable ramp   0.05      ;# ns, input ramps in SPICE
@@ -106,85 +104,6 @@ proc ft::check_model {model cell} {
     }
 }
 
-# The R+C netlist, line by line (see the header): its .subckt ports.
-proc ft::check_netlist {file cell} {
-    set what "the R+C netlist $file"
-    if {![file exists $file]} { die "$what is missing" }
-    if {[catch {open $file} fh]} { die "$what cannot be read" }
-    set text [read $fh]; close $fh
-    if {[string trim $text] eq ""} { die "$what is empty" }
-    set lines {}; set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else { lappend lines [list $n $line] }
-    }
-    # the .subckt and its .ends first: a netlist cut short says so whatever line it ends in
-    set start -1; set end -1; set ports {}
-    for {set k 0} {$k < [llength $lines]} {incr k} {
-        lassign [lindex $lines $k] n line
-        set w [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq ".subckt" && [lindex $w 1] eq $cell} {
-            if {$start >= 0} { die "$what defines .subckt $cell twice (line $n)" }
-            set start $k; set ports [lrange $w 2 end]
-        } elseif {$start >= 0 && $end < 0 && $head in {.ends .subckt}} {
-            set end [expr {$head eq ".ends" ? $k : -2}]
-        }
-    }
-    if {$start < 0} { die "$what has no .subckt $cell" }
-    if {$end < 0} { die "$what has no .ends after .subckt $cell (cut short)" }
-    set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|mil|[tgkmunpfa])?$}
-    set ndev 0
-    foreach entry [lrange $lines $start+1 $end-1] {
-        lassign $entry n line
-        set w [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq "" || [string index $head 0] eq "*"} continue
-        set short [string range [string trim $line] 0 79]
-        set where "$what line $n '$short'"
-        switch -- [string index $head 0] {
-            r - c {
-                if {[llength $w] != 4 || ![regexp -nocase $num [lindex $w 3]]} {
-                    die "$where: a resistor or capacitor is two nodes and a number"
-                }
-            }
-            b {
-                if {![regexp -nocase {^\S+\s+\S+\s+\S+\s+[vi]\s*=\s*\S} [string trim $line]]} {
-                    die "$where: a behavioural source is two nodes and v= or i="
-                }
-            }
-            x {
-                set pos {}; set props {}
-                foreach t [lrange $w 1 end] {
-                    if {[string first = $t] < 0} {
-                        if {[llength $props]} { die "$where: '$t' follows the properties" }
-                        lappend pos $t
-                    } elseif {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $t - key value]} {
-                        die "$where: property '$t' cannot be read"
-                    } elseif {![regexp -nocase $num $value]} {
-                        die "$where: property $key '$value' is not a number"
-                    } else { lappend props [string tolower $key] }
-                }
-                if {[llength $pos] != 5} {
-                    die "$where: a transistor has four terminals and a model, not [llength $pos] words"
-                }
-                if {![regexp {^sky130_fd_pr__(special_)?[np]fet_[a-z0-9_]+$} [lindex $pos 4]]} {
-                    die "$where: '[lindex $pos 4]' is not a kit transistor"
-                }
-                foreach key {w l} {
-                    if {[llength [lsearch -all -exact $props $key]] != 1} { die "$where: no single $key" }
-                }
-                incr ndev
-            }
-            default { die "$where is not a comment, transistor, resistor, capacitor or source" }
-        }
-    }
-    if {!$ndev} { die "$what holds no transistor in .subckt $cell" }
-    return $ports
-}
-
 proc ft::read_vectors {file} {
     if {![file exists $file]} { die "the vector file $file is missing" }
     if {[catch {open $file} fh]} { die "the vector file $file cannot be read" }
@@ -240,7 +159,7 @@ proc ft::main {argv} {
     set root $char::root
     if {$model eq ""} { set model [file join $root cells $def(base) $cell.v] }
     check_model $model $cell
-    set ports [check_netlist $spice $cell]
+    if {[catch {spice::check $spice $cell} ports]} { die $ports }
     set want {}
     foreach {n d u} $def(ports) { lappend want $n }
     # the ports are connected by name (char::portmap); their order must still be the

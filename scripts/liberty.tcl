@@ -7,13 +7,71 @@
 # operating conditions, nom_voltage/nom_temperature from tech/corners.tcl; the table
 # templates with the index values characterize.tcl uses; voltage_map for VPWR VGND VPB
 # VNB) and appends each fragment written by characterize.tcl, in the order given.
-# Exits non-zero with a one-line message if a fragment is missing or not a cell group.
+# Each fragment is read whole first (liberty_check.tcl's reader), none of this optional: one
+# cell group, of a cell no other fragment gives, characterised at <corner>, holding what a
+# cell of this project's Liberty holds (lib::missing: area, cell_leakage_power,
+# leakage_power groups, pins, a timing group), every figure a number (area,
+# cell_leakage_power, each value and capacitance, max_capacitance, index_1, index_2 and
+# values, each values table one row per index_1 entry and one column per index_2 entry).
+# Exits non-zero with a one-line message naming the fragment otherwise (or an unknown
+# corner); <out.lib> is written only when every fragment reads, so a library already
+# there stays as it was.
 
-source [file join [file dirname [file normalize [info script]]] characterize.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here characterize.tcl]
+source [file join $here liberty_check.tcl]
+set lib::who liberty
 
 proc lib_die {msg} {
     puts "liberty: FAIL $msg"
     exit 1
+}
+
+# The figures of a fragment's statements: the first that is not a number (or a table of
+# the wrong shape) as a message, "" when every one is.
+proc lib_figures {stmts path} {
+    set idx {}
+    foreach s $stmts {
+        lassign $s kind name
+        switch -- $kind {
+            group {
+                set m [lib_figures [lindex $s 3] "$path/$name ([join [lindex $s 2] ,])"]
+                if {$m ne ""} { return $m }
+            }
+            simple {
+                set v [lindex $s 2]
+                if {$name in {area cell_leakage_power value capacitance rise_capacitance fall_capacitance max_capacitance}
+                    && ![string is double -strict $v]} {
+                    return "$path: $name '$v' is not a number"
+                }
+            }
+            complex {
+                if {$name in {index_1 index_2 values}} {
+                    set rows {}
+                    foreach a [lindex $s 2] {
+                        set n [lib::numbers $a]
+                        if {![llength $n]} { return "$path: $name entry '[string trim $a {"}]' is not numbers" }
+                        lappend rows $n
+                    }
+                    if {$name eq "values"} { set vals $rows } else { dict set idx $name [lindex $rows 0] }
+                }
+            }
+        }
+    }
+    if {[info exists vals]} {
+        foreach k {index_1 index_2} {
+            if {![dict exists $idx $k]} { return "$path: values without $k" }
+        }
+        if {[llength $vals] != [llength [dict get $idx index_1]]} {
+            return "$path: [llength $vals] rows of values, index_1 [llength [dict get $idx index_1]] entries"
+        }
+        foreach r $vals {
+            if {[llength $r] != [llength [dict get $idx index_2]]} {
+                return "$path: a values row of [llength $r] numbers, index_2 [llength [dict get $idx index_2]] entries"
+            }
+        }
+    }
+    return ""
 }
 
 if {[llength $argv] < 3} {
@@ -22,7 +80,8 @@ if {[llength $argv] < 3} {
 set corner [lindex $argv 0]
 set out [lindex $argv 1]
 set frags [lrange $argv 2 end]
-lassign [char::corner $corner] section temp vdd
+if {[catch {kit::corner $corner} c]} { lib_die $c }
+lassign $c section temp vdd
 
 proc idx {l} {
     set o {}
@@ -84,22 +143,40 @@ lappend H "    index_1 ([idx $char::cslews]);"
 lappend H "    index_2 ([idx $char::cslews]);"
 lappend H "  }"
 
+# the header as the reader sees it: each fragment is judged inside it (lib::missing)
+set lib::T [lib::tokens "[join $H \n]\n\}"]; set lib::P 0
+if {[catch {lindex [lib::stmts ""] 0} head]} { lib_die "the library header cannot be read: $head" }
 set body {}
+set cells {}
 foreach f $frags {
-    if {![file exists $f]} { lib_die "fragment not found: $f" }
+    if {![file exists $f]} { lib_die "the fragment $f is missing" }
     set fh [open $f]
     set t [read $fh]
     close $fh
+    if {[string trim $t] eq ""} { lib_die "the fragment $f is empty" }
+    set lib::T [lib::tokens $t]; set lib::P 0
+    if {[catch {lib::stmts ""} tree]} { lib_die "the fragment $f cannot be read: $tree" }
+    if {[llength $tree] != 1 || [lindex $tree 0 0] ne "group" || [lindex $tree 0 1] ne "cell" || [llength [lindex $tree 0 2]] != 1} {
+        lib_die "the fragment $f is not one cell group"
+    }
     if {![regexp {^\s*(/\*.*?\*/\s*)?cell \("[^"]+"\) \{} $t]} { lib_die "$f is not a cell fragment" }
     # a fragment of another corner would carry the wrong figures
     if {![regexp "at $corner," $t]} { lib_die "$f was not characterised at $corner" }
+    set name [string trim [lindex $tree 0 2 0] {"}]
+    if {$name in $cells} { lib_die "the fragment $f gives cell $name, as an earlier fragment did" }
+    lappend cells $name
+    set m [lib::missing [list [lreplace $head 3 3 [concat [lindex $head 3] $tree]]]]
+    if {$m ne ""} { lib_die "the fragment $f lacks $m" }
+    set m [lib_figures $tree ""]
+    if {$m ne ""} { lib_die "the fragment $f: [string range $m 1 end]" }
     lappend body [string trimright $t]
 }
 
 file mkdir [file dirname [file normalize $out]]
-set fh [open $out w]
+set fh [open $out.tmp w]
 puts $fh [join $H \n]
 puts $fh [join $body \n]
 puts $fh "}"
 close $fh
+file rename -force $out.tmp $out
 puts "liberty: PASS wrote $out ([llength $frags] cell(s))"

@@ -10,12 +10,18 @@
 #        counted once (scripts/rc_merge.tcl: extresist alone counts a labelled net's
 #        coupling about twice and moves an unlabelled net's coupling to the substrate, so
 #        our cells and the kit's were not extracted alike).
+# The netlist is written in the run folder and moved to OUT only when it passes, so a
+# netlist already at OUT stays as it was after a failure. A bad input (a variable not set,
+# an unknown MODE, a .mag missing, empty, cut short or with a line that does not read)
+# stops the run with one line naming it, before anything is extracted.
 foreach v {MAG OUT MODE} {
-  if {![info exists env($v)]} { puts stderr "magic_extract: $v is not set"; exit 2 }
+  if {![info exists env($v)] || $env($v) eq ""} { puts "magic_extract: FAIL $v is not set"; exit 2 }
 }
+if {$env(MODE) ni {lvs rc}} { puts "magic_extract: FAIL MODE must be lvs or rc, not '$env(MODE)'"; exit 2 }
 set mag [file normalize $env(MAG)]
-if {![file readable $mag]} { puts stderr "magic_extract: no such layout $mag"; exit 2 }
 set cell [file rootname [file tail $mag]]
+set new [file join [pwd] extract.new.spice]
+file delete $new
 # Read-only use: without this a cell that another Magic of a parallel make holds is opened
 # read-only, and `lef write` then leaves out the LEF header (the output depended on timing).
 locking disable
@@ -33,7 +39,7 @@ switch $env(MODE) {
     extract unique
     extract all
     ext2spice lvs
-    ext2spice -o $env(OUT)
+    ext2spice -o $new
   }
   rc {
     extract all
@@ -51,14 +57,14 @@ switch $env(MODE) {
     ext2spice extresist on
     ext2spice -o res.spice
     source [file join [file dirname [file normalize [info script]]] rc_merge.tcl]
-    if {[catch {rc_merge::merge res.spice cap.spice $env(OUT)} r]} { puts "magic_extract: FAIL $r"; exit 1 }
+    if {[catch {rc_merge::merge res.spice cap.spice $new} r]} { puts "magic_extract: FAIL $r"; exit 1 }
     puts "magic_extract: capacitors merged: $r"
   }
-  default { puts stderr "magic_extract: MODE must be lvs or rc"; exit 2 }
 }
 # the log's last line is the verdict (Magic exits 0 after a Tcl error)
-if {![file exists $env(OUT)]} { puts "magic_extract: FAIL no netlist written"; exit 1 }
-set f [open $env(OUT)]; set ndev [regexp -all -line {^[XM]\S*\s} [read $f]]; close $f
-if {!$ndev} { puts "magic_extract: FAIL $env(OUT) holds no device"; exit 1 }
+if {![file exists $new]} { puts "magic_extract: FAIL no netlist written"; exit 1 }
+set f [open $new]; set ndev [regexp -all -line {^[XM]\S*\s} [read $f]]; close $f
+if {!$ndev} { puts "magic_extract: FAIL the netlist extracted from $mag holds no device"; exit 1 }
+file rename -force $new $env(OUT)
 puts "magic_extract: PASS $cell $env(MODE) netlist written ($ndev devices)"
 quit -noprompt

@@ -1,7 +1,9 @@
 #!/bin/bash
 # scripts/bench.tcl, bin_edges.tcl, edges_check.tcl, device_leak.tcl and device_table.tcl on
-# bad input: a cell that is not a clock gate, an unknown corner or model set, a missing
-# netlist, definition or variants netlist, variants with other ports or under the second
+# bad input: a cell that is not a clock gate, an unknown corner or model set, the R+C
+# netlist and the definition each missing, emptied, cut half-way and with one line garbled
+# (the netlist also without its .ends, the definition also not given: each stopped before
+# ngspice), a missing variants netlist, variants with other ports or under the second
 # model set, no kit, a missing or garbled list; device_table.tcl on a device run whose
 # transistor line lacks the channel, junction and GIDL terms, holds a term that is not a
 # number, whose terms miss the total by more than their rounding (1.1e-5 of it), whose size
@@ -42,6 +44,39 @@ expect "missing definition" "no definition file" \
   "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$run/none.tcl"
 expect "no kit" "nokit" \
   env -u PDK_ROOT "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$def"
+# The R+C netlist (icgtg_1's, from the main build) and the definition: besides removed
+# (above), each emptied, cut half-way (the first half of its bytes) and one line garbled
+# (a resistor of 44O.067, which ngspice reads as 44; the latch node); the netlist also
+# without its .ends. Each stops before ngspice: no run folder is made.
+gcell=sky130_fcg_sc_hd__icgtg_1
+grc=$root/build/$gcell/rc.spice
+[ -s "$grc" ] || make -s --no-print-directory -C "$root" "build/$gcell/rc.spice" \
+  || { echo "bench_badinput: the main build's rc.spice of $gcell could not be made"; exit 1; }
+bad() {  # kind (emptied, cut, ends, or a perl substitution of one line), source, copy
+  case $1 in
+    emptied) : > "$3" ;;
+    cut) head -c $(( $(wc -c < "$2") / 2 )) "$2" > "$3" ;;
+    ends) grep -v '^\.ends' "$2" > "$3" ;;
+    *) perl -pe "$1" "$2" > "$3" && [ "$(diff "$2" "$3" | grep -c '^>')" -eq 1 ] ;;
+  esac || { echo "bench_badinput: the copy $3 could not be made" >&2; return 1; }
+}
+gexpect() {  # as expect, on icgtg_1 with the given netlist and definition; no run folder
+  local what=$1 pattern=$2 net=$3 d=$4
+  expect "$what" "$pattern" "${bench[@]}" $gcell tt_025C_1v80 "$net" "$out" -def "$d"
+  if [ -e "${out%.txt}.run" ]; then echo "bench_badinput: $what: the bench's run folder was made"; fail=1; fi
+}
+bad emptied "$grc" "$run/rc_emptied.spice" && gexpect "R+C netlist emptied" "^bench: FAIL the R\+C netlist \S+/rc_emptied\.spice is empty$" "$run/rc_emptied.spice" "$def"
+bad cut "$grc" "$run/rc_cut.spice" && gexpect "R+C netlist cut half-way" "^bench: FAIL the R\+C netlist \S+/rc_cut\.spice has no \.ends after \.subckt $gcell \(cut short\)$" "$run/rc_cut.spice" "$def"
+bad ends "$grc" "$run/rc_ends.spice" && gexpect "R+C netlist without its .ends" "^bench: FAIL the R\+C netlist \S+/rc_ends\.spice has no \.ends after \.subckt $gcell \(cut short\)$" "$run/rc_ends.spice" "$def"
+bad 'if (!$g && /^R/) { $g = s/[0-9](\.[0-9]+)$/O$1/ }' "$grc" "$run/rc_garbled.spice" \
+  && gexpect "R+C netlist garbled (a resistor 44O.067)" "^bench: FAIL the R\+C netlist \S+/rc_garbled\.spice line [0-9]+ 'R0 GCLK GCLK\.t1 44O\.067': a resistor or capacitor is two nodes and a number$" "$run/rc_garbled.spice" "$def"
+gexpect "definition not given" "^bench: FAIL no definition given \(-def <definition\.tcl>\)$" "$grc" ""
+bad emptied "$def" "$run/def_emptied.tcl" && gexpect "definition emptied" "^bench: FAIL the definition \S+/def_emptied\.tcl is empty$" "$grc" "$run/def_emptied.tcl"
+bad cut "$def" "$run/def_cut.tcl" && gexpect "definition cut half-way" "^bench: FAIL the definition \S+/def_cut\.tcl (cannot be read: missing close-brace|sets no def\(latch_node\))$" "$grc" "$run/def_cut.tcl"
+bad 's/^(set def\(latch_node\)\s+)M /${1}MM /' "$def" "$run/def_garbled.tcl" \
+  && gexpect "definition garbled (the latch node)" "^bench: FAIL latch node 'MM' \(def\(latch_node\) of the definition \S+/def_garbled\.tcl\) is not a node of \.subckt $gcell in \S+/rc\.spice$" "$grc" "$run/def_garbled.tcl"
+bad 's/^(set def\(latch_node)\)/$1/' "$def" "$run/def_paren.tcl" \
+  && gexpect "definition garbled (the latch node's parenthesis)" "^bench: FAIL the definition \S+/def_paren\.tcl sets no def\(latch_node\)$" "$grc" "$run/def_paren.tcl"
 expect "missing variants netlist" "no variants netlist .*none.spice" \
   "${bench[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$out" -def "$def" -variants "$run/none.spice"
 expect "unknown model set" "unknown model set 'nokit_models'" \

@@ -59,6 +59,7 @@ stage "R+C extraction counts once" tests/rc_merge.sh
 stage "delay runs time a settled GCLK" tests/settle.sh
 stage "routed block"            make --no-print-directory block
 stage "Liberty and arcs"        make --no-print-directory -j"$jobs" libcheck
+stage "Liberty steps bad input"  tests/liberty_badinput.sh
 stage "views limits"            tests/views_limits.sh
 stage "sign-off summary: bad input" tests/summary_badinput.sh
 stage "arc limits"              tests/arc_limits.sh

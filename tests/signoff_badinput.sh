@@ -4,9 +4,10 @@
 # must fail with a non-zero exit and a one-line verdict that names what is missing or
 # wrong (the pattern given with each case):
 #   the .mag (icgtg_1's), through make in a run folder (CELLROOT, B): the GDS writer
-#     (layout.gds), the LEF writer (cell.lef) and Magic DRC (drc_magic.ok); a GDS and a
-#     LEF built before must be kept as they were; and the three Magic scripts alone on a
-#     .mag that is not there;
+#     (layout.gds), the LEF writer (cell.lef), Magic DRC (drc_magic.ok) and the LVS and
+#     R+C extractions (lvs.spice, rc.spice: magic_extract.tcl in MODE lvs and rc); a GDS,
+#     a LEF and both netlists built before must be kept as they were; and the four Magic
+#     scripts alone on a .mag that is not there (the extraction in both modes);
 #   the GDS (the main build's icgtg_1 layout.gds, from the central sign-off): KLayout DRC
 #     (klayout_drc.sh, refused before the deck runs), the XOR and the template check;
 #   the LEF (the main build's cell.lef): KLayout DRC, the template check;
@@ -20,7 +21,7 @@
 # A report already there from an earlier run must not be read as this run's verdict.
 # Prints one line per case; the last line is the verdict; exits 1 when any case behaves
 # otherwise.  Needs the central sign-off's build/sky130_fcg_sc_hd__icgtg_1/ (layout.gds,
-# cell.lef).  Usage: tests/signoff_badinput.sh [JOBS]
+# cell.lef, lvs.spice, rc.spice).  Usage: tests/signoff_badinput.sh [JOBS]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -31,13 +32,15 @@ cell=${lib}__icgtg_1
 mag=cells/icgtg/$cell.mag
 gds=build/$cell/layout.gds
 lef=build/$cell/cell.lef
+lvsnet=build/$cell/lvs.spice
+rcnet=build/$cell/rc.spice
 tpl=tech/template.tcl
 tt=lib/${lib}__tt_025C_1v80.lib
 ss=lib/${lib}__ss_100C_1v60.lib
 run=build/tests/signoff_badinput
 py=${PYTHON_EXE:-python3}
 magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc")
-for f in "$gds" "$lef"; do
+for f in "$gds" "$lef" "$lvsnet" "$rcnet"; do
   [ -s "$f" ] || { echo "signoff_badinput: FAIL no $f: run after the central sign-off (make signoff)"; exit 1; }
 done
 rm -rf "$run"; mkdir -p "$run"
@@ -78,22 +81,27 @@ for k in removed empty cut garbled layer; do
     layer) edited "$mag" "$mrun/cells/mag$k/$c.mag" 's/^<< scnmos >>$/<< scnmoz >>/' 1 ;;
     *) bad_copy $k "$mag" "$mrun/cells/mag$k/$c.mag" ;;
   esac || { say "mag $k: FAIL the case cannot be made"; fail=1; }
-  # a GDS and a LEF built before, older than the .mag: make tries to rebuild them
+  # a GDS, a LEF and both netlists built before, older than the .mag: make tries to
+  # rebuild them
   mkdir -p "$mrun/build/$c"
   cp "$gds" "$mrun/build/$c/layout.gds"; cp "$lef" "$mrun/build/$c/cell.lef"
-  touch -d '2001-01-01' "$mrun/build/$c/layout.gds" "$mrun/build/$c/cell.lef"
+  cp "$lvsnet" "$mrun/build/$c/lvs.spice"; cp "$rcnet" "$mrun/build/$c/rc.spice"
+  touch -d '2001-01-01' "$mrun/build/$c/layout.gds" "$mrun/build/$c/cell.lef" "$mrun/build/$c/lvs.spice" "$mrun/build/$c/rc.spice"
   stale "$mrun/build/$c/drc_magic.rpt"
-  targets+=("$mrun/build/$c/layout.gds" "$mrun/build/$c/cell.lef" "$mrun/build/$c/drc_magic.ok")
+  targets+=("$mrun/build/$c/layout.gds" "$mrun/build/$c/cell.lef" "$mrun/build/$c/drc_magic.ok"
+    "$mrun/build/$c/lvs.spice" "$mrun/build/$c/rc.spice")
 done
 make --no-print-directory -k -j"$jobs" CELLROOT="$mrun/cells" B="$mrun/build" "${targets[@]}" > "$mrun/make.log" 2>&1
 mrc=$?
 for k in removed empty cut garbled layer; do
   c=${lib}__mag${k}_1; d=$mrun/build/$c
-  for st in gds lef drc; do
+  for st in gds lef drc lvs rc; do
     case $st in
       gds) rpt=$d/gds.log; kept=layout.gds; src=$gds ;;
       lef) rpt=$d/lef/lef.log; kept=cell.lef; src=$lef ;;
       drc) rpt=$d/drc_magic.rpt; kept=""; src="" ;;
+      lvs) rpt=$d/ext_lvs/extract.log; kept=lvs.spice; src=$lvsnet ;;
+      rc) rpt=$d/ext_rc/extract.log; kept=rc.spice; src=$rcnet ;;
     esac
     if [ $k = removed ]; then
       line=$(grep -m1 "^make: FAIL the input " "$mrun/make.log")
@@ -116,6 +124,14 @@ judge "mag removed, magic_lef.tcl alone" "^magic_lef: FAIL no layout .*/$cell\.m
 stale "$run/alone/drc.rpt"
 ( cd "$run/alone" && MAG=$nomag REPORT=drc.rpt "${magic_cmd[@]}" "$root/scripts/magic_drc.tcl" < /dev/null > drc.log 2>&1 )
 judge "mag removed, magic_drc.tcl alone" "^magic_drc: FAIL no layout .*/$cell\.mag$" $? "$(verdict "$run/alone/drc.rpt")"
+for mode in lvs rc; do
+  mkdir -p "$run/alone/ext_$mode"; echo "built before" > "$run/alone/$mode.spice"
+  ( cd "$run/alone/ext_$mode" && MAG=$nomag OUT=../$mode.spice MODE=$mode "${magic_cmd[@]}" "$root/scripts/magic_extract.tcl" < /dev/null > extract.log 2>&1 )
+  rc=$?
+  line=$(verdict "$run/alone/ext_$mode/extract.log")
+  [ "$(cat "$run/alone/$mode.spice")" = "built before" ] || line="$line; but the netlist already there was changed"
+  judge "mag removed, magic_extract.tcl alone (MODE $mode)" "^magic_extract: FAIL no layout .*/$cell\.mag$" $rc "$line"
+done
 
 # ---- bad copies of the GDS, the LEF, the template -------------------------------------------
 in=$run/inputs
@@ -246,7 +262,7 @@ views() {  # case, typical Liberty, model, datasheet, all Liberty files
 declare -A vpat=(
   [lib_removed]="no Liberty [^ ]*lib_removed/${lib}__tt_025C_1v80\.lib"
   [lib_empty]="the Liberty [^ ]*lib_empty/${lib}__tt_025C_1v80\.lib is empty"
-  [lib_cut]="the Verilog model cannot be made from [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: liberty_check: FAIL parse error"
+  [lib_cut]="the Verilog model cannot be made from [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: liberty_check: FAIL [^ ]*lib_cut/${lib}__tt_025C_1v80\.lib: the group .* is not closed: the file ends first \(cut short\?\)$"
   [lib_garbled]="the Verilog model cannot be made from [^ ]*: verilog_model: [^ ]*lib_garbled/${lib}__tt_025C_1v80\.lib: cell_rise of GCLK: values entry '0\.2O7493' is not a number"
   [ss_garbled]="the datasheet cannot be made from [^:]*: datasheet: [^ ]*${lib}__ss_100C_1v60\.lib: leakage_power when !CLK&!GATE: value '0\.01474g4' is not a number"
   [v_removed]="no committed view [^ ]*removed\.v"
