@@ -169,7 +169,7 @@ $(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $$$$(call defn,$$$$*) tests/cas
 	  -def $$(word 3,$$^) -vectors $$(word 4,$$^) > $$(@D)/func.$(1).log 2>&1)
 	@touch $$@
 
-$(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl
+$(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/liberty.tcl $(S)/characterize.tcl $(S)/liberty_check.tcl
 	@mkdir -p $$(@D)
 	@$$(call step,$$@.log,tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) > $$@.log 2>&1,q)
 
