@@ -331,9 +331,9 @@ verdict and fails its step.
 | not a kit cell | `klayout_xor.py` | diff, poly, met1 and the placement boundary required; against every kit cell within one site of our size (60 for `icgtg_1`, 43 for `icgc2_1`), in all eight orientations with the layers' bounding boxes aligned at either lower corner, the XOR of diff, poly and met1 is at least 0.10 of our area of those layers (a kit cell renamed, shifted, mirrored or with more li1 gives 0.000) |
 | GDS | `magic_gds.tcl`, `mag_read.tcl` | the `.mag` read whole first; the cell's GDS written whole with only the ports as text (as the kit's): the labels of internal nets stay in the `.mag` for the R+C extraction and the bench |
 | LEF | `magic_lef.tcl`, `lef_check.tcl`, `lef_read.tcl` | the LEF Magic writes read whole; the committed LEF equals it, line for line, and its pins are the definition's ports with their directions |
-| R+C extraction | `magic_extract.tcl` (MODE=rc), `rc_merge.tcl` | devices and resistors from `extresist`, every capacitor once from a capacitance-only extraction of the same layout, placed on its net's heaviest subnode (ours and the kit's gates alike); `tests/rc_merge.sh` checks each net's total against the capacitance-only extraction |
+| R+C extraction | `magic_extract.tcl` (MODE=rc), `rc_merge.tcl` | the `.mag` read whole first (`mag_read.tcl`), the netlist moved into place only when it passes; devices and resistors from `extresist`, every capacitor once from a capacitance-only extraction of the same layout, placed on its net's heaviest subnode (ours and the kit's gates alike); `tests/rc_merge.sh` checks each net's total against the capacitance-only extraction |
 | function | `function_test.tcl` | definition, model, R+C netlist (complete, every line read, ports in the definition's order) and vectors checked first; ngspice on the R+C extraction matches the Verilog model sample by sample at tt and ss; latch holds through a noise pulse; GCLK glitch-free |
-| Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl` | per cell and corner on the R+C extraction: one ngspice batch run for the leakage states, one ngspice session driven from Tcl for every transient (setup and hold by root searches seeded from the neighbouring table point); committed figures within 1 % (or 0.5 ps) of regenerated (`REGEN`, the regenerated folder, may not be `LIBDIR`); OpenSTA reads both files without a warning and finds every cell of the library in each (`sta_read.tcl -cells`: a cell group OpenSTA skips is a cell the file lacks); one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
+| Liberty | `characterize.tcl`, `liberty.tcl`, `liberty_check.tcl`, `sta_read.tcl`, `arc_check.tcl`, `spice_read.tcl` | every input read whole before ngspice runs (the R+C netlist by `spice_read.tcl`, shared with the function test and the bench; the definition, the LEF, the corner; each fragment's figures; the committed Liberty's arc table); per cell and corner on the R+C extraction: one ngspice batch run for the leakage states, one ngspice session driven from Tcl for every transient (setup and hold by root searches seeded from the neighbouring table point); committed figures within 1 % (or 0.5 ps) of regenerated (`REGEN`, the regenerated folder, may not be `LIBDIR`); OpenSTA reads both files without a warning and finds every cell of the library in each (`sta_read.tcl -cells`: a cell group OpenSTA skips is a cell the file lacks); one arc per corner re-simulated in a fresh deck within 5 % (or 2 ps) |
 | views | `views_check.sh`, `verilog_model.tcl`, `datasheet.tcl`, `liberty_table.tcl` | every table and figure they use read whole from each Liberty file; the committed Verilog model (specify delays) and datasheet equal those regenerated from the committed Liberty; the model compiles with its specify block |
 | block | `block/` | OpenROAD places and routes a bank using every cell with the kit tap cell in rows; merged GDS clean in both DRCs; Magic+Netgen LVS against the routed netlist, every cell's pin lists equivalent (no port errors); `block/spec.tcl` states the clock, I/O delays, uncertainty, driving cell, load, derates, limits (transition, capacitance, fanout) and corner-RC pairs, and the SDC and the flow read it; OpenSTA times tt_025C_1v80 and ss_100C_1v60, each with the flow's SPEF (required), every GATE pin by the cell's setup/hold arcs and the limits; what OpenSTA applied is compared with the spec; 127 damage, near-limit and bad-input cases (115 rejected, 12 accepted): every input of the checks (merged GDS, routed Verilog, a cell netlist, SPEF, SDC, DEF, spec) and every report they parse (KLayout's log and lyrdb, Magic's result and netlist, netgen's report and log, OpenSTA's log, annotation and limits reports, the applied SDC) removed, emptied, cut half-way and with one line garbled must fail naming the file and what it lacks; `LVS_REF_OVERRIDE` and `STA_RUNNER`, when set, are written into the report and named in the verdict |
 | Liberty vs bench | `bench.tcl`, `bench_check.tcl` | every Liberty entry type against a bench that shares no code with the characteriser (below): delays and transitions within 5% or 3 ps, setup and hold within 10% or 10 ps, capacitances, each `when`'s leakage and `cell_leakage_power` (the mean, as the file says) within 5%, timing sense equal, area equal to the LEF's; and the bench's own verdicts: GCLK glitch-free, the latch holding through 5 fC in a park |
@@ -347,7 +347,9 @@ deck (the transients and the walks into the leakage states; the leakage states' 
 solutions; the bin-edge variants'), one thread, 4 ps steps, searches limited by count, on
 the Magic R+C extraction. Its
 decks, waveforms (PWL ramps), measurements and port mapping (by port name) are its own; it
-shares only `tech/corners.tcl`, the kit's model path and ngspice's mode with `characterize.tcl`. It measures
+shares only `tech/corners.tcl`, the kit's model path and ngspice's mode with `characterize.tcl`,
+and the reader that checks an input netlist is whole before any deck is built (`spice_read.tcl`:
+no measurement). It measures
 CLK->GCLK delay and transition at 0.05 ns / 5 fF, 0.2 ns / 20 fF, 1.5 ns / 100 fF and
 0.15 ns / 8 fF and against load; setup and hold of GATE (and SCE) at 0.05/0.05 and
 0.15/0.15 ns; pin capacitances; the leakage of every input and latch state (VPWR, VPB and

@@ -55,7 +55,8 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | template (`template.ok`, `template-kit`: `template_check.py`) | the footprint, met1 rails, nwell and implant strips exactly those of `tech/template.tcl` (on the 5 nm grid: 5 nm off is past); the kit's own GDS re-measured against it | `icgtg_1` through Magic's GDS and LEF writers and the real step: the VGND rail 5 nm narrower and 5 nm wider, the VPWR rail likewise; the nwell's lower edge 5 nm down and up, its right edge 5 nm in and out; the cell 5 nm wider (5.985 um, off the 0.46 um site grid): each fails on that one check alone, named in the verdict | `icgtg_1` as drawn (every shape at its limit); the kit's cells | cell mode: the GDS (as for the XOR), the LEF (as for KLayout DRC) and `tech/template.tcl` removed (`no template`), emptied (`has no row_height, site_width, ...`), cut, the rail width garbled (`line 6: rail_width must be 1 number`); kit mode: the template the same four ways (`signoff_badinput.sh`) | `template_limits.sh`, `cases/template_limits/` |
 | views (`views.ok`: `views_check.sh`) | the committed Verilog model and datasheet equal, line for line, those regenerated from the committed Liberty; the model compiles | the model's CLK->GCLK rise delay 1% up and down (0.2075 -> 0.2096, 0.2054 ns) and by its smallest printed step (0.2076, 0.2074); a datasheet delay by its smallest step (207.5 -> 207.6, 207.4 ps) and a parked leakage (2.455 -> 2.456 pW): each fails naming the line and both texts; the 1% case through make too | the views as committed | the typical Liberty removed, emptied, cut (`the Verilog model cannot be made from <file>: ...`), a cell_rise entry garbled (`values entry '0.2O7493' is not a number`); the ss Liberty's parked leakage garbled; the committed model and datasheet removed, emptied, cut, one line garbled (`signoff_badinput.sh`) | `views_limits.sh` |
 | function (`func.<corner>.ok`) | GCLK sample 1 above 90% of VDD, 0 below 10%; within 10% of its rail between lines; the R+C netlist's `.subckt` lists `def(ports)` in its order | GCLK's high level at 0.895 VDD; low level at 0.105 VDD (each counted only on an X sample within 0.005 VDD of the moved level); CLK and GATE swapped, feedback cut (each cell, at tt and ss, on a sample) | high level at 0.905 VDD; low level at 0.095 VDD; each cell as drawn | the R+C netlist, the vectors, the Verilog model and the definition each removed, emptied, cut and garbled (a resistor `44O.067`, which ngspice reads as 44; a GATE level `l`; the model's `CLK & ;`; a direction `imput`): each stops before ngspice (`the R+C netlist ... has no .ends after .subckt <cell> (cut short)`, `line N 'R0 ... 44O.067': a resistor or capacitor is two nodes and a number`, `...vectors.txt: no END line (cut short)`, `iverilog failed: ...`, `the definition ... has no def(latch_node)`); through make, the definition and the model removed (`lvs_func_badinput.sh`) | `function_limits.sh`, `damage/clk_gate_swapped`, `damage/feedback_cut_*` |
-| arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | see the Liberty row of the README's sign-off table: `liberty_badinput.sh` (the R+C netlist and the committed Liberty); a must-fail case counts only on `arc_check: FAIL MISMATCH ...` with the table on the side it was scaled to: a crash or `no delay measured` is "fail, but not for its reason" (`arc_limits.sh`) | `arc_limits.sh` |
+| the Liberty steps' inputs (`characterize.tcl`, `liberty.tcl`; the R+C extraction, `magic_extract.tcl`) | every input read whole before ngspice runs, none optional: the R+C netlist by `spice_read.tcl` (the reader the function test, the characteriser, the arc check and the bench share), its ports in the definition's order; the definition with def(kind), def(latch_node), def(ports) as triples; the LEF ending with END LIBRARY, with a SIZE that reads; the corner one of `tech/corners.tcl`; each fragment one cell group at the corner, every figure a number; the `.mag` read whole before Magic extracts it | - | `icgtg_1`'s inputs as built; `make libcheck`, `make signoff` on every cell | characteriser: the R+C netlist removed, emptied, cut, without `.ends`, a resistor `44O.067` (ngspice reads 44), a port renamed on its `.subckt` line; the LEF removed, emptied, cut, `SIZE 5.98O`; the definition removed, emptied, cut, a direction `imput`; the corner missing, empty, cut (`tt_025`), garbled (`tt_O25C_1v80`); `liberty.tcl`: a fragment removed, emptied, cut (it wrote the library before), a leakage value `0.0024552S` (written before), `area` misspelt, a setup entry `0.153O54`; the extraction: the `.mag` removed, emptied, cut, a rect garbled, a layer misspelt (both modes; the netlists built before kept): one line each, nothing simulated, nothing built before lost | `liberty_badinput.sh`, `cases/liberty_badinput/`, `signoff_badinput.sh` |
+| arc re-simulation (`arc.<corner>.ok`) | the CLK->GCLK cell_rise entry within 5% (or 2 ps) of a fresh ngspice run | the table at 1.06x and 0.94x | the table at 1.04x and 0.96x, and as committed | the R+C netlist removed, emptied, cut, a resistor `44O.067`; the committed Liberty removed, emptied, cut, an entry of the cell's CLK->GCLK cell_rise table garbled away from the point simulated (`values entry '0.O86438' (row 0) is not a number`, which passed before): one line each, no deck written (`liberty_badinput.sh`); a must-fail case counts only on `arc_check: FAIL MISMATCH ...` with the table on the side it was scaled to: a crash or `no delay measured` is "fail, but not for its reason" (`arc_limits.sh`) | `arc_limits.sh` |
 | Liberty regression (`libcheck`: `liberty_check.tcl`) | every figure within 1%; times also within 0.5 ps | delay, transition, constraint, capacitance, leakage and area each at 1.012x and 0.988x; a 20 ps delay 0.6 ps off either way; a delay table halved (`damage/liberty_delay_halved`: the first cell_rise entry of the case's own cell, `icgtg_1`, run on `lib/committed.tt_025C_1v80.ok` alone, which must name that entry) | the same at 1.008x and 0.992x; the 20 ps delay 0.4 ps off either way; unchanged | the committed and the regenerated file each removed (`no such file`), emptied, cut (`the group rise_constraint (...) in ... is not closed: the file ends first (cut short?)`), an `area` line's `;` dropped, a figure garbled (`values[0]: the committed '"0.130754x, ..."' is not numbers`); both without a `cell_leakage_power`, the library's `time_unit`, any cell group (`checker_badinput.sh`); `make libcheck REGEN=<LIBDIR under any name>` or `REGEN=` refused before anything runs | `limits.sh cases/liberty_limits`, `damage/liberty_delay_halved` |
 | Liberty vs bench (`benchcheck.<corner>.ok`, `crosscheck`) | delays and transitions 5% or 3 ps; setup and hold 10% or 10 ps; capacitances 5%; leakage 5%; sense equal; area equal to the LEF's within 1e-4 um2; glitch-free, holds through the noise; the bench under the primary model set, the Liberty's | each kind 6% (11% for constraints) or 3.5 ps (10.5 ps) off either way; area 1.2e-4 um2 off; sense flipped; a glitch; the latch flipped; a bench under the second model set; whole tables halved, rise and fall swapped, setup doubled, the most leaking state's leakage written with the least leaking state's value (each in the case's own cell's group alone; before, four of them edited every cell) | each kind 4% (9%) or 2.5 ps (9.5 ps) off; area 0.8e-4 um2 off; unchanged | the Liberty, the bench result and the LEF each removed, emptied, cut (`'fall_constraint' in timing () in pin ("GATE") ...: the file ends first`; `line 16: 'delay 0.05 0.005 1.00017e-10 9.0013e' has 4 fields after 'delay', not 6`; `MACRO ... has no SIZE line`) and garbled (`"2.00011e-1O" is not a number`; `SIZE 5.980 BY 2.72O ;`: `a garbled SIZE line`); the bench without its delays, sense, capacitances and constraints (8 entries were left and it passed before), without every delay, the sense, every capacitance, every constraint, every leakage state, a parked state, a glitch verdict, its last line; a parked state of 0 W: each `the bench of <cell> at <corner> (...) has no <figure>` before any comparison (`checker_badinput.sh`, `bench_read.tcl`) | `limits.sh cases/bench_limits`, `damage/{table_halved,rise_fall_swapped,sense_flipped,setup_doubled,leakage_worst_as_best}` |
 | a missing figure is never met (`compare.tcl`, `bench_check.tcl`) | a rival's limit is judged only on figures both it and its kit gate have: a bench result lacking any figure the table or the check reads stops it with one line naming the cell, its corner and the figure (`bench_read.tcl` lists the sections of a bench result; none is optional); a parked leakage of 0 W is refused | the gate's setup and hold removed; its hold of a falling GATE removed under the second set; the kit gate's setup of a falling GATE at 0.15/0.15 ns removed; the gate's delay at 0.2 ns / 20 fF removed; its CLK capacitance with GATE high removed under the second set; every parked state of the gate removed (its worst was 0 and met the leakage limit); a parked state of 0 W; the kit gate's bench in the gate's folder; a scan gate (SCE) against a kit gate with no SCE figures, and without its own SCE constraints | the tie limits' benches (`cases/compare_ties`), the bench limits' whole bench (`cases/bench_limits`), every bench result and price point in `build/` (`make compare-check`) | the gate's bench and the kit gate's bench under the second set each removed (`no bench results ...`), emptied, cut (`line 21: an unknown line 'del'`), garbled (`'3.237416e-1O' is not a number`; `'cons GATE hold rice ...' is no constraint the bench measures`); the LEF's SIZE garbled (`a garbled SIZE line of MACRO ...`, read as 2.72 before); the page already written is kept | `checker_badinput.sh`, `cases/checker_badinput/` |
@@ -80,7 +81,7 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
 | model set of every deck (`model_sets.sh`, `model_sets.tcl`, `deck_kinds.sh`) | the primary set's decks (the characteriser's batch launcher and pipe session, the bench, `bin_edges.tcl`, `device_leak.tcl`) give an HVT pFET of W 0.42 um, off at ff_100C_1v95, the primary set's current within 1%, the second set's decks (the bench and `device_leak.tcl` under it) the second set's; the two references, from the spec beside the tests and run by ngspice directly, more than 2x apart | planted in copies of the scripts: the two sets' roles swapped in the spec (every kind fails); the bench ignoring `-models` (the bench under the second set fails alone); `device_leak.tcl` ignoring its set (its second-set deck alone); the characteriser naming the second set (its batch and pipe decks alone) | every kind as committed | a current that cannot be read, or a probe deck that does not run, fails its kind (`model_sets.tcl`) | `model_sets.sh`, `cases/model_sets/` |
 | transistor dissipation (`device_leak.tcl`) | the power a gate's transistors dissipate (channel, junctions, GIDL, GISL, impact ionisation) within 5% of what its supplies and inputs deliver, every gate and parked state | 5.1% above and below | 4.9% above and below; equal; a dissipation worked by hand, and its channel, junction and GIDL terms apart; a `show` parameter missing is an error (the terms' and a probe's GIDL current's too) | a `show` parameter missing is an error (the terms' and a probe's GIDL current's too) (`device_leak_limits.tcl`); bad runs to `device_leak.tcl` (`bench_badinput.sh`) | `device_leak_limits.tcl` |
 | the device run read by `device_table.tcl` | every transistor line holds its channel, junction and GIDL terms and their total, numbers of 0 or more, the terms within 1e-5 of the total (six digits each); every size line its GIDL figure; every transistor of a probed size, once | a transistor line without the terms (the old format), without its total, with a term `n/a` or below 0; the terms 1.1e-5 of the total above and below it; a size line without its GIDL figure; a transistor of a size not probed; a transistor twice | the terms 0.9e-5 above and below the total; the made-up runs as committed | as the cases (the run's lines spoilt one way each), and a missing run, a garbled line (`bench_badinput.sh`) | `bench_badinput.sh`, `cases/device_table/` |
-| the bench's leakage states (`bench.<corner>.txt`) | each state walked into by transient: GCLK within 10% of VDD of the latched level from 5 ns to the end of the walk; the DC solution after it (`op`, the latch node's `.nodeset` at its walked voltage) keeps GCLK and the latch node within 10% of VDD of where the walk left them | the walk turning the enables before CLK rises (the latch takes the final level: GCLK leaves the latched one); the DC solution without the `.nodeset` (it leaves the walked state) | every gate as drawn, at every corner | the bench on a missing netlist or definition, an unknown corner or set, not a clock gate, no kit (`bench_badinput.sh`) | `damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset` |
+| the bench's leakage states (`bench.<corner>.txt`) | each state walked into by transient: GCLK within 10% of VDD of the latched level from 5 ns to the end of the walk; the DC solution after it (`op`, the latch node's `.nodeset` at its walked voltage) keeps GCLK and the latch node within 10% of VDD of where the walk left them | the walk turning the enables before CLK rises (the latch takes the final level: GCLK leaves the latched one); the DC solution without the `.nodeset` (it leaves the walked state) | every gate as drawn, at every corner | the bench on a missing netlist or definition, an unknown corner or set, not a clock gate, no kit; the R+C netlist emptied, cut, without `.ends`, a resistor `44O.067` (handed to ngspice before); the definition not given, emptied, cut, its latch node garbled: one line each, no run folder made (`bench_badinput.sh`) | `damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset` |
 | ~/.spiceinit | no figure moves under a user's `.spiceinit` | a probe deck that sets nothing must move under it (or the test proves nothing) | the arc re-simulation gives the same figure | - (a probe deck that sets nothing must move under the `.spiceinit`, or the test proves nothing) | `spiceinit.sh`, `cases/spiceinit/` |
 | sign-off summary (`summary.tcl`) | it sums up passed steps: each report it reads ends with its step's PASS verdict, each figure it takes is a number | - | the build as made | each of a cell's Magic DRC, KLayout DRC, LVS and XOR reports and the ss Liberty removed (`no report ...`), emptied, cut and garbled (the verdict `PAS`; a leakage value `0.0197633O`): each stops it with one line naming the file | `summary_badinput.sh` |
 | block DRC (`block/klayout_drc.tcl`, `block/magic_drc.tcl`) | no hit of the kit deck / Magic `drc(full)` on the merged routed GDS | two met2 bars 0.135 um apart (m2.2 0.14) at the top level and inside the first gate cell's definition: m2.2 alone, in both tools | the same bars 0.140 um apart, in both places and tools; the routed block | the merged GDS removed (`no GDS`), emptied, cut (`is cut short ... runs past its end`), a gate cell's SNAME renamed (`cg_bank places ..._X, which the file does not define`), in both tools; KLayout's log and lyrdb and Magic's result each removed, emptied, cut, garbled (`has no BEOL section`, `has no <items> list`, `'total O' is no rule count`) (`block/damage.tcl`) | `block/damage.tcl` |
@@ -114,7 +115,8 @@ be accepted. A gate whose limit drifted either way is caught by one of its two s
   the LEF check, the GDS and LEF writers, the views; shares `badinput_common.sh`),
   `checker_badinput.sh` (`bench_check.tcl`, `compare.tcl` on a bench result,
   `compare_check.tcl`, `unmet_check.tcl`, `rc_merge.tcl`, `liberty_check.tcl`,
-  `sta_read.tcl`, REGEN; committed files and fixtures only), `summary_badinput.sh` (the
-  sign-off summary); the block's in `block/damage.tcl`.
+  `sta_read.tcl`, REGEN; committed files and fixtures only), `liberty_badinput.sh`
+  (`characterize.tcl`, `liberty.tcl`, `arc_check.tcl`, `cases/liberty_badinput/`),
+  `summary_badinput.sh` (the sign-off summary); the block's in `block/damage.tcl`.
 - `verdict.sh`: the verdict reader on written reports and `step.mk` on commands
   (`cases/verdict/cases.txt`).
