@@ -120,6 +120,7 @@ proc edges::main {argv} {
     lassign $c section temp vdd
     lassign [models] mset models
     if {![file readable $spice]} { die "no netlist $spice" }
+    if {[catch {spice::check $spice $cell} err]} { die $err }
     set cards [cards $models $section]
 
     # the cell's subckt, continuation lines joined

@@ -61,6 +61,7 @@ proc devleak::models {mset} {
 # without their R-extraction piece suffix.
 proc devleak::read_gate {spice cell} {
     if {![file readable $spice]} { die "no netlist $spice" }
+    if {[catch {spice::check $spice $cell} err]} { die $err }
     lassign [char::subckt_body $spice $cell] ports body
     if {![llength $ports]} { die "no .subckt $cell in $spice" }
     foreach p {CLK GATE GCLK VPWR VGND VPB VNB} {

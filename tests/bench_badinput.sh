@@ -96,6 +96,11 @@ expect "bin_edges: unknown corner" "unknown corner 'xx_000C_0v00'" \
   "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 xx_000C_0v00 "$kitspice" "$eout"
 expect "bin_edges: missing netlist" "no netlist .*missing.spice" \
   "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$run/missing.spice" "$eout"
+for k in cut garbled; do  # the R+C netlist read whole before ngspice (spice_read.tcl)
+  [ $k = cut ] && w="has no \.ends after \.subckt $gcell \(cut short\)" || w="line [0-9]+ 'R0 GCLK GCLK\.t1 44O\.067': a resistor or capacitor is two nodes and a number"
+  expect "bin_edges: R+C netlist $k" "^bin_edges: FAIL the R\+C netlist \S+/rc_$k\.spice $w$" \
+    "${edges[@]}" $gcell tt_025C_1v80 "$run/rc_$k.spice" "$eout"
+done
 expect "bin_edges: no kit" "nokit" \
   env -u PDK_ROOT "${edges[@]}" sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 "$kitspice" "$eout"
 # edges_check.tcl: a missing list, a garbled line
@@ -114,6 +119,11 @@ expect "device_leak: unknown corner" "unknown corner 'xx_000C_0v00'" "${leak[@]}
 expect "device_leak: unknown model set" "unknown model set 'nokit_models'" "${leak[@]}" tt_025C_1v80 nokit_models "$dout" "$dl"
 expect "device_leak: missing netlist" "no netlist .*missing.spice" \
   "${leak[@]}" tt_025C_1v80 original "$dout" "sky130_fd_sc_hd__dlclkp_1=$run/missing.spice"
+for k in cut garbled; do
+  [ $k = cut ] && w="has no \.ends after \.subckt $gcell \(cut short\)" || w="line [0-9]+ 'R0 GCLK GCLK\.t1 44O\.067': a resistor or capacitor is two nodes and a number"
+  expect "device_leak: R+C netlist $k" "^device_leak: FAIL the R\+C netlist \S+/rc_$k\.spice $w$" \
+    "${leak[@]}" tt_025C_1v80 original "$dout" "$gcell=$run/rc_$k.spice"
+done
 expect "device_leak: not cell=netlist" "'$kitspice' is not <cell>=<rc.spice>" "${leak[@]}" tt_025C_1v80 original "$dout" "$kitspice"
 expect "device_leak: no kit" "nokit" env -u PDK_ROOT "${leak[@]}" tt_025C_1v80 original "$dout" "$dl"
 # device_table.tcl: a missing run, a garbled line; the page already written stays
