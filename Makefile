@@ -131,7 +131,7 @@ $(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl $(S)/mag_r
 
 # ---- sign-off checks of one cell --------------------------------------------------
 # the definition gives the port order both netlists' .subckt lines must follow
-$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $$(call defn,$$*) $(S)/netgen_lvs.tcl
+$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $$(call defn,$$*) $(S)/netgen_lvs.tcl $(S)/spice_read.tcl
 	@$(call step,$(@D)/lvs.rpt,cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice DEF=$(abspath $(call defn,$*)) CELL=$* REPORT=lvs.rpt \
 	  netgen -batch source $(S)/netgen_lvs.tcl < /dev/null > lvs.log 2>&1)
 	@touch $@

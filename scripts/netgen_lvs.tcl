@@ -66,75 +66,12 @@ proc read_ports {file} {
   return $names
 }
 
-# One netlist checked line by line: returns {ports devices}; a miss is an error naming
-# the netlist ($role), the file and what is missing or unread.
+# The netlist's .subckt ports and transistor count, read whole by spice_read.tcl (only
+# comments and kit transistors in an LVS netlist); an error names the netlist ($role), the
+# file and what is missing or unread.
+source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
 proc read_netlist {role file} {
-  set cell $::env(CELL)
-  if {![file exists $file]} { return -code error "the $role $file is missing" }
-  if {[catch {open $file} f]} { return -code error "the $role $file cannot be read" }
-  set text [read $f]; close $f
-  if {[string trim $text] eq ""} { return -code error "the $role $file is empty" }
-  foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} $text] {
-    if {![file readable [file join [file dirname $file] $inc]]} {
-      return -code error "the $role $file includes $inc, which does not exist"
-    }
-  }
-  # continuation lines joined; each line keeps the number of its first line
-  set lines {}; set n 0
-  foreach line [split $text \n] {
-    incr n
-    if {[string index $line 0] eq "+" && [llength $lines]} {
-      lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-    } else { lappend lines [list $n $line] }
-  }
-  # the .subckt and its .ends first: a netlist cut short says so whatever line it ends in
-  set start -1; set end -1; set ports {}
-  for {set k 0} {$k < [llength $lines]} {incr k} {
-    lassign [lindex $lines $k] n line
-    set w [regexp -all -inline {\S+} $line]
-    set head [string tolower [lindex $w 0]]
-    if {$head eq ".subckt" && [lindex $w 1] eq $cell} {
-      if {$start >= 0} { return -code error "the $role $file defines .subckt $cell twice (line $n)" }
-      set start $k; set ports [lrange $w 2 end]
-    } elseif {$start >= 0 && $end < 0 && $head in {.ends .subckt}} {
-      set end [expr {$head eq ".ends" ? $k : -2}]
-    }
-  }
-  if {$start < 0} { return -code error "the $role $file has no .subckt $cell" }
-  if {$end < 0} { return -code error "the $role $file has no .ends after .subckt $cell (cut short)" }
-  set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|mil|[tgkmunpfa])?$}
-  set ndev 0
-  foreach entry [lrange $lines $start+1 $end-1] {
-    lassign $entry n line
-    set w [regexp -all -inline {\S+} $line]
-    set head [string tolower [lindex $w 0]]
-    if {$head eq "" || [string index $head 0] eq "*"} continue
-    set where "the $role $file line $n '[short $line]'"
-    if {[string index $head 0] ne "x"} { return -code error "$where is neither a comment nor a transistor" }
-    set pos {}; set props {}
-    foreach t [lrange $w 1 end] {
-      if {[string first = $t] < 0} {
-        if {[llength $props]} { return -code error "$where: '$t' follows the properties" }
-        lappend pos $t
-      } elseif {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $t - key value]} {
-        return -code error "$where: property '$t' cannot be read"
-      } elseif {![regexp -nocase $num $value]} {
-        return -code error "$where: property $key '$value' is not a number"
-      } else { lappend props [string tolower $key] }
-    }
-    if {[llength $pos] != 5} {
-      return -code error "$where: a transistor has four terminals and a model, not [llength $pos] words"
-    }
-    if {![regexp {^sky130_fd_pr__(special_)?[np]fet_[a-z0-9_]+$} [lindex $pos 4]]} {
-      return -code error "$where: '[lindex $pos 4]' is not a kit transistor"
-    }
-    foreach key {w l} {
-      if {[llength [lsearch -all -exact $props $key]] != 1} { return -code error "$where: no single $key" }
-    }
-    incr ndev
-  }
-  if {!$ndev} { return -code error "the $role $file holds no transistor in .subckt $cell" }
-  return [list $ports $ndev]
+  return [spice::netlist $file $::env(CELL) "the $role $file" x]
 }
 
 set setup $env(PDK_ROOT)/$env(PDK)/libs.tech/netgen/$env(PDK)_setup.tcl

@@ -1,5 +1,6 @@
-# spice_read.tcl - one cell's netlist read line by line before a deck includes it (sourced
-# by function_test.tcl, characterize.tcl, arc_check.tcl and bench.tcl). ngspice reads a
+# spice_read.tcl - one cell's netlist read line by line before a deck includes it or netgen
+# reads it (sourced by function_test.tcl, characterize.tcl, arc_check.tcl, bench.tcl,
+# bin_edges.tcl, device_leak.tcl and netgen_lvs.tcl). ngspice reads a
 # garbled number such as 44O.067 as its leading digits without a word, and stops on a
 # netlist cut short without naming what is missing; so every script checks the netlist
 # itself first.
@@ -9,15 +10,25 @@
 # `.subckt <cell>` once, closed by `.ends`; every line inside it a comment, a kit
 # transistor (four terminals, the model, numeric key=value properties with one w and one
 # l), a resistor or capacitor (two nodes and a number) or a behavioural source (two nodes,
-# v= or i=); at least one transistor. Continuation lines (+) are joined first.
+# v= or i=); at least one transistor; every .include there. Continuation lines (+) are
+# joined first.
+# spice::netlist FILE CELL WHAT KINDS: {ports transistors}, KINDS the element letters allowed
+# besides comments (an LVS netlist: x alone).
 namespace eval spice {}
 
 proc spice::check {file cell {what ""}} {
     if {$what eq ""} { set what "the R+C netlist $file" }
+    return [lindex [netlist $file $cell $what {r c b x}] 0]
+}
+
+proc spice::netlist {file cell what kinds} {
     if {![file exists $file]} { error "$what is missing" }
     if {[catch {open $file} fh]} { error "$what cannot be read" }
     set text [read $fh]; close $fh
     if {[string trim $text] eq ""} { error "$what is empty" }
+    foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)} $text] {
+        if {![file readable [file join [file dirname $file] $inc]]} { error "$what includes $inc, which does not exist" }
+    }
     set lines {}; set n 0
     foreach line [split $text \n] {
         incr n
@@ -49,7 +60,11 @@ proc spice::check {file cell {what ""}} {
         if {$head eq "" || [string index $head 0] eq "*"} continue
         set short [string range [string trim $line] 0 79]
         set where "$what line $n '$short'"
-        switch -- [string index $head 0] {
+        set kind [string index $head 0]
+        if {$kind ni $kinds} {
+            error "$where is not a comment[join [lmap k $kinds {dict get {r ", resistor" c ", capacitor" b ", source" x " or transistor"} $k}] {}]"
+        }
+        switch -- $kind {
             r - c {
                 if {[llength $w] != 4 || ![regexp -nocase $num [lindex $w 3]]} {
                     error "$where: a resistor or capacitor is two nodes and a number"
@@ -87,5 +102,5 @@ proc spice::check {file cell {what ""}} {
         }
     }
     if {!$ndev} { error "$what holds no transistor in .subckt $cell" }
-    return $ports
+    return [list $ports $ndev]
 }
