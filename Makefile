@@ -131,7 +131,7 @@ $(B)/%/rc.spice: $$(src).mag $(S)/magic_extract.tcl $(S)/rc_merge.tcl $(S)/mag_r
 
 # ---- sign-off checks of one cell --------------------------------------------------
 # the definition gives the port order both netlists' .subckt lines must follow
-$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $$(call defn,$$*) $(S)/netgen_lvs.tcl $(S)/spice_read.tcl
+$(B)/%/lvs.ok: $(B)/%/lvs.spice $(B)/%/sch.spice $$(call defn,$$*) $(S)/netgen_lvs.tcl $(S)/spice_read.tcl $(S)/def_read.tcl
 	@$(call step,$(@D)/lvs.rpt,cd $(@D) && LAYOUT=lvs.spice SCHEMATIC=sch.spice DEF=$(abspath $(call defn,$*)) CELL=$* REPORT=lvs.rpt \
 	  netgen -batch source $(S)/netgen_lvs.tcl < /dev/null > lvs.log 2>&1)
 	@touch $@
@@ -164,7 +164,7 @@ $(B)/%/lef.ok: $(B)/%/cell.lef $$(src).lef $$(call defn,$$*) $(S)/lef_check.tcl 
 # definition without def(kind) leaves tests/cases/no-def-kind/vectors.txt to be missing)
 define corner_rules
 $(B)/%/func.$(1).ok: $(B)/%/rc.spice $$$$(src).v $$$$(call defn,$$$$*) tests/cases/$$$$(or $$$$(call kind_of,$$$$*),no-def-kind)/vectors.txt \
-                     $(S)/function_test.tcl $(S)/spice_read.tcl $(S)/characterize.tcl $(S)/kit.tcl
+                     $(S)/function_test.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/characterize.tcl $(S)/kit.tcl
 	@$$(call step,$$(@D)/func.$(1).log,tclsh $(S)/function_test.tcl $$* $(1) $$< $$(@D)/func.$(1) -v $$(word 2,$$^) \
 	  -def $$(word 3,$$^) -vectors $$(word 4,$$^) > $$(@D)/func.$(1).log 2>&1)
 	@touch $$@
@@ -174,7 +174,7 @@ $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) $(S)/li
 	@$$(call step,$$@.log,tclsh $(S)/liberty.tcl $(1) $$@ $(foreach c,$(CELLS),$(B)/$(c)/char.$(1).lib) > $$@.log 2>&1,q)
 
 # One arc of the committed Liberty re-simulated in a fresh deck: within 5% or 2 ps.
-$(B)/%/arc.$(1).ok: $(B)/%/rc.spice $(LIBDIR)/$(LIB)__$(1).lib $(S)/arc_check.tcl $(S)/spice_read.tcl $(S)/characterize.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
+$(B)/%/arc.$(1).ok: $(B)/%/rc.spice $(LIBDIR)/$(LIB)__$(1).lib $(S)/arc_check.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/characterize.tcl $(S)/liberty_check.tcl $(S)/kit.tcl
 	@$$(call step,$$(@D)/arc.$(1).log,tclsh $(S)/arc_check.tcl $$* $(1) $$< $$(word 2,$$^) $$(@D)/arc.$(1) > $$(@D)/arc.$(1).log 2>&1)
 	@touch $$@
 endef
@@ -194,17 +194,17 @@ $(B)/sky130_fd_sc_hd__%/rc.spice: $(KITREF)/mag/sky130_fd_sc_hd__%.mag $(S)/magi
 # $(call bench_check,<report>,<lib> <cell> <bench.txt> <lef>)
 bench_check = $(call step,$(1),tclsh $(S)/bench_check.tcl $(2) > $(1) 2>&1)
 define bench_rules
-$(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/kit.tcl $$$$(call defn,sky130_fd_sc_hd__$$$$*)
+$(B)/sky130_fd_sc_hd__%/char.$(1).lib: $(B)/sky130_fd_sc_hd__%/rc.spice $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/kit.tcl $$$$(call defn,sky130_fd_sc_hd__$$$$*)
 	@$$(call step,$$(@D)/char.$(1).log,tclsh $(S)/characterize.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ -lef $(KITLEF) \
 	  -def $$(call defn,sky130_fd_sc_hd__$$*) > $$(@D)/char.$(1).log 2>&1,q)
 
-$(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/kit.tcl
+$(B)/%/char.$(1).lib: $(B)/%/rc.spice $(B)/%/cell.lef $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/kit.tcl
 	@$$(call step,$$(@D)/char.$(1).log,tclsh $(S)/characterize.tcl $$* $(1) $$< $$@ -lef $$(@D)/cell.lef > $$(@D)/char.$(1).log 2>&1,q)
 
 # edges.<corner>/: the devices on a model-bin edge, the cell with each one grid step either
 # side (variants.spice), and the parked leakage of all by .op (bin_edges.tcl); the bench
 # measures the same variants, edgecheck compares the two.
-$(B)/%/edges.$(1)/edges.txt: $(B)/%/rc.spice $(S)/bin_edges.tcl $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/kit.tcl tech/corners.tcl
+$(B)/%/edges.$(1)/edges.txt: $(B)/%/rc.spice $(S)/bin_edges.tcl $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/kit.tcl tech/corners.tcl
 	@mkdir -p $$(@D)
 	@$$(call step,$$(@D)/bin_edges.log,tclsh $(S)/bin_edges.tcl $$* $(1) $$< $$(@D) > $$(@D)/bin_edges.log 2>&1,q)
 
@@ -239,7 +239,7 @@ $(foreach c,$(COMPARE_CORNERS),$(eval $(call bench_rules,$(c))))
 # $(call bench_of,<corner>,<set>): the bench file name of a cell under that set
 bench_of = bench.$(1)$(if $(filter $(2),$(MODELS1)),,.$(2)).txt
 define device_rules
-$(B)/devices/$(1).$(2)/devices.txt: $(foreach c,$(COMPARE_CELLS),$(B)/$(c)/rc.spice) $(S)/device_leak.tcl $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/kit.tcl tech/corners.tcl
+$(B)/devices/$(1).$(2)/devices.txt: $(foreach c,$(COMPARE_CELLS),$(B)/$(c)/rc.spice) $(S)/device_leak.tcl $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/kit.tcl tech/corners.tcl
 	@mkdir -p $$(@D)
 	@$$(call step,$$(@D)/device_leak.log,tclsh $(S)/device_leak.tcl $(1) $(2) $$(@D) \
 	  $(foreach c,$(COMPARE_CELLS),$(c)=$(B)/$(c)/rc.spice) > $$(@D)/device_leak.log 2>&1,q)
@@ -275,7 +275,7 @@ define price_rule
 $(B)/%/price.$(1).txt: $(B)/%/resized.spice $$$$(call defn,$$$$(call pcell,$$$$*)) $(S)/bench.tcl $(S)/spice_read.tcl $(S)/kit.tcl tech/corners.tcl
 	@$$(call step,$$(@D)/price.$(1).log,tclsh $(S)/bench.tcl $$(call pcell,$$*) $(1) $$< $$@ -def $$(call defn,$$(call pcell,$$*)) \
 	  > $$(@D)/price.$(1).log 2>&1,q)
-$(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/kit.tcl tech/price.tcl
+$(B)/%/pchar.$(1).lib: $(B)/%/resized.spice $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/characterize.tcl $(S)/spice_read.tcl $(S)/def_read.tcl $(S)/kit.tcl tech/price.tcl
 	@$$(call step,$$(@D)/pchar.$(1).log,tclsh $(S)/characterize.tcl $$(call pcell,$$*) $(1) $$< $$@ -lef $$(word 2,$$^) \
 	  -cslews "$(or $(PRICE_CSLEWS),$(error tech/price.tcl states no price(cslews)))" > $$(@D)/pchar.$(1).log 2>&1,q)
 $(B)/%/pricecross.$(1).ok: $(B)/%/pchar.$(1).lib $(B)/%/price.$(1).txt $$$$(call lefof,$$$$(call pcell,$$$$*)) $(S)/bench_check.tcl $(S)/bench_read.tcl $(S)/liberty_check.tcl $(S)/kit.tcl

@@ -78,6 +78,7 @@
 
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 source [file join [file dirname [file normalize [info script]]] spice_read.tcl]
+source [file join [file dirname [file normalize [info script]]] def_read.tcl]
 
 namespace eval char {
     variable here [file dirname [file normalize [info script]]]
@@ -223,28 +224,7 @@ proc char::load_def {cell deffile} {
         }
         set deffile [file join $root cells $base definition.tcl]
     }
-    if {![file exists $deffile]} { die "the definition $deffile is missing" }
-    if {[catch {open $deffile} fh]} { die "the definition $deffile cannot be read" }
-    set text [read $fh]; close $fh
-    if {[string trim $text] eq ""} { die "the definition $deffile is empty" }
-    set i [interp create -safe]
-    if {[catch {$i eval $text} err]} {
-        interp delete $i
-        die "the definition $deffile cannot be read: [lindex [split $err \n] 0]"
-    }
-    set d [$i eval {array get def}]
-    interp delete $i
-    foreach k {kind latch_node ports} {
-        if {![dict exists $d $k] || [string trim [dict get $d $k]] eq ""} { die "the definition $deffile has no def($k)" }
-    }
-    set ports [dict get $d ports]
-    if {[catch {llength $ports} n] || $n % 3} { die "def(ports) of $deffile is not name/direction/use triples" }
-    set names {}
-    foreach {name dir use} $ports {
-        if {$dir ni {input output inout}} { die "def(ports) of $deffile: $name's direction '$dir' is not input, output or inout" }
-        if {$name in $names} { die "def(ports) of $deffile names $name twice" }
-        lappend names $name
-    }
+    if {[catch {defn::read $deffile {kind latch_node ports}} d]} { die $d }
     upvar 1 def def
     array set def $d
     return $deffile

@@ -58,7 +58,7 @@ proc ft::die {msg} {
     exit 1
 }
 
-# The definition, read in a safe interpreter (the file only sets def()): its def array as
+# The definition, read whole by def_read.tcl (shared with the characteriser and LVS): its def array as
 # a list for `array set`.
 proc ft::read_def {cell deffile} {
     if {$deffile eq ""} {
@@ -67,28 +67,7 @@ proc ft::read_def {cell deffile} {
         }
         set deffile [file join $char::root cells $base definition.tcl]
     }
-    if {![file exists $deffile]} { die "the definition $deffile is missing" }
-    if {[catch {open $deffile} fh]} { die "the definition $deffile cannot be read" }
-    set text [read $fh]; close $fh
-    if {[string trim $text] eq ""} { die "the definition $deffile is empty" }
-    set i [interp create -safe]
-    if {[catch {$i eval $text} err]} {
-        interp delete $i
-        die "the definition $deffile cannot be read: [lindex [split $err \n] 0]"
-    }
-    set d [$i eval {array get def}]
-    interp delete $i
-    foreach k {base kind latch_node ports} {
-        if {![dict exists $d $k] || [string trim [dict get $d $k]] eq ""} { die "the definition $deffile has no def($k)" }
-    }
-    set ports [dict get $d ports]
-    if {[catch {llength $ports} n] || $n % 3} { die "def(ports) of $deffile is not name/direction/use triples" }
-    set names {}
-    foreach {name dir use} $ports {
-        if {$dir ni {input output inout}} { die "def(ports) of $deffile: $name's direction '$dir' is not input, output or inout" }
-        if {$name in $names} { die "def(ports) of $deffile names $name twice" }
-        lappend names $name
-    }
+    if {[catch {defn::read $deffile {base kind latch_node ports}} d]} { die $d }
     return $d
 }
 

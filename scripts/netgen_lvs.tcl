@@ -38,32 +38,10 @@ proc short {line} {
   expr {[string length $line] > 80 ? "[string range $line 0 76]..." : $line}
 }
 
-# def(ports) of the definition, read in a safe interpreter (the file only sets def())
+# def(ports) of the definition (def_read.tcl): the port names in their order
+source [file join [file dirname [file normalize [info script]]] def_read.tcl]
 proc read_ports {file} {
-  if {![file exists $file]} { return -code error "the definition $file is missing" }
-  if {[catch {open $file} f]} { return -code error "the definition $file cannot be read" }
-  set text [read $f]; close $f
-  if {[string trim $text] eq ""} { return -code error "the definition $file is empty" }
-  set i [interp create -safe]
-  if {[catch {$i eval $text} err]} {
-    interp delete $i
-    return -code error "the definition $file cannot be read: [short $err]"
-  }
-  set has [$i eval {info exists def(ports)}]
-  if {$has} { set ports [$i eval {set def(ports)}] }
-  interp delete $i
-  if {!$has} { return -code error "the definition $file has no def(ports)" }
-  if {[catch {llength $ports} n] || $n == 0 || $n % 3} {
-    return -code error "def(ports) of $file is not name/direction/use triples"
-  }
-  set names {}
-  foreach {name dir use} $ports {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { return -code error "def(ports) of $file: '$name' is not a port name" }
-    if {$dir ni {input output inout}} { return -code error "def(ports) of $file: $name's direction '$dir' is not input, output or inout" }
-    if {$name in $names} { return -code error "def(ports) of $file names $name twice" }
-    lappend names $name
-  }
-  return $names
+  return [lmap {name dir use} [dict get [defn::read $file ports] ports] {set name}]
 }
 
 # The netlist's .subckt ports and transistor count, read whole by spice_read.tcl (only
