@@ -78,7 +78,12 @@ for k in char bench; do
     "$(awk -v a="${trans[${k}_old]}" -v b="${trans[${k}_new]}" 'BEGIN {print a / b}')"
 done
 # the new figures against the old
-tclsh scripts/liberty_check.tcl "$run/old/char.lib" "$run/new/char.lib" | tail -1
+# (each fragment made a library first: liberty_check.tcl compares whole Liberty files)
+for v in old new; do
+  tclsh scripts/liberty.tcl "$corner" "$run/$v/char.full.lib" "$run/$v/char.lib" > "$run/$v/liberty.log" 2>&1 \
+    || die "the $v fragment makes no Liberty: $(tail -1 "$run/$v/liberty.log")"
+done
+tclsh scripts/liberty_check.tcl "$run/old/char.full.lib" "$run/new/char.full.lib" | tail -1
 awk '
   function num(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
   FNR == 1 { f++ }

@@ -37,7 +37,7 @@ C=sky130_fcg_sc_hd__icglc_1
 k=ss_100C_1v60
 net=build/$C/price/pfets/resized.spice
 make -s --no-print-directory "$net" || { echo "settle: FAIL no point pfets of $C"; exit 1; }
-mkdir -p "$run/copy/scripts"; cp -r tech "$run/copy/"; cp scripts/kit.tcl scripts/spice_read.tcl scripts/bench.tcl scripts/characterize.tcl "$run/copy/scripts/"
+mkdir -p "$run/copy/scripts"; cp -r tech "$run/copy/"; cp scripts/kit.tcl scripts/spice_read.tcl scripts/def_read.tcl scripts/bench.tcl scripts/characterize.tcl "$run/copy/scripts/"
 sed -i 's/^\(    variable settle_tries\) *3 /\1 0 /' "$run/copy/scripts/bench.tcl" "$run/copy/scripts/characterize.tcl"
 [ "$(grep -c '^    variable settle_tries 0 ' "$run"/copy/scripts/{bench,characterize}.tcl | awk -F: '{s+=$2} END {print s}')" -eq 2 ] \
   || { echo "settle: FAIL the copies could not be given no doubling"; exit 1; }
