@@ -219,30 +219,23 @@ before committing).
 ## What a run costs
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
-HOME= bash .ci/run`) took 2359 s here, green (commit f8fdbe0, 2026-12-18, with nothing else
-running); every run prints each stage's time and the total. The stages: comparison table
-1115 s, the model-set test 202 s, damage tests 192 s, Liberty and arcs 163 s, function limits
-121 s, routed block 116 s, Liberty vs bench 112 s, sign-off 103 s, DRC limits 64 s, arc
-limits 47 s, the no-write test 39 s, the ngspice-mode test 30 s, the rest 55 s. That leaves
-some 340 s of the 45 minutes: the next cells need cheaper work, not fewer checks. The third
-rival and its price list added some 855 s against commit eba443d's 1504 s (2026-12-18): in the
-comparison table its benches under both sets, its device runs, the price list's twelve
-benches and their twelve characterisations (four sized points at three corners, some 30 and
-40 core seconds each; the point that is the cell as drawn reuses the cell's own), and its
-characterisation, function tests and damage cases elsewhere. Commit a3ce513, the same but for
-the price list's characterisations and the settling of the delay runs, took 1927 s (comparison
-table 813 s). The same run of commit ff4e630 took 1486 s with another clone's CI on two other
-cores (comparison table 592 s, the model-set test 179 s): the kit's second model set added
-about 420 s there, the model-set test (the original models load in about 15 s, and it loads
-them in 14 of its 37 decks) and some 240 s of the comparison table (the second set's benches,
-about 32 core seconds each, and six device runs). Before it,
-commit 3f8b828 took 957 s with nothing else running (2026-12-17): comparison table 350 s,
-damage tests 112 s, Liberty and arcs 88 s, routed block 73 s. The same run of commit
-92a7c33, before the root searches, took 2542 s (2026-12-17, with other runs on the
-machine's other cores). This machine's `make bench-speed` (its default, `dlclkp_1` at
-tt_025C_1v80, one core, commit d42c3d2 with this change's scripts, 2026-12-18): the old
-characteriser 161.4 core seconds, the new 38.6 (4.18x); the old bench 86.4, the new 28.9
-(2.99x).
+HOME= bash .ci/run`) took 2378 s here, green (commit 9e31e9d, 2026-12-18, with another clone's
+CI on two other cores for its first half); every run prints each stage's time and the total.
+The stages: comparison table 1071 s, the model-set test 204 s, damage tests 163 s, Liberty and
+arcs 163 s, function limits 133 s, routed block 120 s, Liberty vs bench 120 s, sign-off 79 s,
+DRC limits 77 s, arc limits 53 s, the ngspice-mode test 38 s, the no-write test 29 s, the rest
+149 s. The bad-input tests, the port-order and tolerance cases of LVS, the template and views
+limits, the deck's gap and the verdict reader are some 60 s of the rest; the block's bad-input
+cases run inside its stage (120 s against 116 s at f8fdbe0). The comparison table took 1071 s
+against 1115 s: the price points' Liberty fragments now hold constraint tables at the bench's
+two points only (`tech/price.tcl`; 178 transients against 355 each). That leaves some 320 s of the 45 minutes: the next cells need
+cheaper work, not fewer checks. Commit f8fdbe0 took 2359 s (comparison table 1115 s); the third
+rival and its price list had added some 855 s against commit eba443d's 1504 s. Commit 3f8b828
+took 957 s with nothing else running (2026-12-17), before the kit's second model set (about
+420 s) and the third rival. This machine's `make bench-speed` (its default, `dlclkp_1` at
+tt_025C_1v80, one core, commit 7f5f7e4, 2026-12-18, with two CI runs on other cores): the old
+characteriser 153.3 core seconds, the new 39.0 (3.93x); the old bench 104.7, the new 33.0
+(3.17x); at commit d42c3d2 with nothing else running, 161.4 and 38.6, 86.4 and 28.9.
 
 One cell at one corner, characterised and benched with the scripts of 92a7c33 and with
 this tree's, one after the other on one core: `make bench-speed SPEED_CELL=<cell>
