@@ -31,6 +31,7 @@ within the bench's resolution, which the bench cannot tell from none), one row e
 | Near-limit cases for the bench's held-state checks (GCLK within 10% of VDD of the latched level through the leakage walk and after its DC solution; the same band in the noise and glitch runs) | `bench.tcl` | each check has planted cases far past its limit (`damage/leak_walk_gate_first`, `damage/leak_dc_without_nodeset`, `bench_limits` for the noise and glitch verdicts) and passes on every gate as drawn, but no case puts GCLK at 0.105 or 0.095 of VDD | 22 |
 | A rule the kit's KLayout deck does not check: poly to diffusion (poly.4, 0.075 um) and poly contact to diffusion (licon.14) | KLayout DRC (`sky130A_mr.drc`) | an nFET diffusion strip of `icgc2_1` (`tests/cases/deck_gap/case.txt`) widened by one 5 nm step toward the neighbouring gate's poly and its contact: Magic's `drc(full)` fails it (poly.4 and licon.14, 44 errors in the tapped and array contexts), the deck reports no hit in any context (`tests/deck_gap.sh`). The deck is the kit's and is not ours to change; Magic's DRC, which every cell must also pass, catches it | 19 |
 | One reader of a bench result for every script | `price_check.tcl`, `edges_check.tcl` | `compare.tcl` and `bench_check.tcl` read bench results through `scripts/bench_read.tcl`, which lists the sections a result must hold; `price_check.tcl` and `edges_check.tcl` still read them with readers of their own, each requiring only the figures it reads (their bad-input cases: `cases/price_limits`, `bench_badinput.sh`) | 19 |
+| The clock pin's use in the LEF: `USE CLOCK`, as the kit's clock gates give CLK | the LEF of every cell (`cells/*/*.lef`, written by Magic from the `.mag` port's use) | our LEFs say `USE SIGNAL` for CLK (the `.mag` labels CLK as a signal port); the routed block and the flow read them as they are. Changing it means the `.mag` port class, the regenerated LEF and the block rerun | 19 |
 | Not built: the scan rival with a test enable (`sicg`, judged against `sdlclkp_1`), a central cell | no folder under `cells/` | not drawn; `characterize.tcl` and the bench already take an SCE pin (the kit's `sdlclkp_1` runs through them, under both model sets) | 21 |
 | Not built: the plain negative-level latches in the style of `dlxtn`, at _1 and _2 | no folder under `cells/` | not drawn; the characteriser and the bench have no latch kind yet | 25, 20 |
 | Not built: the plain positive-level latches in the style of `dlxtp`, at _1 and _2 | no folder under `cells/` | not drawn; as the `dlxtn`-style latches | 25, 20 |
