@@ -219,9 +219,11 @@ before committing).
 ## What a run costs
 
 `bash .ci/run` on a clean clone pinned to two cores (`git clone`, then `taskset -c 0,1 env
-HOME= bash .ci/run`) took 2378 s here, green (commit 9e31e9d, 2026-12-18, with another clone's
-CI on two other cores for its first half); every run prints each stage's time and the total.
-The stages: comparison table 1071 s, the model-set test 204 s, damage tests 163 s, Liberty and
+HOME= bash .ci/run`) took 2391 s here, green (commit dbe0334, 2026-12-18, with another clone's
+CI on two other cores for its first ten minutes): comparison table 1123 s, damage tests 210 s,
+the model-set test 189 s, Liberty and arcs 148 s, routed block 134 s. Commit 9e31e9d took
+2378 s; every run prints each stage's time and the total. Its stages:
+comparison table 1071 s, the model-set test 204 s, damage tests 163 s, Liberty and
 arcs 163 s, function limits 133 s, routed block 120 s, Liberty vs bench 120 s, sign-off 79 s,
 DRC limits 77 s, arc limits 53 s, the ngspice-mode test 38 s, the no-write test 29 s, the rest
 149 s. The bad-input tests, the port-order and tolerance cases of LVS, the template and views
